@@ -1,0 +1,30 @@
+elavo noise figure
+.include ../cells/lna_core.sp
+.include ../cells/lna.sp
+
+.param ibias1=0.25m ibias2=0.5m
+
+* supply feed and reference currents
+vsup sup 0 dc {vdd}
+rfeed sup feed 0.5
+lfeed feed vcc 0.5n
+iref1 sup ibias1 dc {ibias1}
+iref2 sup ibias2 dc {ibias2}
+
+* Keep the source and load resistors silent. The 290 K source noise is
+* added from the gain in the noise figure script, because a resistor's
+* temp= reads 27 K high in .noise.
+vin emf 0 dc 0 ac 1
+rsource emf rfin 50 noisy=0
+rload rfout 0 50 noisy=0
+
+xdut rfin rfout ibias1 ibias2 vcc 0 lna
+
+.control
+set num_threads=1
+set filetype=ascii
+noise v(rfout) vin lin 15 57g 64g 1
+setplot noise1
+write noise.raw all
+.endc
+.end

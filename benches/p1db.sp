@@ -1,0 +1,35 @@
+elavo input compression
+.include ../cells/lna_core.sp
+.include ../cells/lna.sp
+
+.param ibias1=0.25m ibias2=0.5m
+
+* Step the available power by 1 dB every 15 periods, from -36 dBm up.
+* Each step starts at a zero crossing, so the tone has no jump.
+.param fin=60g steps=29 pstart=-36 tstep={15/fin}
+.param vstart={sqrt(8*50*1e-3*pwr(10, pstart/10))}
+
+* supply feed and reference currents
+vsup sup 0 dc {vdd}
+rfeed sup feed 0.5
+lfeed feed vcc 0.5n
+iref1 sup ibias1 dc {ibias1}
+iref2 sup ibias2 dc {ibias2}
+
+* stepped tone through 50 ohm
+bemf emf 0 v={vstart*pwr(10, floor(time/tstep)/20)*sin(6.283185307*fin*time)}
+rsource emf rfin 50
+rload rfout 0 50
+
+xdut rfin rfout ibias1 ibias2 vcc 0 lna
+
+.tran 0.25p {steps*tstep} 0 0.25p
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata p1db.txt v(emf) v(rfout)
+.endc
+.end

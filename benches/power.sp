@@ -1,0 +1,62 @@
+elavo power-up and idle
+.include ../cells/lna_core.sp
+.include ../cells/lna.sp
+
+.param ibias1=0.25m ibias2=0.5m
+
+* Ramp from 0.2 V, because npn13G2 self-heating stalls at zero current.
+vsup sup 0 pwl(0 0.2 1n {vdd})
+rfeed sup feed 0.5
+lfeed feed vcc 0.5n
+iref1 sup ibias1 pwl(0 {ibias1/10} 1n {ibias1})
+iref2 sup ibias2 pwl(0 {ibias2/10} 1n {ibias2})
+
+* 50 ohm at both RF ports, no drive
+rsource rfin 0 50
+rload rfout 0 50
+
+xdut rfin rfout ibias1 ibias2 vcc 0 lna
+
+.save v(rfout) v(sup) i(vsup) i(l.xdut.xle1.l1) i(l.xdut.xle2.l1)
++ v(xdut.c2) v(xdut.e1) v(xdut.c4) v(xdut.e3) v(ibias1) v(ibias2)
++ v(xdut.xcore.xstage1.n1) v(xdut.xcore.xstage2.n3)
+.tran 1p 50n 0 1p
+
+.control
+set num_threads=1
+run
+
+* supply power, reference currents included
+meas tran isup avg i(vsup) from=49n to=50n
+meas tran vs avg v(sup) from=49n to=50n
+let power_mw = -isup*vs*1e3
+echo "power_mw = $&power_mw"
+
+* idle output over the last 2 ns
+meas tran rfout_pp pp v(rfout) from=48n to=50n
+let rfout_idle_mv = rfout_pp*1e3
+echo "rfout_idle_mv = $&rfout_idle_mv"
+
+* stage currents through the emitter coils
+meas tran ie1 avg i(l.xdut.xle1.l1) from=49n to=50n
+meas tran ie3 avg i(l.xdut.xle2.l1) from=49n to=50n
+let stage1_ma = ie1*1e3
+let stage2_ma = ie3*1e3
+echo "stage1_ma = $&stage1_ma"
+echo "stage2_ma = $&stage2_ma"
+
+* collector-emitter voltages at the end of the idle
+let vce_q1 = v(xdut.xcore.xstage1.n1) - v(xdut.e1)
+let vce_q2 = v(xdut.c2) - v(xdut.xcore.xstage1.n1)
+let vce_q3 = v(xdut.xcore.xstage2.n3) - v(xdut.e3)
+let vce_q4 = v(xdut.c4) - v(xdut.xcore.xstage2.n3)
+let last = length(vce_q1) - 1
+let vce_all = vector(4)
+let vce_all[0] = vce_q1[last]
+let vce_all[1] = vce_q2[last]
+let vce_all[2] = vce_q3[last]
+let vce_all[3] = vce_q4[last]
+let vce_max_v = maximum(vce_all)
+echo "vce_max_v = $&vce_max_v"
+.endc
+.end

@@ -1,0 +1,28 @@
+elavo S-parameters
+.include ../cells/lna_core.sp
+.include ../cells/lna.sp
+
+.param ibias1=0.25m ibias2=0.5m
+
+* supply feed and reference currents
+vsup sup 0 dc {vdd}
+rfeed sup feed 0.5
+lfeed feed vcc 0.5n
+iref1 sup ibias1 dc {ibias1}
+iref2 sup ibias2 dc {ibias2}
+
+* 50 ohm ports
+vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+xdut rfin rfout ibias1 ibias2 vcc 0 lna
+
+.sp lin 239 1g 120g
+.csparam Rbase=50
+
+.control
+set num_threads=1
+run
+wrs2p lna.s2p
+.endc
+.end

@@ -1,0 +1,157 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reading and hand calculation
+against the requirements and the npn13G2 model card. A second review of the
+plan and the specification followed, also by reading alone. Each finding below
+gives the failing case, its severity, the fix taken and the test or run that
+covers it. Where no test covers a finding yet, the table says so and the item
+stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Q1's C_bc (about 22 fF with a Miller factor near 2) shunts the base and
+       halves Re(Z(b1)), so S11 sits near -9 dB at 64 GHz and worse at slow.
+     - serious
+     - Le1 and Lb1 sized from a simulated Z(b1) sweep with C_bc and wire load,
+       at typical and slow.
+     - Row s11_band at every corner; the Z(b1) sweep ``sweeps/stage1_zb1.sp``,
+       recorded in the design notes.
+   * - R2
+     - A damping resistor in the only vcc bypass sits in both coil returns and
+       makes K negative near 56 GHz.
+     - serious
+     - vc1 and vc2 each have their own undamped cap_cmim, fed through rppd,
+       and a separate damped bulk RC sits across vcc.
+     - Rows k_min and delta_max at every corner, every bench fed through
+       0.5 ohm and 0.5 nH. The crossing run with a 1 nH feed has not been run
+       yet and is listed as open.
+   * - R3
+     - One vcas net with small caps couples the two cascode bases, K falls to
+       0.83 (typical) and -0.25 (fast).
+     - serious
+     - Each cascode base has its own cap_cmim of 2 pF or more, fed from the
+       divider tap through about 1 kohm.
+     - Row k_min at every corner.
+   * - R4
+     - A series resistor at a cascode base damps the stage inside the band and
+       adds noise (0.9 dB at slow for 20 ohm).
+     - serious
+     - No resistor over 5 ohm in series with a cascode base.
+     - Rows s21_band and nf_60ghz at slow.
+   * - R5
+     - One L-section cannot match Q4's collector (about 285 ohm with 50 fF)
+       across the band, S22 reaches only -7.1 dB (typical).
+     - serious
+     - An rppd shunt Rq at c4 lowers the Q so that Lc2 and Cout match.
+     - Row s22_band at every corner.
+   * - R6
+     - At slow the gain falls below 10 dB at 64 GHz, and the compression
+       estimate had counted the output swing twice.
+     - serious
+     - Stage 2 at 6 mA with its own reference, tanks centred near 62 GHz.
+     - Row s21_band at slow, row ip1db at typical.
+   * - R7
+     - A resistor's ``temp=`` reads 27 K high in ngspice 45 .noise, so a
+       290 K source reads 317 K and the noise figure reads low.
+     - serious
+     - The source and load resistors are noiseless, and the 290 K source
+       noise is computed from the simulated gain.
+     - ``tests/test_noise.py``: a matched 3 dB attenuator reads 3.01 dB at
+       290 K and 3.49 dB at 85 C, and a budget with an empty group fails.
+   * - R8
+     - S-parameters cannot show an oscillation whose poles sit in the right
+       half-plane.
+     - serious
+     - The power bench idles 50 ns after the supply ramp and prints the
+       peak-to-peak of rfout over the last 2 ns.
+     - Row quiet_after_power_up at every corner.
+   * - R9
+     - The coil model's series R acts at DC in the emitters and lowers the
+       stage current by 8 to 20 percent.
+     - serious
+     - Each reference emitter carries rppd ballast of N times the DC
+       resistance of its stage's emitter coil.
+     - Stage currents printed by the power bench at every corner.
+   * - R10
+     - The noise budget lines were optimistic (F - 1 of 1.50 against 1.14).
+     - minor
+     - Budget redone, Q2 swept, 2.5 dB allowed for slow and extraction.
+     - Row nf_60ghz and the per-device budget of ``make nf``.
+   * - R11
+     - Reference-to-stage area mismatch spreads the current ratio by about
+       12 percent and costs up to 2.1 dB of gain.
+     - minor
+     - 3 dB of gain margin at typical and a separate reference per stage.
+     - Row s21_mismatch (10 fixed-seed samples).
+   * - R12
+     - The stages' base currents come out of ibias and lower the stage
+       currents by 3 to 6 percent.
+     - minor
+     - Carried in the current budget.
+     - Stage currents printed by the power bench.
+   * - R13
+     - A reference source tied to ground hides its power.
+     - minor
+     - The benches source ibias1 and ibias2 from the bench supply.
+     - Row power.
+   * - R14
+     - A 0.5 pF cascode base cap is 32 ohm at 10 GHz, not a short.
+     - minor
+     - 2 pF or more at each cascode base.
+     - Row k_min from 1 GHz.
+   * - R15
+     - The hand formulas for Rs,opt and fT were loose.
+     - minor
+     - Sizes come from simulated sweeps.
+     - The sweeps in ``sweeps/``, recorded in the design notes.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The rows that the specification sets on extracted transistors are held
+       by a configuration of kind models, so a core that fails LVS, or whose
+       extracted noise figure is 2 dB worse, still passes.
+     - serious
+     - A configuration of kind analog for lna_core, with the coils in its
+       benches, holds the S-parameter, noise, K, delta and model-agreement
+       rows at every corner once the core is drawn.
+     - Not covered yet: the core is not drawn. Listed as open.
+   * - S2
+     - Capacitance-only extraction hides the series resistance of the via
+       stacks at a cascode base and in the b1 and e1 wiring, where 20 ohm
+       costs about 0.9 dB of noise figure at slow.
+     - serious
+     - The layout must extract resistance on b1, e1, the Q1-Q2 node and each
+       cascode base and capacitor return, or add resistors computed from the
+       drawn wires and vias.
+     - Not covered yet: the core is not drawn. Listed as open.
+   * - S3
+     - The noise figure was checked only at 60 GHz, while the specification
+       holds it from 57 to 64 GHz.
+     - serious
+     - The noise bench sweeps 57 to 64 GHz and prints the highest value as
+       nf_max_db.
+     - Row nf_band (at most 7.0 dB at every corner) in the project's own
+       configuration.
