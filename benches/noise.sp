@@ -2,7 +2,7 @@ elavo noise figure
 .include ../cells/lna_core.sp
 .include ../cells/lna.sp
 
-.param ibias1=0.25m ibias2=0.5m
+.param ibias1=0.375m ibias2=0.5m
 
 * supply feed and reference currents
 vsup sup 0 dc {vdd}

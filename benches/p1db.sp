@@ -2,7 +2,7 @@ elavo input compression
 .include ../cells/lna_core.sp
 .include ../cells/lna.sp
 
-.param ibias1=0.25m ibias2=0.5m
+.param ibias1=0.375m ibias2=0.5m
 
 * Step the available power by 1 dB every 15 periods, from -36 dBm up.
 * Each step starts at a zero crossing, so the tone has no jump.

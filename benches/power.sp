@@ -2,7 +2,7 @@ elavo power-up and idle
 .include ../cells/lna_core.sp
 .include ../cells/lna.sp
 
-.param ibias1=0.25m ibias2=0.5m
+.param ibias1=0.375m ibias2=0.5m
 
 * Ramp from 0.2 V, because npn13G2 self-heating stalls at zero current.
 vsup sup 0 pwl(0 0.2 1n {vdd})
@@ -20,6 +20,7 @@ xdut rfin rfout ibias1 ibias2 vcc 0 lna
 .save v(rfout) v(sup) i(vsup) i(l.xdut.xle1.l1) i(l.xdut.xle2.l1)
 + v(xdut.c2) v(xdut.e1) v(xdut.c4) v(xdut.e3) v(ibias1) v(ibias2)
 + v(xdut.xcore.xstage1.n1) v(xdut.xcore.xstage2.n3)
++ v(xdut.xcore.xmirror.er1) v(xdut.xcore.xmirror.er2)
 .tran 1p 50n 0 1p
 
 .control
@@ -45,17 +46,21 @@ let stage2_ma = ie3*1e3
 echo "stage1_ma = $&stage1_ma"
 echo "stage2_ma = $&stage2_ma"
 
-* collector-emitter voltages at the end of the idle
+* collector-emitter voltages of all six npn13G2 at the end of the idle
 let vce_q1 = v(xdut.xcore.xstage1.n1) - v(xdut.e1)
 let vce_q2 = v(xdut.c2) - v(xdut.xcore.xstage1.n1)
 let vce_q3 = v(xdut.xcore.xstage2.n3) - v(xdut.e3)
 let vce_q4 = v(xdut.c4) - v(xdut.xcore.xstage2.n3)
+let vce_qr1 = v(ibias1) - v(xdut.xcore.xmirror.er1)
+let vce_qr2 = v(ibias2) - v(xdut.xcore.xmirror.er2)
 let last = length(vce_q1) - 1
-let vce_all = vector(4)
+let vce_all = vector(6)
 let vce_all[0] = vce_q1[last]
 let vce_all[1] = vce_q2[last]
 let vce_all[2] = vce_q3[last]
 let vce_all[3] = vce_q4[last]
+let vce_all[4] = vce_qr1[last]
+let vce_all[5] = vce_qr2[last]
 let vce_max_v = maximum(vce_all)
 echo "vce_max_v = $&vce_max_v"
 .endc

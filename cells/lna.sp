@@ -1,16 +1,20 @@
 * elavo amplifier with coils
+* The six coils lie outside the drawn core. Their values are parameters so
+* that a sweep deck can move them; the defaults are the design values.
 .subckt lna rfin rfout ibias1 ibias2 vcc gnd
++ lb1=110p le1=50p lc1=100p lb2=20p le2=15p lc2=125p
 xcore rfin in1 b1 e1 c2 vc1 in3 b3 e3 c4 vc2 rfout ibias1 ibias2 vcc gnd lna_core
 
 * input match and degeneration
-xlb1 in1 b1 coil l=100p
-xle1 e1 gnd coil l=30p
+* Le1 sets Re Z(b1) near 38 ohm with C_bc loading; Lb1 tunes out the rest at 60 GHz
+xlb1 in1 b1 coil l={lb1}
+xle1 e1 gnd coil l={le1}
 
 * interstage
-xlc1 c2 vc1 coil l=120p
-xlb2 in3 b3 coil l=60p
-xle2 e3 gnd coil l=15p
+xlc1 c2 vc1 coil l={lc1}
+xlb2 in3 b3 coil l={lb2}
+xle2 e3 gnd coil l={le2}
 
 * output tank
-xlc2 c4 vc2 coil l=120p
+xlc2 c4 vc2 coil l={lc2}
 .ends lna
