@@ -26,7 +26,8 @@ First review
      - serious
      - Le1 and Lb1 sized from a simulated Z(b1) sweep with C_bc and wire load,
        at typical and slow.
-     - Row s11_band at every corner; the Z(b1) sweep ``sweeps/stage1_zb1.sp``,
+     - Row s11_band at every corner; the Z(b1) sweep ``sweeps/stage1_zb1_typical.sp`` and
+       ``sweeps/stage1_zb1_slow.sp``,
        recorded in the design notes.
    * - R2
      - A damping resistor in the only vcc bypass sits in both coil returns and

@@ -44,7 +44,28 @@ ibias2 --> reference 2 --RB3--> b3          vcc --rppd--> vc1, vc2, damped bulk 
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (kit devices, estimated wire
+loads, Q = 15 coils), made with `signoff sim` through the make target named in
+each row. The core is not drawn yet, so no figure is extracted, and the
+behavioural model is not written yet. The worst corner is the worst of
+typical, slow, slow_cold and fast.
+
+| figure | limit | typical | worst corner | source | command |
+| --- | --- | --- | --- | --- | --- |
+| S21 at 60 GHz | at least 10 dB | 23.9 dB | 18.7 dB (slow) | schematic | `make sp` |
+| lowest S21, 57 to 64 GHz | at least 10 dB | 22.1 dB | 16.1 dB (slow) | schematic | `make sp` |
+| worst S11, 57 to 64 GHz | at most -9 dB | -15.2 dB | -12.0 dB (fast) | schematic | `make sp` |
+| worst S22, 57 to 64 GHz | at most -8 dB | -15.0 dB | -10.9 dB (fast) | schematic | `make sp` |
+| lowest K, 1 to 120 GHz | above 1 | 377 | 321 (slow_cold) | schematic | `make sp` |
+| highest delta, 1 to 120 GHz | below 1 | 0.968 | 0.969 (fast) | schematic | `make sp` |
+| noise figure at 60 GHz | at most 7.0 dB | 2.92 dB | 4.40 dB (slow) | schematic | `make nf` |
+| highest noise figure, 57 to 64 GHz | at most 7.0 dB | 3.05 dB | 4.73 dB (slow) | schematic | `make nf` |
+| input 1 dB compression | at least -22 dBm | -21.2 dBm | typical only | schematic | `make p1db` |
+| power, references included | at most 30 mW | 20.1 mW | typical only | schematic | `make power` |
+| highest static Vce | at most 1.5 V | 1.04 V | 1.08 V (slow_cold) | schematic | `make power` |
+| idle output after power-up | at most 1.0 mV | below 1 nV | 9.3 nV (fast) | schematic | `make power` |
+| lowest S21 over 10 mismatch samples | at least 10 dB | 21.4 to 22.4 dB | typical only | schematic | `signoff run` |
+| model against transistors, S21 | within 1.0 dB | not built | | | |
 
 ## Using it
 
@@ -60,8 +81,11 @@ Set up and run one bench at one corner:
 This runs the S-parameter bench from 1 to 120 GHz through `signoff sim` and
 leaves the Touchstone file and a readable table in `build/`. The corners are
 typical, slow, slow_cold and fast. `make nf CORNER=slow` gives the noise figure
-from 57 to 64 GHz with its per-device budget, and `make p1db` gives the input
-compression at typical.
+from 57 to 64 GHz with its per-device budget, `make p1db` gives the input
+compression at typical, and `make power CORNER=slow` runs the supply ramp and
+idle, and prints the power, the stage currents, the highest static Vce and the
+idle output. The design notes in `doc/design_notes.rst` hold the sizing
+sweeps, and `doc/design_review.rst` holds the findings of the plan's review.
 
 Run the tests and the whole sign-off, as CI does:
 
