@@ -4,7 +4,7 @@ elavo noise figure
 
 .param ibias1=0.375m ibias2=0.5m
 
-* supply feed and reference currents
+* feed the supply and the references
 vsup sup 0 dc {vdd}
 rfeed sup feed 0.5
 lfeed feed vcc 0.5n

@@ -9,14 +9,14 @@ elavo input compression
 .param fin=60g steps=29 pstart=-36 tstep={15/fin}
 .param vstart={sqrt(8*50*1e-3*pwr(10, pstart/10))}
 
-* supply feed and reference currents
+* feed the supply and the references
 vsup sup 0 dc {vdd}
 rfeed sup feed 0.5
 lfeed feed vcc 0.5n
 iref1 sup ibias1 dc {ibias1}
 iref2 sup ibias2 dc {ibias2}
 
-* stepped tone through 50 ohm
+* drive the stepped tone through 50 ohm
 bemf emf 0 v={vstart*pwr(10, floor(time/tstep)/20)*sin(6.283185307*fin*time)}
 rsource emf rfin 50
 rload rfout 0 50

@@ -11,7 +11,7 @@ lfeed feed vcc 0.5n
 iref1 sup ibias1 pwl(0 {ibias1/10} 1n {ibias1})
 iref2 sup ibias2 pwl(0 {ibias2/10} 1n {ibias2})
 
-* 50 ohm at both RF ports, no drive
+* terminate both RF ports, no drive
 rsource rfin 0 50
 rload rfout 0 50
 
@@ -27,18 +27,18 @@ xdut rfin rfout ibias1 ibias2 vcc 0 lna
 set num_threads=1
 run
 
-* supply power, reference currents included
+* measure supply power, references included
 meas tran isup avg i(vsup) from=49n to=50n
 meas tran vs avg v(sup) from=49n to=50n
 let power_mw = -isup*vs*1e3
 echo "power_mw = $&power_mw"
 
-* idle output over the last 2 ns
+* measure the idle output over the last 2 ns
 meas tran rfout_pp pp v(rfout) from=48n to=50n
 let rfout_idle_mv = rfout_pp*1e3
 echo "rfout_idle_mv = $&rfout_idle_mv"
 
-* stage currents through the emitter coils
+* read stage currents in the emitter coils
 meas tran ie1 avg i(l.xdut.xle1.l1) from=49n to=50n
 meas tran ie3 avg i(l.xdut.xle2.l1) from=49n to=50n
 let stage1_ma = ie1*1e3
@@ -46,7 +46,7 @@ let stage2_ma = ie3*1e3
 echo "stage1_ma = $&stage1_ma"
 echo "stage2_ma = $&stage2_ma"
 
-* collector-emitter voltages of all six npn13G2 at the end of the idle
+* take Vce of all six npn13G2 at the end of the idle
 let vce_q1 = v(xdut.xcore.xstage1.n1) - v(xdut.e1)
 let vce_q2 = v(xdut.c2) - v(xdut.xcore.xstage1.n1)
 let vce_q3 = v(xdut.xcore.xstage2.n3) - v(xdut.e3)

@@ -4,14 +4,14 @@ elavo S-parameters
 
 .param ibias1=0.375m ibias2=0.5m
 
-* supply feed and reference currents
+* feed the supply and the references
 vsup sup 0 dc {vdd}
 rfeed sup feed 0.5
 lfeed feed vcc 0.5n
 iref1 sup ibias1 dc {ibias1}
 iref2 sup ibias2 dc {ibias2}
 
-* 50 ohm ports
+* terminate in 50 ohm ports
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 

@@ -11,10 +11,13 @@ xlb1 in1 b1 coil l={lb1}
 xle1 e1 gnd coil l={le1}
 
 * interstage
+* Lc1 and Lb2 came from the whole-amplifier sweep, which flattens S21 over the band
 xlc1 c2 vc1 coil l={lc1}
 xlb2 in3 b3 coil l={lb2}
+* 15 pH degenerates stage 2 lightly, and the stage 2 ballast copies its DC resistance
 xle2 e3 gnd coil l={le2}
 
 * output tank
+* shunt arm of the output match, set for the best worst-case S22 over the band
 xlc2 c4 vc2 coil l={lc2}
 .ends lna
