@@ -198,7 +198,12 @@ def analyse(path, rs=50.0, frequency=None, plot=None):
     )
 
 
-def band_maximum(path, rs, low, high, plot=None):
+def band_curve(path, rs, plot):
+    """Noise figure (dB) at every point of the plot, as (frequency, value) pairs."""
+    return [(float(value), analyse(path, rs, value, plot).nf_db) for value in np.real(plot["frequency"])]
+
+
+def band_maximum(path, rs, low, high, plot=None, curve=None):
     """Highest noise figure (dB) over the points from low to high, which the file must span."""
     if plot is None:
         plot = read_noise_plot(path)
@@ -208,10 +213,10 @@ def band_maximum(path, rs, low, high, plot=None):
             f"{path}: noise points run from {frequencies[0] / 1e9:g} to {frequencies[-1] / 1e9:g} GHz "
             f"and do not span {low / 1e9:g} to {high / 1e9:g} GHz"
         )
-    inside = [value for value in frequencies if low * (1 - 1e-6) <= value <= high * (1 + 1e-6)]
-    figures = [analyse(path, rs, value, plot) for value in inside]
-    worst = max(figures, key=lambda result: result.nf_db)
-    return worst.nf_db, worst.frequency
+    if curve is None:
+        curve = band_curve(path, rs, plot)
+    inside = [(value, frequency) for frequency, value in curve if low * (1 - 1e-6) <= frequency <= high * (1 + 1e-6)]
+    return max(inside)
 
 
 def check_budget(result, path):
@@ -279,11 +284,10 @@ def main(argv=None):
     # Add the band maximum when the file holds a sweep
     band = []
     if plot.points > 1:
-        worst, where = band_maximum(arguments.file, arguments.rs, *BAND_HZ, plot=plot)
+        band = band_curve(arguments.file, arguments.rs, plot)
+        worst, where = band_maximum(arguments.file, arguments.rs, *BAND_HZ, plot=plot, curve=band)
         progress(TOOL, f"highest noise figure {worst:.3f} dB at {where / 1e9:g} GHz")
         figures["nf_max_db"] = worst
-        frequencies = np.real(plot["frequency"])
-        band = [(value, analyse(arguments.file, arguments.rs, value, plot).nf_db) for value in frequencies]
 
     if arguments.table:
         write_table(result, totals, arguments.table, arguments.file, band)
