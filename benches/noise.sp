@@ -3,11 +3,12 @@ elavo noise figure
 .include ../cells/lna.sp
 
 .param ibias1=0.375m ibias2=0.5m
+.param lsupply=0.5n lpin=5p lshared=1p
 
 * feed the supply and the references
 vsup sup 0 dc {vdd}
 rfeed sup feed 0.5
-lfeed feed vcc 0.5n
+lfeed feed vcc {lsupply}
 iref1 sup ibias1 dc {ibias1}
 iref2 sup ibias2 dc {ibias2}
 
@@ -18,7 +19,13 @@ vin emf 0 dc 0 ac 1
 rsource emf rfin 50 noisy=0
 rload rfout 0 50 noisy=0
 
-xdut rfin rfout ibias1 ibias2 vcc 0 lna
+* return each ground pin on its own, then through one shared path
+lvss1 vss1 gjoin {lpin}
+lvss2 vss2 gjoin {lpin}
+lvsub vsub gjoin {lpin}
+lshare gjoin 0 {lshared}
+
+xdut rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub lna
 
 .control
 set num_threads=1

@@ -3,6 +3,7 @@ elavo input compression
 .include ../cells/lna.sp
 
 .param ibias1=0.375m ibias2=0.5m
+.param lsupply=0.5n lpin=5p lshared=1p
 
 * Step the available power by 1 dB every 15 periods, from -36 dBm up.
 * Each step starts at a zero crossing, so the tone has no jump.
@@ -12,7 +13,7 @@ elavo input compression
 * feed the supply and the references
 vsup sup 0 dc {vdd}
 rfeed sup feed 0.5
-lfeed feed vcc 0.5n
+lfeed feed vcc {lsupply}
 iref1 sup ibias1 dc {ibias1}
 iref2 sup ibias2 dc {ibias2}
 
@@ -21,7 +22,13 @@ bemf emf 0 v={vstart*pwr(10, floor(time/tstep)/20)*sin(6.283185307*fin*time)}
 rsource emf rfin 50
 rload rfout 0 50
 
-xdut rfin rfout ibias1 ibias2 vcc 0 lna
+* return each ground pin on its own, then through one shared path
+lvss1 vss1 gjoin {lpin}
+lvss2 vss2 gjoin {lpin}
+lvsub vsub gjoin {lpin}
+lshare gjoin 0 {lshared}
+
+xdut rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub lna
 
 .tran 0.25p {steps*tstep} 0 0.25p
 

@@ -3,11 +3,12 @@ elavo power-up and idle
 .include ../cells/lna.sp
 
 .param ibias1=0.375m ibias2=0.5m
+.param lsupply=0.5n lpin=5p lshared=1p
 
 * Ramp from 0.2 V, because npn13G2 self-heating stalls at zero current.
 vsup sup 0 pwl(0 0.2 1n {vdd})
 rfeed sup feed 0.5
-lfeed feed vcc 0.5n
+lfeed feed vcc {lsupply}
 iref1 sup ibias1 pwl(0 {ibias1/10} 1n {ibias1})
 iref2 sup ibias2 pwl(0 {ibias2/10} 1n {ibias2})
 
@@ -15,7 +16,13 @@ iref2 sup ibias2 pwl(0 {ibias2/10} 1n {ibias2})
 rsource rfin 0 50
 rload rfout 0 50
 
-xdut rfin rfout ibias1 ibias2 vcc 0 lna
+* return each ground pin on its own, then through one shared path
+lvss1 vss1 gjoin {lpin}
+lvss2 vss2 gjoin {lpin}
+lvsub vsub gjoin {lpin}
+lshare gjoin 0 {lshared}
+
+xdut rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub lna
 
 .save v(rfout) v(sup) i(vsup) i(l.xdut.xle1.l1) i(l.xdut.xle2.l1)
 + v(xdut.c2) v(xdut.e1) v(xdut.c4) v(xdut.e3) v(ibias1) v(ibias2)

@@ -1,27 +1,27 @@
 * Bias references
-.subckt lna_mirror ibias1 ibias2 b1 b3 gnd
+.subckt lna_mirror ibias1 ibias2 b1 b3 vss1 vss2 vsub
 
 * stage 1 reference
 * one emitter against the 8 of Q1, so it runs at 1/8 of the stage current and the same density
-xqr1 ibias1 br1 er1 gnd npn13G2 Nx=1
+xqr1 ibias1 br1 er1 vsub npn13G2 Nx=1
 * 24 kohm replica of 8 x RB1 gives the same base-current drop as Q1 sees
-xrrep1 ibias1 br1 gnd rppd w=0.5u l=46.43u b=0
+xrrep1 ibias1 br1 vsub rppd w=0.5u l=46.43u b=0
 * 10 ohm ballast is 8 x the 1.26 ohm DC resistance of the 50 pH Le1, so the coil does not pull Q1 low
-xrbal1 er1 gnd gnd rppd w=19.9u l=0.5u b=0
+xrbal1 er1 vss1 vsub rppd w=19.9u l=0.5u b=0
 * 3 kohm keeps the feed noise at the Q1 base small
-xrb1 ibias1 b1 gnd rppd w=0.5u l=5.57u b=0
+xrb1 ibias1 b1 vsub rppd w=0.5u l=5.57u b=0
 * 2 pF shorts the reference noise at the RF input
-xcd1 ibias1 gnd cap_cmim w=36.5u l=36.5u
+xcd1 ibias1 vss1 cap_cmim w=36.5u l=36.5u
 
 * stage 2 reference
 * one emitter against the 12 of Q3 at 0.5 mA an emitter
-xqr2 ibias2 br2 er2 gnd npn13G2 Nx=1
+xqr2 ibias2 br2 er2 vsub npn13G2 Nx=1
 * 36 kohm replica of 12 x RB3
-xrrep2 ibias2 br2 gnd rppd w=0.5u l=69.79u b=0
+xrrep2 ibias2 br2 vsub rppd w=0.5u l=69.79u b=0
 * 4.5 ohm ballast is 12 x the 0.38 ohm DC resistance of the 15 pH Le2
-xrbal2 er2 gnd gnd rppd w=44.2u l=0.5u b=0
+xrbal2 er2 vss2 vsub rppd w=44.2u l=0.5u b=0
 * 3 kohm keeps the feed noise at the Q3 base small
-xrb3 ibias2 b3 gnd rppd w=0.5u l=5.57u b=0
+xrb3 ibias2 b3 vsub rppd w=0.5u l=5.57u b=0
 * 2 pF shorts the reference noise at the stage 2 input
-xcd2 ibias2 gnd cap_cmim w=36.5u l=36.5u
+xcd2 ibias2 vss2 cap_cmim w=36.5u l=36.5u
 .ends lna_mirror

@@ -1,27 +1,27 @@
 * Bias and supply network
-.subckt lna_supply vcc vc1 vc2 vcas1 vcas2 gnd
+.subckt lna_supply vcc vc1 vc2 vcas1 vcas2 vss1 vss2 vsub
 
 * cascode base divider
 * the 0.89 tap holds every static Vce at or below 1.5 V up to 2.1 V, with 10 kohm in all
-xrtop vcc tap gnd rppd w=1u l=3.6u
-xrbot tap gnd gnd rppd w=1u l=34u
+xrtop vcc tap vsub rppd w=1u l=3.6u
+xrbot tap vss1 vsub rppd w=1u l=34u
 
 * cascode base feeds
 * about 1 kohm each isolates the two cascode bases, whose own 2 pF caps sit in the stages
-xrcas1 tap vcas1 gnd rppd w=1u l=3.6u
-xrcas2 tap vcas2 gnd rppd w=1u l=3.6u
+xrcas1 tap vcas1 vsub rppd w=1u l=3.6u
+xrcas2 tap vcas2 vsub rppd w=1u l=3.6u
 
 * stage collector feeds
 * 5 ohm separates the coil returns and drops 30 mV at 6 mA
-xrvc1 vcc vc1 gnd rppd w=40u l=0.5u
-xrvc2 vcc vc2 gnd rppd w=40u l=0.5u
+xrvc1 vcc vc1 vsub rppd w=40u l=0.5u
+xrvc2 vcc vc2 vsub rppd w=40u l=0.5u
 * 5 pF undamped at each return keeps Lc1 and Lc2 at their full Q
-xcvc1 vc1 gnd cap_cmim w=58u l=58u
-xcvc2 vc2 gnd cap_cmim w=58u l=58u
+xcvc1 vc1 vss1 cap_cmim w=58u l=58u
+xcvc2 vc2 vss2 cap_cmim w=58u l=58u
 
 * damped bulk decoupling
 * 7 ohm in series with 10 pF damps the feed inductance resonance away from the coil returns
-xrbulk vcc bulk gnd rppd w=30u l=0.54u
-xcbulka bulk gnd cap_cmim w=58u l=58u
-xcbulkb bulk gnd cap_cmim w=58u l=58u
+xrbulk vcc bulk vsub rppd w=30u l=0.54u
+xcbulka bulk vss1 cap_cmim w=58u l=58u
+xcbulkb bulk vss1 cap_cmim w=58u l=58u
 .ends lna_supply
