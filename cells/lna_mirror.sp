@@ -11,7 +11,7 @@ xrbal1 er1 vss1 vsub rppd w=19.9u l=0.5u b=0
 * 3 kohm keeps the feed noise at the Q1 base small
 xrb1 ibias1 b1 vsub rppd w=0.5u l=5.57u b=0
 * 2 pF shorts the reference noise at the RF input
-xcd1 ibias1 vss1 cap_cmim w=36.5u l=36.5u
+xcd1 vss1 ibias1 cap_cmim w=36.5u l=36.5u
 
 * stage 2 reference
 * one emitter against the 12 of Q3 at 0.5 mA an emitter
@@ -23,5 +23,5 @@ xrbal2 er2 vss2 vsub rppd w=44.2u l=0.5u b=0
 * 3 kohm keeps the feed noise at the Q3 base small
 xrb3 ibias2 b3 vsub rppd w=0.5u l=5.57u b=0
 * 2 pF shorts the reference noise at the stage 2 input
-xcd2 ibias2 vss2 cap_cmim w=36.5u l=36.5u
+xcd2 vss2 ibias2 cap_cmim w=36.5u l=36.5u
 .ends lna_mirror

@@ -3,24 +3,18 @@
 
 * input coupling
 * 0.5 pF leaves 5 ohm in series at 60 GHz, which Lb1 absorbs; larger gives no NF gain
-xcin rfin in1 cap_cmim w=18.2u l=18.2u
+xcin in1 rfin cap_cmim w=18.2u l=18.2u
 
 * input device
 * two Nx = 4 at 0.375 mA an emitter gave the lowest NF with S11 met at typical and slow
-xq1a n1 b1 e1 vsub npn13G2 Nx=4
-xq1b n1 b1 e1 vsub npn13G2 Nx=4
+xq1a n1a b1 e1 vsub npn13G2 Nx=4
+xq1b n1b b1 e1 vsub npn13G2 Nx=4
 
 * cascode
 * matched to Q1, because smaller cascodes add up to 0.2 dB of NF through the n1 capacitance
-xq2a c2 vcas1 n1 vsub npn13G2 Nx=4
-xq2b c2 vcas1 n1 vsub npn13G2 Nx=4
+xq2a c2 vcas1 n1a vsub npn13G2 Nx=4
+xq2b c2 vcas1 n1b vsub npn13G2 Nx=4
 * 2 pF is placed directly at the cascode base to keep it an AC ground from 1 GHz up
-xccas vcas1 vss1 cap_cmim w=36.5u l=36.5u
+xccas vss1 vcas1 cap_cmim w=36.5u l=36.5u
 
-* wire loads
-* estimates until the core is extracted
-xwb1 b1 vsub cparasitic c=8f
-xwe1 e1 vsub cparasitic c=8f
-xwc2 c2 vsub cparasitic c=8f
-xwn1 n1 vsub cparasitic c=5f
 .ends lna_stage1

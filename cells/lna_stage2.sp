@@ -4,19 +4,19 @@
 
 * interstage coupling
 * 63 fF is the series arm of the interstage match with Lb2, so it is kept small on purpose
-xcc c2 in3 cap_cmim w={cc_side} l={cc_side}
+xcc in3 c2 cap_cmim w={cc_side} l={cc_side}
 
 * gain pair
 * 12 emitters at 0.5 mA each run at the density of the stage 2 reference
-xq3a n3 b3 e3 vsub npn13G2 Nx=6
-xq3b n3 b3 e3 vsub npn13G2 Nx=6
+xq3a n3a b3 e3 vsub npn13G2 Nx=6
+xq3b n3b b3 e3 vsub npn13G2 Nx=6
 
 * cascode
 * 8 emitters near the fT peak keep the c4 capacitance small for the output match
-xq4a c4 vcas2 n3 vsub npn13G2 Nx=4
-xq4b c4 vcas2 n3 vsub npn13G2 Nx=4
+xq4a c4 vcas2 n3a vsub npn13G2 Nx=4
+xq4b c4 vcas2 n3b vsub npn13G2 Nx=4
 * 2 pF at the base itself keeps the cascode grounded from 1 GHz up
-xcb4 vcas2 vss2 cap_cmim w=37u l=37u
+xcb4 vss2 vcas2 cap_cmim w=37u l=37u
 
 * output match
 * 45 fF series arm with Lc2 as the shunt arm transforms c4 to 50 ohm
@@ -24,10 +24,4 @@ xcout c4 rfout cap_cmim w={cout_side} l={cout_side}
 * about 215 ohm across Lc2 lowers the tank Q so S22 holds over 57 to 64 GHz
 xrq c4 vc2 vsub rppd w=2u l={rq_l}
 
-* wire loads
-* estimates until the core is extracted
-xwb3 b3 vsub cparasitic c=7f
-xwe3 e3 vsub cparasitic c=7f
-xwc4 c4 vsub cparasitic c=7f
-xwout rfout vsub cparasitic c=7f
 .ends lna_stage2

@@ -16,12 +16,12 @@ xrcas2 tap vcas2 vsub rppd w=1u l=3.6u
 xrvc1 vcc vc1 vsub rppd w=40u l=0.5u
 xrvc2 vcc vc2 vsub rppd w=40u l=0.5u
 * 5 pF undamped at each return keeps Lc1 and Lc2 at their full Q
-xcvc1 vc1 vss1 cap_cmim w=58u l=58u
-xcvc2 vc2 vss2 cap_cmim w=58u l=58u
+xcvc1 vss1 vc1 cap_cmim w=58u l=58u
+xcvc2 vss2 vc2 cap_cmim w=58u l=58u
 
 * damped bulk decoupling
 * 7 ohm in series with 10 pF damps the feed inductance resonance away from the coil returns
 xrbulk vcc bulk vsub rppd w=30u l=0.54u
-xcbulka bulk vss1 cap_cmim w=58u l=58u
-xcbulkb bulk vss1 cap_cmim w=58u l=58u
+xcbulka vss1 bulk cap_cmim w=58u l=58u
+xcbulkb vss1 bulk cap_cmim w=58u l=58u
 .ends lna_supply

@@ -1,0 +1,47 @@
+# Kit device cells for the core
+#
+# Run as: klayout -zz -rd out=build/layout/devices -r layout/devices.py
+# with KLAYOUT_PATH pointing at the kit's klayout folder. Each device is made
+# from the kit's PCell alone in its own layout and written to its own GDS,
+# because the kit's PCells are safest one at a time.
+
+import os
+
+import pya
+
+DEVICES = [
+    ("npn13G2_nx1", "npn13G2", {"Nx": 1}),
+    ("npn13G2_nx4", "npn13G2", {"Nx": 4}),
+    ("npn13G2_nx6", "npn13G2", {"Nx": 6}),
+    ("cmim_5p5", "cmim", {"w": "5.5u", "l": "5.5u"}),
+    ("cmim_6p5", "cmim", {"w": "6.5u", "l": "6.5u"}),
+    ("cmim_18p2", "cmim", {"w": "18.2u", "l": "18.2u"}),
+    ("cmim_36p5", "cmim", {"w": "36.5u", "l": "36.5u"}),
+    ("cmim_37", "cmim", {"w": "37u", "l": "37u"}),
+    ("cmim_58", "cmim", {"w": "58u", "l": "58u"}),
+    ("rppd_w0p5_l5p57", "rppd", {"w": "0.5u", "l": "5.57u", "b": 0}),
+    ("rppd_w0p5_l46p43", "rppd", {"w": "0.5u", "l": "46.43u", "b": 0}),
+    ("rppd_w0p5_l69p79", "rppd", {"w": "0.5u", "l": "69.79u", "b": 0}),
+    ("rppd_w19p9_l0p5", "rppd", {"w": "19.9u", "l": "0.5u", "b": 0}),
+    ("rppd_w44p2_l0p5", "rppd", {"w": "44.2u", "l": "0.5u", "b": 0}),
+    ("rppd_w2_l1p4", "rppd", {"w": "2u", "l": "1.4u", "b": 0}),
+    ("rppd_w1_l3p6", "rppd", {"w": "1u", "l": "3.6u", "b": 0}),
+    ("rppd_w1_l34", "rppd", {"w": "1u", "l": "34u", "b": 0}),
+    ("rppd_w40_l0p5", "rppd", {"w": "40u", "l": "0.5u", "b": 0}),
+    ("rppd_w30_l0p54", "rppd", {"w": "30u", "l": "0.54u", "b": 0}),
+]
+
+folder = globals().get("out", "build/layout/devices")
+os.makedirs(folder, exist_ok=True)
+
+for name, pcell, parameters in DEVICES:
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    device = layout.create_cell(pcell, "SG13_dev", parameters)
+    if device is None:
+        raise SystemExit(f"the kit has no PCell {pcell}")
+    top = layout.create_cell(name)
+    top.insert(pya.DCellInstArray(device.cell_index(), pya.DTrans()))
+    top.flatten(True)
+    layout.write(os.path.join(folder, f"{name}.gds"))
+    print(f"wrote {name} {top.dbbox()}")
