@@ -24,4 +24,10 @@ xcvc2 vc2 vss2 cap_cmim w=58u l=58u
 xrbulk vcc bulk vsub rppd w=30u l=0.54u
 xcbulka bulk vss1 cap_cmim w=58u l=58u
 xcbulkb bulk vss1 cap_cmim w=58u l=58u
+
+* substrate decoupling
+* Return the substrate's RF current to vss1 through 5 pF. Without it the
+* wire loads of c4 and rfout drive vsub through its own pin feed into the
+* b1 and e1 wire loads, and K fell to 0.12 at fast with 10 pH on each pin.
+xcsub vsub vss1 cap_cmim w=58u l=58u
 .ends lna_supply
