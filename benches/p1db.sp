@@ -5,9 +5,11 @@ elavo input compression
 .param ibias1=0.375m ibias2=0.5m
 .param lsupply=0.5n lpin=5p lshared=1p
 
-* Step the available power by 1 dB every 15 periods, from -36 dBm up.
-* Each step starts at a zero crossing, so the tone has no jump.
-.param fin=60g steps=29 pstart=-36 tstep={15/fin}
+* Step the available power by 1 dB every 60 periods (1 ns), from -36 dBm up.
+* The base and cascode feeds settle in nanoseconds, and 120 periods moved the
+* figure by only 0.02 dB. Each step starts at a zero crossing, so the tone
+* has no jump.
+.param fin=60g steps=29 pstart=-36 tstep={60/fin}
 .param vstart={sqrt(8*50*1e-3*pwr(10, pstart/10))}
 
 * feed the supply and the references
