@@ -148,6 +148,169 @@ Collector shot noise of Q1 and of the cascode Q2 leads. Q2's share (0.12 at
 typical) comes through the n1 capacitance, which is why Q2 was not made
 smaller. The 3 kohm feed RB1 is the largest bias term at 0.027.
 
+Ground and returns
+------------------
+
+The IP has three ground pins, and no net inside it is named ``gnd``:
+
+=======  ==============================================================
+pin      carries
+=======  ==============================================================
+vss1     stage 1's RF returns (Le1, Q2's base cap, vc1's cap), reference
+         1, the divider, the bulk decoupling and the substrate decoupling
+vss2     stage 2's RF returns (Le2, Q4's base cap, vc2's cap) and
+         reference 2
+vsub     every substrate terminal (npn13G2, rppd body) and the estimated
+         wire loads
+=======  ==============================================================
+
+Every bench feeds each pin through 5 pH of its own and joins the three at a
+node that meets the ground of the ports and sources through 1 pH. The
+integration allowance that the design must also hold is 10 pH on each pin
+with 2 pH shared. You can run any bench there with
+``signoff sim signoff/elavo.toml sp --corner fast --samples 0 --at lpin=10p --at lshared=2p``.
+
+Substrate decoupling
+~~~~~~~~~~~~~~~~~~~~
+
+A 5 pF cap_cmim (``xcsub`` in the supply block) ties vsub to vss1. Without
+it the split held every row with 5 pH on each pin, but at 10 pH and 2 pH
+shared K fell to 0.12 at fast, with S11 at -8.9 dB and S22 at -4.8 dB
+(schematic, ``signoff sim signoff/elavo.toml sp --corner fast --samples 0 --at lpin=10p --at lshared=2p``).
+S22 was missed at every corner there, from -6.1 dB (typical) to -4.4 dB
+(slow_cold).
+
+Feeding one pin at a time at fast, without the cap, shows where the coupling
+is (schematic, a temporary copy of the sp deck with one inductance per pin,
+the others at 0.001 pH):
+
+=====================================  =======  ==========
+feed                                   K        S22 (dB)
+=====================================  =======  ==========
+10 pH on vss1 alone                    4.27     -12.1
+10 pH on vss2 alone                    68.1     -9.4
+10 pH on vsub alone                    0.69     -9.2
+2 pH shared alone                      1.50     -6.8
+10 pH on vss1 and vss2, 2 pH shared    1.00     -10.6
+=====================================  =======  ==========
+
+The substrate pin alone breaks stability. The wire loads and the
+collector-substrate capacitance of c4 and rfout drive vsub, whose only
+return is its own pin feed, and the wire loads of b1, e1 and c2 carry that
+voltage into stage 1. Moving any single return to an ideal ground did not
+reach K of 1. The decoupling cap gives the substrate current a return beside
+the input, and vss1 was chosen over vss2 because it keeps more gain at slow:
+
+=========================  ============  ============  =================
+cap from vsub to           K fast,       S21 lowest    S22 worst,
+                           10 pH         slow, 10 pH   slow_cold, 5 pH
+=========================  ============  ============  =================
+vss1 (chosen)              1.71          14.0 dB       -14.8 dB
+vss2                       1.90          12.9 dB       -11.6 dB
+=========================  ============  ============  =================
+
+The cap costs 0.8 dB of gain at typical (S21 at 60 GHz from 22.05 to
+21.21 dB), because part of the gain came from the substrate coupling.
+
+Moving vc1's cap to vss2, so that the interstage tank closes on stage 2's
+pin, was tried first and made stability worse: K of 0.24 at fast with 5 pH
+on each pin and -1.35 with 10 pH, because stage 1's whole signal current
+then crosses from vss1 to vss2.
+
+Planted fault
+~~~~~~~~~~~~~
+
+``tests/faults/vc2_cap_on_vss1.patch`` returns vc2's decoupling cap to vss1,
+a slip that a designer can make in the supply block. With the normal bench
+feeds K falls to 0.69 at fast, and S22 rises above -8 dB at typical,
+slow_cold and fast, so the fault is aimed at k_min. Other return slips were
+run at the four corners with the normal feeds (schematic, sp bench):
+
+=========================  ==============================================
+slip                       effect
+=========================  ==============================================
+vc2's cap on vss1          K 0.69 at fast, S22 up to -4.4 dB, caught
+vc2's cap on vsub          K 0.31 to 1.12, S22 up to -2.5 dB, caught
+Q4's base cap on vss1      lowest S21 4.6 dB at slow, caught
+Le2 on vss1                every row met, not caught
+Q4's base cap on vsub      every row met, not caught
+=========================  ==============================================
+
+Input compression
+-----------------
+
+The p1db bench steps the available power by 1 dB from -36 dBm. Each step
+must outlast the settling of the base feeds (RB1, RB3) and the cascode base
+feeds (1 kohm with 2 pF), which take nanoseconds. The figure was read at
+typical with the step doubled until a doubling moved it by less than
+0.05 dB (schematic, ``signoff sim signoff/elavo.toml p1db --corner typical --samples 0``
+on a temporary copy with ``tstep`` and ``--step-s`` changed together):
+
+=================  ==========  =============  ==========
+periods a step     step (ns)   IP1dB (dBm)    time (s)
+=================  ==========  =============  ==========
+15                 0.25        -17.95         14
+30                 0.5         -18.08         21
+60                 1           -18.27         42
+120                2           -18.29         89
+=================  ==========  =============  ==========
+
+The bench uses 60 periods (1 ns) a step. Short steps read up to 0.32 dB too
+high. The settled figure is -18.27 dBm with 21.18 dB of small-signal gain,
+3.7 dB inside the specification's limit. Before the substrate decoupling the
+settled figure was -20.36 dBm at 22.01 dB, so the cap gained 2.1 dB of
+compression for 0.8 dB of gain.
+
+A separate divider tap at about 0.80 vcc for vcas2, which raises the highest static
+Vce to 1.29 V at fast, gave -18.26 dBm and was not taken. Stage 2's cascode
+headroom no longer sets the compression point.
+
+Results after the ground split
+------------------------------
+
+Every row with the normal bench feeds, from
+``signoff sim signoff/elavo.toml BENCH --corner CORNER --samples 0`` (schematic):
+
+==================  =======  =======  =========  =======
+figure              typical  slow     slow_cold  fast
+==================  =======  =======  =========  =======
+S21 at 60 GHz (dB)  21.21    16.66    19.88      24.54
+S21 lowest (dB)     19.73    14.69    18.12      23.79
+S11 worst (dB)      -19.32   -19.36   -20.15     -14.33
+S22 worst (dB)      -17.56   -13.62   -14.79     -15.46
+K lowest            4.88     7.72     4.91       3.17
+delta highest       0.968    0.962    0.968      0.969
+NF 60 GHz (dB)      2.94     4.43     2.98       1.97
+NF highest (dB)     3.08     4.76     3.16       2.02
+power (mW)          20.10    18.54    18.85      21.61
+stage 1 (mA)        3.01     2.95     2.98       3.06
+stage 2 (mA)        5.97     5.79     5.90       6.13
+Vce highest (V)     1.04     1.02     1.08       1.06
+idle output (nV)    0.78     0.76     1.17       1.26
+==================  =======  =======  =========  =======
+
+The input compression point at typical is -18.27 dBm
+(``signoff sim signoff/elavo.toml p1db --corner typical --samples 0``). Ten
+fixed-seed mismatch samples at typical give a lowest in-band S21 from 19.25
+to 20.02 dB (``signoff sim signoff/elavo.toml sp --corner typical --samples 10``).
+
+With 10 pH on each pin and 2 pH shared (the same commands with
+``--at lpin=10p --at lshared=2p``, schematic):
+
+==================  =======  =======  =========  =======
+figure              typical  slow     slow_cold  fast
+==================  =======  =======  =========  =======
+S21 at 60 GHz (dB)  19.67    15.51    18.59      22.69
+S21 lowest (dB)     18.84    14.03    17.39      22.47
+S11 worst (dB)      -16.89   -18.23   -18.20     -12.08
+S22 worst (dB)      -14.64   -15.38   -17.54     -11.07
+K lowest            2.63     3.85     2.75       1.71
+delta highest       0.967    0.962    0.968      0.969
+power (mW)          20.10    18.54    18.85      21.61
+Vce highest (V)     1.04     1.02     1.08       1.06
+idle output (nV)    0.78     0.76     1.17       1.26
+==================  =======  =======  =========  =======
+
 Design failures
 ---------------
 
@@ -188,6 +351,20 @@ Each entry gives what went wrong, its cause and the fix.
 #. **rppd warns of its voltage limit at slow during the operating-point
    search.** The warnings were not traced to a device. The currents and
    Vce that the power bench prints at slow are in line with typical.
+#. **The substrate pin coupled the output back into stage 1.** With 10 pH
+   on each ground pin and 2 pH shared, K fell to 0.12 at fast and S22 was
+   missed at every corner. Cause: the wire loads and collector-substrate
+   capacitance of c4 and rfout return only through the vsub pin feed, and
+   the wire loads of b1, e1 and c2 pick up the resulting voltage. Fix: a
+   5 pF cap_cmim from vsub to vss1, which holds K at 1.71 or more there.
+#. **Closing the interstage tank on vss2 made stability worse.** vc1's cap
+   on vss2 gave K of 0.24 at fast even with 5 pH on each pin. Cause: stage
+   1's whole signal current then crosses from vss1 to vss2. Fix: vc1's cap
+   stays on vss1.
+#. **Compression steps of 15 periods read high.** They gave -17.95 dBm
+   where settled steps give -18.27 dBm. Cause: the base and cascode base
+   feeds settle in nanoseconds. Fix: 60 periods a step, which a doubling
+   moves by 0.02 dB.
 
 Open points
 -----------
