@@ -261,9 +261,9 @@ high. The settled figure is -18.27 dBm with 21.18 dB of small-signal gain,
 settled figure was -20.36 dBm at 22.01 dB, so the cap gained 2.1 dB of
 compression for 0.8 dB of gain.
 
-A separate divider tap at about 0.80 vcc for vcas2, which raises the highest static
-Vce to 1.29 V at fast, gave -18.26 dBm and was not taken. Stage 2's cascode
-headroom no longer sets the compression point.
+A separate divider tap at about 0.80 vcc for vcas2, which raises the highest
+static Vce to 1.29 V at fast, gave -18.26 dBm and was not taken. Stage 2's
+cascode headroom no longer sets the compression point.
 
 Results after the ground split
 ------------------------------
