@@ -1,0 +1,212 @@
+"""Strap resistance and inductance"""
+
+import argparse
+import math
+import os
+import re
+from collections import namedtuple
+
+from elavo import MeasurementError
+from elavo.cli import print_figures, progress, run
+
+TOOL = "elavo.straps"
+HEADER = ("strap", "layer", "width_um", "length_um", "vias")
+REQUIRED = ("b1", "e1", "b3", "e3", "vcas1", "vcas2")
+REFERENCE_C = 27.0
+
+Metal = namedtuple("Metal", "sheet_ohm tc1_per_k thickness_um")
+Via = namedtuple("Via", "ohm lower upper")
+Segment = namedtuple("Segment", "strap layer width_um length_um vias line")
+
+# Metal stack of the SG13G2 Process Specification (Rev. 1.2): typical sheet
+# resistance from section 2.13 (RSMET1 to RSMET5, RSTM1, RSTM2), first-order
+# temperature coefficient from section 2.13 (TC1RSMET1 to TC1RSTM2) and layer
+# thickness from section 2.16 (TMET1 to TMET5, TTM1, TTM2)
+METALS = {
+    "Metal1": Metal(0.110, 3400e-6, 0.42),
+    "Metal2": Metal(0.088, 3500e-6, 0.49),
+    "Metal3": Metal(0.088, 3500e-6, 0.49),
+    "Metal4": Metal(0.088, 3500e-6, 0.49),
+    "Metal5": Metal(0.088, 3500e-6, 0.49),
+    "TopMetal1": Metal(0.018, 3700e-6, 2.0),
+    "TopMetal2": Metal(0.011, 3800e-6, 3.0),
+}
+
+# Typical resistance of one cut, from section 2.14 of the same specification
+# (RCM1NSD, RVIA1 to RVIA4, RTV1, RTV2). Cont takes the value on Activ, which
+# is higher than the one on GatPoly.
+VIAS = {
+    "Cont": Via(17.0, None, "Metal1"),
+    "Via1": Via(9.0, "Metal1", "Metal2"),
+    "Via2": Via(9.0, "Metal2", "Metal3"),
+    "Via3": Via(9.0, "Metal3", "Metal4"),
+    "Via4": Via(9.0, "Metal4", "Metal5"),
+    "TopVia1": Via(2.2, "Metal5", "TopMetal1"),
+    "TopVia2": Via(1.1, "TopMetal1", "TopMetal2"),
+}
+
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
+
+
+def _number(text, what, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"{where}: {what} '{text}' is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise MeasurementError(f"{where}: {what} must be positive, not {text}")
+    return value
+
+
+def _parse_vias(text, layer, where):
+    if text == "-":
+        return ()
+    vias = []
+    for item in text.split(","):
+        name, colon, count = item.strip().partition(":")
+        if not colon:
+            raise MeasurementError(f"{where}: via entry '{item}' is not LAYER:COUNT")
+        if name not in VIAS:
+            raise MeasurementError(f"{where}: unknown via layer '{name}' (known: {', '.join(VIAS)})")
+        if not count.isdigit() or int(count) == 0:
+            raise MeasurementError(f"{where}: via count '{count}' of {name} is not a positive integer")
+        vias.append((name, int(count)))
+
+    # Check that the arrays form one stack that touches the segment
+    reached = {layer}
+    pending = [name for name, _ in vias]
+    while pending:
+        joined = [name for name in pending if {VIAS[name].lower, VIAS[name].upper} & reached]
+        if not joined:
+            raise MeasurementError(f"{where}: vias {', '.join(pending)} do not connect to {layer}")
+        for name in joined:
+            pending.remove(name)
+            reached |= {VIAS[name].lower, VIAS[name].upper}
+    return tuple(vias)
+
+
+def read_table(path):
+    """Return the segments of a strap table in file order."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            lines = handle.read().splitlines()
+    except UnicodeDecodeError as error:
+        raise MeasurementError(f"{path}: not a text table ({error.reason})") from None
+
+    # Check the header
+    if not lines or tuple(lines[0].split("\t")) != HEADER:
+        raise MeasurementError(f"{path}:1: header must be {' '.join(HEADER)}, separated by tabs")
+
+    # Parse the rows
+    segments = []
+    for number, text in enumerate(lines[1:], start=2):
+        if not text.strip():
+            continue
+        where = f"{path}:{number}"
+        fields = text.split("\t")
+        if len(fields) != len(HEADER):
+            raise MeasurementError(f"{where}: {len(fields)} tab-separated fields, expected {len(HEADER)}")
+        strap, layer, width, length, vias = (field.strip() for field in fields)
+        if not NAME.match(strap):
+            raise MeasurementError(f"{where}: strap name '{strap}' is not a plain identifier")
+        if layer not in METALS:
+            raise MeasurementError(f"{where}: unknown layer '{layer}' (known: {', '.join(METALS)})")
+        segments.append(
+            Segment(
+                strap,
+                layer,
+                _number(width, "width", where),
+                _number(length, "length", where),
+                _parse_vias(vias, layer, where),
+                number,
+            )
+        )
+    if not segments:
+        raise MeasurementError(f"{path}: no strap rows")
+    return segments
+
+
+def scale(tc1, temperature_c):
+    factor = 1.0 + tc1 * (temperature_c - REFERENCE_C)
+    if factor <= 0:
+        raise MeasurementError(f"temperature {temperature_c:g} C is outside the range of a linear coefficient")
+    return factor
+
+
+def segment_resistance(segment, temperature_c=REFERENCE_C):
+    metal = METALS[segment.layer]
+    squares = segment.length_um / segment.width_um
+    ohm = metal.sheet_ohm * squares * scale(metal.tc1_per_k, temperature_c)
+
+    # Scale each via with the metal above it
+    # The specification gives no temperature coefficient for contacts and
+    # vias. Taking the metal's keeps the hot corners from reading low.
+    for name, count in segment.vias:
+        via = VIAS[name]
+        ohm += via.ohm / count * scale(METALS[via.upper].tc1_per_k, temperature_c)
+    return ohm
+
+
+def bar_inductance(length_um, width_um, thickness_um):
+    """Partial self-inductance in henry of a rectangular bar (Rosa, Grover)."""
+    length = length_um * 1e-6
+    girth = (width_um + thickness_um) * 1e-6
+    return 2e-7 * length * (math.log(2 * length / girth) + 0.5 + 0.2235 * girth / length)
+
+
+def segment_inductance(segment):
+    return bar_inductance(segment.length_um, segment.width_um, METALS[segment.layer].thickness_um)
+
+
+def strap_totals(segments, temperature_c=REFERENCE_C):
+    """Return {strap: (ohm, henry)} summed along each strap, required straps first."""
+    totals = {}
+    for segment in segments:
+        ohm, henry = totals.get(segment.strap, (0.0, 0.0))
+        totals[segment.strap] = (ohm + segment_resistance(segment, temperature_c), henry + segment_inductance(segment))
+    missing = [name for name in REQUIRED if name not in totals]
+    if missing:
+        raise MeasurementError(f"no rows for strap {', '.join(missing)}")
+    order = list(REQUIRED) + [name for name in totals if name not in REQUIRED]
+    return {name: totals[name] for name in order}
+
+
+def temperature_from_environment():
+    text = os.environ.get("SIGNOFF_TEMP", "").strip()
+    if not text:
+        return REFERENCE_C
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_TEMP '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise MeasurementError(f"SIGNOFF_TEMP '{text}' is not a finite number")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python -m elavo.straps", description="Series R and L of the drawn straps from their widths, lengths and vias"
+    )
+    parser.add_argument("table", help="tab-separated strap table written by the layout script")
+    arguments = parser.parse_args(argv)
+
+    # Read the table
+    temperature = temperature_from_environment()
+    progress(TOOL, f"reading {arguments.table}")
+    segments = read_table(arguments.table)
+    progress(TOOL, f"{len(segments)} segments, resistance at {temperature:g} C")
+
+    # Sum each strap
+    totals = strap_totals(segments, temperature)
+    figures = {}
+    for name, (ohm, henry) in totals.items():
+        count = sum(1 for segment in segments if segment.strap == name)
+        progress(TOOL, f"{name}: {ohm:.4g} ohm, {henry * 1e12:.4g} pH over {count} segment{'' if count == 1 else 's'}")
+        figures[f"strap_{name}_ohm"] = ohm
+        figures[f"strap_{name}_ph"] = henry * 1e12
+    print_figures(figures)
+
+
+if __name__ == "__main__":
+    run(TOOL, main)
