@@ -1,0 +1,28 @@
+"""Coil model with a series strap"""
+
+import math
+
+import pytest
+
+from conftest import deck_text, run_ngspice
+
+OMEGA = 2 * math.pi * 60e9
+
+
+def read_values(path):
+    return {name: float(value) for name, value in (line.split(" = ") for line in path.read_text().splitlines())}
+
+
+def test_strap_adds_its_own_r_and_l(tmp_path):
+    values = read_values(run_ngspice(deck_text("coil_strap.sp"), tmp_path, "coil.txt"))
+
+    # Check the bare coil at Q = 15
+    own = OMEGA * 50e-12 / 15
+    assert values["dc1"] == pytest.approx(own, rel=1e-4)
+    assert values["re1"] == pytest.approx(own, rel=1e-4)
+    assert values["im1"] == pytest.approx(OMEGA * 50e-12, rel=1e-4)
+
+    # Check that 5 pH and 0.5 ohm add in series
+    assert values["dc2"] == pytest.approx(own + 0.5, rel=1e-4)
+    assert values["re2"] == pytest.approx(own + 0.5, rel=1e-4)
+    assert values["im2"] == pytest.approx(OMEGA * 55e-12, rel=1e-4)
