@@ -18,32 +18,39 @@ Metal = namedtuple("Metal", "sheet_ohm tc1_per_k thickness_um")
 Via = namedtuple("Via", "ohm lower upper")
 Segment = namedtuple("Segment", "strap layer width_um length_um vias line")
 
-# Metal stack of the SG13G2 Process Specification (Rev. 1.2): typical sheet
+# Resistance corners as the kit names them, each an index into the
+# (minimum, target, maximum) columns of the process specification
+CORNERS = {"bcs": 0, "typ": 1, "wcs": 2}
+
+# Metal stack of the SG13G2 Process Specification (Rev. 1.2): sheet
 # resistance from section 2.13 (RSMET1 to RSMET5, RSTM1, RSTM2), first-order
 # temperature coefficient from section 2.13 (TC1RSMET1 to TC1RSTM2) and layer
 # thickness from section 2.16 (TMET1 to TMET5, TTM1, TTM2)
 METALS = {
-    "Metal1": Metal(0.110, 3400e-6, 0.42),
-    "Metal2": Metal(0.088, 3500e-6, 0.49),
-    "Metal3": Metal(0.088, 3500e-6, 0.49),
-    "Metal4": Metal(0.088, 3500e-6, 0.49),
-    "Metal5": Metal(0.088, 3500e-6, 0.49),
-    "TopMetal1": Metal(0.018, 3700e-6, 2.0),
-    "TopMetal2": Metal(0.011, 3800e-6, 3.0),
+    "Metal1": Metal((0.085, 0.110, 0.135), 3400e-6, 0.42),
+    "Metal2": Metal((0.073, 0.088, 0.103), 3500e-6, 0.49),
+    "Metal3": Metal((0.073, 0.088, 0.103), 3500e-6, 0.49),
+    "Metal4": Metal((0.073, 0.088, 0.103), 3500e-6, 0.49),
+    "Metal5": Metal((0.073, 0.088, 0.103), 3500e-6, 0.49),
+    "TopMetal1": Metal((0.015, 0.018, 0.021), 3700e-6, 2.0),
+    "TopMetal2": Metal((0.0075, 0.011, 0.0145), 3800e-6, 3.0),
 }
 
-# Typical resistance of one cut, from section 2.14 of the same specification
+# Resistance of one cut, from section 2.14 of the same specification
 # (RCM1NSD, RVIA1 to RVIA4, RTV1, RTV2). Cont takes the value on Activ, which
 # is higher than the one on GatPoly.
 VIAS = {
-    "Cont": Via(17.0, None, "Metal1"),
-    "Via1": Via(9.0, "Metal1", "Metal2"),
-    "Via2": Via(9.0, "Metal2", "Metal3"),
-    "Via3": Via(9.0, "Metal3", "Metal4"),
-    "Via4": Via(9.0, "Metal4", "Metal5"),
-    "TopVia1": Via(2.2, "Metal5", "TopMetal1"),
-    "TopVia2": Via(1.1, "TopMetal1", "TopMetal2"),
+    "Cont": Via((8.0, 17.0, 22.0), None, "Metal1"),
+    "Via1": Via((5.0, 9.0, 20.0), "Metal1", "Metal2"),
+    "Via2": Via((5.0, 9.0, 20.0), "Metal2", "Metal3"),
+    "Via3": Via((5.0, 9.0, 20.0), "Metal3", "Metal4"),
+    "Via4": Via((5.0, 9.0, 20.0), "Metal4", "Metal5"),
+    "TopVia1": Via((1.0, 2.2, 4.0), "Metal5", "TopMetal1"),
+    "TopVia2": Via((0.5, 1.1, 2.2), "TopMetal1", "TopMetal2"),
 }
+
+# Pins of the core whose straps the table may name
+PINS = ("b1", "e1", "b3", "e3", "vss1", "vss2", "vsub")
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 
@@ -133,17 +140,18 @@ def scale(tc1, temperature_c):
     return factor
 
 
-def segment_resistance(segment, temperature_c=REFERENCE_C):
+def segment_resistance(segment, temperature_c=REFERENCE_C, corner="typ"):
+    column = CORNERS[corner]
     metal = METALS[segment.layer]
     squares = segment.length_um / segment.width_um
-    ohm = metal.sheet_ohm * squares * scale(metal.tc1_per_k, temperature_c)
+    ohm = metal.sheet_ohm[column] * squares * scale(metal.tc1_per_k, temperature_c)
 
     # Scale each via with the metal above it
     # The specification gives no temperature coefficient for contacts and
     # vias. Taking the metal's keeps the hot corners from reading low.
     for name, count in segment.vias:
         via = VIAS[name]
-        ohm += via.ohm / count * scale(METALS[via.upper].tc1_per_k, temperature_c)
+        ohm += via.ohm[column] / count * scale(METALS[via.upper].tc1_per_k, temperature_c)
     return ohm
 
 
@@ -158,12 +166,13 @@ def segment_inductance(segment):
     return bar_inductance(segment.length_um, segment.width_um, METALS[segment.layer].thickness_um)
 
 
-def strap_totals(segments, temperature_c=REFERENCE_C):
+def strap_totals(segments, temperature_c=REFERENCE_C, corner="typ"):
     """Return {strap: (ohm, henry)} summed along each strap, required straps first."""
     totals = {}
     for segment in segments:
         ohm, henry = totals.get(segment.strap, (0.0, 0.0))
-        totals[segment.strap] = (ohm + segment_resistance(segment, temperature_c), henry + segment_inductance(segment))
+        ohm += segment_resistance(segment, temperature_c, corner)
+        totals[segment.strap] = (ohm, henry + segment_inductance(segment))
     missing = [name for name in REQUIRED if name not in totals]
     if missing:
         raise MeasurementError(f"no rows for strap {', '.join(missing)}")
@@ -184,21 +193,61 @@ def temperature_from_environment():
     return value
 
 
+def corner_from_environment():
+    text = os.environ.get("SIGNOFF_RES", "").strip()
+    if not text:
+        return "typ"
+    if text not in CORNERS:
+        raise MeasurementError(f"SIGNOFF_RES '{text}' is not one of {', '.join(CORNERS)}")
+    return text
+
+
+def subcircuit_ports(path, cell):
+    """Return the ports of .subckt cell in a SPICE netlist."""
+    with open(path, encoding="utf-8", errors="replace") as handle:
+        text = handle.read()
+
+    # Join continuation lines
+    text = re.sub(r"\n\+", " ", text)
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            return [word.lower() for word in words[2:] if "=" not in word]
+    raise MeasurementError(f"{path}: no .subckt {cell}")
+
+
+def check_pins(segments, netlist, cell):
+    ports = subcircuit_ports(netlist, cell)
+    named = {segment.strap for segment in segments}
+    absent = [name for name in PINS if name in named and name not in ports]
+    if absent:
+        raise MeasurementError(f"{netlist}: {cell} has no port {', '.join(absent)}, which the table names")
+    return ports
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m elavo.straps", description="Series R and L of the drawn straps from their widths, lengths and vias"
     )
     parser.add_argument("table", help="tab-separated strap table written by the layout script")
+    parser.add_argument("--netlist", help="netlist whose cell must have the pins that the table names")
+    parser.add_argument("--cell", default="lna_core", help="cell of the netlist (default lna_core)")
     arguments = parser.parse_args(argv)
 
     # Read the table
     temperature = temperature_from_environment()
+    corner = corner_from_environment()
     progress(TOOL, f"reading {arguments.table}")
     segments = read_table(arguments.table)
-    progress(TOOL, f"{len(segments)} segments, resistance at {temperature:g} C")
+    progress(TOOL, f"{len(segments)} segments, {corner} metal and vias at {temperature:g} C")
+
+    # Check the pins against the netlist
+    if arguments.netlist:
+        ports = check_pins(segments, arguments.netlist, arguments.cell)
+        progress(TOOL, f"{arguments.cell} in {arguments.netlist} has ports {' '.join(ports)}")
 
     # Sum each strap
-    totals = strap_totals(segments, temperature)
+    totals = strap_totals(segments, temperature, corner)
     figures = {}
     for name, (ohm, henry) in totals.items():
         count = sum(1 for segment in segments if segment.strap == name)

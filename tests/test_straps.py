@@ -11,22 +11,27 @@ from elavo import MeasurementError
 from elavo.straps import METALS, VIAS, bar_inductance, read_table, strap_totals
 
 TABLE = CASES / "straps_bars.tsv"
-METAL1 = METALS["Metal1"].sheet_ohm
-VIA1 = VIAS["Via1"].ohm
+CORE = ROOT / "cells" / "lna_core.sp"
+METAL1 = METALS["Metal1"].sheet_ohm[1]
+VIA1 = VIAS["Via1"].ohm[1]
 
 
-def totals(temperature=27.0):
-    return strap_totals(read_table(TABLE), temperature)
+def totals(temperature=27.0, corner="typ"):
+    return strap_totals(read_table(TABLE), temperature, corner)
 
 
-def run_script(path, temperature=None):
+def run_script(path, temperature=None, corner=None, options=()):
     environment = dict(os.environ)
     environment.pop("SIGNOFF_TEMP", None)
+    environment.pop("SIGNOFF_RES", None)
     if temperature is not None:
         environment["SIGNOFF_TEMP"] = str(temperature)
+    if corner is not None:
+        environment["SIGNOFF_RES"] = corner
     print(f"running elavo.straps on {path}", file=sys.stderr)
     return subprocess.run(
-        [sys.executable, "-m", "elavo.straps", str(path)], cwd=ROOT, env=environment, capture_output=True, text=True
+        [sys.executable, "-m", "elavo.straps", str(path), *options],
+        cwd=ROOT, env=environment, capture_output=True, text=True,
     )
 
 
@@ -57,7 +62,7 @@ def test_via_arrays_divide_by_count():
 def test_segments_add_in_series():
     ohm, henry = totals()["vcas2"]
     metal2 = METALS["Metal2"]
-    assert ohm == pytest.approx(metal2.sheet_ohm * 6.5 / 2.0 + VIA1 / 8 + METAL1 * 2.0 / 1.2, rel=1e-12)
+    assert ohm == pytest.approx(metal2.sheet_ohm[1] * 6.5 / 2.0 + VIA1 / 8 + METAL1 * 2.0 / 1.2, rel=1e-12)
     parts = bar_inductance(6.5, 2.0, metal2.thickness_um) + bar_inductance(2.0, 1.2, METALS["Metal1"].thickness_um)
     assert henry == pytest.approx(parts, rel=1e-12)
 
@@ -77,6 +82,15 @@ def test_temperature_correction(temperature):
     assert (ohm > 10 * METAL1) == (temperature > 27.0)
 
 
+@pytest.mark.parametrize("corner, column", [("bcs", 0), ("wcs", 2)])
+def test_resistance_corners(corner, column):
+    result = totals(corner=corner)
+    metal1 = METALS["Metal1"].sheet_ohm[column]
+    assert result["b1"][0] == pytest.approx(10 * metal1, rel=1e-12)
+    assert result["e3"][0] == pytest.approx(10 * metal1 + VIAS["Via1"].ohm[column] / 4, rel=1e-12)
+    assert result["vcas1"][1] == totals()["vcas1"][1]
+
+
 def test_command_line_figures_and_temperature():
     nominal = run_script(TABLE)
     hot = run_script(TABLE, 85)
@@ -94,6 +108,33 @@ def test_command_line_figures_and_temperature():
     assert figures["strap_b1_ohm"] == pytest.approx(10 * METAL1, rel=1e-5)
     assert parse(hot)["strap_b1_ohm"] > figures["strap_b1_ohm"] > parse(cold)["strap_b1_ohm"]
     assert parse(hot)["strap_vcas1_ph"] == figures["strap_vcas1_ph"]
+
+    # Check the slow corner's metal
+    slow = run_script(TABLE, 85, "wcs")
+    assert slow.returncode == 0, slow.stderr
+    assert parse(slow)["strap_b1_ohm"] == pytest.approx(10 * 0.135 * (1 + 3400e-6 * 58), rel=1e-5)
+
+
+def test_pins_match_the_core():
+    completed = run_script(TABLE, options=["--netlist", str(CORE), "--cell", "lna_core"])
+    assert completed.returncode == 0, completed.stderr
+    assert "ports rfin in1 b1 e1" in completed.stderr
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [("b3 e3", "b3 e3x", "lna_core has no port e3"), (".subckt lna_core", ".subckt lna_top", "no .subckt lna_core")],
+    ids=["port", "cell"],
+)
+def test_pins_missing_from_netlist_fail(tmp_path, old, new, message):
+    text = CORE.read_text()
+    assert old in text
+    netlist = tmp_path / "core.sp"
+    netlist.write_text(text.replace(old, new))
+    completed = run_script(TABLE, options=["--netlist", str(netlist)])
+    assert completed.returncode != 0
+    assert completed.stdout == ""
+    assert message in completed.stderr
 
 
 @pytest.mark.parametrize(
@@ -141,3 +182,9 @@ def test_bad_temperature_fails():
     completed = run_script(TABLE, "hot")
     assert completed.returncode != 0
     assert "SIGNOFF_TEMP" in completed.stderr
+
+
+def test_unknown_resistance_corner_fails():
+    completed = run_script(TABLE, corner="high")
+    assert completed.returncode != 0
+    assert "SIGNOFF_RES 'high'" in completed.stderr
