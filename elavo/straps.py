@@ -12,6 +12,8 @@ from elavo.cli import print_figures, progress, run
 TOOL = "elavo.straps"
 HEADER = ("strap", "layer", "width_um", "length_um", "vias")
 REQUIRED = ("b1", "e1", "b3", "e3", "vcas1", "vcas2")
+
+# Coefficients count from 300 K (SG13G2 Process Specification, Attachment A, A.af)
 REFERENCE_C = 27.0
 
 Metal = namedtuple("Metal", "sheet_ohm tc1_per_k thickness_um")
@@ -19,7 +21,8 @@ Via = namedtuple("Via", "ohm lower upper")
 Segment = namedtuple("Segment", "strap layer width_um length_um vias line")
 
 # Resistance corners as the kit names them, each an index into the
-# (minimum, target, maximum) columns of the process specification
+# (minimum, target, maximum) columns of the process specification. The kit's
+# Magic extraction rules take the same maximum values at high resistance.
 CORNERS = {"bcs": 0, "typ": 1, "wcs": 2}
 
 # Metal stack of the SG13G2 Process Specification (Rev. 1.2): sheet
