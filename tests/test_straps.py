@@ -1,0 +1,190 @@
+"""Strap resistance and inductance"""
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+from conftest import CASES, ROOT
+from elavo import MeasurementError
+from elavo.straps import METALS, VIAS, bar_inductance, read_table, strap_totals
+
+TABLE = CASES / "straps_bars.tsv"
+CORE = ROOT / "cells" / "lna_core.sp"
+METAL1 = METALS["Metal1"].sheet_ohm[1]
+VIA1 = VIAS["Via1"].ohm[1]
+
+
+def totals(temperature=27.0, corner="typ"):
+    return strap_totals(read_table(TABLE), temperature, corner)
+
+
+def run_script(path, temperature=None, corner=None, options=()):
+    environment = dict(os.environ)
+    environment.pop("SIGNOFF_TEMP", None)
+    environment.pop("SIGNOFF_RES", None)
+    if temperature is not None:
+        environment["SIGNOFF_TEMP"] = str(temperature)
+    if corner is not None:
+        environment["SIGNOFF_RES"] = corner
+    print(f"running elavo.straps on {path}", file=sys.stderr)
+    return subprocess.run(
+        [sys.executable, "-m", "elavo.straps", str(path), *options],
+        cwd=ROOT, env=environment, capture_output=True, text=True,
+    )
+
+
+def edited(tmp_path, old, new):
+    text = TABLE.read_text()
+    assert old in text
+    path = tmp_path / "edited.tsv"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_ten_squares_of_metal1():
+    ohm, _ = totals()["b1"]
+    assert ohm == pytest.approx(10 * METAL1, rel=1e-12)
+
+
+def test_double_width_halves_resistance():
+    result = totals()
+    assert result["e1"][0] == pytest.approx(result["b1"][0] / 2, rel=1e-12)
+
+
+def test_via_arrays_divide_by_count():
+    result = totals()
+    assert result["b3"][0] - result["b1"][0] == pytest.approx(VIA1, rel=1e-12)
+    assert result["e3"][0] - result["b1"][0] == pytest.approx(VIA1 / 4, rel=1e-12)
+
+
+def test_segments_add_in_series():
+    ohm, henry = totals()["vcas2"]
+    metal2 = METALS["Metal2"]
+    assert ohm == pytest.approx(metal2.sheet_ohm[1] * 6.5 / 2.0 + VIA1 / 8 + METAL1 * 2.0 / 1.2, rel=1e-12)
+    parts = bar_inductance(6.5, 2.0, metal2.thickness_um) + bar_inductance(2.0, 1.2, METALS["Metal1"].thickness_um)
+    assert henry == pytest.approx(parts, rel=1e-12)
+
+
+def test_bar_inductance_by_hand():
+    # 2e-7 H/m * 100 um * (ln(200 / 1.42) + 0.5) = 109.0 pH for a 1 um by 0.42 um bar
+    _, henry = totals()["vcas1"]
+    assert METALS["Metal1"].thickness_um == pytest.approx(0.42)
+    assert henry * 1e12 == pytest.approx(109.0, rel=0.03)
+
+
+@pytest.mark.parametrize("temperature", [85.0, -20.0], ids=["hot", "cold"])
+def test_temperature_correction(temperature):
+    tc1 = METALS["Metal1"].tc1_per_k
+    ohm, _ = totals(temperature)["b1"]
+    assert ohm == pytest.approx(10 * METAL1 * (1 + tc1 * (temperature - 27.0)), rel=1e-12)
+    assert (ohm > 10 * METAL1) == (temperature > 27.0)
+
+
+@pytest.mark.parametrize("corner, column", [("bcs", 0), ("wcs", 2)])
+def test_resistance_corners(corner, column):
+    result = totals(corner=corner)
+    metal1 = METALS["Metal1"].sheet_ohm[column]
+    assert result["b1"][0] == pytest.approx(10 * metal1, rel=1e-12)
+    assert result["e3"][0] == pytest.approx(10 * metal1 + VIAS["Via1"].ohm[column] / 4, rel=1e-12)
+    assert result["vcas1"][1] == totals()["vcas1"][1]
+
+
+def test_command_line_figures_and_temperature():
+    nominal = run_script(TABLE)
+    hot = run_script(TABLE, 85)
+    cold = run_script(TABLE, -20)
+    for completed in (nominal, hot, cold):
+        assert completed.returncode == 0, completed.stderr
+
+    # Read the printed figures
+    def parse(completed):
+        return {name: float(value) for name, value in (line.split(" = ") for line in completed.stdout.splitlines())}
+
+    figures = parse(nominal)
+    names = ["b1", "e1", "b3", "e3", "vcas1", "vcas2", "vss1"]
+    assert list(figures) == [f"strap_{name}_{unit}" for name in names for unit in ("ohm", "ph")]
+    assert figures["strap_b1_ohm"] == pytest.approx(10 * METAL1, rel=1e-5)
+    assert parse(hot)["strap_b1_ohm"] > figures["strap_b1_ohm"] > parse(cold)["strap_b1_ohm"]
+    assert parse(hot)["strap_vcas1_ph"] == figures["strap_vcas1_ph"]
+
+    # Check the slow corner's metal
+    slow = run_script(TABLE, 85, "wcs")
+    assert slow.returncode == 0, slow.stderr
+    assert parse(slow)["strap_b1_ohm"] == pytest.approx(10 * 0.135 * (1 + 3400e-6 * 58), rel=1e-5)
+
+
+def test_pins_match_the_core():
+    completed = run_script(TABLE, options=["--netlist", str(CORE), "--cell", "lna_core"])
+    assert completed.returncode == 0, completed.stderr
+    assert "ports rfin in1 b1 e1" in completed.stderr
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [("b3 e3", "b3 e3x", "lna_core has no port e3"), (".subckt lna_core", ".subckt lna_top", "no .subckt lna_core")],
+    ids=["port", "cell"],
+)
+def test_pins_missing_from_netlist_fail(tmp_path, old, new, message):
+    text = CORE.read_text()
+    assert old in text
+    netlist = tmp_path / "core.sp"
+    netlist.write_text(text.replace(old, new))
+    completed = run_script(TABLE, options=["--netlist", str(netlist)])
+    assert completed.returncode != 0
+    assert completed.stdout == ""
+    assert message in completed.stderr
+
+
+@pytest.mark.parametrize(
+    "old, new, message",
+    [
+        ("b1\tMetal1\t1.0\t10.0\t-", "b1\tMetal1\t1.0 10.0\t-", "4 tab-separated fields"),
+        ("e1\tMetal1\t2.0\t10.0\t-", "e1\tMetal1\ttwo\t10.0\t-", "width 'two' is not a number"),
+        ("b1\tMetal1", "b1\tMetal6", "unknown layer 'Metal6'"),
+        ("Via1:4", "Via5:4", "unknown via layer 'Via5'"),
+        ("Via1:4", "Via1:0", "not a positive integer"),
+        ("Via1:4", "Via3:4", "do not connect to Metal1"),
+        ("e1\tMetal1\t2.0", "e1\tMetal1\t0.0", "width must be positive"),
+        ("\t100.0\t", "\t-100.0\t", "length must be positive"),
+        ("strap\tlayer", "name\tlayer", "header"),
+        ("vcas2\t", "vcas3\t", "no rows for strap vcas2"),
+    ],
+    ids=["garbled", "word", "layer", "via", "zero_vias", "loose_via", "zero_width", "negative_length", "header", "missing_strap"],
+)
+def test_bad_table_fails(tmp_path, old, new, message):
+    path = edited(tmp_path, old, new)
+    with pytest.raises(MeasurementError, match=message):
+        strap_totals(read_table(path))
+    completed = run_script(path)
+    assert completed.returncode != 0
+    assert completed.stdout == ""
+    assert message in completed.stderr
+
+
+def test_missing_file_fails(tmp_path):
+    completed = run_script(tmp_path / "absent.tsv")
+    assert completed.returncode != 0
+    assert completed.stdout == ""
+    assert "absent.tsv" in completed.stderr
+
+
+def test_unreadable_file_fails(tmp_path):
+    path = tmp_path / "binary.tsv"
+    path.write_bytes(b"strap\tlayer\xff\xfe\x00\n")
+    completed = run_script(path)
+    assert completed.returncode != 0
+    assert "not a text table" in completed.stderr
+
+
+def test_bad_temperature_fails():
+    completed = run_script(TABLE, "hot")
+    assert completed.returncode != 0
+    assert "SIGNOFF_TEMP" in completed.stderr
+
+
+def test_unknown_resistance_corner_fails():
+    completed = run_script(TABLE, corner="high")
+    assert completed.returncode != 0
+    assert "SIGNOFF_RES 'high'" in completed.stderr
