@@ -17,12 +17,31 @@ ADDITIVITY = 0.01
 CENTRE_HZ = 60e9
 BAND_HZ = (57e9, 64e9)
 
-GROUPS = ("base resistance", "base shot", "collector shot", "coil loss", "bias network")
+GROUPS = (
+    "base resistance",
+    "emitter resistance",
+    "collector resistance",
+    "parasitic base",
+    "base shot",
+    "collector shot",
+    "coil loss",
+    "bias network",
+)
 OTHER = "other"
 
-BASE_RESISTANCE = {"rb", "rbx", "rbi", "re"}
-BASE_SHOT = {"ib", "ibep"}
-COLLECTOR_SHOT = {"ic"}
+# npn13G2 is a VBIC model, which calls its extrinsic base resistance rb
+BJT_GROUPS = {
+    "rb": "base resistance",
+    "rbx": "base resistance",
+    "rbi": "base resistance",
+    "re": "emitter resistance",
+    "rc": "collector resistance",
+    "rci": "collector resistance",
+    "rbp": "parasitic base",
+    "ib": "base shot",
+    "ibep": "base shot",
+    "ic": "collector shot",
+}
 
 
 @dataclass
@@ -67,13 +86,7 @@ def _split_device(device):
 def _classify(device, generator, bjt_paths):
     kind, path, leaf = _split_device(device)
     if kind == "q":
-        if generator in BASE_RESISTANCE:
-            return "base resistance"
-        if generator in BASE_SHOT:
-            return "base shot"
-        if generator in COLLECTOR_SHOT:
-            return "collector shot"
-        return OTHER
+        return BJT_GROUPS.get(generator, OTHER)
     if kind == "r":
         # The npn13G2 subcircuit holds its own substrate and thermal resistors
         if tuple(path) in bjt_paths:
@@ -237,17 +250,17 @@ def write_table(result, totals, path, source, band=()):
         f"Noise budget of {source} at {result.frequency / 1e9:g} GHz, source at {T0:g} K",
         f"gain from vin {20 * math.log10(result.gain):.2f} dB, F - 1 = {excess:.4f}, NF = {result.nf_db:.3f} dB",
         "",
-        f"{'group':<18} {'F - 1':>8} {'share':>7}",
+        f"{'group':<21} {'F - 1':>8} {'share':>7}",
     ]
     for name, value in totals.items():
-        lines.append(f"{name:<18} {value:8.4f} {100 * value / excess:6.1f}%")
-    lines += ["", f"{'device':<44} {'generator':<36} {'group':<16} {'F - 1':>8}"]
+        lines.append(f"{name:<21} {value:8.4f} {100 * value / excess:6.1f}%")
+    lines += ["", f"{'device':<44} {'generator':<36} {'group':<21} {'F - 1':>8}"]
     ranked = sorted(result.generators, key=lambda item: item.power, reverse=True)
     for item in ranked:
         share = item.power / result.source_power
         if share < 1e-5 * excess:
             continue
-        lines.append(f"{item.device:<44} {item.name or '(total)':<36} {item.group:<16} {share:8.4f}")
+        lines.append(f"{item.device:<44} {item.name or '(total)':<36} {item.group:<21} {share:8.4f}")
     if band:
         lines += ["", f"{'f (GHz)':>9} {'NF dB':>7}"]
         lines += [f"{frequency / 1e9:9.3f} {value:7.3f}" for frequency, value in band]

@@ -8,7 +8,7 @@ import pytest
 
 from conftest import ROOT, deck_text, run_ngspice
 from elavo import MeasurementError
-from elavo.noise import GROUPS, _classify, analyse, band_maximum, check_budget
+from elavo.noise import GROUPS, OTHER, _classify, analyse, band_maximum, check_budget
 
 HOT = (".temp 16.85", ".temp 85")
 SQUARED = ("set num_threads=1", "set num_threads=1\nset sqrnoise")
@@ -91,17 +91,51 @@ def test_attenuator_command_line_fails_on_the_budget(tmp_path):
     completed = subprocess.run([sys.executable, "-m", "elavo.noise", str(raw)], cwd=ROOT, capture_output=True, text=True)
     assert completed.returncode != 0
     assert completed.stdout == ""
-    assert "empty: base resistance, base shot, collector shot, coil loss" in completed.stderr
+    assert (
+        "empty: base resistance, emitter resistance, collector resistance, parasitic base, "
+        "base shot, collector shot, coil loss" in completed.stderr
+    )
+
+
+@pytest.mark.parametrize(
+    "names, group",
+    [({"re"}, "emitter resistance"), ({"rc", "rci"}, "collector resistance"), ({"rbp"}, "parasitic base")],
+    ids=["re", "rc", "rbp"],
+)
+def test_budget_fails_without_an_npn_resistance(stage_raw, names, group):
+    result = analyse(stage_raw)
+    kept = [item for item in result.generators if item.name not in names]
+    assert len(kept) == len(result.generators) - len(names)
+    result.generators = kept
+    with pytest.raises(MeasurementError, match=f"group\\(s\\) empty: {group}$"):
+        check_budget(result, stage_raw)
+
+
+def test_stage_npn_resistances_are_not_base_resistance(stage_raw):
+    result = analyse(stage_raw)
+    base = [item.name for item in result.generators if item.group == "base resistance"]
+    assert sorted(base) == ["rb", "rbi"]
+    totals = check_budget(result, stage_raw)
+    print(f"stage budget: {', '.join(f'{name} {value:.4f}' for name, value in totals.items())}")
+    assert totals[OTHER] < 0.1 * (result.factor - 1)
 
 
 @pytest.mark.parametrize(
     "device, generator, group",
     [
         ("q.xq1.qnpn13g2", "rbi", "base resistance"),
-        ("q.xlna.xcore.xq1.qnpn13g2", "re", "base resistance"),
+        ("q.xq1.qnpn13g2", "rb", "base resistance"),
+        ("q.xlna.xcore.xq1.qnpn13g2", "re", "emitter resistance"),
+        ("q.xq1.qnpn13g2", "rc", "collector resistance"),
+        ("q.xq1.qnpn13g2", "rci", "collector resistance"),
+        ("q.xq1.qnpn13g2", "rbp", "parasitic base"),
         ("q.xq1.qnpn13g2", "ib", "base shot"),
+        ("q.xq1.qnpn13g2", "ibep", "base shot"),
         ("q.xq1.qnpn13g2", "ic", "collector shot"),
-        ("q.xq1.qnpn13g2", "rbp", "other"),
+        ("q.xq1.qnpn13g2", "iccp", "other"),
+        ("q.xq1.qnpn13g2", "rs", "other"),
+        ("q.xq1.qnpn13g2", "1overfbe", "other"),
+        ("n.xlna.xcore.xr1.nr1", "end 1 parasitic shot noise", "other"),
         ("r.xlna.xlb1.r1", "thermal", "coil loss"),
         ("n.xlna.xcore.xr1.nr1", "end 1 resistance thermal noise", "bias network"),
         ("r.xq1.rsub", "thermal", "other"),
