@@ -10,7 +10,7 @@ CORNER ?= typical
 CORNERS := $(shell awk '/^\[\[corner\]\]/{c=1} c && /^name *=/{gsub(/"/,"",$$3); print $$3; c=0}' $(LIMITS))
 SIM = build/signoff/elavo.sim.$(1)/spec/$(1)/$(CORNER)
 
-.PHONY: all venv test sp nf p1db power check corner pending clean
+.PHONY: all venv test sp nf p1db power sweep crossings check corner pending clean
 
 all: check
 
@@ -51,6 +51,16 @@ p1db: venv
 
 power: corner venv
 	signoff sim $(CONFIG) power --corner $(CORNER) --samples 0
+
+# one sweep deck at one corner, for example make sweep DECK=stage2_sp CORNER=slow
+sweep: corner venv
+	@test -n "$(DECK)" || { echo "give the deck, for example DECK=stage2_sp" >&2; exit 2; }
+	$(PYTHON) sweeps/run_sweep.py $(DECK) $(CORNER)
+
+# Run by hand only. The crossings take every bench outside the locked corners,
+# and CI never runs them.
+crossings: venv
+	$(PYTHON) crossings/run_crossings.py
 
 # tests, then every configuration, then the open items
 check: venv

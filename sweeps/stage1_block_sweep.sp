@@ -1,34 +1,30 @@
-Stage 1 block sweep typical
-.lib cornerHBT.lib hbt_typ
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vdd=2.0 q1nx=4 q2nx=4 lb1ph=110 le1ph=50 cshff=0
+Stage 1 block sweep
+.param q1nx=4 q2nx=4 lb1ph=110 le1ph=50 cshff=0
 .include ../cells/coil.sp
 
 * stage variant with swept sizes
-.subckt stage_sweep rfin in1 b1 e1 c2 vcas1 gnd
+.subckt stage_sweep rfin in1 b1 e1 c2 vcas1 vss1 vsub
 xcin rfin in1 cap_cmim w=18.2u l=18.2u
-xcsh in1 gnd cap_cmim w={sqrt(cshff/1.5)*1u} l={sqrt(cshff/1.5)*1u}
-xq1a n1 b1 e1 gnd npn13G2 Nx={q1nx}
-xq1b n1 b1 e1 gnd npn13G2 Nx={q1nx}
-xq2a c2 vcas1 n1 gnd npn13G2 Nx={q2nx}
-xq2b c2 vcas1 n1 gnd npn13G2 Nx={q2nx}
-xccas vcas1 gnd cap_cmim w=36.5u l=36.5u
-xwb1 b1 gnd cparasitic c=8f
-xwe1 e1 gnd cparasitic c=8f
-xwc2 c2 gnd cparasitic c=8f
-xwn1 n1 gnd cparasitic c=5f
+xcsh in1 vss1 cap_cmim w={sqrt(cshff/1.5)*1u} l={sqrt(cshff/1.5)*1u}
+xq1a n1 b1 e1 vsub npn13G2 Nx={q1nx}
+xq1b n1 b1 e1 vsub npn13G2 Nx={q1nx}
+xq2a c2 vcas1 n1 vsub npn13G2 Nx={q2nx}
+xq2b c2 vcas1 n1 vsub npn13G2 Nx={q2nx}
+xccas vcas1 vss1 cap_cmim w=36.5u l=36.5u
+xwb1 b1 vsub cparasitic c=8f
+xwe1 e1 vsub cparasitic c=8f
+xwc2 c2 vsub cparasitic c=8f
+xwn1 n1 vsub cparasitic c=5f
 .ends stage_sweep
 
 * stage 1 reference scaled with Q1
 * Ballast and replica follow the emitter count 2 Nx and Le1, so every point runs near 3 mA.
-.subckt reference_sweep ibias1 b1 gnd
-xqr1 ibias1 br1 er1 gnd npn13G2 Nx=1
-xrrep1 ibias1 br1 gnd rppd w=0.5u l={(2*q1nx*2970-140)*0.506/260*1u} b=0
-xrbal1 er1 gnd gnd rppd w={200/(2*q1nx*6.283185*60e9*le1ph*1e-12/15)*1u} l=0.5u b=0
-xrb1 ibias1 b1 gnd rppd w=0.5u l=5.57u b=0
-xcd1 ibias1 gnd cap_cmim w=36.5u l=36.5u
+.subckt reference_sweep ibias1 b1 vss1 vsub
+xqr1 ibias1 br1 er1 vsub npn13G2 Nx=1
+xrrep1 ibias1 br1 vsub rppd w=0.5u l={(2*q1nx*2970-140)*0.506/260*1u} b=0
+xrbal1 er1 vss1 vsub rppd w={200/(2*q1nx*6.283185*60e9*le1ph*1e-12/15)*1u} l=0.5u b=0
+xrb1 ibias1 b1 vsub rppd w=0.5u l=5.57u b=0
+xcd1 ibias1 vss1 cap_cmim w=36.5u l=36.5u
 .ends reference_sweep
 
 * ideal supplies and references
@@ -41,7 +37,7 @@ iref1 vcc ibias1 dc {1.5m/q1nx}
 * 50 ohm source, noiseless so that the output noise excludes it
 vs src 0 dc 0 ac 1
 rs src rfin 50 noisy=0
-xstage rfin in1 b1 e1 c2 vcas1 0 stage_sweep
+xstage rfin in1 b1 e1 c2 vcas1 0 0 stage_sweep
 xlb1 in1 b1 coil l={lb1ph*1e-12}
 xle1 e1 0 coil l={le1ph*1e-12}
 xlc1 c2 vc1 coil l=190p
@@ -49,7 +45,7 @@ xlc1 c2 vc1 coil l=190p
 * stage 2 stand-in, noiseless because its noise is budgeted separately
 ccpl c2 out 1p
 rload out 0 150 noisy=0
-xreference ibias1 b1 0 reference_sweep
+xreference ibias1 b1 0 0 reference_sweep
 
 .control
 set num_threads=1

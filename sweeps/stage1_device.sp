@@ -1,6 +1,4 @@
 Stage 1 device sweep at 3 mA
-.lib cornerHBT.lib hbt_typ
-.temp 27
 .param nx=4 itot=3m
 
 * bias servo

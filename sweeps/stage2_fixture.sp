@@ -28,5 +28,5 @@ rb3 ref b3 3k
 xlb2 in3 b3 coil l={lb2}
 xle2 e3 0 coil l=15p
 xlc2 c4 vc2 coil l={lc2}
-xsupply vcc vc1 vc2 vcas1 vcas2 0 lna_supply
-xstage c2 in3 b3 e3 c4 rfout vcas2 vc2 0 lna_stage2 cc_side={ccs} cout_side={couts} rq_l={rql}
+xsupply vcc vc1 vc2 vcas1 vcas2 0 0 0 lna_supply
+xstage c2 in3 b3 e3 c4 rfout vcas2 vc2 0 0 lna_stage2 cc_side={ccs} cout_side={couts} rq_l={rql}

@@ -1,9 +1,4 @@
-stage 2 interstage sweep at typical
-.lib cornerHBT.lib hbt_typ
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vdd=2.0
+stage 2 interstage sweep
 .param lc1=88p lb2=10p lc2=125p ccs=6.5u couts=5.5u rql=1.4u
 .include stage2_fixture.sp
 

@@ -1,8 +1,4 @@
-stage 2 supply network DC over the supply range at typical
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vdd=2.0
+stage 2 supply network DC over the supply range
 .include ../cells/lna_supply.sp
 
 * supply with its feed
@@ -16,7 +12,7 @@ ivc2 vc2 0 6m
 ivcas1 vcas1 0 5u
 ivcas2 vcas2 0 10u
 
-xsupply vcc vc1 vc2 vcas1 vcas2 0 lna_supply
+xsupply vcc vc1 vc2 vcas1 vcas2 0 0 0 lna_supply
 
 .control
 set num_threads=1

@@ -1,9 +1,4 @@
-whole amplifier interstage and output coil sweep at typical
-.lib cornerHBT.lib hbt_typ
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.lib cornerMOSlv.lib mos_tt
-.temp 27
+whole amplifier interstage and output coil sweep
 .include ../cells/coil.sp
 .include ../cells/lna_stage1.sp
 .include ../cells/lna_stage2.sp
@@ -12,7 +7,7 @@ whole amplifier interstage and output coil sweep at typical
 .include ../cells/lna_core.sp
 .include ../cells/lna.sp
 
-.param vdd=2.0 ibias1=0.375m ibias2=0.5m
+.param ibias1=0.375m ibias2=0.5m lpin=5p lshared=1p
 .param lc1v=120p lb2v=60p lc2v=120p
 
 * supply feed and reference currents as in the benches
@@ -24,7 +19,13 @@ iref2 sup ibias2 dc {ibias2}
 
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-xdut rfin rfout ibias1 ibias2 vcc 0 lna lc1={lc1v} lb2={lb2v} lc2={lc2v}
+* ground pins through their own and a shared feed, as in the benches
+lvss1 vss1 gjoin {lpin}
+lvss2 vss2 gjoin {lpin}
+lvsub vsub gjoin {lpin}
+lshare gjoin 0 {lshared}
+
+xdut rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub lna lc1={lc1v} lb2={lb2v} lc2={lc2v}
 
 .control
 set num_threads=1

@@ -1,9 +1,4 @@
-stage 2 output compression at fast
-.lib cornerHBT.lib hbt_bcs
-.lib cornerRES.lib res_bcs
-.lib cornerCAP.lib cap_bcs
-.temp -20
-.param vdd=2.1
+stage 2 output compression
 .param lc1=88p lb2=10p lc2=125p ccs=6.5u couts=5.5u rql=1.4u
 .param vamp=10m
 .include stage2_fixture.sp

@@ -1,9 +1,5 @@
-Stage 1 Z(b1) sweep typical
-.lib cornerHBT.lib hbt_typ
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.param vdd=2.0 le1ph=50
+Stage 1 Z(b1) sweep
+.param le1ph=50
 .include ../cells/coil.sp
 .include ../cells/lna_stage1.sp
 .include ../cells/lna_mirror.sp
@@ -18,12 +14,12 @@ iref2 vc1 ibias2 dc 0.5m
 * stage with Lb1 left out and a test current into b1
 rs rfin 0 50
 ib 0 b1 dc 0 ac 1
-xstage rfin in1 b1 e1 c2 vcas1 0 lna_stage1
+xstage rfin in1 b1 e1 c2 vcas1 0 0 lna_stage1
 xle1 e1 0 coil l={le1ph*1e-12}
 xlc1 c2 vc1 coil l=190p
 ccpl c2 out 1p
 rload out 0 150
-xmirror ibias1 ibias2 b1 b3 0 lna_mirror
+xmirror ibias1 ibias2 b1 b3 0 0 0 lna_mirror
 
 .control
 set num_threads=1

@@ -1,0 +1,83 @@
+"""Sweep deck runner"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SWEEPS = ROOT / "sweeps"
+LIMITS = ROOT / "signoff" / "elavo.limits.toml"
+MOS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+
+
+def corner_lines(name):
+    corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+    if name not in corners:
+        raise SystemExit(f"run_sweep: unknown corner '{name}'; known corners: {', '.join(corners)}")
+    corner = corners[name]
+    lines = [f"* corner {name}"]
+    for kind in ("hbt", "res", "cap"):
+        lines.append(f".lib corner{kind.upper()}.lib {kind}_{corner.get(kind, 'typ')}")
+    lines.append(f".lib cornerMOSlv.lib {MOS[corner['process']]}")
+    lines.append(f".temp {corner['temp']}")
+    lines.append(f".param vdd={corner['vdd']}")
+    return lines
+
+
+def run_deck(text, source):
+    """Insert the corner after the title line and make every include absolute."""
+    title, _, body = text.partition("\n")
+
+    def absolute(match):
+        return f"{match.group(1)}{(source.parent / match.group(2)).resolve()}"
+
+    body = re.sub(r"^(\.include\s+)(\S+)", absolute, body, flags=re.MULTILINE | re.IGNORECASE)
+    return title, body
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="sweeps/run_sweep.py", description="Run one sweep deck at one corner")
+    parser.add_argument("deck", help="deck name in sweeps/, with or without .sp")
+    parser.add_argument("corner", help="corner of the sign-off limits")
+    arguments = parser.parse_args(argv)
+
+    # find the deck and the kit
+    source = SWEEPS / (arguments.deck if arguments.deck.endswith(".sp") else arguments.deck + ".sp")
+    if not source.is_file():
+        raise SystemExit(f"run_sweep: no deck {source}")
+    spiceinit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise SystemExit(f"run_sweep: the kit's ngspice start-up file is missing ({spiceinit}); set PDK_ROOT")
+
+    # write the run folder
+    folder = ROOT / "build" / "sweeps" / source.stem / arguments.corner
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(spiceinit, folder / ".spiceinit")
+    title, body = run_deck(source.read_text(), source)
+    (folder / "run.sp").write_text("\n".join([title, *corner_lines(arguments.corner), body]))
+
+    # run ngspice on one thread
+    print(f"run_sweep: {source.name} at {arguments.corner} in {folder}", flush=True)
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    with open(folder / "run.log", "w") as log:
+        completed = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if re.match(r"\s*(error|Error)\b", line)]
+    if completed.returncode != 0 or errors:
+        print(f"run_sweep: ngspice failed (exit {completed.returncode}); see {folder / 'run.log'}", file=sys.stderr)
+        for line in errors[:10]:
+            print(f"  {line}", file=sys.stderr)
+        return 1
+    print(f"run_sweep: log in {folder / 'run.log'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
