@@ -93,6 +93,9 @@ def _classify(device, generator, bjt_paths):
             return OTHER
         if path and path[-1].startswith("xl") and leaf == "r1":
             return "coil loss"
+        # cap_cmim carries its own 55 mohm series resistor, which is no bias noise
+        if path and path[-1].startswith("xc") and leaf == "r1":
+            return OTHER
         return "bias network"
     if kind == "n" and "thermal noise" in generator:
         return "bias network"

@@ -139,6 +139,8 @@ def test_stage_npn_resistances_are_not_base_resistance(stage_raw):
         ("r.xlna.xlb1.r1", "thermal", "coil loss"),
         ("n.xlna.xcore.xr1.nr1", "end 1 resistance thermal noise", "bias network"),
         ("r.xq1.rsub", "thermal", "other"),
+        ("r.xdut.xcore.xstage1.xcin.r1", "thermal", "other"),
+        ("n.xdut.xcore.xstage2.xrq.nr1", "body thermal noise", "bias network"),
         ("rc", "thermal", "bias network"),
     ],
 )
