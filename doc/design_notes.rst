@@ -7,10 +7,6 @@ and the design failures met on the way. Every figure comes from the schematic
 says otherwise. Nothing is drawn or extracted yet, and no figure here comes
 from the model.
 
-You can rerun any sweep from a folder that holds the kit's ``.spiceinit``,
-with ``PDK=ihp-sg13g2`` exported, for example
-``ngspice -b sweeps/stage1_device.sp``.
-
 Stage 1
 -------
 
@@ -130,23 +126,149 @@ mismatch samples at typical give a lowest in-band S21 from 21.4 to 22.4 dB.
 Noise budget
 ~~~~~~~~~~~~
 
-The budget of ``make nf`` at 60 GHz, as F - 1:
+``make nf`` groups every noise generator of the .noise run and writes the
+budget to ``build/nf_CORNER.txt``. The npn13G2 model is VBIC, and its
+generators are grouped by name:
 
-==================  =======  ======
-group               typical  slow
-==================  =======  ======
-base resistance     0.299    0.466
-base shot           0.013    0.040
-collector shot      0.370    0.786
-coil loss           0.127    0.186
-bias network        0.037    0.053
-other               0.113    0.227
-total               0.959    1.757
-==================  =======  ======
+=====================  =========================================================
+group                  generators
+=====================  =========================================================
+base resistance        rbi and rb (the extrinsic base resistance)
+emitter resistance     re
+collector resistance   rc and rci
+parasitic base         rbp, the base resistance of the model's parasitic pnp
+base shot              ib and ibep
+collector shot         ic
+coil loss              the series resistor of each coil model
+bias network           every other rppd and resistor, Rq and the supply feeds too
+other                  iccp, 1/f terms, rs, the substrate and thermal resistors
+                       inside npn13G2, rppd parasitic shot noise and the 55 mohm
+                       series resistor of each cap_cmim
+=====================  =========================================================
 
-Collector shot noise of Q1 and of the cascode Q2 leads. Q2's share (0.12 at
-typical) comes through the n1 capacitance, which is why Q2 was not made
-smaller. The 3 kohm feed RB1 is the largest bias term at 0.027.
+The script fails when any group but "other" is empty, because a generator
+renamed by the kit would otherwise drop out of its group unnoticed. It also
+fails when the groups do not add up to F - 1 within 1 percent.
+
+The budget at 60 GHz, as F - 1, from ``make nf CORNER=typical`` and
+``make nf CORNER=slow`` on the schematic with the split ground pins:
+
+=====================  =======  ======
+group                  typical  slow
+=====================  =======  ======
+base resistance        0.232    0.368
+emitter resistance     0.064    0.101
+collector resistance   0.029    0.074
+parasitic base         0.083    0.153
+base shot              0.014    0.043
+collector shot         0.388    0.835
+coil loss              0.127    0.187
+bias network           0.074    0.099
+other                  0.007    0.014
+total                  1.018    1.873
+NF at 60 GHz (dB)      3.05     4.58
+NF highest (dB)        3.22     4.95
+=====================  =======  ======
+
+Collector shot noise of Q1 and of the cascode Q2 leads. By device, Q1 gives
+0.46 and Q2 0.26 of F - 1 at typical (0.76 and 0.57 at slow). Q2's share
+comes through the n1 capacitance, which is why Q2 was not made smaller.
+Emitter and parasitic base resistance together add 0.15, as much as the
+coil loss. The 3 kohm feed RB1 is the largest bias term at 0.030, and the
+5 ohm feed of vc2 (xrvc2) follows at 0.023.
+
+Sweeps
+------
+
+Each sizing sweep is one deck in ``sweeps/`` that carries no models,
+temperature or supply voltage. You choose the corner when you run it, for
+example::
+
+    make sweep DECK=stage1_zb1 CORNER=slow
+
+The target copies the deck to ``build/sweeps/DECK/CORNER/``, puts the
+corner's model lines, temperature and ``vdd`` from the sign-off limits after
+its title line, places the kit's ``.spiceinit`` beside it and runs ngspice
+there on one thread. The printed table is in ``run.log`` in that folder. The
+block sweeps tie vss1, vss2 and vsub to node 0. Only ``amp_interstage`` feeds
+the ground pins as the benches do (5 pH each, 1 pH shared).
+
+Every deck was rerun once on the schematic after the ground split, with
+``make sweep DECK=... CORNER=...`` at these corners:
+
+=========================  ===================================  ======================================
+deck                       corners run                          what it sweeps
+=========================  ===================================  ======================================
+stage1_device              typical                              Q1 emitter count at 3 mA, no match
+stage1_block_sweep         typical, slow                        Q1 and Q2 sizes, Lb1, L-section
+stage1_zb1                 typical, slow                        Z(b1) against Le1
+stage2_output_sweep        typical                              Lc2, Cout and Rq
+stage2_interstage_sweep    typical                              Lc1, Lb2 and Cc
+stage2_sp                  typical, slow, slow_cold, fast       stage 2 S-parameters from 300 ohm
+stage2_p1db                typical, slow, fast                  stage 2 output compression
+stage2_supply_dc           typical                              divider tap over 1.9 to 2.1 V
+stage2_supply_z            typical                              impedance at vc1 and vc2
+amp_interstage             typical                              Lc1, Lb2 and Lc2 in the whole amplifier
+=========================  ===================================  ======================================
+
+The earlier per-corner copies (``stage1_zb1_typical``, ``stage1_zb1_slow``,
+``stage2_sp_*``, ``stage2_p1db_*`` and ``amp_interstage_typical``) were
+replaced by these decks. ``stage1_device``, ``stage1_zb1`` and
+``stage2_output_sweep`` reproduce the figures quoted above. The whole-amplifier
+grid and the slow block-sweep figures moved with the ground split and the
+rerun.
+
+Crossings
+---------
+
+The locked corners pair slow process with low supply and fast process with
+cold. The crossings below lie inside the specification's ranges but outside
+those corners. No block has a shorter bench of its own, so ``make crossings``
+runs the whole amplifier's sp and power benches through ``signoff sim``, one
+case at a time, and writes ``build/crossings/table.md``. CI never runs it.
+
+====  ==============================================  ==============================================
+case  condition                                       how it is run
+====  ==============================================  ==============================================
+a     slow process, -20 C, 2.1 V                      corner slow_cold, ``--at vdd=2.1``
+b     fast process, 85 C, 1.9 V                       corner fast, ``--at temp=85 --at vdd=1.9``
+c     res and cap bcs, hbt wcs, tt, 2.0 V, 27 C       corner passives_bcs_hbt_wcs
+d     res and cap wcs, hbt bcs, tt, 2.0 V, 27 C       corner passives_wcs_hbt_bcs
+e     1 nH supply feed, each corner                   ``--at lsupply=1n``
+f     10 pH on each ground pin, 2 pH shared, each     ``--at lpin=10p --at lshared=2p``
+      corner
+====  ==============================================  ==============================================
+
+The two mixed corners are defined in ``crossings/elavo_crossings.toml``,
+which includes the sign-off configuration and adds nothing else. The figures
+below come from ``make crossings`` on the schematic. A figure in brackets is
+missed against the specification's limit.
+
+==============  =======  =======  =======  =======  ======  ======  ======  ======  ======
+case            S21 60   S21 low  S11      S22      K       delta   power   Vce     idle
+                (dB)     (dB)     (dB)     (dB)                     (mW)    (V)     (nV)
+==============  =======  =======  =======  =======  ======  ======  ======  ======  ======
+a               20.89    18.90    -22.46   -9.90    5.66    0.968   21.04   1.10    1.1
+b               22.56    21.88    -16.26   -16.81   6.03    0.968   19.20   0.96    0.8
+c               19.50    17.77    -21.35   -14.78   8.95    0.963   19.74   1.06    0.5
+d               24.47    23.30    -16.34   -11.24   2.58    0.971   20.42   1.01    0.9
+e typical       22.06    20.53    -19.41   -13.39   5.59    0.968   20.10   1.04    0.8
+e slow          17.02    14.78    -22.42   -9.95    9.40    0.962   18.54   1.03    0.7
+e slow_cold     20.65    18.63    -22.65   -9.84    5.80    0.968   18.84   1.08    1.2
+e fast          25.36    24.68    -13.00   -15.89   3.14    0.969   21.61   1.06    1.3
+f typical       22.50    21.69    -13.68   (-6.05)  1.50    0.968   20.10   1.04    0.8
+f slow          17.07    14.77    -18.08   (-5.92)  3.06    0.962   18.54   1.03    0.8
+f slow_cold     21.30    19.29    -16.28   (-4.38)  1.95    0.968   18.84   1.08    1.2
+f fast          25.05    23.24    (-8.94)  (-4.82)  (0.12)  0.969   21.61   1.06    1.3
+==============  =======  =======  =======  =======  ======  ======  ======  ======  ======
+
+Every row holds at cases a to e. The 1 nH feed leaves S22 at -9.8 dB at
+slow_cold, the closest margin there. Case f misses S22 at every corner, and at
+fast also S11 and K (0.12), so the design does not hold 10 pH on each pin
+yet. A few single ``signoff sim`` runs at fast show that the pin feeds, not
+the shared path, set K: 10 pH on each pin gives K of 0.18 with 1 pH shared and
+0.23 with 0.01 pH shared, while 5 pH on each pin with 2 pH shared gives 2.22.
+Case f stays listed as a miss until the design holds it.
 
 Design failures
 ---------------
@@ -185,9 +307,36 @@ Each entry gives what went wrong, its cause and the fix.
 #. **Hand-run decks used the wrong kit.** The shell's default kit is not
    IHP, so the ``.spiceinit`` loaded other models. Fix: export
    ``PDK=ihp-sg13g2`` before a hand run.
-#. **rppd warns of its voltage limit at slow during the operating-point
-   search.** The warnings were not traced to a device. The currents and
-   Vce that the power bench prints at slow are in line with typical.
+#. **rppd warns of its voltage limit during the operating-point search.**
+   The kit's r3_cmc model prints "V(i1,c) voltage is greater than specified
+   by vmax" when a resistor end lies more than vmax from its body, and the
+   kit's rppd leaves vmax at its default of 9.9e9 V. In the first cut the
+   power bench at slow named the stage 2 reference (xrrep2, xrbal2 and
+   xrb3 in lna_mirror, on ibias2, br2 and er2). With the split ground no
+   bench warns at the four corners, but the fast and hot crossing (case b)
+   names the cascode divider (xrtop, xrbot, xrcas1 and xrcas2 in
+   lna_supply), and the stage 1 sweeps at slow name the stage 1 reference
+   (xrrep1, xrbal1 and xrb1). Cause: ngspice first tries a plain Newton
+   solve from 0 V, which diverges on these high-impedance nets and throws
+   them to voltages beyond 9.9e9 V. It then falls back to dynamic gmin
+   stepping, which converges to the normal operating point. The first cut's
+   power bench at slow, rerun with ``.option noopiter`` (gmin stepping from
+   the start), printed no warning and the same 18.54 mW and 1.02 V of
+   highest Vce. Fix: none needed, because the warnings come from a
+   discarded iterate. A deck that must stay quiet can set ``noopiter``.
+#. **The noise budget counted emitter resistance as base resistance.** It
+   also left the model's rbp and rc, 0.113 of F - 1 at typical, under
+   "other". Cause: the grouping listed re with the base terms and knew no
+   rc, rci or rbp. The kit's cap_cmim series resistor also fell under the
+   bias network. Fix: emitter resistance, collector resistance and
+   parasitic base have their own groups, which must not be empty, and the
+   capacitor resistor counts as other (0.007 at typical now).
+#. **The amplifier does not hold 10 pH on each ground pin with 2 pH
+   shared.** S22 rises to -6.1 dB at typical and -4.4 dB at slow_cold, and
+   at fast S11 reaches -8.9 dB and K falls to 0.12 (``make crossings``,
+   case f, schematic). Cause: the per-pin feed inductance, not the shared
+   path, because K at fast stays below 0.25 with 10 pH on each pin even
+   with the shared path near zero. Fix: open. Case f stays a listed miss.
 
 Open points
 -----------
