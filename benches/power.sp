@@ -24,10 +24,13 @@ lshare gjoin 0 {lshared}
 
 xdut rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub lna
 
+* Inner nets carry the extracted core's flat names (xstage1_n1a for
+* xstage1.n1a), because every row is judged on the drawn core.
 .save v(rfout) v(sup) i(vsup) i(l.xdut.xle1.l1) i(l.xdut.xle2.l1)
 + v(xdut.c2) v(xdut.e1) v(xdut.c4) v(xdut.e3) v(ibias1) v(ibias2)
-+ v(xdut.xcore.xstage1.n1) v(xdut.xcore.xstage2.n3)
-+ v(xdut.xcore.xmirror.er1) v(xdut.xcore.xmirror.er2)
++ v(xdut.xcore.xstage1_n1a) v(xdut.xcore.xstage1_n1b)
++ v(xdut.xcore.xstage2_n3a) v(xdut.xcore.xstage2_n3b)
++ v(xdut.xcore.xmirror_er1) v(xdut.xcore.xmirror_er2)
 .tran 1p 50n 0 1p
 
 .control
@@ -53,22 +56,20 @@ let stage2_ma = ie3*1e3
 echo "stage1_ma = $&stage1_ma"
 echo "stage2_ma = $&stage2_ma"
 
-* take Vce of all six npn13G2 at the end of the idle
-let vce_q1 = v(xdut.xcore.xstage1.n1) - v(xdut.e1)
-let vce_q2 = v(xdut.c2) - v(xdut.xcore.xstage1.n1)
-let vce_q3 = v(xdut.xcore.xstage2.n3) - v(xdut.e3)
-let vce_q4 = v(xdut.c4) - v(xdut.xcore.xstage2.n3)
-let vce_qr1 = v(ibias1) - v(xdut.xcore.xmirror.er1)
-let vce_qr2 = v(ibias2) - v(xdut.xcore.xmirror.er2)
-let last = length(vce_q1) - 1
-let vce_all = vector(6)
-let vce_all[0] = vce_q1[last]
-let vce_all[1] = vce_q2[last]
-let vce_all[2] = vce_q3[last]
-let vce_all[3] = vce_q4[last]
-let vce_all[4] = vce_qr1[last]
-let vce_all[5] = vce_qr2[last]
-let vce_max_v = maximum(vce_all)
+* take Vce of all ten npn13G2 at the end of the idle
+let last = length(v(rfout)) - 1
+let vce = vector(10)
+let vce[0] = v(xdut.xcore.xstage1_n1a)[last] - v(xdut.e1)[last]
+let vce[1] = v(xdut.xcore.xstage1_n1b)[last] - v(xdut.e1)[last]
+let vce[2] = v(xdut.c2)[last] - v(xdut.xcore.xstage1_n1a)[last]
+let vce[3] = v(xdut.c2)[last] - v(xdut.xcore.xstage1_n1b)[last]
+let vce[4] = v(xdut.xcore.xstage2_n3a)[last] - v(xdut.e3)[last]
+let vce[5] = v(xdut.xcore.xstage2_n3b)[last] - v(xdut.e3)[last]
+let vce[6] = v(xdut.c4)[last] - v(xdut.xcore.xstage2_n3a)[last]
+let vce[7] = v(xdut.c4)[last] - v(xdut.xcore.xstage2_n3b)[last]
+let vce[8] = v(ibias1)[last] - v(xdut.xcore.xmirror_er1)[last]
+let vce[9] = v(ibias2)[last] - v(xdut.xcore.xmirror_er2)[last]
+let vce_max_v = maximum(vce)
 echo "vce_max_v = $&vce_max_v"
 .endc
 .end

@@ -84,6 +84,12 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+# name an inner net as the schematic does, so that benches can probe it
+proc name {net layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $net FreeSans 0.3um 0 0 0 c $layer
+}
+
 proc place {instance cell x y {orientation 0}} {
     box 0 0 0 0
     getcell $cell $orientation child 0 0 parent ${x}um ${y}um
@@ -127,24 +133,24 @@ pin rfin metal5 0 10 4.5 20
 pin in1 metal6 8 0 18 6.6
 
 # ---------------------------------------------------------------- reference 1
-place xrbal1 rppd_w19p9_l0p5 27 2
+place xrbal1 rppd_w14p64_l0p5 27 2
 npn xqr1 1 54 6 {left right}
 place xrrep1 rppd_w0p5_l46p43 62 4
 place xcd1 cmim_36p5 27 22.6
 
 # ballast er1
 stack via2 53.2 5.3 54.8 6.7
-rect metal3 45 5.3 54.8 6.7
-rect metal3 45 2.63 46.4 6.7
-rect metal1 45 2.63 46.4 3.5
-stack {via1 via2} 45.1 2.7 46.3 3.45
+rect metal3 39.8 5.3 54.8 6.7
+rect metal3 39.8 2.63 41.4 6.7
+rect metal1 39.8 2.63 41.4 3.5
+stack {via1 via2} 39.9 2.7 41.3 3.45
 
 # ballast return to vss1
-rect metal1 28 0.3 40 1.87
-stack $all 28.5 0.4 39.5 1.8
-stack via5 28.5 0.4 39.5 2.3
-rect metal6 27 0 41 2.8
-rect metal6 36 0 41 23.5
+rect metal1 27.2 0.3 38 1.87
+stack $all 27.5 0.4 37.5 1.8
+stack via5 27.5 0.4 37.5 2.3
+rect metal6 27 0 38 2.8
+rect metal6 33 0 38 23.5
 
 # replica base br1
 stack via1 53.2 3.8 54.8 4.8
@@ -172,9 +178,10 @@ npn xq2a 4 78.1 13.11 {left top bottom}
 npn xq2b 4 96.35 13.11 {right top bottom}
 
 # join n1 within each pair
-foreach x {78.1 96.35} {
+foreach x {78.1 96.35} side {a b} {
     stack via1 [expr {$x + 1.8}] 7.1 [expr {$x + 3.75}] 8.8
     rect metal2 [expr {$x + 1.8}] 7.1 [expr {$x + 3.75}] 12.8
+    name xstage1_n1$side metal2 [expr {$x + 2}] 10 [expr {$x + 3.5}] 11
 }
 
 # base b1 (two mirrored halves, so each segment is recorded once at twice its width)
@@ -221,6 +228,7 @@ strap vcas1 metal6 68 0 73 18.1
 rect metal6 68 18 73 22
 pin vss1 metal6 68 0 73 1.7
 rect metal1 74.95 0 75.45 3.6
+path vsub Metal1 0.5 3.6
 pin vsub metal1 74.95 0 75.45 0.6
 
 # ---------------------------------------------------------------- interstage cap
@@ -236,9 +244,10 @@ npn xq4a 4 125.2 13.11 {left top bottom}
 npn xq4b 4 147.15 13.11 {right top bottom}
 
 # join n3 within each pair
-foreach x {125.2 147.15} {
+foreach x {125.2 147.15} side {a b} {
     stack via1 [expr {$x + 1.8}] 7.1 [expr {$x + 3.75}] 8.8
     rect metal2 [expr {$x + 1.8}] 7.1 [expr {$x + 3.75}] 12.8
+    name xstage2_n3$side metal2 [expr {$x + 2}] 10 [expr {$x + 3.5}] 11
 }
 
 # base b3
@@ -295,26 +304,26 @@ rect metal1 170 13.53 172 15.9
 stack {via1 via2 via3 via4 via5} 170 13.6 172 15.9
 rect metal1 170 10.5 172 11.87
 stack {via1 via2 via3} 170.1 10.6 171.9 11.8
-rect metal4 170 10.5 188 11.9
-rect metal4 186 10.5 188 63.5
-stack via4 186.1 62.2 187.9 63.4
+rect metal4 170 10.5 249 11.9
+rect metal4 247 10.5 249 63.5
+stack via4 247.1 62.2 248.9 63.4
 
 # ---------------------------------------------------------------- reference 2
 npn xqr2 1 196 6 {left right}
-place xrbal2 rppd_w44p2_l0p5 202 2
+place xrbal2 rppd_w20p12_l0p5 202 2
 place xrrep2 rppd_w0p5_l69p79 250 4
-place xcd2 cmim_36p5 204 22.6
+place xcd2 cmim_36p5 250 22.6
 
 # reference node ibias2
 rect metal2 189.5 0 190.5 8.8
 pin ibias2 metal2 189.5 0 190.5 0.6
 stack via1 195.2 7.3 196.8 8.75
-rect metal2 189.5 7.3 252.5 8.8
+rect metal2 189.5 7.3 259.5 8.8
 rect metal1 249.8 73.92 252.5 74.9
 stack via1 251.6 73.95 252.4 74.85
 rect metal2 251.5 7.3 252.5 74.9
-stack $upper 215 7.4 219 8.7
-rect metal5 215 7.3 219 22.3
+stack $upper 255 7.4 259 8.7
+rect metal5 255 7.3 259 22.3
 
 # replica base br2
 stack via1 195.2 3.8 196.8 4.8
@@ -331,17 +340,19 @@ rect metal1 202.2 2.63 203.6 3.5
 stack {via1 via2} 202.3 2.7 203.5 3.45
 
 # ballast return to vss2
-rect metal1 234 0.3 246 1.87
-stack $all 234.5 0.4 245.5 1.8
-stack via5 234.5 0.4 245.5 2.3
-rect metal6 233 0 247 2.8
-rect metal6 233 0 238 23.5
+rect metal1 209 0.3 222 1.87
+stack $all 209.5 0.4 221.5 1.8
+stack via5 209.5 0.4 221.5 2.3
+rect metal6 209 0 223 2.8
+rect metal6 216 0 221 26
+rect metal6 216 19 253 26
 
 # ---------------------------------------------------------------- supply
 place xcvc1 cmim_58 2 62.6
 place xcbulka cmim_58 63.2 62.6
 place xcbulkb cmim_58 124.4 62.6
-place xcvc2 cmim_58 186 62.6
+place xcsub cmim_58 186 62.6
+place xcvc2 cmim_58 247.2 62.6
 
 # ground plates
 rect metal6 62 30 73 40
@@ -350,15 +361,16 @@ rect metal6 80 54 100 63.5
 rect metal6 59 80 64.5 100
 rect metal6 120 80 125.5 100
 rect metal5 121 80 125 100
-rect metal6 157 30 206 40
-rect metal6 210 59 230 63.5
+rect metal6 157 30 252 40
+rect metal6 255 59 275 63.5
+rect metal6 181 80 187 100
 
 # supply bus vcc
-rect metal4 0 71.2 236 73.2
+rect metal4 0 71.2 297 73.2
 pin vcc metal4 0 71.2 1.5 73.2
 
 # collector feeds and bulk damping
-foreach {instance cell x} {xrvc1 rppd_w40_l0p5 8 xrbulk rppd_w30_l0p54 70 xrvc2 rppd_w40_l0p5 195} {
+foreach {instance cell x} {xrvc1 rppd_w40_l0p5 8 xrbulk rppd_w30_l0p54 70 xrvc2 rppd_w40_l0p5 256} {
     place $instance $cell $x 70
     set right [expr {$x + ($cell eq "rppd_w30_l0p54" ? 30 : 40)}]
     rect metal1 $x 68.5 $right 69.87
@@ -368,7 +380,12 @@ foreach {instance cell x} {xrvc1 rppd_w40_l0p5 8 xrbulk rppd_w30_l0p54 70 xrvc2 
     stack {via1 via2 via3} [expr {$x + 1}] 71.0 [expr {$right - 1}] 71.7
 }
 pin vc1 metal5 20 120.5 24 121.2
-pin vc2 metal5 215 120.5 219 121.2
+pin vc2 metal5 270 120.5 274 121.2
+
+# substrate tie under the substrate decoupling cap
+rect psd 190 64 193 67
+rect psc 190.2 64.2 192.8 66.8
+stack $all 190 64 193 67
 
 # cascode divider
 place xrbot rppd_w1_l34 10 26
