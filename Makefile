@@ -9,8 +9,11 @@ LIMITS := signoff/elavo.limits.toml
 CORNER ?= typical
 CORNERS := $(shell awk '/^\[\[corner\]\]/{c=1} c && /^name *=/{gsub(/"/,"",$$3); print $$3; c=0}' $(LIMITS))
 SIM = build/signoff/elavo.sim.$(1)/spec/$(1)/$(CORNER)
+KIT := $(PDK_ROOT)/ihp-sg13g2
+MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+GDS := build/layout/lna_core.gds
 
-.PHONY: all venv test sp nf p1db power sweep crossings check corner pending clean
+.PHONY: all venv test layout lvs pex strap plot sp nf p1db power sweep crossings check corner pending clean
 
 all: check
 
@@ -29,27 +32,52 @@ corner:
 test: venv
 	$(PYTHON) -m pytest -v tests
 
-sp: corner venv
+# draw the core: the kit's PCells first, one GDS each, then Magic places and wires them
+layout: $(GDS)
+
+$(GDS): layout/devices.py layout/lna_core.tcl
+	@test -d "$(KIT)" || { echo "no IHP SG13G2 kit under PDK_ROOT" >&2; exit 1; }
+	rm -rf build/layout
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -rd out=build/layout/devices -r layout/devices.py
+	$(MAGIC) layout/lna_core.tcl
+	@test -s $(GDS) && test -s build/layout/straps.tsv
+
+lvs: layout
+	signoff run signoff/elavo_core.toml --only drc,lvs
+
+# extract the core, then rerun the S-parameters and noise on it
+pex: corner venv layout
+	signoff extract signoff/elavo_core.toml
+	$(MAKE) --no-print-directory sp nf CORNER=$(CORNER)
+
+strap: corner venv layout
+	signoff sim $(CONFIG) strap --corner $(CORNER) --samples 0
+
+# redraw doc/lna_core.png from the GDS (KLayout's Python)
+plot: layout
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout $(PYTHON_EXE) layout/plot_core.py $(GDS) --cell lna_core --output doc/lna_core.png
+
+sp: corner venv layout
 	signoff sim $(CONFIG) sp --corner $(CORNER) --samples 0
 	mkdir -p build
 	cp $(call SIM,sp)/lna.s2p build/sp_$(CORNER).s2p
 	cp $(call SIM,sp)/sp_table.txt build/sp_$(CORNER).txt
 	@echo "Touchstone: build/sp_$(CORNER).s2p  table: build/sp_$(CORNER).txt"
 
-nf: corner venv
+nf: corner venv layout
 	signoff sim $(CONFIG) noise --corner $(CORNER) --samples 0
 	mkdir -p build
 	cp $(call SIM,noise)/noise_table.txt build/nf_$(CORNER).txt
 	@echo "noise budget: build/nf_$(CORNER).txt"
 
 p1db: CORNER = typical
-p1db: venv
+p1db: venv layout
 	signoff sim $(CONFIG) p1db --corner $(CORNER) --samples 0
 	mkdir -p build
 	cp $(call SIM,p1db)/p1db_table.txt build/p1db_$(CORNER).txt
 	@echo "compression table: build/p1db_$(CORNER).txt"
 
-power: corner venv
+power: corner venv layout
 	signoff sim $(CONFIG) power --corner $(CORNER) --samples 0
 
 # one sweep deck at one corner, for example make sweep DECK=stage2_sp CORNER=slow
@@ -63,7 +91,7 @@ crossings: venv
 	$(PYTHON) crossings/run_crossings.py
 
 # tests, then every configuration, then the open items
-check: venv
+check: venv layout
 	$(PYTHON) -m pytest -v tests
 	for config in signoff/*.toml; do \
 	  case "$$config" in *.limits.toml) continue;; esac; \

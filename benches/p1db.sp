@@ -1,4 +1,5 @@
 elavo input compression
+.include ../cells/coil.sp
 .include ../cells/lna_core.sp
 .include ../cells/lna.sp
 

@@ -1,4 +1,5 @@
 elavo power-up and idle
+.include ../cells/coil.sp
 .include ../cells/lna_core.sp
 .include ../cells/lna.sp
 

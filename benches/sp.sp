@@ -1,4 +1,5 @@
 elavo S-parameters
+.include ../cells/coil.sp
 .include ../cells/lna_core.sp
 .include ../cells/lna.sp
 

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any design work, by reading and hand calculation
 against the requirements and the npn13G2 model card. A second review of the
-plan and the specification followed, also by reading alone. Each finding below
+plan and the specification followed, also by reading alone. The first cut was
+then reviewed by rerunning it at every corner, and the ground plan that
+followed was reviewed by reading and by a trial split on the schematic. Each finding below
 gives the failing case, its severity, the fix taken and the test or run that
 covers it. Where no test covers a finding yet, the table says so and the item
 stands in ``signoff/pending``.
@@ -36,8 +38,8 @@ First review
      - vc1 and vc2 each have their own undamped cap_cmim, fed through rppd,
        and a separate damped bulk RC sits across vcc.
      - Rows k_min and delta_max at every corner, every bench fed through
-       0.5 ohm and 0.5 nH. The crossing run with a 1 nH feed has not been run
-       yet and is listed as open.
+       0.5 ohm and 0.5 nH, and the crossing run with a 1 nH feed at every
+       corner (``make crossings``, case e), recorded in the design notes.
    * - R3
      - One vcas net with small caps couples the two cascode bases, K falls to
        0.83 (typical) and -0.25 (fast).
@@ -138,7 +140,10 @@ Second review
      - A configuration of kind analog for lna_core, with the coils in its
        benches, holds the S-parameter, noise, K, delta and model-agreement
        rows at every corner once the core is drawn.
-     - Not covered yet: the core is not drawn. Listed as open.
+     - signoff/elavo_core.toml (kind analog): DRC, LVS and the locked row
+       core_s21_band on the extracted core with its coils. The models
+       configuration lists lna_core with its layout, so every locked row is
+       judged on the extracted core at every corner.
    * - S2
      - Capacitance-only extraction hides the series resistance of the via
        stacks at a cascode base and in the b1 and e1 wiring, where 20 ohm
@@ -147,7 +152,10 @@ Second review
      - The layout must extract resistance on b1, e1, the Q1-Q2 node and each
        cascode base and capacitor return, or add resistors computed from the
        drawn wires and vias.
-     - Not covered yet: the core is not drawn. Listed as open.
+     - The strap bench (``make strap``) computes each critical strap's R
+       and L from the drawn geometry, and the project rows strap_b1,
+       strap_e1, strap_e3 (1 ohm) and strap_vcas1, strap_vcas2 (5 ohm) hold
+       them at every corner.
    * - S3
      - The noise figure was checked only at 60 GHz, while the specification
        holds it from 57 to 64 GHz.
@@ -156,3 +164,120 @@ Second review
        nf_max_db.
      - Row nf_band (at most 7.0 dB at every corner) in the project's own
        configuration.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The IP's ground port was named gnd, which ngspice ties to node 0 in
+       every subcircuit, so the amplifier had an ideal ground. Fed through
+       3 pH from the ports' ground, K fell to 0.67 at fast, and 10 pH drove
+       S11 and S22 above 0 dB.
+     - serious
+     - Three ground pins, vss1 and vss2 for the stages' RF loops and vsub
+       for the substrate, and no net named gnd. Every testbench feeds each
+       pin through 5 pH and joins them through 1 pH shared.
+     - Rows k_min, delta_max, s11_band, s22_band and quiet_after_power_up
+       at every corner with those feeds, the crossing at 10 pH on each pin
+       with 2 pH shared (case f), and the planted fault lc2_on_vc1 (Lc2
+       returned to stage 1's supply node), which row k_min catches.
+   * - G2
+     - Compression steps of 15 periods were shorter than the settling of
+       the base and cascode feeds, so the figure read 0.3 dB better than a
+       settled one, and the margin was 0.5 dB.
+     - serious
+     - Steps of 60 periods, which a doubling to 120 moves by 0.02 dB. The
+       margin comes from lower gain (the substrate decoupling cap and the
+       recentred output), not from stage 2's headroom: a lower vcas2 tap
+       moved the figure by 0.01 dB. The settled figure is -16.4 dBm on the
+       extracted core.
+     - Row ip1db at typical, and the doubling run recorded in the design
+       notes.
+   * - G3
+     - At slow the gain peaked near 56 GHz, so the lowest in-band S21 was
+       4.3 dB below the peak, and extracted wiring pulls every tank lower.
+     - serious
+     - The coils were recentred on the extracted core for the highest
+       lowest in-band S21 at slow (13.8 to 14.9 dB).
+     - Row s21_band at slow on the extracted core, and the sweep recorded
+       in the design notes.
+   * - G4
+     - Capacitance-only extraction hides the resistance and inductance of
+       the b1, e1, b3, e3, cascode base and ground straps.
+     - serious
+     - The strap bench computes them from the drawn widths, lengths and via
+       counts. The b1, e1, b3 and e3 straps ride in their coil models, and
+       the pins of the coils sit at their devices.
+     - Rows strap_b1, strap_e1, strap_e3, strap_vcas1 and strap_vcas2 at
+       every corner, and the planted layout fault thin_e1_strap, which row
+       strap_e1 catches.
+   * - G5
+     - The noise budget put 12 percent of F - 1 under "other" and counted
+       re as base resistance.
+     - minor
+     - Emitter resistance, collector resistance and parasitic base have
+       their own groups, and every group but "other" must be nonempty.
+     - ``tests/test_noise.py``.
+   * - G6
+     - Sweep decks were copied once per corner, and eight were committed
+       without a rerun.
+     - minor
+     - One deck a sweep, with the corner chosen at run time by
+       ``make sweep``. Every deck was rerun.
+     - The sweep runs recorded in the design notes.
+   * - G7
+     - The rppd voltage warnings at slow were not traced.
+     - minor
+     - Traced to a discarded Newton iterate of the operating-point search
+       on high-impedance reference and divider nets. No fix is needed.
+     - The design-notes entry with the rerun under ``noopiter``.
+
+Review of the ground plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G8
+     - Stage 2's substrate on vss1 sends c4's swing through stage 1's
+       return, and K fell to 0.82 at fast with 15 pH on each pin.
+     - serious
+     - Only vsub carries substrate ties and substrate terminals. The
+       extraction puts every wire's capacitance to substrate on vsub, where
+       c4's share drove vsub's own feed, so K fell to 0.13 at fast on the
+       extracted core. A 5 pF cap from vsub to vss1 in the core returns
+       that current, and c4 runs on TopMetal1 to keep its share small.
+     - Row k_min at every corner on the extracted core, and the crossing at
+       10 pH on each pin.
+   * - G9
+     - A per-pin allowance alone lets an integrator join the pins and share
+       3 pH, which is the one-ground case again.
+     - serious
+     - The benches feed each pin through 5 pH and join them through 1 pH
+       shared, and the README's pin table states both limits.
+     - Every row at every corner with those feeds, and the crossing at
+       10 pH on each pin with 2 pH shared.
+   * - G10
+     - A strap resistance that the ballast does not copy runs the stage
+       current low (1 ohm on e3 runs Q3 12 percent low).
+     - serious
+     - The e1 and e3 straps ride in their coil models, and each ballast is
+       N times the DC resistance of coil and strap together.
+     - Row strap_e3 (1 ohm) and the stage currents of the power bench. At
+       slow they run 1.6 percent under 3 mA and 3.4 percent under 6 mA, the
+       base-current loss that R12 budgets.

@@ -8,13 +8,16 @@ power match, with its emitter and base coils chosen from a simulated sweep of
 the base impedance that includes Q1's collector-base capacitance. The second
 stage sets the gain, the output match and the compression. Two npn references
 copy bench currents into the stages, each with an emitter ballast that
-replicates the DC resistance of its stage's emitter coil, so the current ratio
-holds with lossy coils. An rppd divider biases the cascode bases, and each
-coil returns to its own decoupled supply node.
+replicates the DC resistance of its stage's emitter coil and emitter strap, so
+the current ratio holds with lossy coils. An rppd divider biases the cascode
+bases, and each coil returns to its own decoupled supply node.
 
-The six coils are lumped models with Q of 15 at 60 GHz and stay outside the
-drawn core. Everything else is kit devices: npn13G2, cap_cmim, rppd, and
-cparasitic as estimated wire loads until the core is drawn.
+Each stage closes its RF loops on its own ground pin (vss1, vss2), and every
+substrate tie and substrate terminal is on a third pin (vsub), which a 5 pF
+cap returns to vss1 inside the core. The six coils are lumped models with Q
+of 15 at 60 GHz and stay outside the drawn core. Everything else is kit
+devices (npn13G2, cap_cmim, rppd), drawn as one core in Magic and extracted
+for capacitance.
 
 ## Block diagram
 
@@ -22,74 +25,137 @@ cparasitic as estimated wire loads until the core is drawn.
                   Lb1                  Lc1 to vc1               Lb2                  Lc2 to vc2
 rfin --Cin--in1--LLL--b1            c2 --+-- Cc --in3--LLL--b3             c4 --+-- Cout -- rfout
                        |                 |                      |               |
-                    Q1 (n1)          Q2, base vcas1          Q3 (n3)        Q4, base vcas2
+                Q1a, Q1b (n1a, n1b)  Q2a, Q2b, base vcas1   Q3a, Q3b (n3a, n3b) Q4a, Q4b, base vcas2
                        |                                        |           Rq from c4 to vc2
                   e1  Le1                                  e3  Le2
                        |                                        |
-                      gnd                                      gnd
+                      vss1                                     vss2
 
 ibias1 --> reference 1 --RB1--> b1          vcc --> divider --1 kohm each--> vcas1, vcas2
 ibias2 --> reference 2 --RB3--> b3          vcc --rppd--> vc1, vc2, damped bulk RC across vcc
+                                            vsub --5 pF--> vss1
 ```
 
 | block | file | ports |
 | --- | --- | --- |
-| lna | cells/lna.sp | rfin rfout ibias1 ibias2 vcc gnd |
-| lna_core | cells/lna_core.sp | rfin in1 b1 e1 c2 vc1 in3 b3 e3 c4 vc2 rfout ibias1 ibias2 vcc gnd |
-| lna_stage1 | cells/lna_stage1.sp | rfin in1 b1 e1 c2 vcas1 gnd |
-| lna_stage2 | cells/lna_stage2.sp | c2 in3 b3 e3 c4 rfout vcas2 vc2 gnd |
-| lna_mirror | cells/lna_mirror.sp | ibias1 ibias2 b1 b3 gnd |
-| lna_supply | cells/lna_supply.sp | vcc vc1 vc2 vcas1 vcas2 gnd |
-| coil | cells/coil.sp | a b (parameter l) |
+| lna | cells/lna.sp | rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub |
+| lna_core | cells/lna_core.sp | rfin in1 b1 e1 c2 vc1 in3 b3 e3 c4 vc2 rfout ibias1 ibias2 vcc vss1 vss2 vsub |
+| lna_stage1 | cells/lna_stage1.sp | rfin in1 b1 e1 c2 vcas1 vss1 vsub |
+| lna_stage2 | cells/lna_stage2.sp | c2 in3 b3 e3 c4 rfout vcas2 vc2 vss2 vsub |
+| lna_mirror | cells/lna_mirror.sp | ibias1 ibias2 b1 b3 vss1 vss2 vsub |
+| lna_supply | cells/lna_supply.sp | vcc vc1 vc2 vcas1 vcas2 vss1 vss2 vsub |
+| coil | cells/coil.sp | a b (parameters l, lstrap, rstrap) |
+
+## Pins
+
+| pin | function | bias or allowance |
+| --- | --- | --- |
+| rfin | RF input, 50 ohm | DC blocked by Cin |
+| rfout | RF output into a 50 ohm mixer input | DC blocked by Cout |
+| ibias1 | stage 1 reference current, sourced from the supply | 0.375 mA (stage 1 runs at 3 mA) |
+| ibias2 | stage 2 reference current, sourced from the supply | 0.5 mA (stage 2 runs at 6 mA) |
+| vcc | supply | 2.0 V plus or minus 5%, fed through 0.5 ohm and 0.5 nH in the testbenches |
+| vss1 | stage 1 ground: Le1, the stage 1 caps, reference 1, the divider | at most 5 pH of its own |
+| vss2 | stage 2 ground: Le2, the stage 2 caps, reference 2 | at most 5 pH of its own |
+| vsub | substrate: every substrate tie and device substrate terminal | at most 5 pH of its own |
+
+The three ground pins must meet the ground of the RF ports and of the
+sources through at most 1 pH shared. Every testbench feeds them so (`lpin`
+and `lshared` in the decks). With 10 pH on each pin and 2 pH shared the
+amplifier still holds every row (see the crossings in the design notes).
+
+The coil pins in1, b1, e1, c2, vc1, in3, b3, e3, c4 and vc2 of lna_core take
+the six coils of cells/lna.sp. The straps from b1, e1, b3 and e3 to their
+devices are drawn in the core, but the extraction gives capacitance only, so
+their resistance and inductance ride in the coil models (`rstrap_*` and
+`lstrap_*` in cells/lna.sp). Their values are the typical figures that
+`make strap` prints. After a change to the layout, copy the new figures of
+b1, e1, b3 and e3 into cells/lna.sp, and set each reference ballast in
+cells/lna_mirror.sp to N times the DC resistance of its emitter coil and
+emitter strap together (N = 8 for stage 1, 12 for stage 2), because the
+mirror ratio otherwise drifts.
 
 ## Results
 
-All figures below come from the schematic (kit devices, estimated wire
-loads, Q = 15 coils), made with `signoff sim` through the make target named in
-each row. The core is not drawn yet, so no figure is extracted, and the
-behavioural model is not written yet. The worst corner is the worst of
-typical, slow, slow_cold and fast.
+The figures below come from `signoff sim` runs of the configuration
+signoff/elavo.toml, which simulates the extracted core (Magic, capacitance
+only) with the six coils and the strap models. The schematic column is the
+same bench with `--schematic`, which drops every wire load, so it is no
+longer the tuned design. The worst corner is the worst of typical, slow,
+slow_cold and fast. No figure comes from a model yet.
 
-| figure | limit | typical | worst corner | source | command |
+| figure | limit | extracted, typical | extracted, worst corner | schematic, typical | command |
 | --- | --- | --- | --- | --- | --- |
-| S21 at 60 GHz | at least 10 dB | 23.9 dB | 18.7 dB (slow) | schematic | `make sp` |
-| lowest S21, 57 to 64 GHz | at least 10 dB | 22.1 dB | 16.1 dB (slow) | schematic | `make sp` |
-| worst S11, 57 to 64 GHz | at most -9 dB | -15.2 dB | -12.0 dB (fast) | schematic | `make sp` |
-| worst S22, 57 to 64 GHz | at most -8 dB | -15.0 dB | -10.9 dB (fast) | schematic | `make sp` |
-| lowest K, 1 to 120 GHz | above 1 | 377 | 321 (slow_cold) | schematic | `make sp` |
-| highest delta, 1 to 120 GHz | below 1 | 0.968 | 0.969 (fast) | schematic | `make sp` |
-| noise figure at 60 GHz | at most 7.0 dB | 2.92 dB | 4.40 dB (slow) | schematic | `make nf` |
-| highest noise figure, 57 to 64 GHz | at most 7.0 dB | 3.05 dB | 4.73 dB (slow) | schematic | `make nf` |
-| input 1 dB compression | at least -22 dBm | -21.2 dBm | typical only | schematic | `make p1db` |
-| power, references included | at most 30 mW | 20.1 mW | typical only | schematic | `make power` |
-| highest static Vce | at most 1.5 V | 1.04 V | 1.08 V (slow_cold) | schematic | `make power` |
-| idle output after power-up | at most 1.0 mV | below 1 nV | 9.3 nV (fast) | schematic | `make power` |
-| lowest S21 over 10 mismatch samples | at least 10 dB | 21.4 to 22.4 dB | typical only | schematic | `signoff run` |
+| S21 at 60 GHz | at least 10 dB | 19.0 dB | 15.9 dB (slow) | 17.8 dB | `make sp` |
+| lowest S21, 57 to 64 GHz | at least 10 dB | 18.7 dB | 14.9 dB (slow) | 16.7 dB | `make sp` |
+| worst S11, 57 to 64 GHz | at most -9 dB | -16.8 dB | -12.0 dB (fast) | -19.7 dB | `make sp` |
+| worst S22, 57 to 64 GHz | at most -8 dB | -16.9 dB | -14.9 dB (fast) | -6.4 dB | `make sp` |
+| lowest K, 1 to 120 GHz | above 1 | 5.28 | 3.36 (fast) | 10.8 | `make sp` |
+| highest delta, 1 to 120 GHz | below 1 | 0.968 | 0.969 (fast) | 0.967 | `make sp` |
+| noise figure at 60 GHz | at most 7.0 dB | 3.21 dB | 4.71 dB (slow) | 3.26 dB | `make nf` |
+| highest noise figure, 57 to 64 GHz | at most 7.0 dB | 3.30 dB | 4.96 dB (slow) | 3.32 dB | `make nf` |
+| input 1 dB compression | at least -22 dBm | -16.4 dBm | typical only | -17.2 dBm | `make p1db` |
+| power, references included | at most 30 mW | 20.1 mW | typical only | 20.1 mW | `make power` |
+| highest static Vce | at most 1.5 V | 1.04 V | 1.08 V (slow_cold) | | `make power` |
+| idle output after power-up | at most 1.0 mV | 0.7 nV | 1.1 nV (slow_cold) | | `make power` |
+| lowest S21 over 10 mismatch samples | at least 10 dB | 18.2 to 18.9 dB | typical only | | `signoff run` |
+| b1, e1 and e3 strap resistance | at most 1 ohm | 0.38, 0.45, 0.45 ohm | 0.56, 0.64, 0.64 ohm (slow) | | `make strap` |
+| cascode base path resistance, vcas1 and vcas2 | at most 5 ohm | 1.08, 1.18 ohm | 2.38, 2.53 ohm (slow) | | `make strap` |
 | model against transistors, S21 | within 1.0 dB | not built | | | |
+
+The drawn core measures 305.8 um by 121.2 um (37,063 um2, the figure
+lna_core.area_um2 of `make lvs`). Its configuration signoff/elavo_core.toml
+holds the lowest in-band S21 of the core with its coils, 14.9 dB at slow.
+The power bench probes the extracted core's inner nets by their flat names,
+so it runs only on the drawn core, not with `--schematic`.
+
+![drawn core](doc/lna_core.png)
 
 ## Using it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 and the sign-off
-tool `signoff`, which the project does not ship. Only a verdict of
-SIGNOFF PASS on the last line of `signoff run` is signed off; SIGNOFF OPEN
-means that every failure is on the list of open items in `signoff/pending`.
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, Magic, KLayout
+and the sign-off tool `signoff`, which the project does not ship. Only a
+verdict of SIGNOFF PASS on the last line of `signoff run` is signed off;
+SIGNOFF OPEN means that every failure is on the list of open items in
+`signoff/pending`.
 
-Set up and run one bench at one corner:
+Draw the core, then run one bench at one corner:
 
+    make layout
     make sp CORNER=slow
 
-This runs the S-parameter bench from 1 to 120 GHz through `signoff sim` and
-leaves the Touchstone file and a readable table in `build/`. The corners are
-typical, slow, slow_cold and fast. `make nf CORNER=slow` gives the noise figure
-from 57 to 64 GHz with its per-device budget, `make p1db` gives the input
-compression at typical, and `make power CORNER=slow` runs the supply ramp and
-idle, and prints the power, the stage currents, the highest static Vce and the
-idle output. The design notes in `doc/design_notes.rst` hold the sizing
-sweeps, and `doc/design_review.rst` holds the findings of the plan's review.
+`make layout` makes the kit's npn13G2, cap_cmim and rppd PCells with
+KLayout, places and wires them in Magic (layout/lna_core.tcl), and writes
+build/layout/lna_core.gds and the strap table build/layout/straps.tsv. The
+benches depend on it. `make sp` runs the S-parameter bench from 1 to 120 GHz
+and leaves the Touchstone file and a readable table in `build/`. The corners
+are typical, slow, slow_cold and fast.
+
+| target | what it does |
+| --- | --- |
+| `make sp CORNER=slow` | S-parameters, K and delta of the extracted amplifier |
+| `make nf CORNER=slow` | noise figure from 57 to 64 GHz with its per-device budget |
+| `make p1db` | input compression at typical, a stepped 60 GHz tone in transient |
+| `make power CORNER=slow` | supply ramp and idle: power, stage currents, highest static Vce, idle output |
+| `make layout` | draws the core into build/layout/lna_core.gds |
+| `make lvs` | the kit's DRC and LVS on the drawn core, through signoff |
+| `make pex CORNER=slow` | extracts the core, then reruns sp and nf on the extracted netlist |
+| `make strap CORNER=slow` | series R and L of the critical straps from the drawn geometry |
+| `make plot` | redraws doc/lna_core.png from the GDS |
+| `make sweep DECK=stage2_sp CORNER=slow` | one sizing sweep deck at one corner |
+| `make crossings` | every crossing case, run by hand and never by CI |
+
+The design notes in `doc/design_notes.rst` hold the sizing sweeps, the
+crossings and the design failures, and `doc/design_review.rst` holds the
+findings of the reviews of the plan.
 
 Run the tests and the whole sign-off, as CI does:
 
     make check
 
 The Python scripts use numpy, scipy, scikit-rf and matplotlib, installed into
-`.venv` from `requirements.txt`.
+`.venv` from `requirements.txt`. The layout plot uses the KLayout Python
+module of the machine's `$PYTHON_EXE`.
+
+The specification asks for no logic, so elavo has no logic testbench, reset
+test or digital flow.
