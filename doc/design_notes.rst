@@ -2,10 +2,12 @@ Design notes
 ============
 
 These notes record how each size in elavo was chosen, the sweeps behind it
-and the design failures met on the way. Every figure comes from the schematic
-(kit devices with estimated wire loads and the lumped Q = 15 coils) unless it
-says otherwise. Nothing is drawn or extracted yet, and no figure here comes
-from the model.
+and the design failures met on the way. The sections on the stages, the
+whole amplifier, the ground split and compression were worked on the
+schematic (kit devices, estimated wire loads until the core was drawn, and
+the lumped Q = 15 coils). From the section on the drawn core on, every
+figure comes from the extracted core, with its coils and strap models, unless
+it says otherwise. No figure here comes from a model.
 
 Stage 1
 -------
@@ -40,7 +42,7 @@ Input match
 
 The impedance at b1 looking into Q1, with its C_bc, the wire load and the
 emitter coil, was swept against Le1 at 60 GHz
-(``sweeps/stage1_zb1_typical.sp`` and ``sweeps/stage1_zb1_slow.sp``):
+(``make sweep DECK=stage1_zb1 CORNER=typical`` and ``CORNER=slow``):
 
 ==========  ===============  ===============
 Le1 (pH)    Z(b1) typical    Z(b1) slow
@@ -80,8 +82,8 @@ Whole amplifier
 
 With both stages, the references and the supply network in place, Lc1, Lb2
 and Lc2 were swept together at typical
-(``sweeps/amp_interstage_typical.sp``, 216 points from 57 to 64 GHz). Part of
-the grid:
+(``make sweep DECK=amp_interstage CORNER=typical``, 216 points from 57 to
+64 GHz, first cut with one ground). Part of the grid:
 
 =========  =========  =========  ==========  ===========  ==========
 Lc1 (pH)   Lb2 (pH)   Lc2 (pH)   S21 60 GHz  S21 lowest   S22 worst
@@ -151,31 +153,33 @@ renamed by the kit would otherwise drop out of its group unnoticed. It also
 fails when the groups do not add up to F - 1 within 1 percent.
 
 The budget at 60 GHz, as F - 1, from ``make nf CORNER=typical`` and
-``make nf CORNER=slow`` on the schematic with the split ground pins:
+``make nf CORNER=slow`` on the extracted core with the recentred coils:
 
 =====================  =======  ======
 group                  typical  slow
 =====================  =======  ======
-base resistance        0.232    0.368
-emitter resistance     0.064    0.101
-collector resistance   0.029    0.074
-parasitic base         0.083    0.153
-base shot              0.014    0.043
-collector shot         0.388    0.835
-coil loss              0.127    0.187
-bias network           0.074    0.099
-other                  0.007    0.014
-total                  1.018    1.873
-NF at 60 GHz (dB)      3.05     4.58
-NF highest (dB)        3.22     4.95
+base resistance        0.266    0.427
+emitter resistance     0.074    0.116
+collector resistance   0.028    0.071
+parasitic base         0.095    0.177
+base shot              0.014    0.041
+collector shot         0.390    0.811
+coil loss              0.161    0.229
+bias network           0.061    0.080
+other                  0.004    0.008
+total                  1.093    1.961
+NF at 60 GHz (dB)      3.21     4.71
+NF highest (dB)        3.30     4.96
 =====================  =======  ======
 
 Collector shot noise of Q1 and of the cascode Q2 leads. By device, Q1 gives
-0.46 and Q2 0.26 of F - 1 at typical (0.76 and 0.57 at slow). Q2's share
+0.47 and Q2 0.28 of F - 1 at typical (0.76 and 0.62 at slow). Q2's share
 comes through the n1 capacitance, which is why Q2 was not made smaller.
-Emitter and parasitic base resistance together add 0.15, as much as the
-coil loss. The 3 kohm feed RB1 is the largest bias term at 0.030, and the
-5 ohm feed of vc2 (xrvc2) follows at 0.023.
+Emitter and parasitic base resistance together add 0.17, about as much as
+the coil loss, whose largest terms are Lb1 (0.072) and Lc1 (0.060). The
+largest bias term is the 3 kohm feed RB1 at 0.027. On the schematic with the
+split ground and the first coil values the total was 1.018 at typical and
+1.873 at slow, so extraction and the recentred coils cost 0.16 dB at typical.
 
 Sweeps
 ------
@@ -241,34 +245,36 @@ f     10 pH on each ground pin, 2 pH shared, each     ``--at lpin=10p --at lshar
 
 The two mixed corners are defined in ``crossings/elavo_crossings.toml``,
 which includes the sign-off configuration and adds nothing else. The figures
-below come from ``make crossings`` on the schematic. A figure in brackets is
-missed against the specification's limit.
+below come from ``make crossings`` on the extracted core with the recentred
+coils and the substrate decoupling cap. Every case meets every row.
 
 ==============  =======  =======  =======  =======  ======  ======  ======  ======  ======
 case            S21 60   S21 low  S11      S22      K       delta   power   Vce     idle
                 (dB)     (dB)     (dB)     (dB)                     (mW)    (V)     (nV)
 ==============  =======  =======  =======  =======  ======  ======  ======  ======  ======
-a               20.89    18.90    -22.46   -9.90    5.66    0.968   21.04   1.10    1.1
-b               22.56    21.88    -16.26   -16.81   6.03    0.968   19.20   0.96    0.8
-c               19.50    17.77    -21.35   -14.78   8.95    0.963   19.74   1.06    0.5
-d               24.47    23.30    -16.34   -11.24   2.58    0.971   20.42   1.01    0.9
-e typical       22.06    20.53    -19.41   -13.39   5.59    0.968   20.10   1.04    0.8
-e slow          17.02    14.78    -22.42   -9.95    9.40    0.962   18.54   1.03    0.7
-e slow_cold     20.65    18.63    -22.65   -9.84    5.80    0.968   18.84   1.08    1.2
-e fast          25.36    24.68    -13.00   -15.89   3.14    0.969   21.61   1.06    1.3
-f typical       22.50    21.69    -13.68   (-6.05)  1.50    0.968   20.10   1.04    0.8
-f slow          17.07    14.77    -18.08   (-5.92)  3.06    0.962   18.54   1.03    0.8
-f slow_cold     21.30    19.29    -16.28   (-4.38)  1.95    0.968   18.84   1.08    1.2
-f fast          25.05    23.24    (-8.94)  (-4.82)  (0.12)  0.969   21.61   1.06    1.3
+a               18.73    18.13    -18.05   -16.22   5.69    0.968   21.07   1.10    1.1
+b               18.82    18.11    -15.34   -15.89   4.92    0.968   19.15   0.97    0.7
+c               17.03    16.60    -20.27   -15.51   6.65    0.963   19.71   1.07    0.4
+d               20.71    20.44    -13.69   -16.29   3.82    0.971   20.45   1.02    0.8
+e typical       19.00    18.68    -16.79   -16.91   5.28    0.968   20.09   1.04    0.7
+e slow          15.86    14.90    -24.19   -15.38   8.32    0.962   18.56   1.03    0.7
+e slow_cold     18.59    17.95    -18.53   -16.21   5.79    0.968   18.88   1.08    1.1
+e fast          20.95    20.34    -11.97   -14.87   3.36    0.969   21.53   1.06    1.1
+f typical       16.51    15.84    -13.65   -14.95   2.11    0.968   20.09   1.04    0.7
+f slow          13.88    13.48    -19.65   -21.01   3.51    0.962   18.56   1.03    0.7
+f slow_cold     16.38    15.86    -14.95   -17.90   2.33    0.968   18.88   1.08    1.1
+f fast          18.16    17.45    -9.73    -10.84   1.31    0.969   21.53   1.06    1.1
 ==============  =======  =======  =======  =======  ======  ======  ======  ======  ======
 
-Every row holds at cases a to e. The 1 nH feed leaves S22 at -9.8 dB at
-slow_cold, the closest margin there. Case f misses S22 at every corner, and at
-fast also S11 and K (0.12), so the design does not hold 10 pH on each pin
-yet. A few single ``signoff sim`` runs at fast show that the pin feeds, not
-the shared path, set K: 10 pH on each pin gives K of 0.18 with 1 pH shared and
-0.23 with 0.01 pH shared, while 5 pH on each pin with 2 pH shared gives 2.22.
-Case f stays listed as a miss until the design holds it.
+The 1 nH feed changes no figure by more than 0.01 dB, because the damped bulk
+RC holds the supply node. The ground case f is the closest, with S11 at
+-9.7 dB and K of 1.31 at fast. It costs 2.0 to 2.8 dB of gain at every
+corner, because part of the current through Le1 and Le2 now drops across the
+pin feeds. Before the substrate decoupling cap the same case missed S22 at
+every corner and K (0.12) at fast on the schematic, so its three rows at fast
+stay in the project's configuration as ground_10ph_k_min, ground_10ph_s11
+and ground_10ph_s22, judged at every corner with ``at`` set to 10 pH on each
+pin and 2 pH shared.
 
 Ground and returns
 ------------------
@@ -282,8 +288,8 @@ vss1     stage 1's RF returns (Le1, Q2's base cap, vc1's cap), reference
          1, the divider, the bulk decoupling and the substrate decoupling
 vss2     stage 2's RF returns (Le2, Q4's base cap, vc2's cap) and
          reference 2
-vsub     every substrate terminal (npn13G2, rppd body) and the estimated
-         wire loads
+vsub     every substrate tie and substrate terminal (npn13G2, rppd body),
+         and the extracted wiring capacitance to substrate
 =======  ==============================================================
 
 Every bench feeds each pin through 5 pH of its own and joins the three at a
@@ -339,14 +345,23 @@ pin, was tried first and made stability worse: K of 0.24 at fast with 5 pH
 on each pin and -1.35 with 10 pH, because stage 1's whole signal current
 then crosses from vss1 to vss2.
 
-Planted fault
-~~~~~~~~~~~~~
+Planted faults
+~~~~~~~~~~~~~~
 
-``tests/faults/vc2_cap_on_vss1.patch`` returns vc2's decoupling cap to vss1,
-a slip that a designer can make in the supply block. With the normal bench
-feeds K falls to 0.69 at fast, and S22 rises above -8 dB at typical,
-slow_cold and fast, so the fault is aimed at k_min. Other return slips were
-run at the four corners with the normal feeds (schematic, sp bench):
+The first circuit fault, ``tests/faults/lc2_on_vc1.patch``, returns the
+output coil Lc2 to vc1, stage 1's supply node, instead of vc2, a slip that a
+designer can make in cells/lna.sp. Stage 2's output tank then closes through
+stage 1's decoupling cap and vss1, and row k_min catches it (K of 0.10 at
+fast, 0.57 at typical, on the extracted core; S22 also rises to -1.4 dB at
+fast). The layout fault, ``tests/faults/thin_e1_strap.patch``, draws the e1
+strap 0.5 um wide instead of 2 um. DRC and LVS still pass, and row strap_e1
+catches it with 1.35 ohm at typical and 1.89 ohm at slow.
+
+A slip inside the drawn core, such as vc2's cap on vss1 in the supply block,
+cannot be planted as a schematic patch any more, because every row simulates
+the extracted layout, so LVS alone would see it. Before the core was drawn,
+these return slips were run on the schematic at the four corners with the
+normal feeds (sp bench):
 
 =========================  ==============================================
 slip                       effect
@@ -357,6 +372,11 @@ Q4's base cap on vss1      lowest S21 4.6 dB at slow, caught
 Le2 on vss1                every row met, not caught
 Q4's base cap on vsub      every row met, not caught
 =========================  ==============================================
+
+On the extracted core, Lc2 on vc1 was chosen over two other coil slips that
+were run at the four corners (a temporary copy of the sp deck): Le1 on vss2
+is also caught (S11 -7.0 dB and K 1.24 at fast), and Le2 on vss1 is not
+(K 3.14 or more, every row met).
 
 Input compression
 -----------------
@@ -385,7 +405,14 @@ compression for 0.8 dB of gain.
 
 A separate divider tap at about 0.80 vcc for vcas2, which raises the highest
 static Vce to 1.29 V at fast, gave -18.26 dBm and was not taken. Stage 2's
-cascode headroom no longer sets the compression point.
+cascode headroom no longer sets the compression point, so the margin comes
+from the lower gain of the substrate decoupling and, later, of the extracted
+and recentred design, not from stage 2's linearity.
+
+On the drawn core with the recentred coils, the same bench gives -16.41 dBm
+at 19.0 dB of gain (``make p1db``, extracted), and -17.25 dBm with
+``--schematic`` (no wire loads), 5.6 and 4.8 dB inside the specification's
+limit.
 
 Results after the ground split
 ------------------------------
@@ -432,6 +459,127 @@ power (mW)          20.10    18.54    18.85      21.61
 Vce highest (V)     1.04     1.02     1.08       1.06
 idle output (nV)    0.78     0.76     1.17       1.26
 ==================  =======  =======  =========  =======
+
+Drawn core
+----------
+
+``make layout`` makes every device from the kit's PCells in KLayout
+(``layout/devices.py``, one PCell a layout), reads them into Magic with
+``gds readonly true`` and places and wires them with ``layout/lna_core.tcl``.
+The core measures 305.8 um by 121.2 um (37,063 um2). Both the models
+configuration and signoff/elavo_core.toml pass the kit's DRC and an LVS
+match (``make lvs``).
+
+Floorplan
+~~~~~~~~~
+
+Active devices sit in one row along the lower edge, where every coil pin and
+ground pin lies, from left to right: Cin, reference 1, stage 1, Cc, stage 2,
+Cout and Rq, reference 2. Q1a and Q1b sit mirror-symmetric about stage 1's
+axis, and their emitters reach the e1 pin on that axis by equal Metal2
+paths. Each cascode abuts its input device above it, so n1 (and n3) is a
+5.7 um Metal2 jog inside each pair. The two pairs keep their own n1a, n1b,
+n3a and n3b nodes, because a bridge between the pairs added 16 to 18 fF at
+each cascode node. Each cascode base cap sits directly above its pair, its
+Metal5 plate reaching the base straps on the axis. The row of 2 pF caps
+(cd1, ccas, cb4, cd2) lies above the devices, and the row of 5 pF caps (cvc1,
+the two bulk caps, the substrate cap and cvc2) above that, with the supply
+resistors under them.
+
+Every decoupling cap has its top plate (TopMetal1) on its ground, so the
+ground of each stage is one TopMetal1 net joined by bridges between the
+plates, and every other net reaches its Metal5 plate from below through a
+via stack. The collector node c4 runs on TopMetal1 and Cout has c4 on its
+top plate, because c4's wiring capacitance to the substrate otherwise set the
+stability of the whole amplifier (see the design failures). Each npn13G2 ring
+is tied by contacts on two or three sides, the base feed resistors RB1 and RB3 lie
+under their own pairs, and the long reference lines carry only the decoupled
+reference nodes.
+
+Straps
+~~~~~~
+
+The layout script records every critical strap as it draws it, and
+``make strap CORNER=...`` computes their resistance and inductance from the
+widths, lengths and via counts with the metal and via values of the kit's
+process specification, at the corner's temperature and resistance corner.
+Mirrored halves in parallel are recorded once at twice their width. The
+cascode base paths include their cap's top plate and the ground spine to the
+pin.
+
+=========  ==========================  ==========  =========  =========  =========
+strap      path                        L (pH)      R typical  R slow     R fast
+=========  ==========================  ==========  =========  =========  =========
+b1         pin to Q1's base bars       3.1         0.379      0.556      0.246
+e1         pin to Q1's emitters        5.0         0.451      0.636      0.313
+b3         pin to Q3's base bars       3.1         0.379      0.556      0.246
+e3         pin to Q3's emitters        5.0         0.451      0.636      0.313
+vcas1      Q2's base to the vss1 pin   22.4        1.08       2.38       0.59
+vcas2      Q4's base to the vss2 pin   24.3        1.18       2.53       0.66
+vss1       pin to the stage 1 plates   8.1         0.065      0.092      0.045
+vss2       pin to the stage 2 plates   8.9         0.093      0.132      0.064
+vsub       pin to Q1a's ring           1.9         0.79       1.16       0.51
+=========  ==========================  ==========  =========  =========  =========
+
+The b1, e1, b3 and e3 straps are simulated in their coil models with their
+typical values, and the reference ballasts copy the emitter straps: 13.7 ohm
+for reference 1 (8 times 1.26 plus 0.45 ohm) and 9.9 ohm for reference 2
+(12 times 0.38 plus 0.45 ohm). The e3 strap more than doubles stage 2's DC
+emitter resistance, so its ballast had to grow from 4.5 ohm, or Q3 would run
+about 10 percent low. With the ballasts, the power bench gives 3.01 mA and
+5.97 mA at typical and 2.95 mA and 5.80 mA at slow.
+
+Recentring on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the extracted core the first coil values (Lb1 110 pH, Lc1 100 pH, Lb2
+20 pH, Lc2 125 pH) gave a lowest in-band S21 of 13.8 dB at slow and S22 of
+-8.2 dB there, because the c4 wiring adds about 9 fF and tunes the output
+low. Lc1, Lb2 and Lc2 were swept over a grid at slow, then the best points
+at the other corners, on copies of the sp bench's extracted netlist, and Lb1
+was raised for S11 at fast:
+
+===========================  ==========  ==========  ==========  ==========
+lowest in-band S21 (dB)      typical     slow        slow_cold   fast
+===========================  ==========  ==========  ==========  ==========
+before (110, 100, 20, 125)   18.48       13.81       17.21       21.89
+after (120, 90, 5, 100)      18.68       14.90       17.95       20.34
+===========================  ==========  ==========  ==========  ==========
+
+The values are Lb1, Lc1, Lb2 and Lc2 in pH. The lowest S21 at slow rises by
+1.1 dB and the worst S22 there falls from -8.2 to -15.4 dB. Near the chosen
+point the slow figure is flat within 0.15 dB for Lc1 from 85 to 95 pH and
+Lc2 from 95 to 105 pH. Lb2 shrank to 5 pH because the wiring at in3 and b3
+already resonates stage 2's input.
+
+Results on the extracted core
+-----------------------------
+
+Every locked row on the extracted core, from
+``signoff sim signoff/elavo.toml BENCH --corner CORNER --samples 0``:
+
+==================  =======  =======  =========  =======
+figure              typical  slow     slow_cold  fast
+==================  =======  =======  =========  =======
+S21 at 60 GHz (dB)  19.00    15.86    18.59      20.95
+S21 lowest (dB)     18.68    14.90    17.95      20.34
+S11 worst (dB)      -16.79   -24.19   -18.53     -11.97
+S22 worst (dB)      -16.90   -15.39   -16.22     -14.87
+K lowest            5.28     8.33     5.79       3.36
+delta highest       0.968    0.962    0.968      0.969
+NF 60 GHz (dB)      3.21     4.71     3.20       2.20
+NF highest (dB)     3.30     4.96     3.34       2.22
+power (mW)          20.09    18.56    18.88      21.53
+stage 1 (mA)        3.01     2.95     2.99       3.05
+stage 2 (mA)        5.97     5.80     5.91       6.10
+Vce highest (V)     1.04     1.03     1.08       1.06
+idle output (nV)    0.69     0.74     1.10       1.07
+==================  =======  =======  =========  =======
+
+The input compression point is -16.41 dBm at typical. Ten fixed-seed
+mismatch samples at typical give a lowest in-band S21 from 18.20 to 18.94 dB
+(``signoff sim signoff/elavo.toml sp --corner typical --samples 10``). The
+core's own configuration gives 14.90 dB of lowest in-band S21 at slow.
 
 Design failures
 ---------------
@@ -509,12 +657,49 @@ Each entry gives what went wrong, its cause and the fix.
    feeds settle in nanoseconds. Fix: 60 periods a step, which a doubling
    moves by 0.02 dB.
 
+#. **The drawn core oscillated at fast through the substrate pin.** On the
+   first extraction K fell to 0.63 at fast near 75 GHz, and to 0.13 after a
+   rearrangement. Cause: the extraction puts every wire's capacitance to
+   substrate on vsub, and c4's share (8.9 fF) drove vsub's own pin feed,
+   which b1 and in1 pick up. Moving only c4's share to an ideal ground gave
+   K of 1.9 to 2.5, moving any other net's share did not. Fix: the 5 pF
+   substrate cap to vss1 in the core (K 3.4 at fast), c4 on TopMetal1, and
+   Cin with in1 on its top plate.
+#. **The cascode pairs did not match the schematic.** LVS found ten npn13G2
+   where the schematic has six (parallel pairs as one). Cause: each
+   input device and its cascode were drawn as a stacked pair, so each pair
+   had its own n1, while the schematic shared one n1. A Metal2 bridge
+   between the pairs matched LVS but put 16 fF on n1 and 18 fF on n3.
+   Fix: the schematic gives each pair its own node (n1a, n1b, n3a, n3b).
+#. **Old instances stayed in the layout.** After a rearrangement DRC found
+   devices at their former places. Cause: the script loaded the cell that
+   Magic had saved on the previous run and erased only its paint. Fix: the
+   script deletes the cell and starts from an empty one, and saves no .mag.
+#. **Stage 2 ran unbiased after a rearrangement.** S21 fell to 1 dB. Cause:
+   the ibias2 pin label sat 0.4 um below its Metal2 line, and a vss2 bridge
+   stopped short of cd2's plate. LVS reported both. Fix: the line and the
+   bridge were extended.
+#. **vcc and vc1 were shorted.** LVS reported it. Cause: the Metal4 riser
+   from the vcc bus to the divider crossed the via stack that takes vc1 to
+   its cap plate. Fix: the riser moved to the left edge.
+#. **The power bench could not probe the extracted core.** ngspice stopped
+   on v(xdut.xcore.xstage1.n1). Cause: the extracted core is flat, and the
+   cascode nodes took Magic's names. Fix: the layout labels n1a, n1b, n3a and
+   n3b with the schematic's flat names, and the bench probes those.
+#. **The output was tuned low on the extracted core.** S22 was -4.8 dB at
+   typical on the first extraction. Cause: about 9 fF of c4 wiring and a
+   Cout bottom plate on c4. Fix: c4 on TopMetal1, Cout's top plate on c4,
+   and Lc2 recentred from 125 to 100 pH.
+
 Open points
 -----------
 
-The input compression point meets its limit of -22 dBm by only 0.8 dB. A
-trial with stage 2 at 8 mA (ibias2 = 0.667 mA) moved it to about -18.7 dBm
-for 4 mW more, but it was not adopted because the plan budgets 6 mA and the
-gain will fall after extraction, which helps compression. Stage 2 has a
-return port vc2 that the plan's block table does not show, because Rq
-returns to it.
+The design has no behavioural model yet, so the locked row model_agreement
+is open, and the second planted circuit fault, which must move a figure of
+the model, waits for it. Stage 2 has a port vc2 for the return of Rq. The
+specification's current budget gives stage 2 4 mA and the bias 0.5 mA,
+while the design runs stage 2 at 6 mA (about 20 mW in all), because 4 mA
+cannot meet S22, the gain at slow and compression together. The stage 1
+replica resistor is 46.43 um long, while the block sweep's formula gives
+45.97 um for eight emitters. The effect of that difference on stage 1's
+current has not been simulated.
