@@ -353,9 +353,10 @@ output coil Lc2 to vc1, stage 1's supply node, instead of vc2, a slip that a
 designer can make in cells/lna.sp. Stage 2's output tank then closes through
 stage 1's decoupling cap and vss1, and row k_min catches it (K of 0.10 at
 fast, 0.57 at typical, on the extracted core; S22 also rises to -1.4 dB at
-fast). The layout fault, ``tests/faults/thin_e1_strap.patch``, draws the e1
-strap 0.5 um wide instead of 2 um. DRC and LVS still pass, and row strap_e1
-catches it with 1.35 ohm at typical and 1.89 ohm at slow.
+fast). The layout fault, ``tests/faults/thin_emitter_strap.patch``, draws
+the emitter risers from the e1 and e3 pins 0.5 um wide instead of 2 um. DRC
+and LVS still pass, and row strap_e1 catches it with 1.35 ohm at typical and
+1.89 ohm at slow.
 
 A slip inside the drawn core, such as vc2's cap on vss1 in the supply block,
 cannot be planted as a schematic patch any more, because every row simulates

@@ -218,8 +218,8 @@ Review of the first cut
        counts. The b1, e1, b3 and e3 straps ride in their coil models, and
        the pins of the coils sit at their devices.
      - Rows strap_b1, strap_e1, strap_e3, strap_vcas1 and strap_vcas2 at
-       every corner, and the planted layout fault thin_e1_strap, which row
-       strap_e1 catches.
+       every corner, and the planted layout fault thin_emitter_strap, which
+       row strap_e1 catches.
    * - G5
      - The noise budget put 12 percent of F - 1 under "other" and counted
        re as base resistance.

@@ -119,6 +119,32 @@ proc npn {instance nx x y ties} {
     }
 }
 
+# join each input device's collector to its cascode's emitter above it
+proc cascodes {node xs} {
+    foreach x $xs side {a b} {
+        stack via1 [expr {$x + 1.8}] 7.1 [expr {$x + 3.75}] 8.8
+        rect metal2 [expr {$x + 1.8}] 7.1 [expr {$x + 3.75}] 12.8
+        name $node$side metal2 [expr {$x + 2}] 10 [expr {$x + 3.5}] 11
+    }
+}
+
+# base and emitter straps of a mirrored input pair, from the inner ends of
+# its base bars to pins on the axis; the two halves are in parallel, so each
+# segment is recorded once at twice its width
+proc inputs {base emitter axis left right} {
+    rect metal1 $left 3.6 [expr {$axis - 1.6}] 4.98
+    strap $base metal1 [expr {$axis + 1.6}] 3.6 $right 4.98 - 2
+    rect metal1 [expr {$axis - 2.8}] 0 [expr {$axis - 1.6}] 4.98
+    strap $base metal1 [expr {$axis + 1.6}] 0 [expr {$axis + 2.8}] 4.98 - 2
+    rect metal1 [expr {$axis - 2.8}] 0 [expr {$axis + 2.8}] 1.0
+    pin $base metal1 [expr {$axis - 2.8}] 0 [expr {$axis - 1.6}] 0.6
+
+    rect metal2 [expr {$left - 0.05}] 5.215 $axis 6.77
+    strap $emitter metal2 $axis 5.215 [expr {$right + 0.05}] 6.77 - 2
+    strap $emitter metal2 [expr {$axis - 1}] 0 [expr {$axis + 1}] 6.77
+    pin $emitter metal2 [expr {$axis - 1}] 0 [expr {$axis + 1}] 0.6
+}
+
 set all {via1 via2 via3 via4}
 set upper {via2 via3 via4}
 
@@ -177,26 +203,8 @@ npn xq1b 4 96.35 6 {right top bottom}
 npn xq2a 4 78.1 13.11 {left top bottom}
 npn xq2b 4 96.35 13.11 {right top bottom}
 
-# join n1 within each pair
-foreach x {78.1 96.35} side {a b} {
-    stack via1 [expr {$x + 1.8}] 7.1 [expr {$x + 3.75}] 8.8
-    rect metal2 [expr {$x + 1.8}] 7.1 [expr {$x + 3.75}] 12.8
-    name xstage1_n1$side metal2 [expr {$x + 2}] 10 [expr {$x + 3.5}] 11
-}
-
-# base b1 (two mirrored halves, so each segment is recorded once at twice its width)
-rect metal1 84.625 3.6 88.4 4.98
-strap b1 metal1 91.6 3.6 95.375 4.98 - 2
-rect metal1 87.2 0 88.4 4.98
-strap b1 metal1 91.6 0 92.8 4.98 - 2
-rect metal1 87.2 0 92.8 1.0
-pin b1 metal1 87.2 0 88.4 0.6
-
-# emitter e1 on the axis
-rect metal2 84.575 5.215 90 6.77
-strap e1 metal2 90 5.215 95.425 6.77 - 2
-strap e1 metal2 89 0 91 6.77
-pin e1 metal2 89 0 91 0.6
+cascodes xstage1_n1 {78.1 96.35}
+inputs b1 e1 90 84.625 95.375
 
 # base feed rb1 under Q1a
 place xrb1 rppd_w0p5_l5p57 79 1.7 90
@@ -243,26 +251,8 @@ npn xq3b 6 145.3 6 {right top bottom}
 npn xq4a 4 125.2 13.11 {left top bottom}
 npn xq4b 4 147.15 13.11 {right top bottom}
 
-# join n3 within each pair
-foreach x {125.2 147.15} side {a b} {
-    stack via1 [expr {$x + 1.8}] 7.1 [expr {$x + 3.75}] 8.8
-    rect metal2 [expr {$x + 1.8}] 7.1 [expr {$x + 3.75}] 12.8
-    name xstage2_n3$side metal2 [expr {$x + 2}] 10 [expr {$x + 3.5}] 11
-}
-
-# base b3
-rect metal1 133.575 3.6 137.35 4.98
-strap b3 metal1 140.55 3.6 144.325 4.98 - 2
-rect metal1 136.15 0 137.35 4.98
-strap b3 metal1 140.55 0 141.75 4.98 - 2
-rect metal1 136.15 0 141.75 1.0
-pin b3 metal1 136.15 0 137.35 0.6
-
-# emitter e3
-rect metal2 133.525 5.215 138.95 6.77
-strap e3 metal2 138.95 5.215 144.375 6.77 - 2
-strap e3 metal2 137.95 0 139.95 6.77
-pin e3 metal2 137.95 0 139.95 0.6
+cascodes xstage2_n3 {125.2 147.15}
+inputs b3 e3 138.95 133.575 144.325
 
 # base feed rb3 under Q3b
 place xrb3 rppd_w0p5_l5p57 146 1.7 90
