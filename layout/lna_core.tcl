@@ -145,6 +145,15 @@ proc inputs {base emitter axis left right} {
     pin $emitter metal2 [expr {$axis - 1}] 0 [expr {$axis + 1}] 0.6
 }
 
+# cascode base straps from both bars to a via stack on the axis, and its
+# Metal5 tab up to the base cap's plate
+proc cascode_base {name axis left right} {
+    rect metal1 $left 10.71 [expr {$axis - 1.5}] 12.09
+    strap $name metal1 [expr {$axis + 1.5}] 10.71 $right 12.09 - 2
+    set vias [stack {via1 via2 via3 via4} [expr {$axis - 2}] 9.2 [expr {$axis + 2}] 12.09]
+    strap $name metal5 [expr {$axis - 2}] 9.2 [expr {$axis + 2}] 17.3 $vias
+}
+
 set all {via1 via2 via3 via4}
 set upper {via2 via3 via4}
 
@@ -215,10 +224,7 @@ stack via1 77.55 1.05 78.55 1.85
 rect metal2 65 1.0 78.6 1.9
 
 # cascode base vcas1 to its cap directly above
-rect metal1 84.625 10.71 88.5 12.09
-strap vcas1 metal1 91.5 10.71 95.375 12.09 - 2
-set vias [stack $all 88 9.2 92 12.09]
-strap vcas1 metal5 88 9.2 92 17.3 $vias
+cascode_base vcas1 90 84.625 95.375
 place xccas cmim_36p5 71.75 17.8
 path vcas1 TopMetal1 36.5 36.5
 
@@ -263,10 +269,7 @@ stack via1 151.95 1.05 152.95 1.85
 rect metal2 151.9 1.0 190.5 1.9
 
 # cascode base vcas2
-rect metal1 131.725 10.71 137.45 12.09
-strap vcas2 metal1 140.45 10.71 146.175 12.09 - 2
-set vias [stack $all 136.95 9.2 140.95 12.09]
-strap vcas2 metal5 136.95 9.2 140.95 17.3 $vias
+cascode_base vcas2 138.95 131.725 146.175
 place xcb4 cmim_37 120.45 17.8
 path vcas2 TopMetal1 37 37
 
