@@ -3,6 +3,8 @@
 
 * input coupling
 * 0.5 pF leaves 5 ohm in series at 60 GHz, which Lb1 absorbs; larger gives no NF gain
+* in1 takes the top plate, far from the substrate, so its share of the drawn
+* core's substrate capacitance stays small
 xcin in1 rfin cap_cmim w=18.2u l=18.2u
 
 * input device

@@ -4,6 +4,7 @@
 
 * interstage coupling
 * 63 fF is the series arm of the interstage match with Lb2, so it is kept small on purpose
+* in3 takes the top plate, so c2 reaches the bottom plate from below in the drawn core
 xcc in3 c2 cap_cmim w={cc_side} l={cc_side}
 
 * gain pair
@@ -20,6 +21,7 @@ xcb4 vss2 vcas2 cap_cmim w=37u l=37u
 
 * output match
 * 45 fF series arm with Lc2 as the shunt arm transforms c4 to 50 ohm
+* c4 takes the top plate, because c4's substrate capacitance sets the stability
 xcout c4 rfout cap_cmim w={cout_side} l={cout_side}
 * about 215 ohm across Lc2 lowers the tank Q so S22 holds over 57 to 64 GHz
 xrq c4 vc2 vsub rppd w=2u l={rq_l}

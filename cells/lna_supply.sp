@@ -16,6 +16,8 @@ xrcas2 tap vcas2 vsub rppd w=1u l=3.6u
 xrvc1 vcc vc1 vsub rppd w=40u l=0.5u
 xrvc2 vcc vc2 vsub rppd w=40u l=0.5u
 * 5 pF undamped at each return keeps Lc1 and Lc2 at their full Q
+* Every decoupling cap has its top plate on ground, so each stage's ground is
+* one TopMetal1 net in the drawn core.
 xcvc1 vss1 vc1 cap_cmim w=58u l=58u
 xcvc2 vss2 vc2 cap_cmim w=58u l=58u
 
