@@ -12,8 +12,11 @@ SIM = build/signoff/elavo.sim.$(1)/spec/$(1)/$(CORNER)
 KIT := $(PDK_ROOT)/ihp-sg13g2
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 GDS := build/layout/lna_core.gds
+OSDI := build/model/lna.osdi
+REPORT := build/signoff/elavo/report.json
+CORE_REPORT := build/signoff/elavo_core/report.json
 
-.PHONY: all venv test layout lvs pex strap plot sp nf p1db power sweep crossings check corner pending clean
+.PHONY: all venv test layout lvs pex strap plot sp nf p1db power model datasheet sweep crossings check corner pending clean
 
 all: check
 
@@ -80,6 +83,28 @@ p1db: venv layout
 power: corner venv layout
 	signoff sim $(CONFIG) power --corner $(CORNER) --samples 0
 
+# compile the behavioural model
+model: $(OSDI)
+
+$(OSDI): model/lna.va
+	mkdir -p build/model
+	openvaf model/lna.va -o $@
+
+# rerun the models configuration only when a source has moved
+$(REPORT): $(GDS) $(wildcard cells/*.sp benches/*.sp model/*.va signoff/elavo.toml signoff/elavo.limits.toml) $(filter-out elavo/datasheet.py,$(wildcard elavo/*.py)) | $(PYTHON)
+	signoff run $(CONFIG)
+
+# rerun the core's own configuration, which reports its area
+$(CORE_REPORT): $(GDS) $(wildcard cells/lna_*.sp benches/sp.sp signoff/elavo_core*.toml) | $(PYTHON)
+	signoff run signoff/elavo_core.toml
+
+# write the datasheet and its plots from the last runs of both configurations
+DATASHEET ?= doc/datasheet.md
+PLOTS ?= doc
+
+datasheet: venv model $(REPORT) $(CORE_REPORT)
+	$(PYTHON) -m elavo.datasheet build/signoff/elavo --output $(DATASHEET) --plots $(PLOTS)
+
 # one sweep deck at one corner, for example make sweep DECK=stage2_sp CORNER=slow
 sweep: corner venv
 	@test -n "$(DECK)" || { echo "give the deck, for example DECK=stage2_sp" >&2; exit 2; }
@@ -98,6 +123,8 @@ check: venv layout
 	  echo "== signoff run $$config"; \
 	  signoff run "$$config"; \
 	done
+	@echo "== datasheet from this run, written under build/datasheet"
+	$(MAKE) --no-print-directory datasheet DATASHEET=build/datasheet/datasheet.md PLOTS=build/datasheet
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 

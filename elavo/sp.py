@@ -27,7 +27,7 @@ def _select(frequency, low, high):
     return (frequency >= low * (1 - TOLERANCE)) & (frequency <= high * (1 + TOLERANCE))
 
 
-def _check_coverage(network, low, high, what):
+def check_coverage(network, low, high, what):
     frequency = network.frequency
     if frequency[0] > low * (1 + TOLERANCE) or frequency[-1] < high * (1 - TOLERANCE):
         raise MeasurementError(
@@ -39,7 +39,7 @@ def _check_coverage(network, low, high, what):
 def figures(network):
     """Return the six figures of the sp bench as a dict."""
     frequency = network.frequency
-    _check_coverage(network, *SWEEP_HZ, "sweep")
+    check_coverage(network, *SWEEP_HZ, "sweep")
 
     # Find the centre point
     centre = np.flatnonzero(np.abs(frequency - CENTRE_HZ) <= TOLERANCE * CENTRE_HZ)

@@ -1,0 +1,523 @@
+"""Behavioural model fit"""
+
+import argparse
+import math
+from dataclasses import asdict, dataclass, fields
+
+import numpy as np
+from scipy.optimize import brentq, least_squares
+
+from elavo import MeasurementError
+from elavo.cli import print_figures, progress, run
+from elavo.noise import BOLTZMANN, T0, band_curve, read_noise_plot
+from elavo.touchstone import read_s2p
+
+TOOL = "elavo.model"
+CENTRE_HZ = 60e9
+BAND_HZ = (57e9, 64e9)
+MATCH_WINDOW_HZ = (50e9, 70e9)
+
+# Frequencies are printed to 7 digits, so match points to 1 ppm
+TOLERANCE = 1e-6
+
+MIN_BAND_POINTS = 8
+MIN_NOISE_POINTS = 5
+MATCH_TOLERANCE = 0.05
+GAIN_TOLERANCE_DB = 0.25
+PHASE_TOLERANCE_DEG = 2.0
+NF_TOLERANCE_DB = 0.1
+COMPRESSION_DROP_DB = 1.0
+
+# These two are held, because S21 sets only their products with fitted values
+TANK_INDUCTANCE = 100e-12
+OUTPUT_TRANSCONDUCTANCE = 0.1
+
+
+class FitError(MeasurementError):
+    """Data the behavioural model cannot, or must not, be fitted to."""
+
+
+@dataclass
+class ModelParameters:
+    """Parameters of elavo_lna in model/lna.va, in SI units. The defaults are the typical fit."""
+
+    input_resistance: float = 51.07
+    input_inductance: float = 79.76e-12
+    input_capacitance: float = 77.48e-15
+    input_pad_capacitance: float = 8.846e-15
+    input_transconductance: float = 88.43e-3
+    tank_inductance: float = TANK_INDUCTANCE
+    tank_capacitance: float = 40.05e-15
+    interstage_resistance: float = 97.33
+    interstage_inductance: float = 65.14e-12
+    interstage_capacitance: float = 35.97e-15
+    output_transconductance: float = OUTPUT_TRANSCONDUCTANCE
+    output_current_limit: float = 24.59e-3
+    output_resistance: float = 46.99
+    output_inductance: float = 55.97e-12
+    output_capacitance: float = 108.2e-15
+    output_series_inductance: float = 361.0e-12
+    output_series_capacitance: float = 21.47e-15
+    output_pad_capacitance: float = 24.24e-15
+    noise_voltage: float = 1.079e-9
+    noise_current: float = 19.09e-12
+    noise_correlation: float = -1.0
+
+    def as_dict(self):
+        return asdict(self)
+
+    def card(self, name="lna_fit"):
+        """One ngspice line that defines the model under name."""
+        values = " ".join(f"{field.name}={getattr(self, field.name):.10g}" for field in fields(self))
+        return f".model {name} elavo_lna {values}"
+
+
+INPUT_FIELDS = ("input_resistance", "input_inductance", "input_capacitance", "input_pad_capacitance")
+GAIN_FIELDS = (
+    "input_transconductance",
+    "tank_capacitance",
+    "interstage_resistance",
+    "interstage_inductance",
+    "interstage_capacitance",
+)
+OUTPUT_FIELDS = (
+    "output_resistance",
+    "output_inductance",
+    "output_capacitance",
+    "output_series_inductance",
+    "output_series_capacitance",
+    "output_pad_capacitance",
+)
+
+# Bounds keep every element physical and the least-squares steps away from
+# the flat directions where a coil or capacitor becomes a short or an open.
+BOUNDS = {
+    "input_resistance": (1.0, 500.0),
+    "input_inductance": (1e-12, 2e-9),
+    "input_capacitance": (1e-15, 2e-12),
+    "input_pad_capacitance": (1e-18, 500e-15),
+    "input_transconductance": (1e-4, 10.0),
+    "tank_capacitance": (1e-15, 2e-12),
+    "interstage_resistance": (0.1, 1e4),
+    "interstage_inductance": (0.1e-12, 5e-9),
+    "interstage_capacitance": (1e-15, 5e-12),
+    "output_resistance": (5.0, 1e5),
+    "output_inductance": (1e-12, 2e-9),
+    "output_capacitance": (1e-15, 2e-12),
+    "output_series_inductance": (0.1e-12, 5e-9),
+    "output_series_capacitance": (1e-15, 5e-12),
+    "output_pad_capacitance": (1e-18, 500e-15),
+}
+
+
+def _parallel(*admittances):
+    return 1.0 / sum(admittances)
+
+
+def _omega(frequency_hz):
+    return 2.0 * math.pi * np.asarray(frequency_hz, dtype=float)
+
+
+def _input_arm(p, omega):
+    return p.input_resistance + 1j * omega * p.input_inductance + 1.0 / (1j * omega * p.input_capacitance)
+
+
+def input_impedance(p, frequency_hz):
+    omega = _omega(frequency_hz)
+    return _parallel(1.0 / _input_arm(p, omega), 1j * omega * p.input_pad_capacitance)
+
+
+def output_impedance(p, frequency_hz):
+    omega = _omega(frequency_hz)
+    tank = _parallel(1.0 / p.output_resistance, 1.0 / (1j * omega * p.output_inductance), 1j * omega * p.output_capacitance)
+    arm = 1j * omega * p.output_series_inductance + 1.0 / (1j * omega * p.output_series_capacitance)
+    return _parallel(1.0 / (tank + arm), 1j * omega * p.output_pad_capacitance)
+
+
+def base_voltage(p, frequency_hz, z0=50.0):
+    """Stage 2 control voltage per volt of source EMF behind z0."""
+    omega = _omega(frequency_hz)
+
+    # Divide the EMF onto the input capacitor
+    impedance = input_impedance(p, frequency_hz)
+    gate = impedance / (impedance + z0) / (_input_arm(p, omega) * 1j * omega * p.input_capacitance)
+
+    # Drive the tank, which feeds the interstage arm
+    tank = 1.0 / (1j * omega * p.tank_inductance) + 1j * omega * p.tank_capacitance
+    arm = 1.0 / (p.interstage_resistance + 1j * omega * p.interstage_inductance + 1.0 / (1j * omega * p.interstage_capacitance))
+    tank_voltage = -p.input_transconductance * gate / (tank + arm)
+    return tank_voltage * arm / (1j * omega * p.interstage_capacitance)
+
+
+def output_transfer(p, frequency_hz, z0=50.0):
+    """Voltage at rfout, loaded by z0, per ampere pushed into the collector node."""
+    omega = _omega(frequency_hz)
+    tank = _parallel(1.0 / p.output_resistance, 1.0 / (1j * omega * p.output_inductance), 1j * omega * p.output_capacitance)
+    arm = 1j * omega * p.output_series_inductance + 1.0 / (1j * omega * p.output_series_capacitance)
+    load = _parallel(1.0 / z0, 1j * omega * p.output_pad_capacitance)
+    return _parallel(1.0 / tank, 1.0 / (arm + load)) * load / (arm + load)
+
+
+def reflection(impedance, z0=50.0):
+    return (impedance - z0) / (impedance + z0)
+
+
+def model_s(parameters, frequency_hz, z0=50.0):
+    """Small-signal S-parameters of the model, s[k, 1, 0] = S21. The model has no reverse path."""
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    s = np.zeros((frequency_hz.size, 2, 2), dtype=complex)
+    s[:, 0, 0] = reflection(input_impedance(parameters, frequency_hz), z0)
+    s[:, 1, 1] = reflection(output_impedance(parameters, frequency_hz), z0)
+
+    # The second stage sinks current from the collector, so the injection is negative
+    collector = -parameters.output_transconductance * base_voltage(parameters, frequency_hz, z0)
+    s[:, 1, 0] = 2.0 * collector * output_transfer(parameters, frequency_hz, z0)
+    return s
+
+
+def _noise_terms(p, frequency_hz, z0):
+    """Pad factor and loop impedance that refer the input sources to the source EMF, and 4kTR of the source."""
+    omega = _omega(frequency_hz)
+    pad = 1.0 + 1j * omega * p.input_pad_capacitance * z0
+    loop = z0 / pad + p.input_resistance + 1j * omega * p.input_inductance
+    return pad, loop, 4.0 * BOLTZMANN * T0 * z0
+
+
+def model_nf_db(parameters, frequency_hz, z0=50.0):
+    """Noise figure (dB) of the model from a z0 source at 290 K into a noiseless z0 load."""
+    p = parameters
+    pad, loop, reference = _noise_terms(p, frequency_hz, z0)
+    uncorrelated = (1.0 - p.noise_correlation ** 2) * p.noise_voltage ** 2
+    correlated = np.abs(p.noise_correlation * p.noise_voltage + p.noise_current * loop) ** 2
+    factor = 1.0 + np.abs(pad) ** 2 * (uncorrelated + correlated) / reference
+    return 10.0 * np.log10(factor)
+
+
+def _tanh_fundamental(drive):
+    """Fundamental of tanh(drive sin t) divided by drive, the describing function."""
+    angle = np.linspace(0.0, math.pi, 4001)
+    values = np.tanh(drive * np.sin(angle)) * np.sin(angle)
+    return 2.0 / math.pi * np.trapezoid(values, angle) / drive
+
+
+def compression_drive():
+    """Peak of gm V / I_limit at which the fundamental of the tanh has fallen 1 dB."""
+    target = 10.0 ** (-COMPRESSION_DROP_DB / 20.0)
+    return brentq(lambda drive: _tanh_fundamental(drive) - target, 1e-3, 10.0, xtol=1e-12)
+
+
+def compression_limit(parameters, ip1db_dbm, frequency_hz=CENTRE_HZ, z0=50.0):
+    """Output current limit (A) that puts the model's input 1 dB point at ip1db_dbm.
+
+    The power is the available power of a z0 source and the load is z0. Only
+    the output current is limited, and everything ahead of it is linear, so
+    the peak linear output current at the 1 dB point is the limit times the
+    tanh's 1 dB drive.
+
+    The drop is taken against the true small-signal gain. A stepped sweep
+    that takes its small-signal gain from steps near -36 dBm reads a point
+    about 0.1 dB higher, because the tanh already compresses there by about
+    0.01 dB.
+    """
+    if not math.isfinite(ip1db_dbm):
+        raise FitError(f"input 1 dB compression {ip1db_dbm} dBm is not a finite number")
+    emf = math.sqrt(8.0 * z0 * 1e-3 * 10.0 ** (ip1db_dbm / 10.0))
+    per_volt = abs(parameters.output_transconductance * base_voltage(parameters, frequency_hz, z0))
+    return per_volt * emf / compression_drive()
+
+
+def model_ip1db_dbm(parameters, frequency_hz=CENTRE_HZ, z0=50.0):
+    """Available input power (dBm) at the model's own 1 dB compression point."""
+    per_volt = abs(parameters.output_transconductance * base_voltage(parameters, frequency_hz, z0))
+    emf = compression_drive() * parameters.output_current_limit / per_volt
+    return 10.0 * math.log10(emf ** 2 / (8.0 * z0) / 1e-3)
+
+
+def _select(frequency, low, high):
+    return (frequency >= low * (1 - TOLERANCE)) & (frequency <= high * (1 + TOLERANCE))
+
+
+def _check_grid(frequency, what):
+    if frequency.ndim != 1 or frequency.size == 0:
+        raise FitError(f"{what} frequencies must be a non-empty 1-D array")
+    if not np.all(np.isfinite(frequency)):
+        raise FitError(f"{what} frequencies hold a value that is not finite")
+    if np.any(np.diff(frequency) <= 0):
+        raise FitError(f"{what} frequencies do not rise strictly")
+    low, high = BAND_HZ
+    if frequency[0] > low * (1 + TOLERANCE) or frequency[-1] < high * (1 - TOLERANCE):
+        raise FitError(
+            f"{what} data run from {frequency[0] / 1e9:.6g} to {frequency[-1] / 1e9:.6g} GHz "
+            f"and do not cover the band {low / 1e9:g} to {high / 1e9:g} GHz"
+        )
+
+
+def check_inputs(frequency_hz, s, nf_frequency_hz, nf_db, ip1db_dbm, z0):
+    """Return the inputs as arrays, or raise FitError on data that cannot be fitted."""
+    frequency = np.asarray(frequency_hz, dtype=float)
+    s = np.asarray(s)
+    nf_frequency = np.asarray(nf_frequency_hz, dtype=float)
+    nf = np.asarray(nf_db, dtype=float)
+    if not (math.isfinite(z0) and z0 > 0):
+        raise FitError(f"reference impedance {z0} must be a positive number")
+    if not math.isfinite(ip1db_dbm):
+        raise FitError(f"input 1 dB compression {ip1db_dbm} dBm is not a finite number")
+
+    # Check the S-parameters
+    _check_grid(frequency, "S-parameter")
+    if s.shape != (frequency.size, 2, 2):
+        raise FitError(f"S-parameters have shape {s.shape}, expected ({frequency.size}, 2, 2)")
+    if not np.all(np.isfinite(s)):
+        raise FitError("S-parameters hold a value that is not finite")
+    band = _select(frequency, *BAND_HZ)
+    if np.count_nonzero(band) < MIN_BAND_POINTS:
+        raise FitError(f"{np.count_nonzero(band)} S-parameter points in the band, at least {MIN_BAND_POINTS} needed")
+    if not np.any(np.abs(frequency - CENTRE_HZ) <= TOLERANCE * CENTRE_HZ):
+        raise FitError(f"S-parameters have no point at exactly {CENTRE_HZ / 1e9:g} GHz")
+
+    # Check the noise figure
+    if nf_frequency.shape != nf.shape:
+        raise FitError(f"noise figure has {nf.size} values for {nf_frequency.size} frequencies")
+    _check_grid(nf_frequency, "noise figure")
+    if not np.all(np.isfinite(nf)) or np.any(nf <= 0):
+        raise FitError("noise figure holds a value that is not a finite positive number of dB")
+    if np.count_nonzero(_select(nf_frequency, *BAND_HZ)) < MIN_NOISE_POINTS:
+        raise FitError(f"fewer than {MIN_NOISE_POINTS} noise figure points in the band")
+    return frequency, s.astype(complex), nf_frequency, nf
+
+
+def check_direction(frequency, s):
+    """Raise FitError when the data do not look like an amplifier driven from port 1."""
+    band = _select(frequency, *BAND_HZ)
+    forward = np.abs(s[band, 1, 0])
+    reverse = np.abs(s[band, 0, 1])
+    if np.any(reverse >= forward):
+        worst = frequency[band][int(np.argmax(reverse - forward))]
+        raise FitError(f"|S12| reaches |S21| at {worst / 1e9:g} GHz; the ports look swapped")
+    centre = int(np.argmin(np.abs(frequency - CENTRE_HZ)))
+    gain_db = 20.0 * math.log10(abs(s[centre, 1, 0]))
+    if gain_db < 0.0:
+        raise FitError(f"S21 at {CENTRE_HZ / 1e9:g} GHz is {gain_db:.2f} dB; an amplifier has gain there")
+
+
+def _least_squares(residual, names, starts):
+    """Best of a fixed list of start points, fitted in the logarithm of each value."""
+    lower = np.log([BOUNDS[name][0] for name in names])
+    upper = np.log([BOUNDS[name][1] for name in names])
+    best = None
+    for start in starts:
+        guess = np.clip(np.log(start), lower + 1e-9, upper - 1e-9)
+        result = least_squares(residual, guess, bounds=(lower, upper), method="trf", x_scale=1.0, max_nfev=2000)
+        if best is None or result.cost < best.cost:
+            best = result
+    return dict(zip(names, np.exp(best.x)))
+
+
+def _stack(values):
+    return np.concatenate([values.real, values.imag])
+
+
+def _resonant(frequency_hz, inductance):
+    return 1.0 / ((2.0 * math.pi * frequency_hz) ** 2 * inductance)
+
+
+def fit_input(frequency, s11, z0):
+    def residual(x):
+        trial = ModelParameters(**dict(zip(INPUT_FIELDS, np.exp(x))))
+        return _stack(reflection(input_impedance(trial, frequency), z0) - s11)
+
+    starts = [
+        (z0, inductance, _resonant(resonance, inductance), 10e-15)
+        for resonance in (55e9, 65e9, 75e9)
+        for inductance in (100e-12, 300e-12)
+    ]
+    return _least_squares(residual, INPUT_FIELDS, starts)
+
+
+def fit_output(frequency, s22, z0):
+    def residual(x):
+        trial = ModelParameters(**dict(zip(OUTPUT_FIELDS, np.exp(x))))
+        return _stack(reflection(output_impedance(trial, frequency), z0) - s22)
+
+    starts = [
+        (resistance, inductance, _resonant(resonance, inductance), series, 20e-12, 10e-15)
+        for resonance in (55e9, 65e9)
+        for inductance in (60e-12, 200e-12)
+        for resistance, series in ((60.0, 45e-15), (300.0, 80e-15))
+    ]
+    return _least_squares(residual, OUTPUT_FIELDS, starts)
+
+
+def fit_gain(parameters, frequency, s21, z0):
+    """Fit the interstage to S21 in the band, as log(model / data), which weighs dB and phase alike."""
+
+    def residual(x):
+        trial = ModelParameters(**{**parameters.as_dict(), **dict(zip(GAIN_FIELDS, np.exp(x)))})
+        return _stack(np.log(model_s(trial, frequency, z0)[:, 1, 0] / s21))
+
+    starts = [
+        (0.05, _resonant(first, TANK_INDUCTANCE), arm, inductance, _resonant(second, inductance))
+        for arm in (10.0, 100.0)
+        for inductance in (60e-12, 200e-12)
+        for first, second in ((55e9, 65e9), (65e9, 55e9))
+    ]
+    return _least_squares(residual, GAIN_FIELDS, starts)
+
+
+def fit_noise(parameters, frequency, nf_db, z0):
+    """Fit the input noise voltage, current and their correlation to the noise figure."""
+    pad, loop, reference = _noise_terms(parameters, frequency, z0)
+    target = 10.0 ** (np.asarray(nf_db) / 10.0) - 1.0
+
+    # Work in units of the source's own noise so that all three unknowns are near 1
+    voltage_unit = math.sqrt(reference)
+    current_unit = voltage_unit / z0
+
+    def excess(x):
+        correlated_voltage, uncorrelated_voltage, current = x
+        value = uncorrelated_voltage ** 2 + np.abs(correlated_voltage + current * loop / z0) ** 2
+        return np.abs(pad) ** 2 * value
+
+    def residual(x):
+        return 10.0 * np.log10(1.0 + excess(x)) - nf_db
+
+    level = math.sqrt(float(np.mean(target)))
+    starts = [
+        (0.0, level, 0.0),
+        (0.0, 0.0, level / 2.0),
+        (-level, level / 2.0, level / 2.0),
+        (level / 2.0, level / 2.0, level / 4.0),
+    ]
+    lower, upper = (-10.0 * level - 1.0, 0.0, 0.0), (10.0 * level + 1.0, 10.0 * level + 1.0, 10.0 * level + 1.0)
+    best = None
+    for start in starts:
+        result = least_squares(residual, np.clip(start, lower, upper), bounds=(lower, upper), method="trf")
+        if best is None or result.cost < best.cost:
+            best = result
+    correlated_voltage, uncorrelated_voltage, current = best.x
+    total = math.hypot(correlated_voltage, uncorrelated_voltage)
+    return {
+        "noise_voltage": total * voltage_unit,
+        "noise_current": current * current_unit,
+        "noise_correlation": correlated_voltage / total if total > 0 else 0.0,
+    }
+
+
+def _gain_errors(model, data):
+    ratio = model / data
+    return float(np.max(np.abs(20.0 * np.log10(np.abs(ratio))))), float(np.max(np.abs(np.degrees(np.angle(ratio)))))
+
+
+def residuals(parameters, frequency_hz, s, nf_frequency_hz, nf_db, z0=50.0):
+    """Misfit figures of the model against data, as a dict.
+
+    s21_error_db is the |S21| difference at 60 GHz, model minus data. The
+    S11 and S22 errors are the largest complex differences from 50 to 70 GHz,
+    the others the largest differences over the band.
+    """
+    frequency = np.asarray(frequency_hz, dtype=float)
+    nf_frequency = np.asarray(nf_frequency_hz, dtype=float)
+    model = model_s(parameters, frequency, z0)
+    window = _select(frequency, *MATCH_WINDOW_HZ)
+    band = _select(frequency, *BAND_HZ)
+    centre = int(np.argmin(np.abs(frequency - CENTRE_HZ)))
+    gain_error, phase_error = _gain_errors(model[band, 1, 0], s[band, 1, 0])
+    nf_band = _select(nf_frequency, *BAND_HZ)
+    nf_error = model_nf_db(parameters, nf_frequency[nf_band], z0) - np.asarray(nf_db)[nf_band]
+    return {
+        "s21_error_db": float(20.0 * np.log10(abs(model[centre, 1, 0] / s[centre, 1, 0]))),
+        "s21_band_error_db": gain_error,
+        "s21_phase_error_deg": phase_error,
+        "s11_error": float(np.max(np.abs(model[window, 0, 0] - s[window, 0, 0]))),
+        "s22_error": float(np.max(np.abs(model[window, 1, 1] - s[window, 1, 1]))),
+        "nf_error_db": float(np.max(np.abs(nf_error))),
+    }
+
+
+def _check_match(what, model, data):
+    error = float(np.max(np.abs(model - data)))
+    if error > MATCH_TOLERANCE:
+        raise FitError(f"{what} misses the data by up to {error:.3f}, more than {MATCH_TOLERANCE}")
+
+
+def fit(frequency_hz, s, nf_frequency_hz, nf_db, ip1db_dbm, z0=50.0):
+    """Fit elavo_lna to an amplifier's S-parameters, noise figure and input 1 dB point.
+
+    S11 and S22 are fitted as complex values from 50 to 70 GHz (or over the
+    part of it that the data hold), S21 in magnitude and phase over the band
+    57 to 64 GHz, and the noise figure at its points in the band. The current
+    limit then places the 1 dB point at 60 GHz. Raises FitError on bad input
+    and as soon as one step misses its tolerance.
+    """
+    frequency, s, nf_frequency, nf = check_inputs(frequency_hz, s, nf_frequency_hz, nf_db, ip1db_dbm, z0)
+    check_direction(frequency, s)
+    window = _select(frequency, *MATCH_WINDOW_HZ)
+    band = _select(frequency, *BAND_HZ)
+    values = ModelParameters().as_dict()
+
+    # Fit the input match
+    values.update(fit_input(frequency[window], s[window, 0, 0], z0))
+    model = model_s(ModelParameters(**values), frequency[window], z0)
+    _check_match("S11", model[:, 0, 0], s[window, 0, 0])
+
+    # Fit the output match
+    values.update(fit_output(frequency[window], s[window, 1, 1], z0))
+    model = model_s(ModelParameters(**values), frequency[window], z0)
+    _check_match("S22", model[:, 1, 1], s[window, 1, 1])
+
+    # Fit the gain with the transconductance sign that the two stages set
+    values.update(fit_gain(ModelParameters(**values), frequency[band], s[band, 1, 0], z0))
+    model = model_s(ModelParameters(**values), frequency[band], z0)
+    gain_error, phase_error = _gain_errors(model[:, 1, 0], s[band, 1, 0])
+    if phase_error > PHASE_TOLERANCE_DEG:
+        raise FitError(
+            f"S21 phase misses the data by up to {phase_error:.1f} degrees in the band, more than "
+            f"{PHASE_TOLERANCE_DEG:g}; two common-emitter stages do not invert, so a negated S21 gives this"
+        )
+    if gain_error > GAIN_TOLERANCE_DB:
+        raise FitError(f"|S21| misses the data by up to {gain_error:.2f} dB in the band, more than {GAIN_TOLERANCE_DB:g} dB")
+
+    # Fit the noise sources
+    nf_band = _select(nf_frequency, *BAND_HZ)
+    values.update(fit_noise(ModelParameters(**values), nf_frequency[nf_band], nf[nf_band], z0))
+    nf_error = float(np.max(np.abs(model_nf_db(ModelParameters(**values), nf_frequency[nf_band], z0) - nf[nf_band])))
+    if nf_error > NF_TOLERANCE_DB:
+        raise FitError(f"noise figure misses the data by up to {nf_error:.2f} dB, more than {NF_TOLERANCE_DB:g} dB")
+
+    # Place the 1 dB point
+    parameters = ModelParameters(**values)
+    parameters.output_current_limit = compression_limit(parameters, ip1db_dbm, CENTRE_HZ, z0)
+    return parameters
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m elavo.model", description="Fit the behavioural model")
+    parser.add_argument("s2p", help="Touchstone file of the amplifier")
+    parser.add_argument("noise", help="ASCII raw file of its noise sweep")
+    parser.add_argument("--ip1db", type=float, required=True, help="input 1 dB compression at 60 GHz (dBm)")
+    parser.add_argument("--z0", type=float, default=50.0, help="reference impedance (ohm)")
+    parser.add_argument("--card", help="write the .model line here")
+    arguments = parser.parse_args(argv)
+
+    # Read the data
+    progress(TOOL, f"reading {arguments.s2p} and {arguments.noise}")
+    network = read_s2p(arguments.s2p, z0=arguments.z0)
+    curve = band_curve(arguments.noise, arguments.z0, read_noise_plot(arguments.noise))
+    nf_frequency = np.array([point[0] for point in curve])
+    nf = np.array([point[1] for point in curve])
+
+    # Fit and report
+    parameters = fit(network.frequency, network.s, nf_frequency, nf, arguments.ip1db, arguments.z0)
+    for name, value in parameters.as_dict().items():
+        progress(TOOL, f"{name} = {value:.5g}")
+    figures = residuals(parameters, network.frequency, network.s, nf_frequency, nf, arguments.z0)
+    figures["ip1db_dbm"] = model_ip1db_dbm(parameters, CENTRE_HZ, arguments.z0)
+    if arguments.card:
+        with open(arguments.card, "w", encoding="ascii") as handle:
+            handle.write(parameters.card() + "\n")
+        progress(TOOL, f"model card written to {arguments.card}")
+    print_figures(figures)
+
+
+if __name__ == "__main__":
+    run(TOOL, main)

@@ -1,0 +1,331 @@
+"""Model bench: block runs, fit and model runs at one corner"""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from elavo import MeasurementError, model
+from elavo.cli import print_figures, progress, run
+from elavo.noise import band_curve, read_noise_plot
+from elavo.p1db import compression, read_wrdata, steps
+from elavo.touchstone import read_s2p
+
+TOOL = "elavo.model_bench"
+ROOT = Path(__file__).resolve().parent.parent
+SOURCE = ROOT / "model" / "lna.va"
+CENTRE_HZ = 60e9
+BAND_HZ = (57e9, 64e9)
+RS = 50.0
+SIMULATION_TIMEOUT_S = 1800
+
+# The block runs are the sign-off benches themselves, so the fit sees the
+# same feeds, ground pins and ports as the rows do.
+BLOCKS = {
+    "sp": ("sp.sp", "lna.s2p"),
+    "noise": ("noise.sp", "noise.raw"),
+    "p1db": ("p1db.sp", "p1db.txt"),
+}
+LISTED_CELLS = ("coil.sp", "lna_core.sp")
+P1DB_STEP_S = 1e-9
+P1DB_CYCLES = 4
+
+# Model compression curve
+CURVE_START_DBM = -40.0
+CURVE_STEPS = 41
+CURVE_PERIODS = 30
+
+# Two tones 100 MHz apart, each on the 50 MHz grid of a 20 ns record
+TONE_SPACING_HZ = 100e6
+TONE_LOW_HZ = CENTRE_HZ - TONE_SPACING_HZ / 2
+TONE_HIGH_HZ = CENTRE_HZ + TONE_SPACING_HZ / 2
+RECORD_S = 20e-9
+SETTLE_S = 2e-9
+SAMPLE_S = 0.1e-12
+TONE_DBM = (-35.0, -30.0)
+IM3_SLOPE_TOLERANCE = 0.3
+
+MODEL_NAME = "lna_fit"
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|singular matrix", re.IGNORECASE)
+
+
+def simulate(deck, folder, outputs):
+    """Run one deck with ngspice in its folder and insist on every output it names."""
+    executable = shutil.which("ngspice")
+    if executable is None:
+        raise MeasurementError("ngspice is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "run.sp"
+    path.write_text(deck)
+    progress(TOOL, f"running ngspice in {folder}")
+    try:
+        completed = subprocess.run(
+            [executable, "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=SIMULATION_TIMEOUT_S
+        )
+    except subprocess.TimeoutExpired:
+        raise MeasurementError(f"{path}: ngspice ran past {SIMULATION_TIMEOUT_S} s") from None
+    log = completed.stdout + completed.stderr
+    (folder / "run.log").write_text(log)
+    if completed.returncode != 0:
+        raise MeasurementError(f"{path}: ngspice exited with {completed.returncode}, see {folder / 'run.log'}")
+    for line in log.splitlines():
+        if ERROR_LINE.search(line):
+            raise MeasurementError(f"{path}: ngspice reported '{line.strip()}'")
+    for name in outputs:
+        if not (folder / name).is_file() or (folder / name).stat().st_size == 0:
+            raise MeasurementError(f"{path}: ngspice wrote no {name}")
+    return [folder / name for name in outputs]
+
+
+def block_deck(bench, header, netlist):
+    """Turn a sign-off bench into a deck that loads the corner and the listed cells."""
+    lines = (ROOT / "benches" / bench).read_text().splitlines()
+    deck = [lines[0], f".include {header}", f".include {netlist}"]
+    for line in lines[1:]:
+        match = re.match(r"^\.include\s+(\S+)", line, re.IGNORECASE)
+        if match:
+            target = (ROOT / "benches" / match.group(1)).resolve()
+            if target.name in LISTED_CELLS:
+                continue
+            line = f".include {target}"
+        deck.append(line)
+    return "\n".join(deck) + "\n"
+
+
+def transistor_runs(header, netlist, folder):
+    """Simulate the amplifier at the corner and reduce each run."""
+    results = {}
+    for name, (bench, output) in BLOCKS.items():
+        (results[name],) = simulate(block_deck(bench, header, netlist), folder / name, [output])
+
+    network = read_s2p(results["sp"])
+    plot = read_noise_plot(results["noise"])
+    nf = np.array(band_curve(results["noise"], RS, plot))
+    time, emf, output = read_wrdata(results["p1db"])
+    sweep = steps(results["p1db"], time, emf, output, CENTRE_HZ, P1DB_STEP_S, RS, RS, P1DB_CYCLES)
+    gain_db, ip1db = compression(results["p1db"], sweep)
+    progress(TOOL, f"transistors: gain {gain_db:.3f} dB, input 1 dB compression {ip1db:.3f} dBm")
+    return network, nf, ip1db
+
+
+def compile_model(folder):
+    executable = shutil.which("openvaf")
+    if executable is None:
+        raise MeasurementError("openvaf is not on PATH")
+    target = folder / "lna.osdi"
+    completed = subprocess.run([executable, str(SOURCE), "-o", str(target)], capture_output=True, text=True)
+    if completed.returncode != 0 or not target.is_file():
+        raise MeasurementError(f"openvaf failed on {SOURCE}:\n{completed.stdout}{completed.stderr}")
+    return target
+
+
+def model_deck(title, osdi, parameters, body, analysis):
+    return "\n".join(
+        [
+            title,
+            parameters.card(MODEL_NAME),
+            body,
+            f"n1 rfin rfout 0 {MODEL_NAME}",
+            "",
+            ".control",
+            f"pre_osdi {osdi}",
+            "set num_threads=1",
+            analysis,
+            ".endc",
+            ".end",
+            "",
+        ]
+    )
+
+
+def model_sp(osdi, parameters, folder):
+    body = "vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50\nvport2 rfout 0 dc 0 ac 0 portnum 2 z0 50\n.csparam Rbase=50"
+    analysis = "sp lin 239 1g 120g\nwrs2p model.s2p"
+    deck = model_deck("elavo model S-parameters", osdi, parameters, body, analysis)
+    (path,) = simulate(deck, folder / "model_sp", ["model.s2p"])
+    return read_s2p(path)
+
+
+def model_noise(osdi, parameters, folder):
+    body = "vin emf 0 dc 0 ac 1\nrsource emf rfin 50 noisy=0\nrload rfout 0 50 noisy=0"
+    analysis = "set filetype=ascii\nnoise v(rfout) vin lin 15 57g 64g 1\nsetplot noise1\nwrite noise.raw all"
+    deck = model_deck("elavo model noise figure", osdi, parameters, body, analysis)
+    (path,) = simulate(deck, folder / "model_noise", ["noise.raw"])
+    return np.array(band_curve(path, RS, read_noise_plot(path)))
+
+
+def model_compression(osdi, parameters, folder):
+    """Step a 60 GHz tone over the whole curve and return the sweep and its 1 dB point."""
+    step_s = CURVE_PERIODS / CENTRE_HZ
+    start = math.sqrt(8 * RS * 1e-3 * 10 ** (CURVE_START_DBM / 10))
+    body = "\n".join(
+        [
+            f"bemf emf 0 v={{{start:.6e}*pwr(10, floor(time/{step_s:.6e})/20)*sin({2 * math.pi * CENTRE_HZ:.9e}*time)}}",
+            "rsource emf rfin 50",
+            "rload rfout 0 50",
+        ]
+    )
+    stop = CURVE_STEPS * step_s
+    analysis = (
+        f"tran 0.25p {stop:.6e} 0 0.25p\nset wr_singlescale\nset wr_vecnames\nwrdata compression.txt v(emf) v(rfout)"
+    )
+    deck = model_deck("elavo model compression", osdi, parameters, body, analysis)
+    (path,) = simulate(deck, folder / "model_compression", ["compression.txt"])
+    time, emf, output = read_wrdata(path)
+    sweep = steps(path, time, emf, output, CENTRE_HZ, step_s, RS, RS, P1DB_CYCLES)
+    gain_db, point = compression(path, sweep)
+    return sweep, gain_db, point
+
+
+def spectrum(time, signal):
+    """Power (dBm into 50 ohm) in every bin of the record, from uniform samples."""
+    count = len(signal)
+    amplitude = np.abs(np.fft.rfft(signal)) * 2.0 / count
+    frequency = np.fft.rfftfreq(count, time[1] - time[0])
+    power = amplitude**2 / (2.0 * RS) / 1e-3
+    return frequency, 10.0 * np.log10(np.maximum(power, 1e-30))
+
+
+def two_tone(osdi, parameters, folder, tone_dbm):
+    """Drive two equal tones and return the spectrum of the output over a whole record."""
+    amplitude = math.sqrt(8 * RS * 1e-3 * 10 ** (tone_dbm / 10))
+    stop = SETTLE_S + RECORD_S
+    body = "\n".join(
+        [
+            f"bemf emf 0 v={{{amplitude:.6e}*(sin({2 * math.pi * TONE_LOW_HZ:.9e}*time)"
+            f"+sin({2 * math.pi * TONE_HIGH_HZ:.9e}*time))}}",
+            "rsource emf rfin 50",
+            "rload rfout 0 50",
+        ]
+    )
+    analysis = "\n".join(
+        [
+            f"tran {SAMPLE_S:.3e} {stop:.6e} {SETTLE_S:.6e} {SAMPLE_S:.3e}",
+            f"linearize v(rfout)",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "wrdata two_tone.txt v(rfout)",
+        ]
+    )
+    deck = model_deck("elavo model two tones", osdi, parameters, body, analysis)
+    (path,) = simulate(deck, folder / f"model_two_tone_{-tone_dbm:g}", ["two_tone.txt"])
+    data = np.loadtxt(path, skiprows=1)
+    if data.ndim != 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: expected two finite columns, time and v(rfout)")
+    time = data[:, 0] - SETTLE_S
+    window = time >= -0.5 * SAMPLE_S
+    time, signal = time[window], data[window, 1]
+    count = int(round(RECORD_S / SAMPLE_S))
+    if len(time) < count or np.max(np.abs(np.diff(time[:count]) - SAMPLE_S)) > 1e-3 * SAMPLE_S:
+        raise MeasurementError(f"{path}: the record is not {count} even samples of {SAMPLE_S:g} s")
+    return spectrum(time[:count], signal[:count])
+
+
+def tone_power(frequency, power_dbm, target):
+    index = int(np.argmin(np.abs(frequency - target)))
+    if abs(frequency[index] - target) > 1e-3 / RECORD_S:
+        raise MeasurementError(f"no spectrum bin at {target:g} Hz")
+    return float(power_dbm[index])
+
+
+def intercept(frequency, power_dbm, tone_dbm):
+    """Input third-order intercept of one two-tone record, from the mean of each pair of lines."""
+    fundamental = np.mean([tone_power(frequency, power_dbm, value) for value in (TONE_LOW_HZ, TONE_HIGH_HZ)])
+    products = (2 * TONE_LOW_HZ - TONE_HIGH_HZ, 2 * TONE_HIGH_HZ - TONE_LOW_HZ)
+    third = np.mean([tone_power(frequency, power_dbm, value) for value in products])
+    return tone_dbm + (fundamental - third) / 2.0, fundamental, third
+
+
+def at(frequency, values, target):
+    index = np.flatnonzero(np.abs(frequency - target) <= 1e-6 * target)
+    if index.size != 1:
+        raise MeasurementError(f"no point at {target / 1e9:g} GHz")
+    return values[index[0]]
+
+
+def db20(value):
+    return 20.0 * np.log10(np.abs(value))
+
+
+def write_columns(path, header, columns):
+    rows = np.column_stack(columns)
+    np.savetxt(path, rows, fmt="%.9g", header=header)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m elavo.model_bench", description="Fit the behavioural model at one corner")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"), help="corner header (SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"), help="listed cells (SIGNOFF_NETLIST)")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    for name in ("header", "netlist", "dir"):
+        if not getattr(arguments, name):
+            raise MeasurementError(f"no --{name} given and SIGNOFF_{name.upper()} is not set")
+    header, netlist = Path(arguments.header).resolve(), Path(arguments.netlist).resolve()
+    for path in (header, netlist, SOURCE):
+        if not path.is_file():
+            raise MeasurementError(f"{path}: file not found")
+    folder = Path(arguments.dir).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Simulate the transistors
+    network, nf, ip1db = transistor_runs(header, netlist, folder / "transistors")
+
+    # Fit the model
+    progress(TOOL, "fitting the model")
+    parameters = model.fit(network.frequency, network.s, nf[:, 0], nf[:, 1], ip1db)
+    with open(folder / "model_parameters.txt", "w", encoding="ascii") as handle:
+        for name, value in parameters.as_dict().items():
+            handle.write(f"{name} = {value:.9g}\n")
+            progress(TOOL, f"{name} = {value:.6g}")
+
+    # Simulate the model
+    osdi = compile_model(folder)
+    fitted = model_sp(osdi, parameters, folder)
+    shutil.copy(folder / "model_sp" / "model.s2p", folder / "model.s2p")
+    if fitted.frequency.shape != network.frequency.shape or np.any(np.abs(fitted.frequency - network.frequency) > 1.0):
+        raise MeasurementError("the model's sweep does not match the transistors' sweep")
+    model_nf = model_noise(osdi, parameters, folder)
+    if model_nf.shape != nf.shape or np.any(np.abs(model_nf[:, 0] - nf[:, 0]) > 1.0):
+        raise MeasurementError("the model's noise points do not match the transistors' points")
+    write_columns(folder / "model_nf.txt", "frequency_hz nf_model_db nf_transistor_db", [nf[:, 0], model_nf[:, 1], nf[:, 1]])
+    sweep, _, model_ip1db = model_compression(osdi, parameters, folder)
+    write_columns(
+        folder / "model_compression.txt",
+        "pavail_dbm pout_dbm gain_db",
+        [[step.available_dbm for step in sweep], [step.output_dbm for step in sweep], [step.gain_db for step in sweep]],
+    )
+
+    # Take the intercept at two levels, which must agree as a third-order slope
+    records = [two_tone(osdi, parameters, folder, level) for level in TONE_DBM]
+    results = [intercept(frequency, power, level) for (frequency, power), level in zip(records, TONE_DBM)]
+    slope = (results[1][2] - results[0][2]) / (TONE_DBM[1] - TONE_DBM[0])
+    progress(TOOL, f"third-order products rise {slope:.3f} dB per dB")
+    if abs(slope - 3.0) > IM3_SLOPE_TOLERANCE:
+        raise MeasurementError(f"third-order products rise {slope:.2f} dB per dB, not 3, so no intercept is read")
+    frequency, power = records[1]
+    keep = frequency <= 4 * CENTRE_HZ
+    write_columns(folder / "model_two_tone.txt", "frequency_hz pout_dbm", [frequency[keep], power[keep]])
+
+    # Compare at the centre and over the band
+    band = (network.frequency >= BAND_HZ[0] * (1 - 1e-6)) & (network.frequency <= BAND_HZ[1] * (1 + 1e-6))
+    model_gain = db20(fitted.s21[band])
+    figures = {
+        "s21_error_db": abs(db20(at(fitted.frequency, fitted.s21, CENTRE_HZ)) - db20(at(network.frequency, network.s21, CENTRE_HZ))),
+        "s11_error_db": abs(db20(at(fitted.frequency, fitted.s11, CENTRE_HZ)) - db20(at(network.frequency, network.s11, CENTRE_HZ))),
+        "s22_error_db": abs(db20(at(fitted.frequency, fitted.s22, CENTRE_HZ)) - db20(at(network.frequency, network.s22, CENTRE_HZ))),
+        "nf_error_db": abs(at(nf[:, 0], model_nf[:, 1], CENTRE_HZ) - at(nf[:, 0], nf[:, 1], CENTRE_HZ)),
+        "ip1db_error_db": abs(model_ip1db - ip1db),
+        "gain_ripple_db": float(np.max(model_gain) - np.min(model_gain)),
+        "iip3_dbm": results[1][0],
+    }
+    print_figures(figures)
+
+
+if __name__ == "__main__":
+    run(TOOL, main)

@@ -1,0 +1,90 @@
+// elavo behavioural model
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module elavo_lna(rfin, rfout, vss);
+  inout rfin, rfout, vss;
+  electrical rfin, rfout, vss;
+  electrical gate, tank, base, collector, arm, hiss;
+
+  // Every contribution goes to a named branch. OpenVAF dropped unnamed
+  // contributions that shared a node with a named coil branch, without a warning.
+  branch (rfin, vss) input_pad;
+  branch (rfin, gate) input_arm;
+  branch (gate, vss) input_gate;
+  branch (hiss, vss) unit_noise;
+  branch (tank, vss) tank_shunt, tank_coil;
+  branch (tank, base) interstage_arm;
+  branch (base, vss) interstage_gate;
+  branch (collector, vss) output_stage, output_shunt, output_coil;
+  branch (collector, arm) output_arm;
+  branch (arm, rfout) output_block;
+  branch (rfout, vss) output_pad;
+
+  // input match (ohm, H, F)
+  parameter real input_resistance = 51.07 from [0:inf);
+  parameter real input_inductance = 79.76e-12 from (0:inf);
+  parameter real input_capacitance = 77.48e-15 from (0:inf);
+  parameter real input_pad_capacitance = 8.846e-15 from [0:inf);
+
+  // first stage and interstage (S, H, F, ohm)
+  parameter real input_transconductance = 88.43e-3 from [0:inf);
+  parameter real tank_inductance = 100e-12 from (0:inf);
+  parameter real tank_capacitance = 40.05e-15 from (0:inf);
+  parameter real interstage_resistance = 97.33 from [0:inf);
+  parameter real interstage_inductance = 65.14e-12 from (0:inf);
+  parameter real interstage_capacitance = 35.97e-15 from (0:inf);
+
+  // second stage and its limit (S, A)
+  parameter real output_transconductance = 0.1 from (0:inf);
+  parameter real output_current_limit = 24.59e-3 from (0:inf);
+
+  // output match (ohm, H, F)
+  parameter real output_resistance = 46.99 from (0:inf);
+  parameter real output_inductance = 55.97e-12 from (0:inf);
+  parameter real output_capacitance = 108.2e-15 from (0:inf);
+  parameter real output_series_inductance = 361.0e-12 from (0:inf);
+  parameter real output_series_capacitance = 21.47e-15 from (0:inf);
+  parameter real output_pad_capacitance = 24.24e-15 from [0:inf);
+
+  // input noise (V/sqrt(Hz), A/sqrt(Hz)) and correlation
+  parameter real noise_voltage = 1.079e-9 from [0:inf);
+  parameter real noise_current = 19.09e-12 from [0:inf);
+  parameter real noise_correlation = -1.0 from [-1:1];
+
+  analog begin
+    // unit noise shared by both input sources
+    // The hiss node carries 1 V^2/Hz of white noise across a noiseless 1 ohm, so
+    // scaled copies of V(hiss) form the correlated parts. It is zero outside .noise.
+    I(unit_noise) <+ V(unit_noise);
+    I(unit_noise) <+ white_noise(1.0, "correlated");
+
+    // input series loop and pad
+    V(input_arm) <+ input_resistance * I(input_arm) + input_inductance * ddt(I(input_arm));
+    V(input_arm) <+ noise_correlation * noise_voltage * V(unit_noise);
+    V(input_arm) <+ white_noise((1.0 - noise_correlation * noise_correlation) * noise_voltage * noise_voltage, "series");
+    I(input_gate) <+ input_capacitance * ddt(V(input_gate));
+    I(input_gate) <+ noise_current * V(unit_noise);
+    I(input_pad) <+ input_pad_capacitance * ddt(V(input_pad));
+
+    // first stage into the interstage tank
+    // The tank is lossless on purpose. S21 cannot tell tank loss from arm loss,
+    // so all of it sits in interstage_resistance and the fit stays unique.
+    I(tank_shunt) <+ input_transconductance * V(input_gate);
+    I(tank_shunt) <+ tank_capacitance * ddt(V(tank_shunt));
+    V(tank_coil) <+ tank_inductance * ddt(I(tank_coil));
+    V(interstage_arm) <+ interstage_resistance * I(interstage_arm) + interstage_inductance * ddt(I(interstage_arm));
+    I(interstage_gate) <+ interstage_capacitance * ddt(V(interstage_gate));
+
+    // second stage, limited
+    I(output_stage) <+ output_current_limit * tanh(output_transconductance * V(interstage_gate) / output_current_limit);
+
+    // output tank, series arm and pad
+    I(output_shunt) <+ V(output_shunt) / output_resistance + output_capacitance * ddt(V(output_shunt));
+    V(output_coil) <+ output_inductance * ddt(I(output_coil));
+    V(output_arm) <+ output_series_inductance * ddt(I(output_arm));
+    I(output_block) <+ output_series_capacitance * ddt(V(output_block));
+    I(output_pad) <+ output_pad_capacitance * ddt(V(output_pad));
+  end
+endmodule

@@ -1,0 +1,355 @@
+"""Behavioural model tests"""
+
+import math
+import shutil
+import subprocess
+import sys
+from dataclasses import fields, replace
+
+import numpy as np
+import pytest
+
+from conftest import ROOT, run_ngspice
+from elavo.model import (
+    BAND_HZ,
+    CENTRE_HZ,
+    FitError,
+    ModelParameters,
+    base_voltage,
+    compression_drive,
+    compression_limit,
+    fit,
+    model_ip1db_dbm,
+    model_nf_db,
+    model_s,
+)
+from elavo.noise import band_curve, read_noise_plot
+from elavo.p1db import fundamental
+from elavo.touchstone import read_s2p
+
+GRID = np.arange(2, 241) * 0.5e9
+NOISE_GRID = np.linspace(57e9, 64e9, 15)
+IP1DB_DBM = -15.0
+ISOLATION = 0.012
+
+# A two-port away from the defaults, so the fit cannot land on them by accident
+KNOWN = ModelParameters(
+    input_resistance=45.0,
+    input_inductance=100e-12,
+    input_capacitance=83e-15,
+    input_pad_capacitance=9.4e-15,
+    input_transconductance=70e-3,
+    tank_capacitance=45e-15,
+    interstage_resistance=90.0,
+    interstage_inductance=80e-12,
+    interstage_capacitance=30e-15,
+    output_current_limit=20e-3,
+    output_resistance=40.0,
+    output_inductance=52e-12,
+    output_capacitance=125e-15,
+    output_series_inductance=345e-12,
+    output_series_capacitance=25e-15,
+    output_pad_capacitance=29e-15,
+    noise_voltage=1.0e-9,
+    noise_current=15e-12,
+    noise_correlation=-0.5,
+)
+UNIQUE_FIELDS = (
+    "input_resistance",
+    "input_inductance",
+    "input_capacitance",
+    "input_pad_capacitance",
+    "input_transconductance",
+    "tank_capacitance",
+    "interstage_resistance",
+    "interstage_inductance",
+    "interstage_capacitance",
+    "output_current_limit",
+    "output_resistance",
+    "output_inductance",
+    "output_capacitance",
+    "output_series_inductance",
+    "output_series_capacitance",
+    "output_pad_capacitance",
+)
+
+
+def progress(message):
+    print(f"test_model: {message}", file=sys.stderr, flush=True)
+
+
+def synthetic(parameters=KNOWN, frequency=GRID):
+    """S-parameters of the model with a small reverse path added, which the model itself lacks."""
+    s = model_s(parameters, frequency)
+    s[:, 0, 1] = ISOLATION * np.exp(-2j * math.pi * frequency * 12e-12)
+    return s
+
+
+def db(value):
+    return 20.0 * np.log10(np.abs(value))
+
+
+@pytest.fixture(scope="module")
+def fitted():
+    progress("fitting the synthetic two-port")
+    ip1db = model_ip1db_dbm(KNOWN)
+    return fit(GRID, synthetic(), NOISE_GRID, model_nf_db(KNOWN, NOISE_GRID), ip1db), ip1db
+
+
+@pytest.fixture(scope="module")
+def osdi(tmp_path_factory):
+    compiler = shutil.which("openvaf")
+    if compiler is None:
+        pytest.fail("openvaf is not on PATH; the model cannot be compiled")
+    output = tmp_path_factory.mktemp("osdi") / "lna.osdi"
+    progress(f"compiling model/lna.va into {output}")
+    completed = subprocess.run(
+        [compiler, str(ROOT / "model" / "lna.va"), "-o", str(output)], capture_output=True, text=True, timeout=120
+    )
+    if completed.returncode != 0 or not output.is_file():
+        pytest.fail(f"openvaf failed (exit {completed.returncode}):\n{completed.stdout}\n{completed.stderr}")
+    return output
+
+
+def deck(title, osdi, body, parameters=KNOWN):
+    return "\n".join([title, ".control", f"pre_osdi {osdi}", ".endc", body, parameters.card(), ".end", ""])
+
+
+# Fit back a known two-port
+
+
+def test_parameters_come_back(fitted):
+    parameters, _ = fitted
+    for name in UNIQUE_FIELDS:
+        assert getattr(parameters, name) == pytest.approx(getattr(KNOWN, name), rel=0.01), name
+
+
+def test_gain_comes_back(fitted):
+    parameters, _ = fitted
+    band = (GRID >= BAND_HZ[0]) & (GRID <= BAND_HZ[1])
+    ratio = model_s(parameters, GRID[band])[:, 1, 0] / model_s(KNOWN, GRID[band])[:, 1, 0]
+    assert np.max(np.abs(db(ratio))) < 0.01
+    assert np.max(np.abs(np.degrees(np.angle(ratio)))) < 0.1
+
+
+def test_noise_figure_comes_back(fitted):
+    # Only the noise figure is checked, because the band cannot separate the correlated part
+    parameters, _ = fitted
+    error = model_nf_db(parameters, NOISE_GRID) - model_nf_db(KNOWN, NOISE_GRID)
+    assert np.max(np.abs(error)) < 0.01
+
+
+def test_compression_point_comes_back(fitted):
+    parameters, ip1db = fitted
+    assert model_ip1db_dbm(parameters) == pytest.approx(ip1db, abs=0.01)
+
+
+def test_card_holds_every_parameter():
+    card = KNOWN.card("lna_test")
+    words = card.split()
+    assert words[:3] == [".model", "lna_test", "elavo_lna"]
+    values = dict(word.split("=") for word in words[3:])
+    assert list(values) == [field.name for field in fields(ModelParameters)]
+    for name, value in values.items():
+        assert float(value) == pytest.approx(getattr(KNOWN, name), rel=1e-9)
+    assert "\n" not in card
+
+
+def test_limit_places_a_given_point():
+    parameters = replace(KNOWN, output_current_limit=compression_limit(KNOWN, IP1DB_DBM))
+    assert model_ip1db_dbm(parameters) == pytest.approx(IP1DB_DBM, abs=1e-6)
+    drive = compression_drive()
+    emf = math.sqrt(8.0 * 50.0 * 1e-3 * 10.0 ** (IP1DB_DBM / 10.0))
+    linear = abs(parameters.output_transconductance * base_voltage(parameters, CENTRE_HZ)) * emf
+    assert linear / parameters.output_current_limit == pytest.approx(drive, rel=1e-9)
+
+
+# Data the fit must refuse
+
+
+def test_negated_s21_is_caught():
+    s = synthetic()
+    s[:, 1, 0] = -s[:, 1, 0]
+    progress("fitting a negated S21")
+    with pytest.raises(FitError, match="phase"):
+        fit(GRID, s, NOISE_GRID, model_nf_db(KNOWN, NOISE_GRID), IP1DB_DBM)
+
+
+def test_swapped_ports_are_caught():
+    s = synthetic()[:, ::-1, ::-1]
+    with pytest.raises(FitError, match="swapped"):
+        fit(GRID, s, NOISE_GRID, model_nf_db(KNOWN, NOISE_GRID), IP1DB_DBM)
+
+
+def test_attenuator_is_caught():
+    s = synthetic()
+    s[:, 1, 0] *= 0.05
+    s[:, 0, 1] *= 0.01
+    with pytest.raises(FitError, match="gain"):
+        fit(GRID, s, NOISE_GRID, model_nf_db(KNOWN, NOISE_GRID), IP1DB_DBM)
+
+
+def test_s11_the_model_cannot_follow_is_caught():
+    s = synthetic()
+    s[:, 0, 0] += 0.15 * np.sin(2.0 * math.pi * GRID / 3e9)
+    with pytest.raises(FitError, match="S11 misses"):
+        fit(GRID, s, NOISE_GRID, model_nf_db(KNOWN, NOISE_GRID), IP1DB_DBM)
+
+
+def test_gain_the_model_cannot_follow_is_caught():
+    s = synthetic()
+    s[:, 1, 0] *= 10.0 ** (0.8 * np.sin(2.0 * math.pi * GRID / 2e9) / 20.0)
+    progress("fitting a rippled S21")
+    with pytest.raises(FitError, match="S21"):
+        fit(GRID, s, NOISE_GRID, model_nf_db(KNOWN, NOISE_GRID), IP1DB_DBM)
+
+
+def test_noise_figure_the_model_cannot_follow_is_caught():
+    nf = model_nf_db(KNOWN, NOISE_GRID) + 0.6 * np.sin(2.0 * math.pi * NOISE_GRID / 2e9)
+    progress("fitting a rippled noise figure")
+    with pytest.raises(FitError, match="noise figure misses"):
+        fit(GRID, synthetic(), NOISE_GRID, nf, IP1DB_DBM)
+
+
+def garbled(case):
+    frequency, s = GRID, synthetic()
+    nf_frequency, nf, ip1db = NOISE_GRID, model_nf_db(KNOWN, NOISE_GRID), IP1DB_DBM
+    if case == "nan in S":
+        s = s.copy()
+        s[100, 1, 0] = np.nan
+    elif case == "too few points":
+        frequency = np.arange(50, 72, 2) * 1e9
+        s = synthetic(frequency=frequency)
+    elif case == "band not covered":
+        frequency = GRID[GRID <= 63e9]
+        s = s[: frequency.size]
+    elif case == "no 60 GHz point":
+        frequency = GRID + 0.25e9
+        s = synthetic(frequency=frequency)
+    elif case == "falling frequency":
+        frequency = GRID.copy()
+        frequency[[10, 11]] = frequency[[11, 10]]
+    elif case == "wrong S shape":
+        s = s[:, 0, :]
+    elif case == "S rows short":
+        s = s[:-1]
+    elif case == "noise lengths differ":
+        nf = nf[:-1]
+    elif case == "nan in noise":
+        nf = nf.copy()
+        nf[3] = np.nan
+    elif case == "noise band not covered":
+        nf_frequency, nf = nf_frequency[:-2], nf[:-2]
+    elif case == "too few noise points":
+        nf_frequency, nf = nf_frequency[[0, 7, 14]], nf[[0, 7, 14]]
+    elif case == "nan compression":
+        ip1db = math.nan
+    return frequency, s, nf_frequency, nf, ip1db
+
+
+@pytest.mark.parametrize(
+    "case, reason",
+    [
+        ("nan in S", "not finite"),
+        ("too few points", "points in the band"),
+        ("band not covered", "do not cover the band"),
+        ("no 60 GHz point", "no point at exactly 60 GHz"),
+        ("falling frequency", "do not rise"),
+        ("wrong S shape", "shape"),
+        ("S rows short", "shape"),
+        ("noise lengths differ", "values for"),
+        ("nan in noise", "finite positive"),
+        ("noise band not covered", "do not cover the band"),
+        ("too few noise points", "noise figure points"),
+        ("nan compression", "compression"),
+    ],
+)
+def test_garbled_input_fails(case, reason):
+    with pytest.raises(FitError, match=reason):
+        fit(*garbled(case))
+
+
+# The compiled model against its equations
+
+
+def test_compiled_s_parameters(osdi, tmp_path):
+    body = "\n".join(
+        [
+            "vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50",
+            "vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50",
+            "n1 rfin rfout 0 lna_fit",
+            ".sp lin 41 50g 70g",
+            ".csparam Rbase=50",
+            ".control",
+            "set num_threads=1",
+            "run",
+            "wrs2p model.s2p",
+            ".endc",
+        ]
+    )
+    network = read_s2p(run_ngspice(deck("elavo model S-parameters", osdi, body), tmp_path, "model.s2p"), points=41)
+    expected = model_s(KNOWN, network.frequency)
+    error = np.abs(network.s - expected) / np.maximum(1.0, np.abs(expected))
+    progress(f"largest S difference against the equations {np.max(error):.2e}")
+    assert np.max(error) < 1e-5
+
+
+def test_compiled_noise_figure(osdi, tmp_path):
+    body = "\n".join(
+        [
+            "vin emf 0 dc 0 ac 1",
+            "rsource emf rfin 50 noisy=0",
+            "rload rfout 0 50 noisy=0",
+            "n1 rfin rfout 0 lna_fit",
+            ".control",
+            "set num_threads=1",
+            "set filetype=ascii",
+            "noise v(rfout) vin lin 15 57g 64g 1",
+            "setplot noise1",
+            "write noise.raw all",
+            ".endc",
+        ]
+    )
+    raw = run_ngspice(deck("elavo model noise", osdi, body), tmp_path, "noise.raw")
+    curve = band_curve(raw, 50.0, read_noise_plot(raw))
+    frequency = np.array([point[0] for point in curve])
+    nf = np.array([point[1] for point in curve])
+    progress(f"noise figure from ngspice {nf.min():.3f} to {nf.max():.3f} dB")
+    assert frequency.size == 15
+    assert np.max(np.abs(nf - model_nf_db(KNOWN, frequency))) < 1e-3
+
+
+def test_compiled_limit_compresses_1db(osdi, tmp_path):
+    # Drive two copies side by side, one 20 dB below the fitted point and one at it
+    point = model_ip1db_dbm(KNOWN)
+    lines = []
+    for name, level in (("small", point - 20.0), ("large", point)):
+        amplitude = math.sqrt(8.0 * 50.0 * 1e-3 * 10.0 ** (level / 10.0))
+        lines += [
+            f"v{name} emf_{name} 0 dc 0 sin(0 {amplitude:.9g} 60g)",
+            f"rs_{name} emf_{name} in_{name} 50",
+            f"n_{name} in_{name} out_{name} 0 lna_fit",
+            f"rl_{name} out_{name} 0 50",
+        ]
+    lines += [
+        ".tran 0.1p 500p 0 0.1p",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata tran.txt v(emf_small) v(out_small) v(emf_large) v(out_large)",
+        ".endc",
+    ]
+    data = np.loadtxt(run_ngspice(deck("elavo model compression", osdi, "\n".join(lines)), tmp_path, "tran.txt"), skiprows=1)
+
+    # Take the last four periods, after the tanks have settled
+    time = data[:, 0]
+    last = time >= time[-1] - 4.0 / CENTRE_HZ
+    gains = []
+    for emf, output in ((data[:, 1], data[:, 2]), (data[:, 3], data[:, 4])):
+        ratio = fundamental(time[last], output[last], CENTRE_HZ) / fundamental(time[last], emf[last], CENTRE_HZ)
+        gains.append(20.0 * math.log10(2.0 * abs(ratio)))
+    progress(f"transducer gain {gains[0]:.3f} dB small, {gains[1]:.3f} dB at the fitted point")
+    assert gains[0] == pytest.approx(db(model_s(KNOWN, [CENTRE_HZ])[0, 1, 0]), abs=0.05)
+    assert gains[0] - gains[1] == pytest.approx(1.0, abs=0.05)
