@@ -126,10 +126,10 @@ check: venv layout
 	@echo "== datasheet from this run, written under build/datasheet"
 	$(MAKE) --no-print-directory datasheet DATASHEET=build/datasheet/datasheet.md PLOTS=build/datasheet
 	@echo "== open items (signoff/pending)"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
 pending:
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi
 
 clean:
 	rm -rf build

@@ -379,6 +379,21 @@ were run at the four corners (a temporary copy of the sp deck): Le1 on vss2
 is also caught (S11 -7.0 dB and K 1.24 at fast), and Le2 on vss1 is not
 (K 3.14 or more, every row met).
 
+The second circuit fault, ``tests/faults/le2_extra_zero.patch``, types
+stage 2's emitter coil as 150 pH instead of 15 pH in cells/lna.sp. It moves
+the figures of the model, because the model bench fits the model to the
+patched amplifier. Row s21_band catches it at every corner, with a lowest
+in-band S21 of 8.26, 7.50, 9.20 and 8.43 dB at typical, slow, slow_cold and
+fast (the fault runs of ``signoff run signoff/elavo.toml``). The model bench,
+run once at typical on a patched copy with ``signoff sim``, followed the
+fault: the transistors' gain fell from 18.99 to 9.61 dB, the fitted output
+current limit from 24.6 to 8.2 mA, the model's gain ripple rose from 0.18 to
+3.01 dB and its IIP3 from -7.36 to -2.61 dBm, while the S21 error stayed at
+0.06 dB. Three other coil slips were run on the sp bench at slow and fast
+before it was chosen: Lb2 typed as 50 pH (S21 lowest 12.95 dB at slow, not
+caught), Lc1 typed as 190 pH (10.46 dB at slow, not caught) and Lc1 typed
+as 9 pH, which is caught but leaves no amplifier to fit (S21 -12.6 dB).
+
 Input compression
 -----------------
 
@@ -582,6 +597,80 @@ mismatch samples at typical give a lowest in-band S21 from 18.20 to 18.94 dB
 (``signoff sim signoff/elavo.toml sp --corner typical --samples 10``). The
 core's own configuration gives 14.90 dB of lowest in-band S21 at slow.
 
+Behavioural model
+-----------------
+
+model/lna.va (module elavo_lna, pins rfin, rfout and vss) describes the
+amplifier as the bench sees it, ground feeds and strap models included.
+Every element is a named parameter:
+
+=====================  ======================================================
+part                   elements
+=====================  ======================================================
+input match            pad C at rfin, series R and L into an input C
+first stage            transconductance driven by the input C's voltage
+interstage             lossless L-C tank, series R-L-C arm into a second C
+second stage           tanh-limited transconductance driven by that C
+output match           parallel R-L-C, series L-C arm, pad C at rfout
+noise                  series noise voltage and shunt noise current at the
+                       input C, correlated through one shared unit source
+=====================  ======================================================
+
+The model bench (``elavo/model_bench.py``, bench model) runs at each corner.
+It reruns the sp, noise and p1db decks on the extracted core with its coils,
+through the corner's header and netlist, and fits S11 and S22 in magnitude
+and phase from 50 to 70 GHz and S21 in magnitude and phase from 57 to 64 GHz.
+The noise sources are fitted to the noise figure over the band, and the
+current limit to the transistors' input 1 dB point. It then compiles the
+model with OpenVAF and simulates it in ngspice (.sp, .noise, a 41-step
+compression sweep and two 20 ns two-tone records). The interstage tank has
+no loss of its own, because S21 cannot tell tank loss from arm loss and the
+fit would not be unique. The transconductance keeps the sign that two
+common-emitter stages give, so an S21 of the wrong sign leaves a phase
+residual of 6 to 9 degrees against at most 0.54 degrees, and the fit
+refuses it.
+
+Figures of the model bench from ``signoff run signoff/elavo.toml``. The
+errors compare the model with the extracted core at 60 GHz, and the last
+three rows are figures of the model alone:
+
+============================  =======  =======  =========  =======
+figure                        typical  slow     slow_cold  fast
+============================  =======  =======  =========  =======
+S21 error (dB)                0.051    0.049    0.045      0.046
+S11 error (dB)                0.19     1.42     0.002      0.24
+S22 error (dB)                0.34     0.37     0.17       0.48
+NF error (dB)                 0.013    0.021    0.013      0.007
+input P1dB error (dB)         0.041    0.067    0.070      0.040
+gain ripple, 57-64 GHz (dB)   0.18     1.15     0.69       0.91
+IIP3 (dBm)                    -7.36    -7.00    -7.98      -6.82
+============================  =======  =======  =========  =======
+
+The S11 error at slow is large in dB only, because S11 there sits in a null
+near -29 dB. The S21 fit holds within 0.1 dB over 57 to 64 GHz, while
+outside the band the model is 1.1 to 1.4 dB off at 50 GHz and 0.4 to 0.6 dB
+at 70 GHz. A single fit over 50 to 70 GHz left 0.4 dB at 60 GHz, so the
+band fit was kept. The model has no reverse path (S12 = 0), so K and mu are
+not defined on it, and stability is judged on the transistors alone.
+
+The intercept is read from two tones at 59.95 and 60.05 GHz through 50 ohm,
+-35 and -30 dBm each, over a 20 ns record on a 50 MHz grid, so every
+product falls on a bin. The bench refuses the intercept unless the
+third-order products rise 3 dB per dB within 0.3 dB (2.96 at typical). The
+model's own input 1 dB point, read by the same stepped sweep, sits within
+0.07 dB of the transistors' at every corner.
+
+Datasheet
+---------
+
+``make datasheet`` runs ``elavo/datasheet.py`` on the last run of both
+configurations and writes doc/datasheet.md with its plots. The source of
+each figure is taken from its bench (sp, noise, p1db and power simulate the
+extracted core, strap reads the drawn widths, model is the model), because
+the netlist column of signoff's values.csv reads "schematic" for rows that
+simulate the extracted core. CI writes the same datasheet under
+build/datasheet to prove that the generator runs, and leaves doc/ alone.
+
 Design failures
 ---------------
 
@@ -691,16 +780,27 @@ Each entry gives what went wrong, its cause and the fix.
    typical on the first extraction. Cause: about 9 fF of c4 wiring and a
    Cout bottom plate on c4. Fix: c4 on TopMetal1, Cout's top plate on c4,
    and Lc2 recentred from 125 to 100 pH.
+#. **The compiled model lost its output arm.** The output series inductor
+   and pad capacitor vanished from the compiled model without a warning, and
+   its S22 did not follow the equations. Cause: OpenVAF dropped unnamed
+   contributions on a node that also carried a named coil branch. Fix:
+   every contribution in model/lna.va goes to a named branch, and a test
+   compares the compiled model's .sp with the Python equations (within
+   1e-6).
+#. **The model's 1 dB point read about 0.08 dB high in a stepped sweep.**
+   Cause: the tanh already compresses about 0.01 dB at the lowest steps,
+   which lowers the sweep's small-signal reference. Fix: none needed. The
+   fit places the true 1 dB point, and the bench prints the difference
+   (ip1db_error_db, at most 0.07 dB).
 
 Open points
 -----------
 
-The design has no behavioural model yet, so the locked row model_agreement
-is open, and the second planted circuit fault, which must move a figure of
-the model, waits for it. Stage 2 has a port vc2 for the return of Rq. The
-specification's current budget gives stage 2 4 mA and the bias 0.5 mA,
+The specification's current budget gives stage 2 4 mA and the bias 0.5 mA,
 while the design runs stage 2 at 6 mA (about 20 mW in all), because 4 mA
 cannot meet S22, the gain at slow and compression together. The stage 1
 replica resistor is 46.43 um long, while the block sweep's formula gives
 45.97 um for eight emitters. The effect of that difference on stage 1's
-current has not been simulated.
+current has not been simulated. The model fits S21 over the band only, so
+it should not be used below 57 GHz or above 64 GHz where gain matters to
+within 1 dB.
