@@ -17,6 +17,7 @@ import numpy as np
 
 from elavo import MeasurementError
 from elavo.cli import progress, run
+from elavo.columns import read_rows
 from elavo.noise import band_curve, read_noise_plot
 from elavo.sp import check_coverage as check_span
 from elavo.stability import mu, rollett_k
@@ -409,22 +410,8 @@ def read_columns(path, names, rising=True):
     positions = [header.index(name) if name in header else -1 for name in names]
     if -1 in positions or positions != sorted(positions):
         raise MeasurementError(f"{path}:1: header '{lines[0]}' does not name the columns {' '.join(names)} in order")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if line.startswith("#"):
-            continue
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            rows.append([float(item) for item in fields])
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: a field is not a number") from None
-    if len(rows) < 2:
-        raise MeasurementError(f"{path}: fewer than two data lines")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: holds a value that is not finite")
+    numbered = [(number, line) for number, line in enumerate(lines[1:], start=2) if not line.startswith("#")]
+    data = read_rows(path, numbered, len(names))
     if rising and np.any(np.diff(data[:, 0]) <= 0):
         raise MeasurementError(f"{path}: the first column does not rise")
     return data

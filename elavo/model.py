@@ -1,6 +1,5 @@
 """Behavioural model fit"""
 
-import argparse
 import math
 from dataclasses import asdict, dataclass, fields
 
@@ -8,11 +7,8 @@ import numpy as np
 from scipy.optimize import brentq, least_squares
 
 from elavo import MeasurementError
-from elavo.cli import print_figures, progress, run
-from elavo.noise import BOLTZMANN, T0, band_curve, read_noise_plot
-from elavo.touchstone import read_s2p
+from elavo.noise import BOLTZMANN, T0
 
-TOOL = "elavo.model"
 CENTRE_HZ = 60e9
 BAND_HZ = (57e9, 64e9)
 MATCH_WINDOW_HZ = (50e9, 70e9)
@@ -408,32 +404,6 @@ def _gain_errors(model, data):
     return float(np.max(np.abs(20.0 * np.log10(np.abs(ratio))))), float(np.max(np.abs(np.degrees(np.angle(ratio)))))
 
 
-def residuals(parameters, frequency_hz, s, nf_frequency_hz, nf_db, z0=50.0):
-    """Misfit figures of the model against data, as a dict.
-
-    s21_error_db is the |S21| difference at 60 GHz, model minus data. The
-    S11 and S22 errors are the largest complex differences from 50 to 70 GHz,
-    the others the largest differences over the band.
-    """
-    frequency = np.asarray(frequency_hz, dtype=float)
-    nf_frequency = np.asarray(nf_frequency_hz, dtype=float)
-    model = model_s(parameters, frequency, z0)
-    window = _select(frequency, *MATCH_WINDOW_HZ)
-    band = _select(frequency, *BAND_HZ)
-    centre = int(np.argmin(np.abs(frequency - CENTRE_HZ)))
-    gain_error, phase_error = _gain_errors(model[band, 1, 0], s[band, 1, 0])
-    nf_band = _select(nf_frequency, *BAND_HZ)
-    nf_error = model_nf_db(parameters, nf_frequency[nf_band], z0) - np.asarray(nf_db)[nf_band]
-    return {
-        "s21_error_db": float(20.0 * np.log10(abs(model[centre, 1, 0] / s[centre, 1, 0]))),
-        "s21_band_error_db": gain_error,
-        "s21_phase_error_deg": phase_error,
-        "s11_error": float(np.max(np.abs(model[window, 0, 0] - s[window, 0, 0]))),
-        "s22_error": float(np.max(np.abs(model[window, 1, 1] - s[window, 1, 1]))),
-        "nf_error_db": float(np.max(np.abs(nf_error))),
-    }
-
-
 def _check_match(what, model, data):
     error = float(np.max(np.abs(model - data)))
     if error > MATCH_TOLERANCE:
@@ -488,36 +458,3 @@ def fit(frequency_hz, s, nf_frequency_hz, nf_db, ip1db_dbm, z0=50.0):
     parameters = ModelParameters(**values)
     parameters.output_current_limit = compression_limit(parameters, ip1db_dbm, CENTRE_HZ, z0)
     return parameters
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m elavo.model", description="Fit the behavioural model")
-    parser.add_argument("s2p", help="Touchstone file of the amplifier")
-    parser.add_argument("noise", help="ASCII raw file of its noise sweep")
-    parser.add_argument("--ip1db", type=float, required=True, help="input 1 dB compression at 60 GHz (dBm)")
-    parser.add_argument("--z0", type=float, default=50.0, help="reference impedance (ohm)")
-    parser.add_argument("--card", help="write the .model line here")
-    arguments = parser.parse_args(argv)
-
-    # Read the data
-    progress(TOOL, f"reading {arguments.s2p} and {arguments.noise}")
-    network = read_s2p(arguments.s2p, z0=arguments.z0)
-    curve = band_curve(arguments.noise, arguments.z0, read_noise_plot(arguments.noise))
-    nf_frequency = np.array([point[0] for point in curve])
-    nf = np.array([point[1] for point in curve])
-
-    # Fit and report
-    parameters = fit(network.frequency, network.s, nf_frequency, nf, arguments.ip1db, arguments.z0)
-    for name, value in parameters.as_dict().items():
-        progress(TOOL, f"{name} = {value:.5g}")
-    figures = residuals(parameters, network.frequency, network.s, nf_frequency, nf, arguments.z0)
-    figures["ip1db_dbm"] = model_ip1db_dbm(parameters, CENTRE_HZ, arguments.z0)
-    if arguments.card:
-        with open(arguments.card, "w", encoding="ascii") as handle:
-            handle.write(parameters.card() + "\n")
-        progress(TOOL, f"model card written to {arguments.card}")
-    print_figures(figures)
-
-
-if __name__ == "__main__":
-    run(TOOL, main)

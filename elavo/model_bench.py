@@ -14,6 +14,7 @@ from elavo import MeasurementError, model
 from elavo.cli import print_figures, progress, run
 from elavo.noise import band_curve, read_noise_plot
 from elavo.p1db import compression, read_wrdata, steps
+from elavo.sp import db20
 from elavo.touchstone import read_s2p
 
 TOOL = "elavo.model_bench"
@@ -206,7 +207,7 @@ def two_tone(osdi, parameters, folder, tone_dbm):
     analysis = "\n".join(
         [
             f"tran {SAMPLE_S:.3e} {stop:.6e} {SETTLE_S:.6e} {SAMPLE_S:.3e}",
-            f"linearize v(rfout)",
+            "linearize v(rfout)",
             "set wr_singlescale",
             "set wr_vecnames",
             "wrdata two_tone.txt v(rfout)",
@@ -214,12 +215,10 @@ def two_tone(osdi, parameters, folder, tone_dbm):
     )
     deck = model_deck("elavo model two tones", osdi, parameters, body, analysis)
     (path,) = simulate(deck, folder / f"model_two_tone_{-tone_dbm:g}", ["two_tone.txt"])
-    data = np.loadtxt(path, skiprows=1)
-    if data.ndim != 2 or data.shape[1] != 2 or not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: expected two finite columns, time and v(rfout)")
-    time = data[:, 0] - SETTLE_S
+    time, signal = read_wrdata(path, columns=("v(rfout)",))
+    time = time - SETTLE_S
     window = time >= -0.5 * SAMPLE_S
-    time, signal = time[window], data[window, 1]
+    time, signal = time[window], signal[window]
     count = int(round(RECORD_S / SAMPLE_S))
     if len(time) < count or np.max(np.abs(np.diff(time[:count]) - SAMPLE_S)) > 1e-3 * SAMPLE_S:
         raise MeasurementError(f"{path}: the record is not {count} even samples of {SAMPLE_S:g} s")
@@ -246,10 +245,6 @@ def at(frequency, values, target):
     if index.size != 1:
         raise MeasurementError(f"no point at {target / 1e9:g} GHz")
     return values[index[0]]
-
-
-def db20(value):
-    return 20.0 * np.log10(np.abs(value))
 
 
 def write_columns(path, header, columns):

@@ -9,6 +9,7 @@ import numpy as np
 
 from elavo import MeasurementError
 from elavo.cli import print_figures, progress, run
+from elavo.columns import read_rows
 
 TOOL = "elavo.p1db"
 HARMONICS = 5
@@ -31,7 +32,7 @@ class Step:
 
 
 def read_wrdata(path, columns=("v(emf)", "v(rfout)")):
-    """Return time and the columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    """Return time and each of the columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: data file not found")
@@ -50,24 +51,11 @@ def read_wrdata(path, columns=("v(emf)", "v(rfout)")):
         raise MeasurementError(f"{path}: header is '{' '.join(header)}', expected '{' '.join(expected)}'")
 
     # Read the rows
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(expected):
-            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, expected {len(expected)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: a field is not a number") from None
-    if len(rows) < 2:
-        raise MeasurementError(f"{path}: fewer than two data rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: holds a value that is not finite")
+    data = read_rows(path, enumerate(lines[1:], start=2), len(expected))
     if np.any(np.diff(data[:, 0]) <= 0):
         row = int(np.argmax(np.diff(data[:, 0]) <= 0)) + 3
         raise MeasurementError(f"{path}:{row}: time does not rise")
-    return data[:, 0], data[:, 1], data[:, 2]
+    return (data[:, 0], *(data[:, index] for index in range(1, len(expected))))
 
 
 def fundamental(time, signal, f0):
