@@ -4,7 +4,7 @@ elavo noise figure
 .include ../cells/lna.sp
 
 .param ibias1=0.375m ibias2=0.5m
-.param lsupply=0.5n lpin=5p lshared=1p
+.param lsupply=0.5n lpin=5p lshared=1p rsub=0
 
 * feed the supply and the references
 vsup sup 0 dc {vdd}
@@ -21,9 +21,11 @@ rsource emf rfin 50 noisy=0
 rload rfout 0 50 noisy=0
 
 * return each ground pin on its own, then through one shared path
+* rsub stands for the resistance of the integrator's substrate contact
 lvss1 vss1 gjoin {lpin}
 lvss2 vss2 gjoin {lpin}
-lvsub vsub gjoin {lpin}
+rvsub vsub subfeed {rsub}
+lvsub subfeed gjoin {lpin}
 lshare gjoin 0 {lshared}
 
 xdut rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub lna

@@ -4,7 +4,7 @@ elavo input compression
 .include ../cells/lna.sp
 
 .param ibias1=0.375m ibias2=0.5m
-.param lsupply=0.5n lpin=5p lshared=1p
+.param lsupply=0.5n lpin=5p lshared=1p rsub=0
 
 * Step the available power by 1 dB every 60 periods (1 ns), from -36 dBm up.
 * The base and cascode feeds settle in nanoseconds, and 120 periods moved the
@@ -26,9 +26,11 @@ rsource emf rfin 50
 rload rfout 0 50
 
 * return each ground pin on its own, then through one shared path
+* rsub stands for the resistance of the integrator's substrate contact
 lvss1 vss1 gjoin {lpin}
 lvss2 vss2 gjoin {lpin}
-lvsub vsub gjoin {lpin}
+rvsub vsub subfeed {rsub}
+lvsub subfeed gjoin {lpin}
 lshare gjoin 0 {lshared}
 
 xdut rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub lna
