@@ -73,8 +73,7 @@ nf: corner venv layout
 	cp $(call SIM,noise)/noise_table.txt build/nf_$(CORNER).txt
 	@echo "noise budget: build/nf_$(CORNER).txt"
 
-p1db: CORNER = typical
-p1db: venv layout
+p1db: corner venv layout
 	signoff sim $(CONFIG) p1db --corner $(CORNER) --samples 0
 	mkdir -p build
 	cp $(call SIM,p1db)/p1db_table.txt build/p1db_$(CORNER).txt

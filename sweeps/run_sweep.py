@@ -12,6 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SWEEPS = ROOT / "sweeps"
 LIMITS = ROOT / "signoff" / "elavo.limits.toml"
+# A missing vector only warns and ngspice still exits 0, so it counts as a failure here.
+FAILURE = re.compile(r"^\s*error\b|is not available|no such vector|measure.*failed", re.IGNORECASE)
 MOS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 
 
@@ -69,7 +71,7 @@ def main(argv=None):
     with open(folder / "run.log", "w") as log:
         completed = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "run.log").read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"\s*(error|Error)\b", line)]
+    errors = [line for line in text.splitlines() if FAILURE.search(line)]
     if completed.returncode != 0 or errors:
         print(f"run_sweep: ngspice failed (exit {completed.returncode}); see {folder / 'run.log'}", file=sys.stderr)
         for line in errors[:10]:

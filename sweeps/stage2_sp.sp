@@ -9,7 +9,7 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 .control
 set num_threads=1
 op
-print v(vcc) v(xsupply.tap) v(vcas2) v(vc2) v(c4) v(xstage.n3) v(b3) v(e3)
+print v(vcc) v(xsupply.tap) v(vcas2) v(vc2) v(c4) v(xstage.n3a) v(xstage.n3b) v(b3) v(e3)
 print i(vsup)
 sp lin 239 1g 120g
 let s21db = db(s_2_1)
