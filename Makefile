@@ -42,8 +42,10 @@ $(GDS): layout/devices.py layout/lna_core.tcl
 	@test -d "$(KIT)" || { echo "no IHP SG13G2 kit under PDK_ROOT" >&2; exit 1; }
 	rm -rf build/layout
 	KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz -rd out=build/layout/devices -r layout/devices.py
-	$(MAGIC) layout/lna_core.tcl
-	@test -s $(GDS) && test -s build/layout/straps.tsv
+	@echo "magic layout/lna_core.tcl (full log in build/layout/magic.log)"
+	@$(MAGIC) layout/lna_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log >&2; exit 1; }
+	@grep -E "^(wrote|Error|.*problems occurred)" build/layout/magic.log || true
+	@test -s $(GDS) && test -s build/layout/straps.tsv && test -s build/layout/pins.tsv
 
 lvs: layout
 	signoff run signoff/elavo_core.toml --only drc,lvs

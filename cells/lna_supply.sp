@@ -31,5 +31,8 @@ xcbulkb vss1 bulk cap_cmim w=58u l=58u
 * Return the substrate's RF current to vss1 through 5 pF. Without it the
 * wire loads of c4 and rfout drive vsub through its own pin feed into the
 * b1 and e1 wire loads, and K fell to 0.12 at fast with 10 pH on each pin.
-xcsub vss1 vsub cap_cmim w=58u l=58u
+* Half of it sits beside each stage; the second half is taller than wide to
+* fit above stage 2's cascode base cap.
+xcsub1 vss1 vsub cap_cmim w=41u l=41u
+xcsub2 vss1 vsub cap_cmim w=37u l=45.5u
 .ends lna_supply

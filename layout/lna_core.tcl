@@ -3,15 +3,16 @@
 # Run from the project's root as
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lna_core.tcl
 # after layout/devices.py has written the kit's device cells. Writes
-# build/layout/lna_core.gds and build/layout/straps.tsv.
+# build/layout/lna_core.gds, build/layout/straps.tsv and build/layout/pins.tsv.
 #
 # Coordinates are in um. Every npn13G2 keeps the kit cell's orientation, so
 # its collector bar is on top, its base bar below and its emitter on Metal2.
 # Decoupling caps have their top plate (TopMetal1) on ground, so every other
-# net reaches its plate (Metal5) from below through a via stack.
+# net reaches its plate (Metal5) from below or from the side.
 
 set devices build/layout/devices
 set straps {}
+set pins {}
 
 gds readonly true
 gds rescale false
@@ -58,7 +59,7 @@ proc stack {layers x1 y1 x2 y2} {
     return [join $listed ,]
 }
 
-# paint one segment of a critical strap and record its geometry
+# paint one segment of a recorded path and record its geometry
 proc strap {name layer x1 y1 x2 y2 {vias -} {parallel 1}} {
     global straps
     array set kit {metal1 Metal1 metal2 Metal2 metal3 Metal3 metal4 Metal4
@@ -71,17 +72,19 @@ proc strap {name layer x1 y1 x2 y2 {vias -} {parallel 1}} {
     lappend straps [list $name $kit($layer) $width $length $vias]
 }
 
-# record a series path that is drawn elsewhere (a cap plate or a device bar)
+# record a series segment that is drawn elsewhere (a cap plate or a device bar)
 proc path {name layer width length {vias -}} {
     global straps
     lappend straps [list $name $layer $width $length $vias]
 }
 
 proc pin {name layer x1 y1 x2 y2} {
+    global pins
     rect $layer $x1 $y1 $x2 $y2
     box ${x1}um ${y1}um ${x2}um ${y2}um
     label $name FreeSans 0.5um 0 0 0 c $layer
     port make
+    lappend pins [list $name $layer $x1 $y1 $x2 $y2]
 }
 
 # name an inner net as the schematic does, so that benches can probe it
@@ -97,6 +100,13 @@ proc place {instance cell x y {orientation 0}} {
     select clear
 }
 
+# substrate tie on the ring of a device: pSD, contacts and Metal1
+proc tie {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    rect psc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect metal1 [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
+}
+
 # place an npn13G2, widen its bars and tie its substrate ring
 proc npn {instance nx x y ties} {
     place $instance npn13G2_nx$nx $x $y
@@ -107,16 +117,43 @@ proc npn {instance nx x y ties} {
     set middle [expr {$x + $s / 2}]
     foreach side $ties {
         switch $side {
-            left   {set box [list [expr {$x - 3.15}] [expr {$y - 2.6}] [expr {$x - 2.65}] [expr {$y + 3.05}]]}
-            right  {set box [list [expr {$x + $s + 2.65}] [expr {$y - 2.6}] [expr {$x + $s + 3.15}] [expr {$y + 3.05}]]}
-            top    {set box [list [expr {$middle - 1}] [expr {$y + 3.08}] [expr {$middle + 1}] [expr {$y + 3.58}]]}
-            bottom {set box [list [expr {$middle - 1}] [expr {$y - 3.13}] [expr {$middle + 1}] [expr {$y - 2.63}]]}
+            left   {tie [expr {$x - 3.15}] [expr {$y - 2.6}] [expr {$x - 2.65}] [expr {$y + 3.05}]}
+            right  {tie [expr {$x + $s + 2.65}] [expr {$y - 2.6}] [expr {$x + $s + 3.15}] [expr {$y + 3.05}]}
+            top    {tie [expr {$middle - 1}] [expr {$y + 3.08}] [expr {$middle + 1}] [expr {$y + 3.58}]}
+            bottom {tie [expr {$middle - 1}] [expr {$y - 3.13}] [expr {$middle + 1}] [expr {$y - 2.63}]}
         }
-        lassign $box x1 y1 x2 y2
-        rect psd $x1 $y1 $x2 $y2
-        rect psc [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
-        rect metal1 [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
     }
+}
+
+# One half of a cascode: the input device at y = 6 with its cascode abutting
+# above. Its ring is tied on the outer side, under the input device and over
+# the cascode, and the ties are joined by a Metal1 frame that reaches the
+# substrate spine on Metal2 at the top.
+proc half {side lower nxl xl upper nxu xu} {
+    set sl [expr {1.85 * ($nxl - 1)}]
+    set su [expr {1.85 * ($nxu - 1)}]
+    npn $lower $nxl $xl 6 [list $side bottom]
+    npn $upper $nxu $xu 13.11 [list $side top]
+    set ml [expr {$xl + $sl / 2}]
+    set mu [expr {$xu + $su / 2}]
+    if {$side eq "left"} {
+        set al [expr {$xl - 3.11}]
+        set au [expr {$xu - 3.11}]
+        set bl [expr {$ml + 0.96}]
+        set bu [expr {$mu + 0.96}]
+    } else {
+        set al [expr {$xl + $sl + 3.11}]
+        set au [expr {$xu + $su + 3.11}]
+        set bl [expr {$ml - 0.96}]
+        set bu [expr {$mu - 0.96}]
+    }
+    set w [expr {$side eq "left" ? 0.42 : -0.42}]
+    rect metal1 $al 2.91 $bl 3.33
+    rect metal1 $al 2.91 [expr {$al + $w}] 10.44
+    rect metal1 $al 9.12 [expr {$au + $w}] 10.44
+    rect metal1 $au 9.12 [expr {$au + $w}] 16.9
+    rect metal1 $au 16.23 $bu 16.9
+    stack via1 [expr {$mu - 0.96}] 16.2 [expr {$mu + 0.96}] 16.9
 }
 
 # join each input device's collector to its cascode's emitter above it
@@ -145,271 +182,333 @@ proc inputs {base emitter axis left right} {
     pin $emitter metal2 [expr {$axis - 1}] 0 [expr {$axis + 1}] 0.6
 }
 
-# cascode base straps from both bars to a via stack on the axis, and its
-# Metal5 tab up to the base cap's plate
-proc cascode_base {name axis left right} {
+# cascode base straps from both bars to a via stack on the axis, then a
+# Metal3 and Metal4 riser from x1 to x2 up into the base cap's plate
+proc cascode_base {name axis left right x1 x2} {
     rect metal1 $left 10.71 [expr {$axis - 1.5}] 12.09
     strap $name metal1 [expr {$axis + 1.5}] 10.71 $right 12.09 - 2
-    set vias [stack {via1 via2 via3 via4} [expr {$axis - 2}] 9.2 [expr {$axis + 2}] 12.09]
-    strap $name metal5 [expr {$axis - 2}] 9.2 [expr {$axis + 2}] 17.3 $vias
+    set vias [stack {via1 via2 via3} [expr {$axis - 2}] 9.2 [expr {$axis + 2}] 12.09]
+    path $name Metal1 4.0 2.89 $vias
+    if {$x2 < $axis - 2} {
+        set jog [stack via3 $x1 9.2 [expr {$axis - 2}] 12.09]
+        path $name Metal4 [expr {2 * 2.89}] [expr {$axis - 2 - $x2}]
+    }
+    stack via3 $x1 9.2 $x2 22.5
+    set vias [stack via4 $x1 21.7 $x2 22.5]
+    path $name Metal4 [expr {2 * ($x2 - $x1)}] 12.5 $vias
+}
+
+# Collector bar over a cascode pair on Metal5, tapped on the axis and led
+# up and sideways to a riser at x1..x2 that ends on a pin. The tap on the
+# axis gives both cascodes equal paths to the pin.
+proc collectors {name axis xs s riser_x1 riser_x2} {
+    foreach x $xs {
+        set vias [stack {via1 via2 via3 via4} $x 14.21 [expr {$x + $s}] 15.91]
+    }
+    set left [expr {[lindex $xs 0] - 0.5}]
+    set right [expr {[lindex $xs 1] + $s + 0.5}]
+    rect metal5 $left 14.0 $right 16.1
+    set centre [expr {[lindex $xs 1] + $s / 2}]
+    set both {}
+    foreach item [split $vias ,] {
+        lassign [split $item :] layer count
+        lappend both "$layer:[expr {2 * $count}]"
+    }
+    path $name Metal5 [expr {2 * 2.1}] [expr {$centre - $axis}] [join $both ,]
+    strap $name metal5 [expr {$axis - 1.5}] 16.1 [expr {$axis + 1.5}] 18.1
+    strap $name metal5 [expr {$axis - 1.5}] 18.1 $riser_x2 20.5
+    strap $name metal5 $riser_x1 0 $riser_x2 18.1
+    pin $name metal5 $riser_x1 0 $riser_x2 0.6
 }
 
 set all {via1 via2 via3 via4}
 set upper {via2 via3 via4}
 
-# The stage 1 side (input cap, reference 1, stage 1) returns on vss1 and
-# the stage 2 side (stage 2, output, reference 2) on vss2. Each base feed
-# resistor sits under its own pair, so the long reference lines carry only
-# the decoupled reference node and never the RF base.
+# Every coil's two pins sit side by side on the bottom edge, where the coils
+# lie, and the stages sit on that edge too. From the left: the substrate cap
+# of stage 1, the input cap with rfin and its discharge return, stage 1
+# (in1, b1, e1, vss1), vc1 and c2 with the interstage cap, stage 2 (in3,
+# b3, e3, vss2), rfout, c4 and vc2 at its decoupling cap. The cascode base
+# caps and vc1's cap sit over the stages, the supply caps above them.
 
-# ---------------------------------------------------------------- input cap
-place xcin cmim_18p2 4 6
-pin rfin metal5 0 10 4.5 20
-pin in1 metal6 8 0 18 6.6
-
-# ---------------------------------------------------------------- reference 1
-place xrbal1 rppd_w14p64_l0p5 27 2
-npn xqr1 1 54 6 {left right}
-place xrrep1 rppd_w0p5_l46p43 62 4
-place xcd1 cmim_36p5 27 22.6
-
-# ballast er1
-stack via2 53.2 5.3 54.8 6.7
-rect metal3 39.8 5.3 54.8 6.7
-rect metal3 39.8 2.63 41.4 6.7
-rect metal1 39.8 2.63 41.4 3.5
-stack {via1 via2} 39.9 2.7 41.3 3.45
-
-# ballast return to vss1
-rect metal1 27.2 0.3 38 1.87
-stack $all 27.5 0.4 37.5 1.8
-stack via5 27.5 0.4 37.5 2.3
-rect metal6 27 0 38 2.8
-rect metal6 33 0 38 23.5
-
-# replica base br1
-stack via1 53.2 3.8 54.8 4.8
-rect metal2 53.0 3.75 62.7 4.9
-rect metal1 61.8 3.0 62.7 3.87
-stack via1 61.9 3.1 62.6 3.8
-rect metal2 61.8 3.0 62.7 4.9
-
-# reference node ibias1, with rrep1's top end straight into cd1's plate
-stack via1 53.2 7.3 54.8 8.75
-rect metal2 53.0 7.3 66 8.8
-rect metal2 65 0 66 8.8
-pin ibias1 metal2 65 0 66 0.6
-stack $upper 63.6 7.4 65.9 8.7
-rect metal5 63.5 7.3 66 22.3
-rect metal1 61.8 50.56 63.5 52.0
-stack $all 61.8 50.56 63.5 52.0
+set a1 97
+set a2 148
 
 # ---------------------------------------------------------------- stage 1
-# Q1a and Q1b sit mirror-symmetric about the axis at x = 90, each with its
-# cascode Q2 abutting above, so n1 is a short Metal2 jog inside each pair.
-npn xq1a 4 78.1 6 {left top bottom}
-npn xq1b 4 96.35 6 {right top bottom}
-npn xq2a 4 78.1 13.11 {left top bottom}
-npn xq2b 4 96.35 13.11 {right top bottom}
+half left xq1a 4 [expr {$a1 - 11.9}] xq2a 4 [expr {$a1 - 11.9}]
+half right xq1b 4 [expr {$a1 + 6.35}] xq2b 4 [expr {$a1 + 6.35}]
+cascodes xstage1_n1 [list [expr {$a1 - 11.9}] [expr {$a1 + 6.35}]]
+inputs b1 e1 $a1 [expr {$a1 - 5.375}] [expr {$a1 + 5.375}]
 
-cascodes xstage1_n1 {78.1 96.35}
-inputs b1 e1 90 84.625 95.375
-
-# base feed rb1 under Q1a
-place xrb1 rppd_w0p5_l5p57 79 1.7 90
-rect metal1 84.7 0.8 87.3 1.68
-rect metal1 77.5 1.22 78.87 1.68
-rect metal1 77.5 1.0 78.6 1.9
-stack via1 77.55 1.05 78.55 1.85
-rect metal2 65 1.0 78.6 1.9
-
-# cascode base vcas1 to its cap directly above
-cascode_base vcas1 90 84.625 95.375
-place xccas cmim_36p5 71.75 17.8
+# cascode base vcas1, led left under the collector bar to its cap
+cascode_base vcas1 $a1 [expr {$a1 - 5.375}] [expr {$a1 + 5.375}] 82.5 84.8
+place xccas cmim_36p5 47.9 22.2
 path vcas1 TopMetal1 36.5 36.5
 
-# collector c2
-foreach x {78.1 96.35} {
-    stack {via1 via2} $x 14.21 [expr {$x + 5.55}] 15.91
-}
-rect metal3 77.6 14.21 108.5 15.91
-rect metal3 107 0 108.5 15.91
-pin c2 metal3 107 0 108.5 0.6
+# collector c2 to its pin beside vc1
+collectors c2 $a1 [list [expr {$a1 - 11.9}] [expr {$a1 + 6.35}]] 5.55 117 120
 
-# ground vss1 and substrate vsub
-strap vss1 metal6 68 0 73 18.1
-strap vcas1 metal6 68 0 73 18.1
-rect metal6 68 18 73 22
-pin vss1 metal6 68 0 73 1.7
-rect metal1 74.95 0 75.45 3.6
-path vsub Metal1 0.5 3.6
-pin vsub metal1 74.95 0 75.45 0.6
+# base feed rb1 under Q1a
+place xrb1 rppd_w0p5_l5p57 [expr {$a1 - 11}] 1.7 90
+rect metal1 [expr {$a1 - 5.3}] 0.8 [expr {$a1 - 2.7}] 1.68
+rect metal1 [expr {$a1 - 12.5}] 1.22 [expr {$a1 - 11.13}] 1.68
+rect metal1 [expr {$a1 - 12.5}] 1.0 [expr {$a1 - 11.4}] 1.9
+stack via1 [expr {$a1 - 12.45}] 1.05 [expr {$a1 - 11.45}] 1.85
+rect metal2 46 1.0 [expr {$a1 - 11.4}] 1.9
 
-# ---------------------------------------------------------------- interstage cap
-place xcc cmim_6p5 110 4
-rect metal3 107 6 110.3 9
-stack {via3 via4} 108.6 6.2 109.9 8.8
-pin in3 metal6 111.5 0 115.5 4.5
+# ground vss1 for Le1, straight up into the plate of vc1's cap
+strap vss1 metal6 [expr {$a1 + 3}] 0 [expr {$a1 + 8}] 22.6
+pin vss1 metal6 [expr {$a1 + 3}] 0 [expr {$a1 + 8}] 0.6
+
+# ---------------------------------------------------------------- input
+place xcin cmim_18p2 62.4 2.3
+rect metal5 63 0 67 1.8
+pin rfin metal5 63 0 67 0.6
+path esd Metal5 4 1.7
+strap in1 metal6 70 0 [expr {$a1 - 4}] 2.8
+pin in1 metal6 [expr {$a1 - 9.5}] 0 [expr {$a1 - 4}] 0.6
+
+# discharge return of Lesd, beside rfin, up into the plate of xccas
+strap esd metal6 55.5 0 60.5 22.6
+pin vss1 metal6 55.5 0 60.5 0.6
+
+# ---------------------------------------------------------------- interstage
+# vc1 crosses under c2 on Metal4 and meets its cap's plate from below
+strap vc1 metal4 112.6 0 115.6 22.5
+set vias [stack via4 112.6 21.7 115.6 22.5]
+path vc1 Metal5 3 0.8 $vias
+pin vc1 metal4 112.6 0 115.6 0.6
+place xcvc1 cmim_58 85.9 22.2
+
+# Cc's bottom plate abuts the c2 riser, and in3 runs on TopMetal1 along
+# the bottom edge to its pin beside b3
+place xcc cmim_6p5 120.6 3
+path in3 TopMetal1 6.3 6.3
+rect metal6 120.7 0 127 3.2
+strap in3 metal6 127 0 [expr {$a2 - 4}] 4
+pin in3 metal6 [expr {$a2 - 9.5}] 0 [expr {$a2 - 4}] 0.6
 
 # ---------------------------------------------------------------- stage 2
-npn xq3a 6 123.35 6 {left top bottom}
-npn xq3b 6 145.3 6 {right top bottom}
-npn xq4a 4 125.2 13.11 {left top bottom}
-npn xq4b 4 147.15 13.11 {right top bottom}
+half left xq3a 6 [expr {$a2 - 15.6}] xq4a 4 [expr {$a2 - 13.75}]
+half right xq3b 6 [expr {$a2 + 6.35}] xq4b 4 [expr {$a2 + 8.2}]
+cascodes xstage2_n3 [list [expr {$a2 - 13.75}] [expr {$a2 + 8.2}]]
+inputs b3 e3 $a2 [expr {$a2 - 5.425}] [expr {$a2 + 5.425}]
 
-cascodes xstage2_n3 {125.2 147.15}
-inputs b3 e3 138.95 133.575 144.325
-
-# base feed rb3 under Q3b
-place xrb3 rppd_w0p5_l5p57 146 1.7 90
-rect metal1 141.7 0.8 145.9 1.68
-rect metal1 151.7 1.22 153 1.68
-rect metal1 151.9 1.0 153 1.9
-stack via1 151.95 1.05 152.95 1.85
-rect metal2 151.9 1.0 190.5 1.9
-
-# cascode base vcas2
-cascode_base vcas2 138.95 131.725 146.175
-place xcb4 cmim_37 120.45 17.8
+# cascode base vcas2, straight up beside the axis into its cap
+cascode_base vcas2 $a2 [expr {$a2 - 7.225}] [expr {$a2 + 7.225}] 145.3 147.8
+place xcb4 cmim_37 145.6 22.2
 path vcas2 TopMetal1 37 37
 
-# collector c4 on TopMetal1, far above the substrate
-foreach x {125.2 147.15} {
-    stack {via1 via2 via3 via4 via5} $x 14.21 [expr {$x + 5.55}] 15.91
-}
-rect metal6 124.7 14.0 172 16.1
-rect metal6 158 0 160 16.1
-pin c4 metal6 158 0 160 1.7
+# collector c4 to its pin beside vc2
+collectors c4 $a2 [list [expr {$a2 - 13.75}] [expr {$a2 + 8.2}]] 5.55 175 178
 
-# ground vss2
-strap vss2 metal6 118.5 0 122 18.1
-strap vcas2 metal6 118.5 0 122 18.1
-rect metal6 118.5 18 122 22
-pin vss2 metal6 118.5 0 122 1.7
+# base feed rb3 under Q3b
+place xrb3 rppd_w0p5_l5p57 [expr {$a2 + 7.05}] 1.7 90
+rect metal1 [expr {$a2 + 2.75}] 0.8 [expr {$a2 + 6.95}] 1.68
+rect metal1 [expr {$a2 + 12.75}] 1.22 [expr {$a2 + 14.05}] 1.68
+rect metal1 [expr {$a2 + 12.95}] 1.0 [expr {$a2 + 14.05}] 1.9
+stack via1 [expr {$a2 + 13}] 1.05 [expr {$a2 + 14}] 1.85
+rect metal2 [expr {$a2 + 12.95}] 1.0 249.5 1.9
+
+# ground vss2 for Le2, straight up into the plate of Q4's base cap
+strap vss2 metal6 [expr {$a2 + 3}] 0 [expr {$a2 + 8}] 22.8
+pin vss2 metal6 [expr {$a2 + 3}] 0 [expr {$a2 + 8}] 0.6
 
 # ---------------------------------------------------------------- output
-place xcout cmim_5p5 161.5 4
-rect metal6 162 9 166.5 14.1
-pin rfout metal5 162.5 0 166.5 3.6
+place xcout cmim_5p5 168.2 3
+rect metal5 168.5 0 172.5 2.6
+pin rfout metal5 168.5 0 172.5 0.6
+set vias [stack via5 175 3.6 178 8.0]
+rect metal6 173 3.6 178 8.0
 
-place xrq rppd_w2_l1p4 170 12
-rect metal1 170 13.53 172 15.9
-stack {via1 via2 via3 via4 via5} 170 13.6 172 15.9
-rect metal1 170 10.5 172 11.87
-stack {via1 via2 via3} 170.1 10.6 171.9 11.8
-rect metal4 170 10.5 249 11.9
-rect metal4 247 10.5 249 63.5
-stack via4 247.1 62.2 248.9 63.4
+# Rq sits between the c4 riser and vc2's cap, so its return is a short
+# Metal5 bridge into the plate
+place xrq rppd_w2_l1p4 179.3 11
+rect metal1 179.3 12.53 181.3 14.3
+stack $all 179.3 12.6 181.3 14.3
+strap c4 metal5 178 12.6 181.3 14.3
+rect metal1 179.3 8.6 181.3 10.87
+set vias [stack $all 179.3 8.6 181.3 10.3]
+strap rq metal5 179.3 8.6 184.2 10.3 $vias
+
+place xcvc2 cmim_58 184.2 0.6
+rect metal5 180.5 0 184.2 1.5
+pin vc2 metal5 180.5 0 184.2 0.6
+path vc2 Metal5 58 1.5
+
+# ---------------------------------------------------------------- substrate
+# Every tie reaches one Metal2 spine along the top of the stages, which
+# ends on the tie rows of both substrate caps, so vsub is one metal net.
+rect metal2 42.6 16.2 181.5 16.9
+
+# stage 1's half of the substrate cap, with its own row of ties and the pin
+place xcsub1 cmim_41 0.6 0.6
+tie 42.8 1 45.4 41
+stack $all 42.6 0.8 45.6 41.4
+rect metal5 42 0.8 42.8 41.4
+rect metal2 42.6 0 45.6 0.8
+pin vsub metal2 42.6 0 45.6 0.6
+
+# stage 2's half over Q4's base cap, its ties on a row below it and a
+# Metal2 and Metal3 riser down to the spine
+place xcsub2 cmim_37_45p5 145.6 64
+tie 145.7 60.4 182.5 62.6
+stack $all 145.5 60.2 182.7 62.8
+rect metal5 145.5 62.5 182.7 63.6
+stack via2 178.5 16.2 181.5 60.4
+
+# ---------------------------------------------------------------- ground plates
+# vss1 joins the plates of every cap whose top plate it is, and vss2 joins
+# xcb4, xcvc2 and xcd2
+rect metal6 84 22.18 86.3 58.72
+rect metal6 41 5 55.6 20
+rect metal6 143 65 146.5 80
+rect metal6 5 82 30 86
+rect metal6 100 80 130 85.5
+rect metal6 182 30 185 50
+rect metal6 190 58 215 61
+
+# ---------------------------------------------------------------- reference 1
+# The replica base resistor lies along the top of stage 1's substrate cap
+# and the reference beside it, with its node straight into xcd1's plate.
+place xrrep1 rppd_w0p5_l46p43 0.8 44.6 90
+place xcd1 cmim_36p5 0.6 46
+npn xqr1 1 42.2 50 {left right}
+place xrbal1 rppd_w14p64_l0p5 30.5 56
+
+# reference node ibias1: collector, xcd1's plate, xrrep1 and the rb1 feed
+stack $all 41.3 51.01 43.1 52.85
+rect metal5 37 51.01 43.1 52.85
+rect metal1 0.2 44.12 1.6 45.9
+stack $all 0.2 44.9 1.6 45.9
+stack via2 46 1.0 47 1.9
+rect metal3 46 1.0 47 52.8
+rect metal3 43.1 51.1 47 52.8
+rect metal2 46 0 47 1.9
+pin ibias1 metal2 46 0 47 0.6
+
+# replica base br1
+stack via1 41.6 47.65 42.8 48.95
+rect metal2 41.6 44.0 42.8 48.95
+rect metal2 41.6 44.0 48.4 44.7
+rect metal1 47.36 44.12 48.4 44.7
+stack via1 47.5 44.0 48.4 44.7
+
+# ballast er1 and its return to vss1
+rect metal2 43.1 49.3 44.6 50.7
+rect metal2 43.6 49.3 44.6 55.87
+rect metal1 43.6 55.2 44.6 55.87
+stack via1 43.6 55.2 44.6 55.87
+rect metal1 30.5 56.63 45 57.4
+stack {via1 via2 via3 via4 via5} 38.2 56.8 45 59.5
+rect metal6 36 56.8 48.5 59.5
+
+# substrate ties of the reference down to the cap's tie row
+rect metal1 44.89 41.0 45.31 47.44
+rect metal1 39.09 46.2 45.31 46.6
+rect metal1 39.09 46.2 39.51 47.44
 
 # ---------------------------------------------------------------- reference 2
-npn xqr2 1 196 6 {left right}
-place xrbal2 rppd_w20p12_l0p5 202 2
-place xrrep2 rppd_w0p5_l69p79 250 4
-place xcd2 cmim_36p5 250 22.6
+place xcd2 cmim_36p5 184.2 60.4
+npn xqr2 1 226 66 {left right}
+place xrrep2 rppd_w0p5_l69p79 240 70
+place xrbal2 rppd_w20p12_l0p5 200 101
 
-# reference node ibias2
-rect metal2 189.5 0 190.5 8.8
-pin ibias2 metal2 189.5 0 190.5 0.6
-stack via1 195.2 7.3 196.8 8.75
-rect metal2 189.5 7.3 259.5 8.8
-rect metal1 249.8 73.92 252.5 74.9
-stack via1 251.6 73.95 252.4 74.85
-rect metal2 251.5 7.3 252.5 74.9
-stack $upper 255 7.4 259 8.7
-rect metal5 255 7.3 259 22.3
+# reference node ibias2: collector, xcd2's plate, xrrep2 and the rb3 feed
+stack $all 225.1 67.01 226.9 68.85
+rect metal5 220 67.01 226.9 68.85
+rect metal2 248.5 0 249.5 68.8
+rect metal2 226.9 67.1 249.5 68.8
+rect metal1 239.9 67.2 240.6 69.87
+stack via1 239.9 67.2 240.6 68.8
+pin ibias2 metal2 248.5 0 249.5 0.6
 
-# replica base br2
-stack via1 195.2 3.8 196.8 4.8
-rect metal2 195.0 3.75 250.7 4.9
-rect metal1 249.8 3.0 250.7 3.87
-stack via1 249.9 3.1 250.6 3.8
-rect metal2 249.8 3.0 250.7 4.9
+# replica base br2, led down the right side on Metal3
+rect metal1 239.9 139.9 240.6 141
+stack {via1 via2} 239.9 140 242.9 141
+rect metal3 242 63.7 242.9 141
+rect metal3 225.1 63.7 242.9 64.9
+stack {via1 via2} 225.1 63.65 226.9 64.95
 
-# ballast er2
-stack via2 195.2 5.3 196.8 6.7
-rect metal3 195.2 5.3 203.6 6.7
-rect metal3 202.2 2.63 203.6 6.7
-rect metal1 202.2 2.63 203.6 3.5
-stack {via1 via2} 202.3 2.7 203.5 3.45
+# ballast er2 and its return to vss2
+rect metal1 200 98.2 220 100.87
+stack {via1 via2 via3 via4 via5} 200 98.2 220 100.4
+rect metal6 200 96 220 100.4
+rect metal1 200 101.63 224.8 102.5
+stack via1 222 101.63 224.8 102.5
+rect metal2 223.8 65.3 224.8 102.5
+rect metal2 223.8 65.3 225.1 66.7
 
-# ballast return to vss2
-rect metal1 209 0.3 222 1.87
-stack $all 209.5 0.4 221.5 1.8
-stack via5 209.5 0.4 221.5 2.3
-rect metal6 209 0 223 2.8
-rect metal6 216 0 221 26
-rect metal6 216 19 253 26
+# substrate ties of the reference to the cap's tie row
+rect metal1 182.5 61 229.11 61.8
+rect metal1 222.89 61 223.31 63.44
+rect metal1 228.69 61 229.11 63.44
 
 # ---------------------------------------------------------------- supply
-place xcvc1 cmim_58 2 62.6
-place xcbulka cmim_58 63.2 62.6
-place xcbulkb cmim_58 124.4 62.6
-place xcsub cmim_58 186 62.6
-place xcvc2 cmim_58 247.2 62.6
+place xcbulka cmim_58 85.9 85.2
+place xcbulkb cmim_58 0.6 85.2
+rect metal5 59 95 85.6 105
 
-# ground plates
-rect metal6 62 30 73 40
-rect metal6 30 59 50 63.5
-rect metal6 80 54 100 63.5
-rect metal6 59 80 64.5 100
-rect metal6 120 80 125.5 100
-rect metal5 121 80 125 100
-rect metal6 157 30 252 40
-rect metal6 255 59 275 63.5
-rect metal6 181 80 187 100
+# vcc bus under the bulk caps and down the right edge
+rect metal4 0 141 248 143
+rect metal4 246 5 248 143
+rect metal4 150 141 152 143.8
+pin vcc metal4 150 143.2 152 143.8
 
-# supply bus vcc
-rect metal4 0 71.2 297 73.2
-pin vcc metal4 0 71.2 1.5 73.2
+# vc1's feed between its cap and the bulk cap
+place xrvc1 rppd_w40_l0p5 95 82.4
+rect metal1 95 80.3 135 82.27
+stack $all 96 80.3 134 81.5
+rect metal1 95 83.03 135 84.1
+stack {via1 via2 via3} 96 83.35 134 84.1
+rect metal4 96 83.35 99 143
 
-# collector feeds and bulk damping
-foreach {instance cell x} {xrvc1 rppd_w40_l0p5 8 xrbulk rppd_w30_l0p54 70 xrvc2 rppd_w40_l0p5 256} {
-    place $instance $cell $x 70
-    set right [expr {$x + ($cell eq "rppd_w30_l0p54" ? 30 : 40)}]
-    rect metal1 $x 68.5 $right 69.87
-    stack $all [expr {$x + 1}] 68.6 [expr {$right - 1}] 69.5
-    set head [expr {$cell eq "rppd_w30_l0p54" ? 70.67 : 70.63}]
-    rect metal1 $x $head $right 71.8
-    stack {via1 via2 via3} [expr {$x + 1}] 71.0 [expr {$right - 1}] 71.7
+# vc2's feed beside its cap
+place xrvc2 rppd_w40_l0p5 244 45 90
+rect metal1 242.3 5 243.87 45
+stack $all 242.3 5.5 243.3 44.5
+rect metal1 244.63 5 246.2 45
+stack {via1 via2 via3} 245.2 5.5 248 44.5
+
+# damping resistor between vcc and the bulk plates
+place xrbulk rppd_w30_l0p54 72 135 90
+rect metal1 70 105 71.87 135
+stack $all 70 105.5 71 134.5
+rect metal5 70 95 71 135
+rect metal1 72.67 105 74.5 135
+stack {via1 via2 via3} 73.5 105.5 74.5 134.5
+rect metal4 73.5 105.5 74.5 143
+
+# cascode base divider: tap from vcc, xrbot to vss1 on xcbulkb's plate
+place xrbot rppd_w1_l34 62 100
+place xrtop rppd_w1_l3p6 65 100
+rect metal1 62 98.8 66 99.87
+rect metal1 65 103.73 66.2 105
+stack {via1 via2 via3} 65 104 66.2 105
+rect metal4 65 104 66.2 143
+rect metal1 61.8 134.13 63.4 136.4
+stack {via1 via2 via3 via4 via5} 61.8 134.4 63.4 136.4
+rect metal6 58 134.4 63.4 136.5
+
+# xrcas1 onto xccas's plate, xrcas2 under xcvc1 onto the vcas2 riser, both
+# fed from the tap by one Metal2 line
+place xrcas1 rppd_w1_l3p6 80 62
+rect metal1 79.8 59.9 81.2 61.87
+stack $all 79.8 59.9 81.2 61.5
+rect metal5 79.8 59.0 81.2 61.5
+place xrcas2 rppd_w1_l3p6 142.5 23.5
+rect metal1 142.3 22.3 143.7 23.37
+stack {via1 via2} 142.3 22.3 143.7 23.4
+rect metal3 142.3 22.3 147.8 23.4
+foreach {x y} {80 66.03 142.5 27.53} {
+    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 1.2}] [expr {$y + 1.2}]
+    stack via1 [expr {$x - 0.2}] [expr {$y + 0.1}] [expr {$x + 1.2}] [expr {$y + 1.2}]
 }
-pin vc1 metal5 20 120.5 24 121.2
-pin vc2 metal5 270 120.5 274 121.2
-
-# substrate tie under the substrate decoupling cap
-rect psd 190 64 193 67
-rect psc 190.2 64.2 192.8 66.8
-stack $all 190 64 193 67
-
-# cascode divider
-place xrbot rppd_w1_l34 10 26
-place xrtop rppd_w1_l3p6 14 40
-place xrcas1 rppd_w1_l3p6 104 25
-place xrcas2 rppd_w1_l3p6 154 25
-
-rect metal1 9.5 60.13 11.5 61.6
-stack $all 9.5 60.2 11.5 61.6
-stack via5 9.3 60.0 11.7 61.6
-rect metal6 7.5 59.4 13.5 64
-
-rect metal1 9.8 24.5 12.6 25.87
-stack via1 11.6 24.6 12.5 25.5
-rect metal2 11.5 23.5 12.6 40
-rect metal1 11.5 39.0 15.2 39.87
-stack via1 11.6 39.1 12.5 39.8
-
-rect metal1 13.8 43.73 15.2 45
-stack {via1 via2 via3} 13.9 44.0 15.1 44.9
-rect metal4 3.5 43.9 15.2 45
-rect metal4 3.5 43.9 5.5 73.2
-
-foreach x {104 154} {
-    rect metal1 [expr {$x - 0.2}] 28.73 [expr {$x + 1.2}] 30.2
-    stack $all [expr {$x - 0.1}] 29.0 [expr {$x + 1.1}] 30.1
-    rect metal1 [expr {$x - 0.2}] 23.5 [expr {$x + 1.2}] 24.87
-    stack {via1 via2} [expr {$x - 0.1}] 23.6 [expr {$x + 1.1}] 24.4
-}
-rect metal3 11.5 23.5 155.3 24.5
-stack via2 11.6 23.6 12.5 24.4
+rect metal2 66.5 28.1 143.7 28.73
+rect metal2 66.5 28.1 67.5 99.87
+rect metal2 66.5 66.1 81.2 67.23
+rect metal1 66 98.8 67.5 99.87
+stack via1 66.5 98.8 67.5 99.87
 
 # ---------------------------------------------------------------- write
 select top cell
@@ -423,5 +522,13 @@ foreach row $straps {
     puts $out [format "%s\t%s\t%.3f\t%.3f\t%s" $name $layer $width $length $vias]
 }
 close $out
-puts "wrote build/layout/lna_core.gds and build/layout/straps.tsv"
+
+set out [open build/layout/pins.tsv w]
+puts $out "pin\tlayer\tx1_um\ty1_um\tx2_um\ty2_um"
+foreach row $pins {
+    lassign $row name layer x1 y1 x2 y2
+    puts $out [format "%s\t%s\t%.3f\t%.3f\t%.3f\t%.3f" $name $layer $x1 $y1 $x2 $y2]
+}
+close $out
+puts "wrote build/layout/lna_core.gds, build/layout/straps.tsv and build/layout/pins.tsv"
 quit -noprompt
