@@ -7,8 +7,10 @@
 * the e1 and e3 straps' resistance.
 .subckt lna rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub
 + lb1=120p le1=50p lc1=90p lb2=5p le2=15p lc2=100p
-+ rstrap_b1=0.379 lstrap_b1=3.05p rstrap_e1=0.451 lstrap_e1=4.98p
-+ rstrap_b3=0.379 lstrap_b3=3.05p rstrap_e3=0.451 lstrap_e3=4.98p
++ rstrap_b1=0.5266 lstrap_b1=15.96p rstrap_e1=0.4514 lstrap_e1=4.982p
++ rstrap_b3=0.4752 lstrap_b3=12.47p rstrap_e3=0.4528 lstrap_e3=5.008p
++ rstrap_c2=1.693 lstrap_c2=43.74p rstrap_c4=1.464 lstrap_c4=40.24p
++ rstrap_esd=0.1188 lstrap_esd=11.28p
 xcore rfin in1 b1 e1 c2 vc1 in3 b3 e3 c4 vc2 rfout ibias1 ibias2 vcc vss1 vss2 vsub lna_core
 
 * input match and degeneration
@@ -21,7 +23,7 @@ xle1 e1 vss1 coil l={le1} lstrap={lstrap_e1} rstrap={rstrap_e1}
 * Lc1 and Lb2 were recentred on the extracted core for the highest lowest in-band S21
 * at slow; Lb2 is little more than its strap, because the wiring at in3 and b3
 * already tunes stage 2's input
-xlc1 c2 vc1 coil l={lc1}
+xlc1 c2 vc1 coil l={lc1} lstrap={lstrap_c2} rstrap={rstrap_c2}
 xlb2 in3 b3 coil l={lb2} lstrap={lstrap_b3} rstrap={rstrap_b3}
 * 15 pH degenerates stage 2 lightly, and the stage 2 ballast copies its DC resistance
 xle2 e3 vss2 coil l={le2} lstrap={lstrap_e3} rstrap={rstrap_e3}
@@ -29,5 +31,5 @@ xle2 e3 vss2 coil l={le2} lstrap={lstrap_e3} rstrap={rstrap_e3}
 * output tank
 * shunt arm of the output match, set for the best worst-case S22 over the band on the
 * extracted core, whose c4 wiring adds about 9 fF
-xlc2 c4 vc2 coil l={lc2}
+xlc2 c4 vc2 coil l={lc2} lstrap={lstrap_c4} rstrap={rstrap_c4}
 .ends lna

@@ -11,7 +11,35 @@ from elavo.cli import print_figures, progress, run
 
 TOOL = "elavo.straps"
 HEADER = ("strap", "layer", "width_um", "length_um", "vias")
-REQUIRED = ("b1", "e1", "b3", "e3", "vcas1", "vcas2")
+PIN_HEADER = ("pin", "layer", "x1_um", "y1_um", "x2_um", "y2_um")
+REQUIRED = (
+    "b1", "e1", "b3", "e3", "in1", "c2", "vc1", "vss1", "in3", "c4", "vc2", "vss2",
+    "esd", "rq", "vcas1", "vcas2", "vsub",
+)
+
+# Paths that ride in each coil model of cells/lna.sp. The ground strap of
+# each stage carries only the collector current's return from its supply
+# cap to the emitter coil's pin, so it sits in the collector coil's loop.
+COILS = {
+    "lb1": ("in1", "b1"),
+    "le1": ("e1",),
+    "lc1": ("c2", "vc1", "vss1"),
+    "lb2": ("in3", "b3"),
+    "le2": ("e3",),
+    "lc2": ("c4", "vc2", "vss2"),
+    "lesd": ("esd",),
+}
+
+# The two pins between which each coil closes outside the core
+COIL_PINS = {
+    "lesd": ("rfin", "vss1"),
+    "lb1": ("in1", "b1"),
+    "le1": ("e1", "vss1"),
+    "lc1": ("c2", "vc1"),
+    "lb2": ("in3", "b3"),
+    "le2": ("e3", "vss2"),
+    "lc2": ("c4", "vc2"),
+}
 
 # Coefficients count from 300 K (SG13G2 Process Specification, Attachment A, A.af)
 REFERENCE_C = 27.0
@@ -53,7 +81,8 @@ VIAS = {
 }
 
 # Pins of the core whose straps the table may name
-PINS = ("b1", "e1", "b3", "e3", "vss1", "vss2", "vsub")
+PINS = ("in1", "b1", "e1", "c2", "vc1", "in3", "b3", "e3", "c4", "vc2", "vss1", "vss2", "vsub")
+Pin = namedtuple("Pin", "name layer x1 y1 x2 y2 line")
 
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*$")
 
@@ -183,6 +212,94 @@ def strap_totals(segments, temperature_c=REFERENCE_C, corner="typ"):
     return {name: totals[name] for name in order}
 
 
+def coil_straps(totals):
+    """Return {coil: (ohm, henry)}, the sum of the paths that ride in each coil."""
+    return {
+        coil: tuple(sum(totals[name][index] for name in names) for index in (0, 1))
+        for coil, names in COILS.items()
+    }
+
+
+def read_pins(path):
+    """Return the pins of a pin table and the cell's boundary box."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            lines = handle.read().splitlines()
+    except UnicodeDecodeError as error:
+        raise MeasurementError(f"{path}: not a text table ({error.reason})") from None
+    if not lines or tuple(lines[0].split("\t")) != PIN_HEADER:
+        raise MeasurementError(f"{path}:1: header must be {' '.join(PIN_HEADER)}, separated by tabs")
+
+    # Parse the rows; the row of layer 'boundary' is the cell's outline
+    pins, boundary = [], None
+    for number, text in enumerate(lines[1:], start=2):
+        if not text.strip():
+            continue
+        where = f"{path}:{number}"
+        fields = [field.strip() for field in text.split("\t")]
+        if len(fields) != len(PIN_HEADER):
+            raise MeasurementError(f"{where}: {len(fields)} tab-separated fields, expected {len(PIN_HEADER)}")
+        name, layer = fields[:2]
+        try:
+            x1, y1, x2, y2 = (float(field) for field in fields[2:])
+        except ValueError:
+            raise MeasurementError(f"{where}: coordinates {' '.join(fields[2:])} are not numbers") from None
+        if not all(math.isfinite(value) for value in (x1, y1, x2, y2)) or x2 <= x1 or y2 <= y1:
+            raise MeasurementError(f"{where}: box {x1:g} {y1:g} {x2:g} {y2:g} is empty or not finite")
+        if layer == "boundary":
+            if boundary is not None:
+                raise MeasurementError(f"{where}: a second boundary row")
+            boundary = (x1, y1, x2, y2)
+        else:
+            pins.append(Pin(name, layer, x1, y1, x2, y2, number))
+    if boundary is None:
+        raise MeasurementError(f"{path}: no boundary row")
+    if not pins:
+        raise MeasurementError(f"{path}: no pin rows")
+    return pins, boundary
+
+
+def edges(pin, boundary, tolerance=1e-3):
+    """Return the sides of the boundary ('left', 'bottom', 'right', 'top') that a pin touches."""
+    x1, y1, x2, y2 = boundary
+    touched = {
+        "left": abs(pin.x1 - x1) < tolerance,
+        "bottom": abs(pin.y1 - y1) < tolerance,
+        "right": abs(pin.x2 - x2) < tolerance,
+        "top": abs(pin.y2 - y2) < tolerance,
+    }
+    return {side for side, touches in touched.items() if touches}
+
+
+def gap(first, second):
+    """Edge-to-edge distance between two pin boxes in um (0 where they meet)."""
+    dx = max(first.x1 - second.x2, second.x1 - first.x2, 0.0)
+    dy = max(first.y1 - second.y2, second.y1 - first.y2, 0.0)
+    return math.hypot(dx, dy)
+
+
+def coil_gaps(pins, boundary):
+    """Return {coil: (gap_um, first, second)}, the closest pair of each coil's pins on one edge."""
+    by_name = {}
+    for pin in pins:
+        by_name.setdefault(pin.name, []).append(pin)
+    result = {}
+    for coil, (one, other) in COIL_PINS.items():
+        missing = [name for name in (one, other) if name not in by_name]
+        if missing:
+            raise MeasurementError(f"coil {coil}: no pin {', '.join(missing)} in the pin table")
+        pairs = [
+            (gap(first, second), first, second)
+            for first in by_name[one]
+            for second in by_name[other]
+            if edges(first, boundary) & edges(second, boundary)
+        ]
+        if not pairs:
+            raise MeasurementError(f"coil {coil}: pins {one} and {other} share no edge of the cell")
+        result[coil] = min(pairs, key=lambda pair: pair[0])
+    return result
+
+
 def temperature_from_environment():
     text = os.environ.get("SIGNOFF_TEMP", "").strip()
     if not text:
@@ -235,6 +352,7 @@ def main(argv=None):
     parser.add_argument("table", help="tab-separated strap table written by the layout script")
     parser.add_argument("--netlist", help="netlist whose cell must have the pins that the table names")
     parser.add_argument("--cell", default="lna_core", help="cell of the netlist (default lna_core)")
+    parser.add_argument("--pins", help="tab-separated pin table written by the layout script")
     arguments = parser.parse_args(argv)
 
     # Read the table
@@ -257,6 +375,17 @@ def main(argv=None):
         progress(TOOL, f"{name}: {ohm:.4g} ohm, {henry * 1e12:.4g} pH over {count} segment{'' if count == 1 else 's'}")
         figures[f"strap_{name}_ohm"] = ohm
         figures[f"strap_{name}_ph"] = henry * 1e12
+    for coil, (ohm, henry) in coil_straps(totals).items():
+        progress(TOOL, f"coil {coil} carries {ohm:.4g} ohm and {henry * 1e12:.4g} pH of drawn paths")
+
+    # Measure the gap between each coil's pins
+    if arguments.pins:
+        progress(TOOL, f"reading {arguments.pins}")
+        pins, boundary = read_pins(arguments.pins)
+        gaps = coil_gaps(pins, boundary)
+        for coil, (distance, first, second) in gaps.items():
+            progress(TOOL, f"coil {coil}: pins {first.name} and {second.name} are {distance:.3g} um apart")
+        figures["coil_gap_max_um"] = max(distance for distance, _, _ in gaps.values())
     print_figures(figures)
 
 

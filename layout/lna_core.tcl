@@ -193,15 +193,17 @@ proc cascode_base {name axis left right x1 x2} {
         set jog [stack via3 $x1 9.2 [expr {$axis - 2}] 12.09]
         path $name Metal4 [expr {2 * 2.89}] [expr {$axis - 2 - $x2}]
     }
-    stack via3 $x1 9.2 $x2 22.5
-    set vias [stack via4 $x1 21.7 $x2 22.5]
+    stack via3 $x1 9.2 $x2 26
+    set vias [stack via4 $x1 21.7 $x2 26]
     path $name Metal4 [expr {2 * ($x2 - $x1)}] 12.5 $vias
 }
 
 # Collector bar over a cascode pair on Metal5, tapped on the axis and led
 # up and sideways to a riser at x1..x2 that ends on a pin. The tap on the
-# axis gives both cascodes equal paths to the pin.
-proc collectors {name axis xs s riser_x1 riser_x2} {
+# axis gives both cascodes equal paths to the pin. The run stays on Metal5
+# where the stage's ground strap crosses it on TopMetal1 at ground_x2 and
+# gains TopMetal1 on top beyond, where the table records that layer alone.
+proc collectors {name axis xs s riser_x1 riser_x2 ground_x2} {
     foreach x $xs {
         set vias [stack {via1 via2 via3 via4} $x 14.21 [expr {$x + $s}] 15.91]
     }
@@ -215,9 +217,17 @@ proc collectors {name axis xs s riser_x1 riser_x2} {
         lappend both "$layer:[expr {2 * $count}]"
     }
     path $name Metal5 [expr {2 * 2.1}] [expr {$centre - $axis}] [join $both ,]
-    strap $name metal5 [expr {$axis - 1.5}] 16.1 [expr {$axis + 1.5}] 18.1
-    strap $name metal5 [expr {$axis - 1.5}] 18.1 $riser_x2 20.5
-    strap $name metal5 $riser_x1 0 $riser_x2 18.1
+    rect metal5 [expr {$axis - 1.5}] 16.1 [expr {$axis + 1.5}] 16.5
+    path $name Metal5 3 0.4
+    set top [expr {$ground_x2 + 1.7}]
+    strap $name metal5 [expr {$axis - 1.5}] 16.5 $top 20.9
+    rect metal5 $top 16.5 $riser_x2 20.9
+    rect metal5 $riser_x1 0 $riser_x2 16.5
+    set edge [expr {$riser_x2 - 1}]
+    set vias [stack via5 $top 16.5 $edge 20.5]
+    strap $name metal6 $top 16.5 $edge 20.5 $vias
+    stack via5 $riser_x1 0.5 $edge 16.5
+    strap $name metal6 $riser_x1 0 $edge 16.5
     pin $name metal5 $riser_x1 0 $riser_x2 0.6
 }
 
@@ -244,9 +254,10 @@ inputs b1 e1 $a1 [expr {$a1 - 5.375}] [expr {$a1 + 5.375}]
 cascode_base vcas1 $a1 [expr {$a1 - 5.375}] [expr {$a1 + 5.375}] 82.5 84.8
 place xccas cmim_36p5 47.9 22.2
 path vcas1 TopMetal1 36.5 36.5
+path vcas1 TopMetal1 5 22.6
 
 # collector c2 to its pin beside vc1
-collectors c2 $a1 [list [expr {$a1 - 11.9}] [expr {$a1 + 6.35}]] 5.55 117 120
+collectors c2 $a1 [list [expr {$a1 - 11.9}] [expr {$a1 + 6.35}]] 5.55 116.2 120 [expr {$a1 + 8}]
 
 # base feed rb1 under Q1a
 place xrb1 rppd_w0p5_l5p57 [expr {$a1 - 11}] 1.7 90
@@ -274,9 +285,10 @@ pin vss1 metal6 55.5 0 60.5 0.6
 
 # ---------------------------------------------------------------- interstage
 # vc1 crosses under c2 on Metal4 and meets its cap's plate from below
-strap vc1 metal4 112.6 0 115.6 22.5
-set vias [stack via4 112.6 21.7 115.6 22.5]
-path vc1 Metal5 3 0.8 $vias
+stack via3 112.6 0.3 115.6 21.7
+strap vc1 metal4 112.6 0 115.6 21.7 - 2
+set vias [stack via4 112.6 21.7 115.6 26]
+path vc1 Metal4 3 2 $vias
 pin vc1 metal4 112.6 0 115.6 0.6
 place xcvc1 cmim_58 85.9 22.2
 
@@ -298,9 +310,10 @@ inputs b3 e3 $a2 [expr {$a2 - 5.425}] [expr {$a2 + 5.425}]
 cascode_base vcas2 $a2 [expr {$a2 - 7.225}] [expr {$a2 + 7.225}] 145.3 147.8
 place xcb4 cmim_37 145.6 22.2
 path vcas2 TopMetal1 37 37
+path vcas2 TopMetal1 5 22.8
 
 # collector c4 to its pin beside vc2
-collectors c4 $a2 [list [expr {$a2 - 13.75}] [expr {$a2 + 8.2}]] 5.55 175 178
+collectors c4 $a2 [list [expr {$a2 - 13.75}] [expr {$a2 + 8.2}]] 5.55 175 178.6 [expr {$a2 + 8}]
 
 # base feed rb3 under Q3b
 place xrb3 rppd_w0p5_l5p57 [expr {$a2 + 7.05}] 1.7 90
@@ -318,28 +331,27 @@ pin vss2 metal6 [expr {$a2 + 3}] 0 [expr {$a2 + 8}] 0.6
 place xcout cmim_5p5 168.2 3
 rect metal5 168.5 0 172.5 2.6
 pin rfout metal5 168.5 0 172.5 0.6
-set vias [stack via5 175 3.6 178 8.0]
-rect metal6 173 3.6 178 8.0
+rect metal6 173 3.23 178 8.27
 
 # Rq sits between the c4 riser and vc2's cap, so its return is a short
 # Metal5 bridge into the plate
 place xrq rppd_w2_l1p4 179.3 11
 rect metal1 179.3 12.53 181.3 14.3
 stack $all 179.3 12.6 181.3 14.3
-strap c4 metal5 178 12.6 181.3 14.3
+strap rq metal5 178.6 12.6 181.3 14.3
 rect metal1 179.3 8.6 181.3 10.87
 set vias [stack $all 179.3 8.6 181.3 10.3]
 strap rq metal5 179.3 8.6 184.2 10.3 $vias
 
 place xcvc2 cmim_58 184.2 0.6
-rect metal5 180.5 0 184.2 1.5
+strap vc2 metal5 180.5 0 184.2 1.5
 pin vc2 metal5 180.5 0 184.2 0.6
-path vc2 Metal5 58 1.5
 
 # ---------------------------------------------------------------- substrate
 # Every tie reaches one Metal2 spine along the top of the stages, which
 # ends on the tie rows of both substrate caps, so vsub is one metal net.
-rect metal2 42.6 16.2 181.5 16.9
+rect metal2 82 16.2 181.5 18
+strap vsub metal2 45.6 16.2 82 18
 
 # stage 1's half of the substrate cap, with its own row of ties and the pin
 place xcsub1 cmim_41 0.6 0.6
@@ -348,6 +360,7 @@ stack $all 42.6 0.8 45.6 41.4
 rect metal5 42 0.8 42.8 41.4
 rect metal2 42.6 0 45.6 0.8
 pin vsub metal2 42.6 0 45.6 0.6
+path vsub Metal2 3 16.2
 
 # stage 2's half over Q4's base cap, its ties on a row below it and a
 # Metal2 and Metal3 riser down to the spine
@@ -412,7 +425,7 @@ rect metal1 39.09 46.2 39.51 47.44
 place xcd2 cmim_36p5 184.2 60.4
 npn xqr2 1 226 66 {left right}
 place xrrep2 rppd_w0p5_l69p79 240 70
-place xrbal2 rppd_w20p12_l0p5 200 101
+place xrbal2 rppd_w20p09_l0p5 200 101
 
 # reference node ibias2: collector, xcd2's plate, xrrep2 and the rb3 feed
 stack $all 225.1 67.01 226.9 68.85
@@ -525,6 +538,8 @@ close $out
 
 set out [open build/layout/pins.tsv w]
 puts $out "pin\tlayer\tx1_um\ty1_um\tx2_um\ty2_um"
+select top cell
+puts $out [format "lna_core\tboundary\t%.3f\t%.3f\t%.3f\t%.3f" {*}[select bbox]]
 foreach row $pins {
     lassign $row name layer x1 y1 x2 y2
     puts $out [format "%s\t%s\t%.3f\t%.3f\t%.3f\t%.3f" $name $layer $x1 $y1 $x2 $y2]
