@@ -9,7 +9,7 @@
 + lb1=120p le1=50p lc1=90p lb2=5p le2=15p lc2=100p
 + rstrap_b1=0.5266 lstrap_b1=15.96p rstrap_e1=0.4514 lstrap_e1=4.982p
 + rstrap_b3=0.4752 lstrap_b3=12.47p rstrap_e3=0.4528 lstrap_e3=5.008p
-+ rstrap_c2=1.693 lstrap_c2=43.74p rstrap_c4=1.464 lstrap_c4=40.24p
++ rstrap_c2=1.106 lstrap_c2=21.62p rstrap_c4=1.164 lstrap_c4=27.67p
 + rstrap_esd=0.1188 lstrap_esd=11.28p
 xcore rfin in1 b1 e1 c2 vc1 in3 b3 e3 c4 vc2 rfout ibias1 ibias2 vcc vss1 vss2 vsub lna_core
 

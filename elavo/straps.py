@@ -17,18 +17,21 @@ REQUIRED = (
     "esd", "rq", "vcas1", "vcas2", "vsub",
 )
 
-# Paths that ride in each coil model of cells/lna.sp. The ground strap of
-# each stage carries only the collector current's return from its supply
-# cap to the emitter coil's pin, so it sits in the collector coil's loop.
+# Paths that ride in each coil model of cells/lna.sp. The supply taps (vc1,
+# vc2), the ground straps (vss1, vss2), Rq's return, the cascode bases and
+# the substrate feed ride in no coil and are held by rows instead.
 COILS = {
     "lb1": ("in1", "b1"),
     "le1": ("e1",),
-    "lc1": ("c2", "vc1", "vss1"),
+    "lc1": ("c2",),
     "lb2": ("in3", "b3"),
     "le2": ("e3",),
-    "lc2": ("c4", "vc2", "vss2"),
+    "lc2": ("c4",),
     "lesd": ("esd",),
 }
+
+# Suffix of each coil's rstrap_ and lstrap_ parameters in cells/lna.sp
+COIL_PARAMETERS = {"lb1": "b1", "le1": "e1", "lc1": "c2", "lb2": "b3", "le2": "e3", "lc2": "c4", "lesd": "esd"}
 
 # The two pins between which each coil closes outside the core
 COIL_PINS = {

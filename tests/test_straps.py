@@ -8,7 +8,9 @@ import pytest
 
 from conftest import CASES, ROOT
 from elavo import MeasurementError
-from elavo.straps import METALS, VIAS, bar_inductance, read_table, strap_totals
+from elavo.straps import (
+    COILS, METALS, REQUIRED, VIAS, bar_inductance, coil_gaps, coil_straps, read_pins, read_table, strap_totals,
+)
 
 TABLE = CASES / "straps_bars.tsv"
 CORE = ROOT / "cells" / "lna_core.sp"
@@ -103,7 +105,7 @@ def test_command_line_figures_and_temperature():
         return {name: float(value) for name, value in (line.split(" = ") for line in completed.stdout.splitlines())}
 
     figures = parse(nominal)
-    names = ["b1", "e1", "b3", "e3", "vcas1", "vcas2", "vss1"]
+    names = list(REQUIRED)
     assert list(figures) == [f"strap_{name}_{unit}" for name in names for unit in ("ohm", "ph")]
     assert figures["strap_b1_ohm"] == pytest.approx(10 * METAL1, rel=1e-5)
     assert parse(hot)["strap_b1_ohm"] > figures["strap_b1_ohm"] > parse(cold)["strap_b1_ohm"]
@@ -188,3 +190,81 @@ def test_unknown_resistance_corner_fails():
     completed = run_script(TABLE, corner="high")
     assert completed.returncode != 0
     assert "SIGNOFF_RES 'high'" in completed.stderr
+
+
+def test_coils_carry_their_paths():
+    result = totals()
+    coils = coil_straps(result)
+    assert set(coils) == set(COILS)
+    for coil, names in COILS.items():
+        for index in (0, 1):
+            assert coils[coil][index] == pytest.approx(sum(result[name][index] for name in names), rel=1e-12)
+    assert coils["lb1"][0] == pytest.approx(result["in1"][0] + result["b1"][0], rel=1e-12)
+
+
+# Pin tables
+
+BOUNDARY = "lna_core\tboundary\t0\t0\t100\t50"
+PAIRS = [
+    ("rfin", 0, 4), ("vss1", 6, 10), ("in1", 20, 24), ("b1", 25, 26), ("e1", 27, 28), ("vss1", 30, 34),
+    ("c2", 40, 43), ("vc1", 44, 47), ("in3", 50, 54), ("b3", 55, 56), ("e3", 57, 58), ("vss2", 60, 64),
+    ("c4", 70, 73), ("vc2", 80, 83),
+]
+
+
+def pin_table(tmp_path, rows=PAIRS, extra=(), boundary=BOUNDARY):
+    lines = ["pin\tlayer\tx1_um\ty1_um\tx2_um\ty2_um", boundary]
+    lines += [f"{name}\tmetal5\t{x1}\t0\t{x2}\t0.6" for name, x1, x2 in rows]
+    lines += list(extra)
+    path = tmp_path / "pins.tsv"
+    path.write_text("\n".join(line for line in lines if line) + "\n")
+    return path
+
+
+def test_coil_gaps_by_hand(tmp_path):
+    gaps = coil_gaps(*read_pins(pin_table(tmp_path)))
+    assert {coil: distance for coil, (distance, _, _) in gaps.items()} == {
+        "lesd": 2, "lb1": 1, "le1": 2, "lc1": 1, "lb2": 1, "le2": 2, "lc2": 7,
+    }
+
+
+def test_nearest_label_of_a_net_counts(tmp_path):
+    # vss1 has two labels; each coil takes the one beside its own pin
+    gaps = coil_gaps(*read_pins(pin_table(tmp_path)))
+    assert gaps["lesd"][2].x1 == 6
+    assert gaps["le1"][2].x1 == 30
+
+
+def test_pins_on_different_edges_fail(tmp_path):
+    rows = [row for row in PAIRS if row[0] != "vc2"]
+    path = pin_table(tmp_path, rows, extra=["vc2\tmetal5\t99.4\t20\t100\t24"])
+    with pytest.raises(MeasurementError, match="coil lc2: pins c4 and vc2 share no edge"):
+        coil_gaps(*read_pins(path))
+
+
+@pytest.mark.parametrize(
+    "rows, boundary, message",
+    [
+        ([row for row in PAIRS if row[0] != "b3"], BOUNDARY, "coil lb2: no pin b3"),
+        (PAIRS, "", "no boundary row"),
+        ([("b1", 4, 2)], BOUNDARY, "is empty"),
+    ],
+    ids=["missing_pin", "no_boundary", "empty_box"],
+)
+def test_bad_pin_table_fails(tmp_path, rows, boundary, message):
+    path = pin_table(tmp_path, rows, boundary=boundary)
+    with pytest.raises(MeasurementError, match=message):
+        coil_gaps(*read_pins(path))
+
+
+def test_command_line_prints_the_largest_gap(tmp_path):
+    completed = run_script(TABLE, options=["--pins", str(pin_table(tmp_path))])
+    assert completed.returncode == 0, completed.stderr
+    assert completed.stdout.splitlines()[-1] == "coil_gap_max_um = 7"
+    assert "coil lc2: pins c4 and vc2 are 7 um apart" in completed.stderr
+
+
+def test_command_line_fails_on_a_missing_pin_table(tmp_path):
+    completed = run_script(TABLE, options=["--pins", str(tmp_path / "absent.tsv")])
+    assert completed.returncode != 0
+    assert completed.stdout == ""
