@@ -64,14 +64,34 @@ sources through at most 1 pH shared. Every testbench feeds them so (`lpin`
 and `lshared` in the decks). With 10 pH on each pin and 2 pH shared the
 amplifier still holds every row (see the crossings in the design notes).
 
-The coil pins in1, b1, e1, c2, vc1, in3, b3, e3, c4 and vc2 of lna_core take
-the six coils of cells/lna.sp. The straps from b1, e1, b3 and e3 to their
-devices are drawn in the core, but the extraction gives capacitance only, so
-their resistance and inductance ride in the coil models (`rstrap_*` and
-`lstrap_*` in cells/lna.sp). Their values are the typical figures that
-`make strap` prints. After a change to the layout, copy the new figures of
-b1, e1, b3 and e3 into cells/lna.sp, and set each reference ballast in
-cells/lna_mirror.sp to N times the DC resistance of its emitter coil and
+Every coil closes outside the core between two pins that sit side by side
+on its bottom edge, at most 10 um apart.
+
+| coil | pins | gap |
+| --- | --- | --- |
+| Lesd | rfin, vss1 | 2.5 um |
+| Lb1 | in1, b1 | 1.2 um |
+| Le1 | e1, vss1 | 2.0 um |
+| Lc1 | c2, vc1 | 0.6 um |
+| Lb2 | in3, b3 | 1.2 um |
+| Le2 | e3, vss2 | 2.0 um |
+| Lc2 | c4, vc2 | 1.9 um |
+
+vss1 has two labels (beside rfin and beside e1), joined on TopMetal1 inside
+the core. The other pins (ibias1, ibias2, vsub, rfout) are on the bottom
+edge too, and vcc is on the top edge.
+
+The extraction gives capacitance only, so every path of an RF loop is
+recorded as it is drawn (build/layout/straps.tsv) and `make strap` computes
+its resistance and inductance. The paths that a coil absorbs ride in that
+coil's model as `rstrap_*` and `lstrap_*` in cells/lna.sp: in1 and b1 in
+Lb1, e1 in Le1, c2 in Lc1, in3 and b3 in Lb2, e3 in Le2, c4 in Lc2, and the
+rfin and vss1 routes in Lesd. The values are the typical figures at 27 C,
+and tests/test_coil_parameters.py fails when they differ from the table by
+more than 2 percent, so copy the new figures after every layout change. The
+supply taps, ground straps, Rq's return, the cascode bases and the substrate
+feed ride in no coil, and rows hold their inductance. Each reference ballast
+in cells/lna_mirror.sp is N times the DC resistance of its emitter coil and
 emitter strap together (N = 8 for stage 1, 12 for stage 2), because the
 mirror ratio otherwise drifts.
 
@@ -107,9 +127,11 @@ extracted core at each corner and then simulates the model.
 | gain ripple, 57 to 64 GHz, model | none | 0.18 dB | 1.15 dB (slow) | | `signoff run` |
 | input third-order intercept, model | none | -7.4 dBm | -8.0 dBm (slow_cold) | | `signoff run` |
 
-The drawn core measures 305.8 um by 121.2 um (37,063 um2, the figure
+The drawn core measures 249.5 um by 143.8 um (35,878 um2, the figure
 lna_core.area_um2 of `make lvs`). Its configuration signoff/elavo_core.toml
-holds the lowest in-band S21 of the core with its coils, 14.9 dB at slow.
+holds the lowest in-band S21 of the core with its coils, 10.3 dB at slow
+with the coil values tuned on the previous core. The table above was
+measured on that previous core.
 The power bench probes the extracted core's inner nets by their flat names,
 so it runs only on the drawn core, not with `--schematic`.
 
@@ -130,8 +152,9 @@ Draw the core, then run one bench at one corner:
 
 `make layout` makes the kit's npn13G2, cap_cmim and rppd PCells with
 KLayout, places and wires them in Magic (layout/lna_core.tcl), and writes
-build/layout/lna_core.gds and the strap table build/layout/straps.tsv. The
-benches depend on it. `make sp` runs the S-parameter bench from 1 to 120 GHz
+build/layout/lna_core.gds, the strap table build/layout/straps.tsv and the
+pin table build/layout/pins.tsv. Magic's log goes to build/layout/magic.log.
+The benches depend on it. `make sp` runs the S-parameter bench from 1 to 120 GHz
 and leaves the Touchstone file and a readable table in `build/`. The corners
 are typical, slow, slow_cold and fast.
 
