@@ -1,15 +1,21 @@
 * elavo amplifier with coils
-* The six coils lie outside the drawn core. Their values are parameters so
+* The seven coils lie outside the drawn core. Their values are parameters so
 * that a sweep deck can move them; the defaults are the design values.
 * The b1, e1, b3 and e3 straps are drawn in the core, whose extraction has
 * no R or L, so they ride in their coils. Their values are the typical
 * figures of the strap bench (make strap), and both reference ballasts copy
 * the e1 and e3 straps' resistance.
 .subckt lna rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub
-+ lb1=120p le1=50p lc1=90p lb2=5p le2=15p lc2=100p
++ lesd=240p lb1=120p le1=50p lc1=90p lb2=5p le2=15p lc2=100p
 + rstrap_b1=0.379 lstrap_b1=3.05p rstrap_e1=0.451 lstrap_e1=4.98p
 + rstrap_b3=0.379 lstrap_b3=3.05p rstrap_e3=0.451 lstrap_e3=4.98p
 xcore rfin in1 b1 e1 c2 vc1 in3 b3 e3 c4 vc2 rfout ibias1 ibias2 vcc vss1 vss2 vsub lna_core
+
+* input discharge path
+* Lesd gives rfin a DC path to vss1 ahead of Cin, so a discharge at the pad
+* does not reach Q1's base. It is the shunt arm of the input match, which
+* raises the real part of the input branch to 50 ohm.
+xlesd rfin vss1 coil l={lesd}
 
 * input match and degeneration
 * Le1 sets Re Z(b1) near 38 ohm with C_bc loading; Lb1 tunes out the rest at 60 GHz
