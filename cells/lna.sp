@@ -6,20 +6,21 @@
 * figures of the strap bench (make strap), and both reference ballasts copy
 * the e1 and e3 straps' resistance.
 .subckt lna rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub
-+ lesd=240p lb1=120p le1=50p lc1=90p lb2=5p le2=15p lc2=100p
++ lesd=380p lb1=100p le1=44p lc1=90p lb2=5p le2=15p lc2=100p
 + rstrap_b1=0.379 lstrap_b1=3.05p rstrap_e1=0.451 lstrap_e1=4.98p
 + rstrap_b3=0.379 lstrap_b3=3.05p rstrap_e3=0.451 lstrap_e3=4.98p
 xcore rfin in1 b1 e1 c2 vc1 in3 b3 e3 c4 vc2 rfout ibias1 ibias2 vcc vss1 vss2 vsub lna_core
 
 * input discharge path
 * Lesd gives rfin a DC path to vss1 ahead of Cin, so a discharge at the pad
-* does not reach Q1's base. It is the shunt arm of the input match, which
-* raises the real part of the input branch to 50 ohm.
+* does not reach Q1's base
 xlesd rfin vss1 coil l={lesd}
 
 * input match and degeneration
-* Le1 sets Re Z(b1) near 38 ohm with C_bc loading; Lb1 tunes out the rest at 60 GHz
-* and was raised from 110 pH on the extracted core, where S11 at fast was worst
+* Le1 leaves Re Z(b1) near 35 ohm, and Lb1 leaves the series branch capacitive,
+* so Lesd as the shunt arm steps it up to 50 ohm. Lesd, Lb1 and Le1 were swept
+* together on the extracted core for the best worst-case S11 over the corners
+* and the ground range (sweeps/input_match.py).
 xlb1 in1 b1 coil l={lb1} lstrap={lstrap_b1} rstrap={rstrap_b1}
 xle1 e1 vss1 coil l={le1} lstrap={lstrap_e1} rstrap={rstrap_e1}
 

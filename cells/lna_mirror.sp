@@ -6,7 +6,8 @@
 xqr1 ibias1 br1 er1 vsub npn13G2 Nx=1
 * 24 kohm replica of 8 x RB1 gives the same base-current drop as Q1 sees
 xrrep1 ibias1 br1 vsub rppd w=0.5u l=46.43u b=0
-* 13.7 ohm ballast is 8 x the DC resistance of Le1 (1.26 ohm) and its e1 strap (0.45 ohm), so neither pulls Q1 low
+* 13.7 ohm ballast is 8 x the DC resistance of a 50 pH Le1 (1.26 ohm) and its e1 strap (0.45 ohm)
+* Le1 at 44 pH runs Q1 0.8 percent high, too little to redraw the core for
 xrbal1 er1 vss1 vsub rppd w=14.64u l=0.5u b=0
 * 3 kohm keeps the feed noise at the Q1 base small
 xrb1 ibias1 b1 vsub rppd w=0.5u l=5.57u b=0

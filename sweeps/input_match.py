@@ -159,7 +159,7 @@ def main(argv=None):
 
     # reduce each candidate to its worst case
     print(f"{'lesd':>6} {'lb1':>6} {'le1':>6} {'S11 worst':>10} {'at':<24} {'S21 low':>8} {'S21 low all':>12} "
-          f"{'S22 nom':>8} {'K nom':>7} {'NF 60':>7} {'NF band':>8} {'Lesd F-1':>9}")
+          f"{'S22 nom':>8} {'K nom':>7} {'K all':>7} {'NF 60':>7} {'NF band':>8} {'Lesd F-1':>9}")
     for candidate in grid:
         sp = {key: value for (identity, key), value in results.items() if identity == id(candidate) and key[0] == "sp"}
         noise = {key: value for (identity, key), value in results.items() if identity == id(candidate) and key[0] == "noise"}
@@ -171,7 +171,8 @@ def main(argv=None):
                 f"{min(value['s21_min_db'] for value in nominal):8.2f} "
                 f"{min(value['s21_min_db'] for value in sp.values()):12.2f} "
                 f"{max(value['s22_max_db'] for value in nominal):8.2f} "
-                f"{min(value['k_min'] for value in nominal):7.2f}")
+                f"{min(value['k_min'] for value in nominal):7.2f} "
+                f"{min(value['k_min'] for value in sp.values()):7.2f}")
         if noise:
             line += (f" {max(value['nf_db'] for value in noise.values()):7.2f}"
                      f" {max(value['nf_max_db'] for value in noise.values()):8.2f}"
