@@ -568,6 +568,80 @@ point the slow figure is flat within 0.15 dB for Lc1 from 85 to 95 pH and
 Lc2 from 95 to 105 pH. Lb2 shrank to 5 pH because the wiring at in3 and b3
 already resonates stage 2's input.
 
+Input discharge coil
+~~~~~~~~~~~~~~~~~~~~
+
+rfin lands on Cin, so without a shunt path a discharge at the pad reaches
+Q1's base through Cin. Lesd, a lumped coil of Q 15 like the others, joins
+rfin to vss1 ahead of Cin and becomes the shunt arm of the input match. Le1
+then leaves the real part at b1 below 50 ohm, Lb1 leaves the series branch
+capacitive, and Lesd steps it up to 50 ohm. The match was centred on the
+whole ground range, that is S11 at every corner with 0.1 and 10 pH on each
+pin crossed with 0.1 and 2 pH shared, the tie case (2 pH each, 3 pH shared)
+and the default (5 pH each, 1 pH shared). The sweep is
+``sweeps/input_match.py``, and its figures agree with ``signoff sim`` to the
+printed digits.
+
+=====================  =========  ==============  ==========  ============  ========
+Lesd, Lb1, Le1 (pH)    S11 worst  at              S21 lowest  NF slow       K lowest
+=====================  =========  ==============  ==========  ============  ========
+none, 120, 50          -8.94      fast 0.1/2 pH   14.90       4.71 / 4.96   1.31
+240, 120, 50           -9.22      slow 0.1/2 pH   14.32       5.20 / 5.49   1.29
+380, 120, 50           -11.54     slow 0.1/2 pH   14.58       4.95 / 5.24   1.32
+330, 90, 40            -12.47     slow 0.1/2 pH   15.11       4.74 / 4.98   1.16
+380, 100, 44 (chosen)  -12.49     fast 10/0.1 pH  14.94       4.79 / 5.04   1.23
+none, 100, 44          -7.73      fast 2/3 pH     15.15       4.64 / 4.85   1.18
+=====================  =========  ==============  ==========  ============  ========
+
+S11 worst is over every corner and ground case, S21 lowest is the lowest
+in-band S21 at the default ground (slow), NF is at 60 GHz and the highest in
+band (dB), and K lowest is over every ground case (fast, 10 pH each and 2 pH
+shared). The first line is the design before Lesd. Over the grid points
+with Lesd from 300 to 380 pH, Lb1 from 85 to 100 pH and Le1 from 40 to
+44 pH the worst S11 stays at -11.0 dB or better. A Le1 of 40 pH gives the same S11 and 0.05 dB less noise, but K at
+fast with 10 pH on each pin falls to 1.16, so 44 pH was kept. Cin stays at
+0.5 pF.
+
+Lesd costs noise through its own loss, and the retune wins part of it back,
+because Lb1 is shorter. The noise figure at 60 GHz (dB), with Lesd's share of
+F - 1 from the budget's coil loss group:
+
+==========================  =======  =======  =========  =======
+case                        typical  slow     slow_cold  fast
+==========================  =======  =======  =========  =======
+before, no Lesd             3.208    4.714    3.203      2.199
+Lesd at the old tune        3.368    4.955    3.371      2.304
+Lesd retuned                3.247    4.787    3.253      2.218
+retuned tune, Lesd removed  3.161    4.642    3.158      2.167
+Lesd's F - 1, retuned       0.0240   0.0283   0.0201     0.0204
+coil loss group, before     0.1611   0.2291   0.1360     0.1225
+coil loss group, retuned    0.1710   0.2422   0.1447     0.1306
+==========================  =======  =======  =========  =======
+
+The highest in-band noise figure goes from 3.30, 4.96, 3.34 and 2.22 dB to
+3.35, 5.04, 3.39 and 2.24 dB. The DC resistance from rfin to vss1 is that of
+the coil model, 9.55 ohm. A drawn coil of the same Q has less at DC, because
+skin effect sets most of its loss at 60 GHz. Input compression moves from
+-16.41, -16.05, -17.05 and -15.86 dBm to -16.78, -16.21, -17.36 and
+-16.44 dBm (typical, slow, slow_cold, fast).
+
+Le1 at 44 pH has 0.15 ohm less DC resistance than the 50 pH that the stage 1
+ballast copies, so stage 1 runs at 3.036 mA at typical instead of 3.012 mA.
+The ballast was left as drawn.
+
+After a new extraction, rerun the sweep with a grid around the chosen point,
+for example::
+
+    .venv/bin/python sweeps/input_match.py --lesd 340p,380p,420p --lb1 90p,100p,110p --le1 40p,44p,48p
+
+It runs ``signoff sim`` once per ground case (sp) and once for noise to get
+the run decks of the current extraction, then sets lesd, lb1 and le1 on the
+``lna`` subcircuit line of copies of those decks and runs ngspice on two
+workers, one thread and one folder each, under ``build/sweeps/input_match/``.
+A value of ``none`` drops Lesd. A failed simulation stops the script with a
+non-zero exit. It prints one line per candidate, and the coil values it
+finds go into cells/lna.sp by hand.
+
 Results on the extracted core
 -----------------------------
 
@@ -792,6 +866,14 @@ Each entry gives what went wrong, its cause and the fix.
    which lowers the sweep's small-signal reference. Fix: none needed. The
    fit places the true 1 dB point, and the bench prints the difference
    (ip1db_error_db, at most 0.07 dB).
+#. **The model no longer fits S11 with Lesd in place.** The model bench
+   stops at typical, slow_cold and fast, because its S11 misses the
+   transistors by up to 0.056, 0.054 and 0.076 over 50 to 70 GHz against a
+   tolerance of 0.05 (slow fits, with 0.03 dB of S21 error). Cause: the
+   model's input network has a pad capacitance and a series loop only, and
+   cannot follow the shunt coil at rfin. Fix, not yet made: a shunt
+   inductance at the model's input, fitted with the other input values, and
+   the shipped cards refitted at every corner.
 
 Open points
 -----------
@@ -804,3 +886,11 @@ replica resistor is 46.43 um long, while the block sweep's formula gives
 current has not been simulated. The model fits S21 over the band only, so
 it should not be used below 57 GHz or above 64 GHz where gain matters to
 within 1 dB.
+
+With Lesd in place the model bench stops at three corners (see the design
+failures), so the model_agreement row cannot be measured until the model's
+input network takes the shunt coil. The results table above, the README's
+results and the datasheet still show the design before Lesd and need a new
+sign-off run. S22 still misses -8 dB at some ground cases with a good ground
+(-6.26 dB at fast with 0.1 pH on each pin and 2 pH shared), which the output
+match has to cover.

@@ -14,7 +14,7 @@ bases, and each coil returns to its own decoupled supply node.
 
 Each stage closes its RF loops on its own ground pin (vss1, vss2), and every
 substrate tie and substrate terminal is on a third pin (vsub), which a 5 pF
-cap returns to vss1 inside the core. The six coils are lumped models with Q
+cap returns to vss1 inside the core. The seven coils are lumped models with Q
 of 15 at 60 GHz and stay outside the drawn core. Everything else is kit
 devices (npn13G2, cap_cmim, rppd), drawn as one core in Magic and extracted
 for capacitance.
@@ -24,8 +24,8 @@ for capacitance.
 ```
                   Lb1                  Lc1 to vc1               Lb2                  Lc2 to vc2
 rfin --Cin--in1--LLL--b1            c2 --+-- Cc --in3--LLL--b3             c4 --+-- Cout -- rfout
-                       |                 |                      |               |
-                Q1a, Q1b (n1a, n1b)  Q2a, Q2b, base vcas1   Q3a, Q3b (n3a, n3b) Q4a, Q4b, base vcas2
+  |                    |                 |                      |               |
+ Lesd to vss1   Q1a, Q1b (n1a, n1b)  Q2a, Q2b, base vcas1   Q3a, Q3b (n3a, n3b) Q4a, Q4b, base vcas2
                        |                                        |           Rq from c4 to vc2
                   e1  Le1                                  e3  Le2
                        |                                        |
@@ -65,7 +65,7 @@ and `lshared` in the decks). With 10 pH on each pin and 2 pH shared the
 amplifier still holds every row (see the crossings in the design notes).
 
 The coil pins in1, b1, e1, c2, vc1, in3, b3, e3, c4 and vc2 of lna_core take
-the six coils of cells/lna.sp. The straps from b1, e1, b3 and e3 to their
+the coils of cells/lna.sp, and Lesd joins rfin to vss1 outside the core. The straps from b1, e1, b3 and e3 to their
 devices are drawn in the core, but the extraction gives capacitance only, so
 their resistance and inductance ride in the coil models (`rstrap_*` and
 `lstrap_*` in cells/lna.sp). Their values are the typical figures that
@@ -149,6 +149,7 @@ are typical, slow, slow_cold and fast.
 | `make model` | compiles model/lna.va with OpenVAF into build/model/lna.osdi |
 | `make datasheet` | writes doc/datasheet.md and its plots from the last sign-off runs, running them first when a source has changed |
 | `make sweep DECK=stage2_sp CORNER=slow` | one sizing sweep deck at one corner |
+| `.venv/bin/python sweeps/input_match.py` | Lesd, Lb1 and Le1 over every corner and ground case, on the current extraction |
 | `make crossings` | every crossing case, run by hand and never by CI |
 
 The datasheet in `doc/datasheet.md` gives every figure at every corner with
