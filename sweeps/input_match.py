@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from elavo import MeasurementError  # noqa: E402
 from elavo.noise import BAND_HZ, CENTRE_HZ, analyse, band_maximum, read_noise_plot  # noqa: E402
 from elavo.sp import figures  # noqa: E402
 from elavo.touchstone import read_s2p  # noqa: E402
@@ -56,13 +57,11 @@ def make_templates(corners, workers):
         completed = signoff(bench, corners, lpin, lshared, out, workers)
         for corner in corners:
             folder = out / "spec" / bench / f"{corner}_lpin_{lpin}_lshared_{lshared}"
-            if not folder.is_dir() and (lpin, lshared) == DEFAULT_GROUND:
-                folder = out / "spec" / bench / corner
             if not (folder / "run.sp").is_file() or not (folder / "cells.spice").is_file():
                 sys.stderr.write(completed.stdout + completed.stderr)
                 raise SystemExit(f"input_match: signoff left no run.sp and cells.spice in {folder}")
             templates[bench, corner, lpin, lshared] = folder
-    return templates, out.parent.parent / "templates"
+    return templates
 
 
 def spiceinit(folder):
@@ -135,7 +134,7 @@ def main(argv=None):
     corners = values(arguments.corners)
 
     # write the templates from the current extraction
-    templates, _ = make_templates(corners, arguments.workers)
+    templates = make_templates(corners, arguments.workers)
 
     # list every run
     grid = [dict(zip(("lesd", "lb1", "le1"), point)) for point in itertools.product(
@@ -152,10 +151,15 @@ def main(argv=None):
     # simulate
     results = {}
     with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
-        for done, (job, result) in enumerate(zip(jobs, pool.map(simulate, jobs)), start=1):
-            results[id(job[3]), job[0]] = result
-            if done % 50 == 0 or done == len(jobs):
-                progress(f"{done} of {len(jobs)} runs")
+        try:
+            for done, (job, result) in enumerate(zip(jobs, pool.map(simulate, jobs)), start=1):
+                results[id(job[3]), job[0]] = result
+                if done % 50 == 0 or done == len(jobs):
+                    progress(f"{done} of {len(jobs)} runs")
+        except (RuntimeError, MeasurementError, OSError) as error:
+            pool.shutdown(cancel_futures=True)
+            progress(f"error: {error}")
+            return 1
 
     # reduce each candidate to its worst case
     print(f"{'lesd':>6} {'lb1':>6} {'le1':>6} {'S11 worst':>10} {'at':<24} {'S21 low':>8} {'S21 low all':>12} "
