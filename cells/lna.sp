@@ -1,21 +1,28 @@
 * elavo amplifier with coils
-* The six coils lie outside the drawn core. Their values are parameters so
+* The seven coils lie outside the drawn core. Their values are parameters so
 * that a sweep deck can move them; the defaults are the design values.
 * The b1, e1, b3 and e3 straps are drawn in the core, whose extraction has
 * no R or L, so they ride in their coils. Their values are the typical
 * figures of the strap bench (make strap), and both reference ballasts copy
 * the e1 and e3 straps' resistance.
 .subckt lna rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub
-+ lb1=120p le1=50p lc1=90p lb2=5p le2=15p lc2=100p
++ lesd=380p lb1=100p le1=44p lc1=90p lb2=5p le2=15p lc2=100p
 + rstrap_b1=0.5266 lstrap_b1=15.96p rstrap_e1=0.4514 lstrap_e1=4.982p
 + rstrap_b3=0.4752 lstrap_b3=12.47p rstrap_e3=0.4528 lstrap_e3=5.008p
 + rstrap_c2=1.106 lstrap_c2=21.62p rstrap_c4=1.164 lstrap_c4=27.67p
 + rstrap_esd=0.1188 lstrap_esd=11.28p
 xcore rfin in1 b1 e1 c2 vc1 in3 b3 e3 c4 vc2 rfout ibias1 ibias2 vcc vss1 vss2 vsub lna_core
 
+* input discharge path
+* Lesd gives rfin a DC path to vss1 ahead of Cin, so a discharge at the pad
+* does not reach Q1's base
+xlesd rfin vss1 coil l={lesd} lstrap={lstrap_esd} rstrap={rstrap_esd}
+
 * input match and degeneration
-* Le1 sets Re Z(b1) near 38 ohm with C_bc loading; Lb1 tunes out the rest at 60 GHz
-* and was raised from 110 pH on the extracted core, where S11 at fast was worst
+* Le1 leaves Re Z(b1) near 35 ohm, and Lb1 leaves the series branch capacitive,
+* so Lesd as the shunt arm steps it up to 50 ohm. Lesd, Lb1 and Le1 were swept
+* together on the extracted core for the best worst-case S11 over the corners
+* and the ground range (sweeps/input_match.py).
 xlb1 in1 b1 coil l={lb1} lstrap={lstrap_b1} rstrap={rstrap_b1}
 xle1 e1 vss1 coil l={le1} lstrap={lstrap_e1} rstrap={rstrap_e1}
 
