@@ -28,6 +28,10 @@ COMPRESSION_DROP_DB = 1.0
 TANK_INDUCTANCE = 100e-12
 OUTPUT_TRANSCONDUCTANCE = 0.1
 
+# Start of the shunt arm at rfin, the input discharge coil with its Q of 15
+SHUNT_INDUCTANCE = 380e-12
+SHUNT_RESISTANCE = 2.0 * math.pi * CENTRE_HZ * SHUNT_INDUCTANCE / 15.0
+
 
 class FitError(MeasurementError):
     """Data the behavioural model cannot, or must not, be fitted to."""
@@ -41,6 +45,8 @@ class ModelParameters:
     input_inductance: float = 79.76e-12
     input_capacitance: float = 77.48e-15
     input_pad_capacitance: float = 8.846e-15
+    input_shunt_inductance: float = SHUNT_INDUCTANCE
+    input_shunt_resistance: float = SHUNT_RESISTANCE
     input_transconductance: float = 88.43e-3
     tank_inductance: float = TANK_INDUCTANCE
     tank_capacitance: float = 40.05e-15
@@ -68,7 +74,14 @@ class ModelParameters:
         return f".model {name} elavo_lna {values}"
 
 
-INPUT_FIELDS = ("input_resistance", "input_inductance", "input_capacitance", "input_pad_capacitance")
+INPUT_FIELDS = (
+    "input_resistance",
+    "input_inductance",
+    "input_capacitance",
+    "input_pad_capacitance",
+    "input_shunt_inductance",
+    "input_shunt_resistance",
+)
 GAIN_FIELDS = (
     "input_transconductance",
     "tank_capacitance",
@@ -92,6 +105,11 @@ BOUNDS = {
     "input_inductance": (1e-12, 2e-9),
     "input_capacitance": (1e-15, 2e-12),
     "input_pad_capacitance": (1e-18, 500e-15),
+    "input_shunt_inductance": (50e-12, 5e-9),
+    # S11 of the transistors barely sets the shunt loss, so it usually ends on a
+    # bound. Its bounds keep the arm a coil, with a Q within a factor of about 3
+    # of 15 at the 380 pH start.
+    "input_shunt_resistance": (3.0, 30.0),
     "input_transconductance": (1e-4, 10.0),
     "tank_capacitance": (1e-15, 2e-12),
     "interstage_resistance": (0.1, 1e4),
@@ -118,9 +136,14 @@ def _input_arm(p, omega):
     return p.input_resistance + 1j * omega * p.input_inductance + 1.0 / (1j * omega * p.input_capacitance)
 
 
+def _input_shunt(p, omega):
+    """Admittance from rfin to ground of the pad and the shunt arm."""
+    return 1j * omega * p.input_pad_capacitance + 1.0 / (p.input_shunt_resistance + 1j * omega * p.input_shunt_inductance)
+
+
 def input_impedance(p, frequency_hz):
     omega = _omega(frequency_hz)
-    return _parallel(1.0 / _input_arm(p, omega), 1j * omega * p.input_pad_capacitance)
+    return _parallel(1.0 / _input_arm(p, omega), _input_shunt(p, omega))
 
 
 def output_impedance(p, frequency_hz):
@@ -172,9 +195,9 @@ def model_s(parameters, frequency_hz, z0=50.0):
 
 
 def _noise_terms(p, frequency_hz, z0):
-    """Pad factor and loop impedance that refer the input sources to the source EMF, and 4kTR of the source."""
+    """Shunt factor and loop impedance that refer the input sources to the source EMF, and 4kTR of the source."""
     omega = _omega(frequency_hz)
-    pad = 1.0 + 1j * omega * p.input_pad_capacitance * z0
+    pad = 1.0 + _input_shunt(p, omega) * z0
     loop = z0 / pad + p.input_resistance + 1j * omega * p.input_inductance
     return pad, loop, 4.0 * BOLTZMANN * T0 * z0
 
@@ -323,7 +346,7 @@ def fit_input(frequency, s11, z0):
         return _stack(reflection(input_impedance(trial, frequency), z0) - s11)
 
     starts = [
-        (z0, inductance, _resonant(resonance, inductance), 10e-15)
+        (z0, inductance, _resonant(resonance, inductance), 10e-15, SHUNT_INDUCTANCE, SHUNT_RESISTANCE)
         for resonance in (55e9, 65e9, 75e9)
         for inductance in (100e-12, 300e-12)
     ]

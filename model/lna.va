@@ -10,7 +10,7 @@ module elavo_lna(rfin, rfout, vss);
 
   // Every contribution goes to a named branch. OpenVAF dropped unnamed
   // contributions that shared a node with a named coil branch, without a warning.
-  branch (rfin, vss) input_pad;
+  branch (rfin, vss) input_pad, input_shunt;
   branch (rfin, gate) input_arm;
   branch (gate, vss) input_gate;
   branch (hiss, vss) unit_noise;
@@ -27,6 +27,8 @@ module elavo_lna(rfin, rfout, vss);
   parameter real input_inductance = 79.76e-12 from (0:inf);
   parameter real input_capacitance = 77.48e-15 from (0:inf);
   parameter real input_pad_capacitance = 8.846e-15 from [0:inf);
+  parameter real input_shunt_inductance = 380e-12 from (0:inf);
+  parameter real input_shunt_resistance = 9.550 from [0:inf);
 
   // first stage and interstage (S, H, F, ohm)
   parameter real input_transconductance = 88.43e-3 from [0:inf);
@@ -60,13 +62,15 @@ module elavo_lna(rfin, rfout, vss);
     I(unit_noise) <+ V(unit_noise);
     I(unit_noise) <+ white_noise(1.0, "correlated");
 
-    // input series loop and pad
+    // input series loop, pad and shunt coil
+    // The shunt coil's loss is noiseless, so the fitted input sources carry its noise.
     V(input_arm) <+ input_resistance * I(input_arm) + input_inductance * ddt(I(input_arm));
     V(input_arm) <+ noise_correlation * noise_voltage * V(unit_noise);
     V(input_arm) <+ white_noise((1.0 - noise_correlation * noise_correlation) * noise_voltage * noise_voltage, "series");
     I(input_gate) <+ input_capacitance * ddt(V(input_gate));
     I(input_gate) <+ noise_current * V(unit_noise);
     I(input_pad) <+ input_pad_capacitance * ddt(V(input_pad));
+    V(input_shunt) <+ input_shunt_resistance * I(input_shunt) + input_shunt_inductance * ddt(I(input_shunt));
 
     // first stage into the interstage tank
     // The tank is lossless on purpose. S21 cannot tell tank loss from arm loss,
