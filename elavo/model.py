@@ -41,28 +41,28 @@ class FitError(MeasurementError):
 class ModelParameters:
     """Parameters of elavo_lna in model/lna.va, in SI units. The defaults are the typical fit."""
 
-    input_resistance: float = 51.07
-    input_inductance: float = 79.76e-12
-    input_capacitance: float = 77.48e-15
-    input_pad_capacitance: float = 8.846e-15
-    input_shunt_inductance: float = SHUNT_INDUCTANCE
-    input_shunt_resistance: float = SHUNT_RESISTANCE
-    input_transconductance: float = 88.43e-3
+    input_resistance: float = 45.15
+    input_inductance: float = 40.36e-12
+    input_capacitance: float = 89.40e-15
+    input_pad_capacitance: float = 1e-18
+    input_shunt_inductance: float = 473.2e-12
+    input_shunt_resistance: float = 3.0
+    input_transconductance: float = 91.59e-3
     tank_inductance: float = TANK_INDUCTANCE
-    tank_capacitance: float = 40.05e-15
-    interstage_resistance: float = 97.33
-    interstage_inductance: float = 65.14e-12
-    interstage_capacitance: float = 35.97e-15
+    tank_capacitance: float = 42.20e-15
+    interstage_resistance: float = 98.07
+    interstage_inductance: float = 81.22e-12
+    interstage_capacitance: float = 34.71e-15
     output_transconductance: float = OUTPUT_TRANSCONDUCTANCE
-    output_current_limit: float = 24.59e-3
-    output_resistance: float = 46.99
-    output_inductance: float = 55.97e-12
-    output_capacitance: float = 108.2e-15
-    output_series_inductance: float = 361.0e-12
-    output_series_capacitance: float = 21.47e-15
-    output_pad_capacitance: float = 24.24e-15
-    noise_voltage: float = 1.079e-9
-    noise_current: float = 19.09e-12
+    output_current_limit: float = 24.13e-3
+    output_resistance: float = 48.57
+    output_inductance: float = 55.84e-12
+    output_capacitance: float = 109.1e-15
+    output_series_inductance: float = 362.3e-12
+    output_series_capacitance: float = 21.36e-15
+    output_pad_capacitance: float = 24.29e-15
+    noise_voltage: float = 2.215e-9
+    noise_current: float = 28.77e-12
     noise_correlation: float = -1.0
 
     def as_dict(self):
@@ -197,18 +197,18 @@ def model_s(parameters, frequency_hz, z0=50.0):
 def _noise_terms(p, frequency_hz, z0):
     """Shunt factor and loop impedance that refer the input sources to the source EMF, and 4kTR of the source."""
     omega = _omega(frequency_hz)
-    pad = 1.0 + _input_shunt(p, omega) * z0
-    loop = z0 / pad + p.input_resistance + 1j * omega * p.input_inductance
-    return pad, loop, 4.0 * BOLTZMANN * T0 * z0
+    shunt = 1.0 + _input_shunt(p, omega) * z0
+    loop = z0 / shunt + p.input_resistance + 1j * omega * p.input_inductance
+    return shunt, loop, 4.0 * BOLTZMANN * T0 * z0
 
 
 def model_nf_db(parameters, frequency_hz, z0=50.0):
     """Noise figure (dB) of the model from a z0 source at 290 K into a noiseless z0 load."""
     p = parameters
-    pad, loop, reference = _noise_terms(p, frequency_hz, z0)
+    shunt, loop, reference = _noise_terms(p, frequency_hz, z0)
     uncorrelated = (1.0 - p.noise_correlation ** 2) * p.noise_voltage ** 2
     correlated = np.abs(p.noise_correlation * p.noise_voltage + p.noise_current * loop) ** 2
-    factor = 1.0 + np.abs(pad) ** 2 * (uncorrelated + correlated) / reference
+    factor = 1.0 + np.abs(shunt) ** 2 * (uncorrelated + correlated) / reference
     return 10.0 * np.log10(factor)
 
 
@@ -385,7 +385,7 @@ def fit_gain(parameters, frequency, s21, z0):
 
 def fit_noise(parameters, frequency, nf_db, z0):
     """Fit the input noise voltage, current and their correlation to the noise figure."""
-    pad, loop, reference = _noise_terms(parameters, frequency, z0)
+    shunt, loop, reference = _noise_terms(parameters, frequency, z0)
     target = 10.0 ** (np.asarray(nf_db) / 10.0) - 1.0
 
     # Work in units of the source's own noise so that all three unknowns are near 1
@@ -395,7 +395,7 @@ def fit_noise(parameters, frequency, nf_db, z0):
     def excess(x):
         correlated_voltage, uncorrelated_voltage, current = x
         value = uncorrelated_voltage ** 2 + np.abs(correlated_voltage + current * loop / z0) ** 2
-        return np.abs(pad) ** 2 * value
+        return np.abs(shunt) ** 2 * value
 
     def residual(x):
         return 10.0 * np.log10(1.0 + excess(x)) - nf_db

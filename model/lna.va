@@ -23,36 +23,36 @@ module elavo_lna(rfin, rfout, vss);
   branch (rfout, vss) output_pad;
 
   // input match (ohm, H, F)
-  parameter real input_resistance = 51.07 from [0:inf);
-  parameter real input_inductance = 79.76e-12 from (0:inf);
-  parameter real input_capacitance = 77.48e-15 from (0:inf);
-  parameter real input_pad_capacitance = 8.846e-15 from [0:inf);
-  parameter real input_shunt_inductance = 380e-12 from (0:inf);
-  parameter real input_shunt_resistance = 9.550 from [0:inf);
+  parameter real input_resistance = 45.15 from [0:inf);
+  parameter real input_inductance = 40.36e-12 from (0:inf);
+  parameter real input_capacitance = 89.40e-15 from (0:inf);
+  parameter real input_pad_capacitance = 1e-18 from [0:inf);
+  parameter real input_shunt_inductance = 473.2e-12 from (0:inf);
+  parameter real input_shunt_resistance = 3.0 from [0:inf);
 
   // first stage and interstage (S, H, F, ohm)
-  parameter real input_transconductance = 88.43e-3 from [0:inf);
+  parameter real input_transconductance = 91.59e-3 from [0:inf);
   parameter real tank_inductance = 100e-12 from (0:inf);
-  parameter real tank_capacitance = 40.05e-15 from (0:inf);
-  parameter real interstage_resistance = 97.33 from [0:inf);
-  parameter real interstage_inductance = 65.14e-12 from (0:inf);
-  parameter real interstage_capacitance = 35.97e-15 from (0:inf);
+  parameter real tank_capacitance = 42.20e-15 from (0:inf);
+  parameter real interstage_resistance = 98.07 from [0:inf);
+  parameter real interstage_inductance = 81.22e-12 from (0:inf);
+  parameter real interstage_capacitance = 34.71e-15 from (0:inf);
 
   // second stage and its limit (S, A)
   parameter real output_transconductance = 0.1 from (0:inf);
-  parameter real output_current_limit = 24.59e-3 from (0:inf);
+  parameter real output_current_limit = 24.13e-3 from (0:inf);
 
   // output match (ohm, H, F)
-  parameter real output_resistance = 46.99 from (0:inf);
-  parameter real output_inductance = 55.97e-12 from (0:inf);
-  parameter real output_capacitance = 108.2e-15 from (0:inf);
-  parameter real output_series_inductance = 361.0e-12 from (0:inf);
-  parameter real output_series_capacitance = 21.47e-15 from (0:inf);
-  parameter real output_pad_capacitance = 24.24e-15 from [0:inf);
+  parameter real output_resistance = 48.57 from (0:inf);
+  parameter real output_inductance = 55.84e-12 from (0:inf);
+  parameter real output_capacitance = 109.1e-15 from (0:inf);
+  parameter real output_series_inductance = 362.3e-12 from (0:inf);
+  parameter real output_series_capacitance = 21.36e-15 from (0:inf);
+  parameter real output_pad_capacitance = 24.29e-15 from [0:inf);
 
   // input noise (V/sqrt(Hz), A/sqrt(Hz)) and correlation
-  parameter real noise_voltage = 1.079e-9 from [0:inf);
-  parameter real noise_current = 19.09e-12 from [0:inf);
+  parameter real noise_voltage = 2.215e-9 from [0:inf);
+  parameter real noise_current = 28.77e-12 from [0:inf);
   parameter real noise_correlation = -1.0 from [-1:1];
 
   analog begin
