@@ -871,9 +871,14 @@ Each entry gives what went wrong, its cause and the fix.
    transistors by up to 0.056, 0.054 and 0.076 over 50 to 70 GHz against a
    tolerance of 0.05 (slow fits, with 0.03 dB of S21 error). Cause: the
    model's input network has a pad capacitance and a series loop only, and
-   cannot follow the shunt coil at rfin. Fix, not yet made: a shunt
-   inductance at the model's input, fitted with the other input values, and
-   the shipped cards refitted at every corner.
+   cannot follow the shunt coil at rfin. Fix: a shunt coil with its series
+   loss from rfin to ground in model/lna.va and in the fit, started at
+   380 pH and Q 15 and fitted with the other input values. S11 now misses
+   by at most 0.019, 0.011, 0.016 and 0.026 at typical, slow, slow_cold and
+   fast, with S21 errors of 0.05 dB or less at 60 GHz. The fitted coil is
+   473, 560, 396 and 373 pH. S11 barely sets its loss (at typical the sum
+   of squares moves by 2 percent from 0 to 50 ohm), so the loss ends at
+   3 or 30 ohm, the bounds that keep its Q within about 3 times of 15.
 
 Open points
 -----------
@@ -887,10 +892,9 @@ current has not been simulated. The model fits S21 over the band only, so
 it should not be used below 57 GHz or above 64 GHz where gain matters to
 within 1 dB.
 
-With Lesd in place the model bench stops at three corners (see the design
-failures), so the model_agreement row cannot be measured until the model's
-input network takes the shunt coil. The results table above, the README's
-results and the datasheet still show the design before Lesd and need a new
-sign-off run. S22 still misses -8 dB at some ground cases with a good ground
-(-6.26 dB at fast with 0.1 pH on each pin and 2 pH shared), which the output
-match has to cover.
+The results table above, the README's results and the datasheet still
+show the design before Lesd and need a new sign-off run. S22 still misses
+-8 dB at some ground cases with a good ground (-6.26 dB at fast with 0.1 pH
+on each pin and 2 pH shared), which the output match has to cover. The
+fault tests/faults/le2_extra_zero.patch no longer applies to cells/lna.sp,
+because its context line predates Lesd and the retuned Lb1 and Le1.

@@ -163,16 +163,21 @@ model/lna.va is a Verilog-A model of the whole amplifier (module
 the input and output match, a resonant transconductance through an
 interstage tank, correlated input noise sources that reproduce the noise
 figure in .noise, and a tanh limit on the output current that reproduces
-the input 1 dB point. The defaults are the typical fit. The fit at each
-corner is in `build/signoff/elavo/spec/model/CORNER/model_parameters.txt`
-after `signoff run`, and in the datasheet. Load the compiled model in
+the input 1 dB point. Its input holds a shunt coil with its series loss
+from rfin to ground, which stands for Lesd, beside a pad capacitance and the
+series loop to the first stage. S11 follows the extracted core within 0.03
+from 50 to 70 GHz, but it barely sets the coil's loss, so the fitted loss
+sits at 3 or 30 ohm, the ends of its range. The defaults are the typical
+fit. The fit at each corner is in
+`build/signoff/elavo/spec/model/CORNER/model_parameters.txt` after
+`signoff run`, and in the datasheet. Load the compiled model in
 ngspice with `pre_osdi build/model/lna.osdi` and instantiate it as
 
     .model lna_fit elavo_lna
     n1 rfin rfout 0 lna_fit
 
 The model fits S21 from 57 to 64 GHz, where it agrees with the extracted
-core within 0.1 dB. Outside the band it is up to 1.4 dB off (at 50 GHz),
+core within 0.1 dB. Outside the band it is up to 1.3 dB off (at 50 GHz),
 and it has no reverse path, so judge stability on the transistors.
 
 The design notes in `doc/design_notes.rst` hold the sizing sweeps, the
