@@ -14,12 +14,12 @@ xrb1 ibias1 b1 vsub rppd w=0.5u l=5.57u b=0
 xcd1 vss1 ibias1 cap_cmim w=36.5u l=36.5u
 
 * stage 2 reference
-* one emitter against the 12 of Q3 at 0.5 mA an emitter
+* one emitter against the 12 of Q3 at 0.7 mA an emitter
 xqr2 ibias2 br2 er2 vsub npn13G2 Nx=1
 * 36 kohm replica of 12 x RB3
 xrrep2 ibias2 br2 vsub rppd w=0.5u l=69.79u b=0
-* 9.9 ohm ballast is 12 x the DC resistance of Le2 (0.38 ohm) and its e3 strap (0.45 ohm)
-xrbal2 er2 vss2 vsub rppd w=20.12u l=0.5u b=0
+* 13.9 ohm ballast is 12 x the DC resistance of Le2 (0.70 ohm) and its e3 strap (0.45 ohm)
+xrbal2 er2 vss2 vsub rppd w=14.43u l=0.5u b=0
 * 3 kohm keeps the feed noise at the Q3 base small
 xrb3 ibias2 b3 vsub rppd w=0.5u l=5.57u b=0
 * 2 pF shorts the reference noise at the stage 2 input

@@ -1,6 +1,6 @@
 * Stage 2 cascode
 .subckt lna_stage2 c2 in3 b3 e3 c4 rfout vcas2 vc2 vss2 vsub
-+ cc_side=6.5u cout_side=5.5u rq_l=1.4u
++ cc_side=6.5u cout_side=5.3u rq_l=1.45u
 
 * interstage coupling
 * 63 fF is the series arm of the interstage match with Lb2, so it is kept small on purpose
@@ -8,7 +8,7 @@
 xcc in3 c2 cap_cmim w={cc_side} l={cc_side}
 
 * gain pair
-* 12 emitters at 0.5 mA each run at the density of the stage 2 reference
+* 12 emitters at 0.7 mA each run at the density of the stage 2 reference
 xq3a n3a b3 e3 vsub npn13G2 Nx=6
 xq3b n3b b3 e3 vsub npn13G2 Nx=6
 
@@ -20,10 +20,10 @@ xq4b c4 vcas2 n3b vsub npn13G2 Nx=4
 xcb4 vss2 vcas2 cap_cmim w=37u l=37u
 
 * output match
-* 45 fF series arm with Lc2 as the shunt arm transforms c4 to 50 ohm
+* 42 fF series arm with Lc2 as the shunt arm transforms c4 to 50 ohm
 * c4 takes the top plate, because c4's substrate capacitance sets the stability
 xcout c4 rfout cap_cmim w={cout_side} l={cout_side}
-* about 215 ohm across Lc2 lowers the tank Q so S22 holds over 57 to 64 GHz
+* about 220 ohm across Lc2 lowers the tank Q so S22 holds over 57 to 64 GHz
 xrq c4 vc2 vsub rppd w=2u l={rq_l}
 
 .ends lna_stage2

@@ -288,11 +288,11 @@ rect metal6 118.5 18 122 22
 pin vss2 metal6 118.5 0 122 1.7
 
 # ---------------------------------------------------------------- output
-place xcout cmim_5p5 161.5 4
+place xcout cmim_5p3 161.6 4
 rect metal6 162 9 166.5 14.1
 pin rfout metal5 162.5 0 166.5 3.6
 
-place xrq rppd_w2_l1p4 170 12
+place xrq rppd_w2_l1p45 170 12
 rect metal1 170 13.53 172 15.9
 stack {via1 via2 via3 via4 via5} 170 13.6 172 15.9
 rect metal1 170 10.5 172 11.87
@@ -303,7 +303,7 @@ stack via4 247.1 62.2 248.9 63.4
 
 # ---------------------------------------------------------------- reference 2
 npn xqr2 1 196 6 {left right}
-place xrbal2 rppd_w20p12_l0p5 202 2
+place xrbal2 rppd_w14p43_l0p5 202 2
 place xrrep2 rppd_w0p5_l69p79 250 4
 place xcd2 cmim_36p5 250 22.6
 
@@ -333,10 +333,10 @@ rect metal1 202.2 2.63 203.6 3.5
 stack {via1 via2} 202.3 2.7 203.5 3.45
 
 # ballast return to vss2
-rect metal1 209 0.3 222 1.87
-stack $all 209.5 0.4 221.5 1.8
-stack via5 209.5 0.4 221.5 2.3
-rect metal6 209 0 223 2.8
+rect metal1 203 0.3 216 1.87
+stack $all 203.5 0.4 215.5 1.8
+stack via5 203.5 0.4 215.5 2.3
+rect metal6 203 0 223 2.8
 rect metal6 216 0 221 26
 rect metal6 216 19 253 26
 
@@ -345,7 +345,7 @@ place xcvc1 cmim_58 2 62.6
 place xcbulka cmim_58 63.2 62.6
 place xcbulkb cmim_58 124.4 62.6
 place xcsub cmim_58 186 62.6
-place xcvc2 cmim_58 247.2 62.6
+place xcvc2 cmim_33 247.2 62.6
 
 # ground plates
 rect metal6 62 30 73 40
@@ -363,17 +363,20 @@ rect metal4 0 71.2 297 73.2
 pin vcc metal4 0 71.2 1.5 73.2
 
 # collector feeds and bulk damping
-foreach {instance cell x} {xrvc1 rppd_w40_l0p5 8 xrbulk rppd_w30_l0p54 70 xrvc2 rppd_w40_l0p5 256} {
+# xrvc2 runs past cvc2's plate, so only the part under the plate goes up to Metal5
+foreach {instance cell x width plate} {xrvc1 rppd_w40_l0p5 8 40 48 xrbulk rppd_w30_l0p54 70 30 100
+                                       xrvc2 rppd_w74_l0p5 254 74 280.2} {
     place $instance $cell $x 70
-    set right [expr {$x + ($cell eq "rppd_w30_l0p54" ? 30 : 40)}]
+    set right [expr {$x + $width}]
     rect metal1 $x 68.5 $right 69.87
-    stack $all [expr {$x + 1}] 68.6 [expr {$right - 1}] 69.5
+    stack {via1 via2 via3} [expr {$x + 1}] 68.6 [expr {$right - 1}] 69.5
+    stack via4 [expr {$x + 1}] 68.6 [expr {$plate - 1}] 69.5
     set head [expr {$cell eq "rppd_w30_l0p54" ? 70.67 : 70.63}]
     rect metal1 $x $head $right 71.8
     stack {via1 via2 via3} [expr {$x + 1}] 71.0 [expr {$right - 1}] 71.7
 }
 pin vc1 metal5 20 120.5 24 121.2
-pin vc2 metal5 270 120.5 274 121.2
+pin vc2 metal5 270 94.9 274 95.6
 
 # substrate tie under the substrate decoupling cap
 rect psd 190 64 193 67
