@@ -3,7 +3,7 @@ elavo input compression
 .include ../cells/lna_core.sp
 .include ../cells/lna.sp
 
-.param ibias1=0.375m ibias2=0.5m
+.param ibias1=0.375m ibias2=0.7m
 .param lsupply=0.5n lpin=5p lshared=1p rsub=0
 
 * Step the available power by 1 dB every 60 periods (1 ns), from -36 dBm up.

@@ -3,7 +3,7 @@ elavo power-up and idle
 .include ../cells/lna_core.sp
 .include ../cells/lna.sp
 
-.param ibias1=0.375m ibias2=0.5m
+.param ibias1=0.375m ibias2=0.7m
 .param lsupply=0.5n lpin=5p lshared=1p rsub=0
 
 * Ramp from 0.2 V, because npn13G2 self-heating stalls at zero current.

@@ -6,7 +6,7 @@
 * figures of the strap bench (make strap), and both reference ballasts copy
 * the e1 and e3 straps' resistance.
 .subckt lna rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub
-+ lb1=120p le1=50p lc1=90p lb2=5p le2=15p lc2=100p
++ lb1=120p le1=50p lc1=76p lb2=25p le2=28p lc2=110p
 + rstrap_b1=0.379 lstrap_b1=3.05p rstrap_e1=0.451 lstrap_e1=4.98p
 + rstrap_b3=0.379 lstrap_b3=3.05p rstrap_e3=0.451 lstrap_e3=4.98p
 xcore rfin in1 b1 e1 c2 vc1 in3 b3 e3 c4 vc2 rfout ibias1 ibias2 vcc vss1 vss2 vsub lna_core
@@ -18,16 +18,17 @@ xlb1 in1 b1 coil l={lb1} lstrap={lstrap_b1} rstrap={rstrap_b1}
 xle1 e1 vss1 coil l={le1} lstrap={lstrap_e1} rstrap={rstrap_e1}
 
 * interstage
-* Lc1 and Lb2 were recentred on the extracted core for the highest lowest in-band S21
-* at slow; Lb2 is little more than its strap, because the wiring at in3 and b3
-* already tunes stage 2's input
+* Lc1 and Lb2 are set for the ground range, not for the nominal ground. Lc1 tunes
+* c2 above the band, which gives up gain at the nominal ground so that S11 and K
+* hold with 10 pH on each pin at fast.
 xlc1 c2 vc1 coil l={lc1}
 xlb2 in3 b3 coil l={lb2} lstrap={lstrap_b3} rstrap={rstrap_b3}
-* 15 pH degenerates stage 2 lightly, and the stage 2 ballast copies its DC resistance
+* vss2's feed adds 0.1 to 10 pH to Le2, so Le2 is large enough that the feed moves
+* stage 2's gain by less than 3 dB. The stage 2 ballast copies its DC resistance.
 xle2 e3 vss2 coil l={le2} lstrap={lstrap_e3} rstrap={rstrap_e3}
 
 * output tank
-* shunt arm of the output match, set for the best worst-case S22 over the band on the
-* extracted core, whose c4 wiring adds about 9 fF
+* shunt arm of the output match, set for the best worst-case S22 over the band and
+* the ground range on the extracted core, whose c4 wiring adds about 9 fF
 xlc2 c4 vc2 coil l={lc2}
 .ends lna
