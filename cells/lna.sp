@@ -6,7 +6,7 @@
 * figures of the strap bench (make strap), and both reference ballasts copy
 * the e1 and e3 straps' resistance.
 .subckt lna rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub
-+ lb1=120p le1=50p lc1=76p lb2=25p le2=28p lc2=110p
++ lb1=120p le1=50p lc1=80p lb2=25p le2=28p lc2=110p
 + rstrap_b1=0.379 lstrap_b1=3.05p rstrap_e1=0.451 lstrap_e1=4.98p
 + rstrap_b3=0.379 lstrap_b3=3.05p rstrap_e3=0.451 lstrap_e3=4.98p
 xcore rfin in1 b1 e1 c2 vc1 in3 b3 e3 c4 vc2 rfout ibias1 ibias2 vcc vss1 vss2 vsub lna_core

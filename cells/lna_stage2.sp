@@ -1,6 +1,6 @@
 * Stage 2 cascode
 .subckt lna_stage2 c2 in3 b3 e3 c4 rfout vcas2 vc2 vss2 vsub
-+ cc_side=6.5u cout_side=5.3u rq_l=1.45u
++ cc_side=6.5u cout_side=5.3u rq_l=1.4u
 
 * interstage coupling
 * 63 fF is the series arm of the interstage match with Lb2, so it is kept small on purpose
@@ -23,7 +23,7 @@ xcb4 vss2 vcas2 cap_cmim w=37u l=37u
 * 42 fF series arm with Lc2 as the shunt arm transforms c4 to 50 ohm
 * c4 takes the top plate, because c4's substrate capacitance sets the stability
 xcout c4 rfout cap_cmim w={cout_side} l={cout_side}
-* about 220 ohm across Lc2 lowers the tank Q so S22 holds over 57 to 64 GHz
+* about 215 ohm across Lc2 lowers the tank Q so S22 holds over 57 to 64 GHz
 xrq c4 vc2 vsub rppd w=2u l={rq_l}
 
 .ends lna_stage2

@@ -14,7 +14,8 @@ xrcas2 tap vcas2 vsub rppd w=1u l=3.6u
 * stage collector feeds
 * 5 ohm separates the coil returns and drops 15 mV at 3 mA
 xrvc1 vcc vc1 vsub rppd w=40u l=0.5u
-* 2.7 ohm ties vc2 to the damped bulk cap on vcc
+* 2.7 ohm rather than 5, because with 5 ohm K fell to 1.15 at fast with 10 pH
+* on each ground pin and 30 ohm in the substrate feed
 xrvc2 vcc vc2 vsub rppd w=74u l=0.5u
 
 * coil return caps
@@ -22,9 +23,9 @@ xrvc2 vcc vc2 vsub rppd w=74u l=0.5u
 * one TopMetal1 net in the drawn core.
 * 5 pF undamped keeps Lc1 at its full Q
 xcvc1 vss1 vc1 cap_cmim w=58u l=58u
-* Keep vc2's cap at 1.6 pF. With 5 pF it resonates with vss2's feed and the
-* shared path, and K fell to 1.16 at fast with 10 pH on each pin and 30 ohm
-* in the substrate feed. Lc2 is tuned with it in series.
+* Keep vc2's cap at 1.6 pF. With 5 pF, S11 rose to -8.9 dB at fast with 10 pH
+* on each ground pin, 2 pH shared and 30 ohm in the substrate feed. Lc2 is
+* tuned with this cap in series.
 xcvc2 vss2 vc2 cap_cmim w=33u l=33u
 
 * damped bulk decoupling

@@ -292,7 +292,7 @@ place xcout cmim_5p3 161.6 4
 rect metal6 162 9 166.5 14.1
 pin rfout metal5 162.5 0 166.5 3.6
 
-place xrq rppd_w2_l1p45 170 12
+place xrq rppd_w2_l1p4 170 12
 rect metal1 170 13.53 172 15.9
 stack {via1 via2 via3 via4 via5} 170 13.6 172 15.9
 rect metal1 170 10.5 172 11.87
