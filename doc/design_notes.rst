@@ -294,9 +294,9 @@ vsub     every substrate tie and substrate terminal (npn13G2, rppd body),
 
 Every bench feeds each pin through 5 pH of its own and joins the three at a
 node that meets the ground of the ports and sources through 1 pH. The
-integration allowance that the design must also hold is 10 pH on each pin
-with 2 pH shared. You can run any bench there with
-``signoff sim signoff/elavo.toml sp --corner fast --samples 0 --at lpin=10p --at lshared=2p``.
+integration allowance that the design must also hold is a range, given in
+the ground range section below. You can run any bench at one case with
+``signoff sim signoff/elavo.toml sp --corner fast --samples 0 --at lpin=10p --at lshared=2p --at rsub=30``.
 
 Substrate decoupling
 ~~~~~~~~~~~~~~~~~~~~
@@ -344,6 +344,135 @@ Moving vc1's cap to vss2, so that the interstage tank closes on stage 2's
 pin, was tried first and made stability worse: K of 0.24 at fast with 5 pH
 on each pin and -1.35 with 10 pH, because stage 1's whole signal current
 then crosses from vss1 to vss2.
+
+Ground range
+~~~~~~~~~~~~
+
+The integrator's ground is a range, and every S-parameter row must hold at
+its ends at every corner. The range is 0.1 to 10 pH on each pin with 0.1 to
+2 pH shared, or the pins tied together with 2 pH on each pin and 3 pH
+shared. Each case is run with 0 and 30 ohm in series with vsub's feed. Le2
+returns through vss2, so vss2's feed is part of stage 2's degeneration. The
+tied case and the low ends of the range gave the most gain and the worst
+S22 and S11, the high end gave the least gain at slow, and 30 ohm in the
+substrate feed gave the lowest K.
+
+The ground range sweep runs the sp bench on the extracted core over the
+whole matrix at the four corners, on three workers with one ngspice thread
+each, and prints the worst figure of each row with its corner and case:
+
+.. code-block:: sh
+
+   .venv/bin/python sweeps/ground_range.py
+   .venv/bin/python sweeps/ground_range.py --reuse --set lc2=105p --param ibias2=0.6m
+   .venv/bin/python sweeps/ground_range.py --reuse --resize "c4 rfout cap_cmim" "w=5.5u l=5.5u"
+
+Without ``--reuse`` it first runs ``signoff sim signoff/elavo.toml sp`` at
+the four corners, which draws and extracts the current layout, and reuses
+each corner's run.sp and cells.spice from build/ground_range/base. After
+the layout is redrawn, run it once without ``--reuse``. ``--netlist`` takes
+another extracted core in place of the current one. ``--set`` changes a
+parameter of the lna subcircuit (a coil) and ``--param`` a bench parameter.
+A core device is given by its nets and model: ``--resize`` changes its size
+in a copy of cells.spice, and ``--drop`` and ``--add`` remove or add
+devices, so a trial needs no new layout. ``--vss2`` feeds vss2 on its own.
+Each run is kept in build/ground_range/cases, and a run that fails is
+reported and makes the sweep exit non-zero.
+
+The design was changed as follows:
+
+==========================  ==============  ==============
+item                        before          after
+==========================  ==============  ==============
+Lc1                         90 pH           80 pH
+Lb2                         5 pH            25 pH
+Le2                         15 pH           28 pH
+Lc2                         100 pH          110 pH
+Cout (xcout)                5.5 um a side   5.3 um a side
+vc2's cap (xcvc2)           58 um, 5 pF     33 um, 1.6 pF
+vc2's feed (xrvc2)          40 um, 5 ohm    74 um, 2.7 ohm
+stage 2 ballast (xrbal2)    20.12 um        14.43 um
+                            (9.9 ohm)       (13.9 ohm)
+ibias2                      0.5 mA          0.7 mA
+==========================  ==============  ==============
+
+The ballast stays 12 times the DC resistance of Le2 and the e3 strap
+(0.70 plus 0.45 ohm). The wider vc2 feed runs past the old right edge of the
+core, which grows from 35996 to 39778 um2. Rq and the substrate decoupling
+are unchanged.
+
+Worst figure of each row over the matrix and the four corners, on the
+extracted core (the sweep, confirmed by ``signoff sim`` with ``--at`` at
+every case):
+
+==========================  ========  ======================================
+row                         worst     corner and case
+==========================  ========  ======================================
+S21 lowest, rsub 0          11.97 dB  slow, 10 pH a pin, 0.1 pH shared
+S21 lowest, rsub 30         11.88 dB  slow, 10 pH a pin, 0.1 pH shared
+S11 highest, rsub 0         -9.90 dB  fast, tied (2 pH, 3 pH)
+S11 highest, rsub 30        -9.86 dB  fast, 0.1 pH a pin, 2 pH shared
+S22 highest, rsub 0         -9.16 dB  fast, 0.1 pH a pin, 2 pH shared
+S22 highest, rsub 30        -9.29 dB  fast, 0.1 pH a pin, 2 pH shared
+K lowest, rsub 0            1.76      fast, 10 pH a pin, 2 pH shared
+K lowest, rsub 30           1.36      fast, 10 pH a pin, 2 pH shared
+delta highest               0.970     fast, 0.1 pH a pin, 0.1 pH shared
+==========================  ========  ======================================
+
+Delta peaks at 1 GHz, where both ports reflect almost fully, and does not
+depend on the ground. The first design missed S22 by up to 1.9 dB (-6.11 dB,
+fast, 0.1 pH a pin and 2 pH shared), S11 by 1.3 dB with 30 ohm in the
+substrate feed (-7.73 dB, fast, 10 pH a pin, 0.1 pH shared) and K (0.73,
+fast, 10 pH a pin, 2 pH shared, 30 ohm).
+
+What each change buys is shown by undoing it alone in the final design
+(worst over the matrix, both substrate resistances):
+
+=========================  ========  ========  ========  ======
+undone                     S21 (dB)  S11 (dB)  S22 (dB)  K
+=========================  ========  ========  ========  ======
+none (final)               11.88     -9.86     -9.16     1.36
+Lc1 back to 90 pH          13.63     -9.50     -8.83     1.21
+Lb2 back to 5 pH           11.44     -9.83     -9.16     1.31
+Le2 back to 15 pH          13.37     -9.09     -7.55     1.15
+Lc2 back to 100 pH         11.55     -9.72     -6.16     1.27
+Cout back to 5.5 um        11.90     -9.90     -8.96     1.36
+vc2's cap back to 5 pF     11.93     -8.90     -8.60     1.21
+vc2's feed back to 5 ohm   10.98     -9.86     -8.53     1.15
+ibias2 back to 0.5 mA      11.35     -9.87     -9.20     1.45
+=========================  ========  ========  ========  ======
+
+Lc2 recentres the output on the range. With the larger Le2, 10 pH on vss2
+is 23 percent of stage 2's degeneration instead of 40 percent (Le2 and the
+e3 strap are 33 pH). Both take gain, which
+0.7 mA in ibias2 (8.4 mA in stage 2, 5 mW) and Lb2 give back at slow. Lc1
+at 80 pH tunes c2 above the band and buys S11 and K at fast for 1.7 dB of
+gain at slow. The small cap and low feed resistance at vc2 hold S11 and K
+with 30 ohm in the substrate feed. Note that vc2's cap is now below the
+5 pF of the first plan, and that by hand estimate about a quarter of Lc2's
+return current at 60 GHz reaches vss1 through vcc, the bulk cap and vc1's
+cap. The planted fault that puts
+Lc2 on vc1 is still caught (K 0.76 at fast).
+
+Attempts that were not kept:
+
+- Lc2 alone at 110 pH met S22 (-8.05 dB) but left S11 at -8.98 dB and K at
+  0.82 with 30 ohm in the substrate feed.
+- The substrate cap was moved to vss2 (K 1.32, but S11 -6.93 dB and S22
+  -7.27 dB), split into halves on vss1 and vss2 (K 0.14, because the halves
+  bridge the two pins) and damped by 5 to 30 ohm of rppd in series (K up to
+  1.46 with 30 ohm in the feed, but with no substrate resistance S21 fell
+  to 8.9 to 12.6 dB at slow and S11 rose to -6.1 to -7.7 dB). Without the
+  cap K was -1.35 with no substrate resistance.
+- vc2's feed was raised to 10 and 40 ohm to isolate the two supply returns.
+  K fell to 0.51 and 0.06 with 30 ohm in the substrate feed.
+- A coordinate search over the coils, Cout, Rq and ibias2 with the supply
+  unchanged met every row with 0.4 dB to spare (S21 10.38 dB, S11
+  -9.45 dB, S22 -8.40 dB, K 1.05).
+- A second 5 pF cap from vsub to vss2 through about 12 ohm, beside the
+  existing cap, lifted K to 1.41 and the gain at slow by 0.9 dB in that
+  search, but it adds devices to the core and the resized supply holds more
+  margin without it.
 
 Planted faults
 ~~~~~~~~~~~~~~
@@ -539,11 +668,12 @@ vsub       pin to Q1a's ring           1.9         0.79       1.16       0.51
 
 The b1, e1, b3 and e3 straps are simulated in their coil models with their
 typical values, and the reference ballasts copy the emitter straps: 13.7 ohm
-for reference 1 (8 times 1.26 plus 0.45 ohm) and 9.9 ohm for reference 2
-(12 times 0.38 plus 0.45 ohm). The e3 strap more than doubles stage 2's DC
-emitter resistance, so its ballast had to grow from 4.5 ohm, or Q3 would run
-about 10 percent low. With the ballasts, the power bench gives 3.01 mA and
-5.97 mA at typical and 2.95 mA and 5.80 mA at slow.
+for reference 1 (8 times 1.26 plus 0.45 ohm) and 13.9 ohm for reference 2
+(12 times 0.70 plus 0.45 ohm). The e3 strap more than doubles stage 2's DC
+emitter resistance with the first 15 pH Le2, so its ballast had to grow from
+4.5 ohm, or Q3 would run about 10 percent low. With the ballasts and 0.7 mA
+in ibias2, the power bench gives 3.01 mA and 8.31 mA at typical and 2.95 mA
+and 8.08 mA at slow.
 
 Recentring on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -571,31 +701,36 @@ already resonates stage 2's input.
 Results on the extracted core
 -----------------------------
 
-Every locked row on the extracted core, from
+Every locked row on the extracted core with the bench's ground (5 pH on
+each pin, 1 pH shared), from
 ``signoff sim signoff/elavo.toml BENCH --corner CORNER --samples 0``:
 
 ==================  =======  =======  =========  =======
 figure              typical  slow     slow_cold  fast
 ==================  =======  =======  =========  =======
-S21 at 60 GHz (dB)  19.00    15.86    18.59      20.95
-S21 lowest (dB)     18.68    14.90    17.95      20.34
-S11 worst (dB)      -16.79   -24.19   -18.53     -11.97
-S22 worst (dB)      -16.90   -15.39   -16.22     -14.87
-K lowest            5.28     8.33     5.79       3.36
+S21 at 60 GHz (dB)  16.42    13.95    16.32      17.96
+S21 lowest (dB)     16.04    13.66    16.11      17.37
+S11 worst (dB)      -16.40   -23.04   -18.19     -11.56
+S22 worst (dB)      -10.79   -10.62   -10.56     -11.15
+K lowest            4.85     8.33     5.60       2.66
 delta highest       0.968    0.962    0.968      0.969
-NF 60 GHz (dB)      3.21     4.71     3.20       2.20
-NF highest (dB)     3.30     4.96     3.34       2.22
-power (mW)          20.09    18.56    18.88      21.53
+NF 60 GHz (dB)      3.42     5.03     3.41       2.35
+NF highest (dB)     3.50     5.24     3.53       2.38
+power (mW)          25.16    23.26    23.72      26.93
 stage 1 (mA)        3.01     2.95     2.99       3.05
-stage 2 (mA)        5.97     5.80     5.91       6.10
-Vce highest (V)     1.04     1.03     1.08       1.06
-idle output (nV)    0.69     0.74     1.10       1.07
+stage 2 (mA)        8.31     8.08     8.27       8.47
+Vce highest (V)     1.06     1.07     1.11       1.08
+idle output (nV)    0.55     0.56     0.81       1.00
 ==================  =======  =======  =========  =======
 
-The input compression point is -16.41 dBm at typical. Ten fixed-seed
-mismatch samples at typical give a lowest in-band S21 from 18.20 to 18.94 dB
+The input compression point is -12.66 dBm at typical and -16.70 dBm at
+slow_cold. Ten fixed-seed mismatch samples at typical give a lowest in-band
+S21 from 15.52 to 16.48 dB
 (``signoff sim signoff/elavo.toml sp --corner typical --samples 10``). The
-core's own configuration gives 14.90 dB of lowest in-band S21 at slow.
+output match is centred on the ground range rather than on the bench's
+ground, so S22 there is about -10.6 dB instead of the -15 to -17 dB of the
+first design. The gain there is 1.2 dB (slow) to 3.0 dB (fast) lower, and the
+noise figure 0.2 to 0.3 dB higher.
 
 Behavioural model
 -----------------

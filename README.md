@@ -53,16 +53,19 @@ ibias2 --> reference 2 --RB3--> b3          vcc --rppd--> vc1, vc2, damped bulk 
 | rfin | RF input, 50 ohm | DC blocked by Cin |
 | rfout | RF output into a 50 ohm mixer input | DC blocked by Cout |
 | ibias1 | stage 1 reference current, sourced from the supply | 0.375 mA (stage 1 runs at 3 mA) |
-| ibias2 | stage 2 reference current, sourced from the supply | 0.5 mA (stage 2 runs at 6 mA) |
+| ibias2 | stage 2 reference current, sourced from the supply | 0.7 mA (stage 2 runs at 8.4 mA) |
 | vcc | supply | 2.0 V plus or minus 5%, fed through 0.5 ohm and 0.5 nH in the testbenches |
-| vss1 | stage 1 ground: Le1, the stage 1 caps, reference 1, the divider | at most 5 pH of its own |
-| vss2 | stage 2 ground: Le2, the stage 2 caps, reference 2 | at most 5 pH of its own |
-| vsub | substrate: every substrate tie and device substrate terminal | at most 5 pH of its own |
+| vss1 | stage 1 ground: Le1, the stage 1 caps, reference 1, the divider | 0.1 to 10 pH of its own |
+| vss2 | stage 2 ground: Le2, the stage 2 caps, reference 2 | 0.1 to 10 pH of its own |
+| vsub | substrate: every substrate tie and device substrate terminal | 0.1 to 10 pH of its own |
 
 The three ground pins must meet the ground of the RF ports and of the
-sources through at most 1 pH shared. Every testbench feeds them so (`lpin`
-and `lshared` in the decks). With 10 pH on each pin and 2 pH shared the
-amplifier still holds every row (see the crossings in the design notes).
+sources through 0.1 to 2 pH shared, or be tied together with up to 2 pH on
+each pin and 3 pH shared. The substrate contact may add up to 30 ohm in
+series with vsub. Every testbench feeds the pins through 5 pH each and 1 pH
+shared (`lpin`, `lshared` and `rsub` in the decks), and the ground range
+sweep holds every S-parameter row at the ends of the range (see the design
+notes).
 
 The coil pins in1, b1, e1, c2, vc1, in3, b3, e3, c4 and vc2 of lna_core take
 the six coils of cells/lna.sp. The straps from b1, e1, b3 and e3 to their
@@ -149,6 +152,7 @@ are typical, slow, slow_cold and fast.
 | `make model` | compiles model/lna.va with OpenVAF into build/model/lna.osdi |
 | `make datasheet` | writes doc/datasheet.md and its plots from the last sign-off runs, running them first when a source has changed |
 | `make sweep DECK=stage2_sp CORNER=slow` | one sizing sweep deck at one corner |
+| `.venv/bin/python sweeps/ground_range.py` | the sp bench over the whole ground range at every corner, on the extracted core |
 | `make crossings` | every crossing case, run by hand and never by CI |
 
 The datasheet in `doc/datasheet.md` gives every figure at every corner with
