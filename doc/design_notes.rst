@@ -398,7 +398,7 @@ ibias2                      0.5 mA          0.7 mA
 
 The ballast stays 12 times the DC resistance of Le2 and the e3 strap
 (0.70 plus 0.45 ohm). The wider vc2 feed runs past the old right edge of the
-core, which grows from 35996 to 39778 um2. Rq and the substrate decoupling
+core, which grows from 37063 to 39778 um2. Rq and the substrate decoupling
 are unchanged.
 
 Worst figure of each row over the matrix and the four corners, on the

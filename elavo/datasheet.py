@@ -65,7 +65,7 @@ DIMENSIONS = re.compile(r"design dimensions are ([0-9.]+) \S*m \* ([0-9.]+) \S*m
 COLOURS = ("tab:blue", "tab:red", "tab:purple", "tab:green", "tab:orange", "tab:brown")
 
 # stage currents and references of the design, and the specification's budget
-REFERENCE_MA = {"ibias1": 0.375, "ibias2": 0.5}
+REFERENCE_MA = {"ibias1": 0.375, "ibias2": 0.7}
 BUDGET_MA = {"stage 1": 3.0, "stage 2": 4.0, "bias": 0.5}
 
 INTRODUCTION = """\
@@ -88,23 +88,27 @@ PINS = (
     ("rfin", "RF input from a 50 ohm source, DC blocked inside", ""),
     ("rfout", "RF output into a 50 ohm mixer input, DC blocked inside", ""),
     ("ibias1", "stage 1 reference current, sourced from the supply", "0.375 mA (stage 1 runs at 3 mA)"),
-    ("ibias2", "stage 2 reference current, sourced from the supply", "0.5 mA (stage 2 runs at 6 mA)"),
+    ("ibias2", "stage 2 reference current, sourced from the supply", "0.7 mA (stage 2 runs at 8.4 mA)"),
     ("vcc", "supply", "2.0 V plus or minus 5%"),
-    ("vss1", "stage 1 ground", "at most 5 pH of its own"),
-    ("vss2", "stage 2 ground", "at most 5 pH of its own"),
-    ("vsub", "substrate ground", "at most 5 pH of its own"),
+    ("vss1", "stage 1 ground", "0.1 to 10 pH of its own"),
+    ("vss2", "stage 2 ground", "0.1 to 10 pH of its own"),
+    ("vsub", "substrate ground", "0.1 to 10 pH of its own"),
 )
 
 GROUND_ALLOWANCE = """\
 You must connect the three ground pins to the ground of the RF ports and of
-the bias sources through at most 1 pH shared. The design also holds with
-10 pH on each ground pin and 2 pH shared, as the rows named ground_10ph in the
-results show."""
+the bias sources through 0.1 to 2 pH shared, with 0.1 to 10 pH on each pin,
+or tie the pins together with up to 2 pH on each pin and 3 pH shared. The
+substrate contact may add up to 30 ohm in series with vsub. The results
+below are at 5 pH on each pin and 1 pH shared, and the rows named ground_10ph
+at 10 pH and 2 pH. The design notes give the worst figures over the whole
+range."""
 
 CURRENT_REASON = """\
-Stage 2 runs at 6 mA instead of the 4 mA of the specification's budget,
+Stage 2 runs at 8.4 mA instead of the 4 mA of the specification's budget,
 because at 4 mA it cannot meet the output match (S22), the gain at the slow
-corner and the input compression limit of {ip1db_limit} together. The two
+corner and the input compression limit of {ip1db_limit} together, and the
+gain at slow must also hold over the whole ground range. The two
 references draw {references} mA, {excess} mA more than the bias budget. The
 supply power stays within its limit of {power_limit}."""
 
