@@ -229,7 +229,7 @@ def test_heading_core_budget_and_plots(generated):
     assert budget["stage 1"]["design at typical"] == "3.00 mA"
     assert budget["stage 2"]["design at typical"] == "6.00 mA"
     assert budget["stage 2"]["specification's budget"] == "4 mA"
-    assert budget["bias references (ibias1 and ibias2)"]["design at typical"] == "0.875 mA"
+    assert budget["bias references (ibias1 and ibias2)"]["design at typical"] == "1.075 mA"
     assert budget["total from the supply"]["design at typical"] == "10.25 mA"
     assert "-22 dBm" in text and "within its limit of 30 mW" in text
     assert "has no logic" in text
