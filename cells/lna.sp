@@ -6,7 +6,7 @@
 * figures of the strap bench (make strap), and both reference ballasts copy
 * the e1 and e3 straps' resistance.
 .subckt lna rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub
-+ lesd=380p lb1=100p le1=44p lc1=90p lb2=5p le2=15p lc2=100p
++ lesd=380p lb1=100p le1=44p lc1=59p lb2=15p le2=28p lc2=75p
 + rstrap_b1=0.5266 lstrap_b1=15.96p rstrap_e1=0.4514 lstrap_e1=4.982p
 + rstrap_b3=0.4752 lstrap_b3=12.47p rstrap_e3=0.4528 lstrap_e3=5.008p
 + rstrap_c2=1.106 lstrap_c2=21.62p rstrap_c4=1.164 lstrap_c4=27.67p

@@ -1,6 +1,6 @@
 * Stage 2 cascode
 .subckt lna_stage2 c2 in3 b3 e3 c4 rfout vcas2 vc2 vss2 vsub
-+ cc_side=6.5u cout_side=5.5u rq_l=1.4u
++ cc_side=6.5u cout_side=6.6u rq_l=0.54u
 
 * interstage coupling
 * 63 fF is the series arm of the interstage match with Lb2, so it is kept small on purpose

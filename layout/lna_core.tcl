@@ -328,15 +328,15 @@ strap vss2 metal6 [expr {$a2 + 3}] 0 [expr {$a2 + 8}] 22.8
 pin vss2 metal6 [expr {$a2 + 3}] 0 [expr {$a2 + 8}] 0.6
 
 # ---------------------------------------------------------------- output
-place xcout cmim_5p5 168.2 3
+place xcout cmim_6p6 167.1 1.9
 rect metal5 168.5 0 172.5 2.6
 pin rfout metal5 168.5 0 172.5 0.6
-rect metal6 173 3.23 178 8.27
+rect metal6 173 2.05 178 8.35
 
 # Rq sits between the c4 riser and vc2's cap, so its return is a short
 # Metal5 bridge into the plate
-place xrq rppd_w2_l1p4 179.3 11
-rect metal1 179.3 12.53 181.3 14.3
+place xrq rppd_w2_l0p54 179.3 11
+rect metal1 179.3 11.67 181.3 14.3
 stack $all 179.3 12.6 181.3 14.3
 strap rq metal5 178.6 12.6 181.3 14.3
 rect metal1 179.3 8.6 181.3 10.87
@@ -387,7 +387,7 @@ rect metal6 190 58 215 61
 place xrrep1 rppd_w0p5_l46p43 0.8 44.6 90
 place xcd1 cmim_36p5 0.6 46
 npn xqr1 1 42.2 50 {left right}
-place xrbal1 rppd_w14p64_l0p5 30.5 56
+place xrbal1 rppd_w16p05_l0p5 30.5 56
 
 # reference node ibias1: collector, xcd1's plate, xrrep1 and the rb1 feed
 stack $all 41.3 51.01 43.1 52.85
@@ -425,7 +425,7 @@ rect metal1 39.09 46.2 39.51 47.44
 place xcd2 cmim_36p5 184.2 60.4
 npn xqr2 1 226 66 {left right}
 place xrrep2 rppd_w0p5_l69p79 240 70
-place xrbal2 rppd_w20p09_l0p5 200 101
+place xrbal2 rppd_w14p42_l0p5 200 101
 
 # reference node ibias2: collector, xcd2's plate, xrrep2 and the rb3 feed
 stack $all 225.1 67.01 226.9 68.85
