@@ -349,112 +349,83 @@ Ground range
 ~~~~~~~~~~~~
 
 The integrator's ground is a range, and every S-parameter row must hold at
-its ends at every corner. The range is 0.1 to 10 pH on each pin with 0.1 to
-2 pH shared, or the pins tied together with 2 pH on each pin and 3 pH
-shared. Each case is run with 0 and 30 ohm in series with vsub's feed. Le2
-returns through vss2, so vss2's feed is part of stage 2's degeneration. The
-tied case and the low ends of the range gave the most gain and the worst
-S22 and S11, the high end gave the least gain at slow, and 30 ohm in the
-substrate feed gave the lowest K.
+its ends at every corner: 0.1 to 10 pH on each pin with 0.1 to 2 pH shared,
+or the pins tied together with 2 pH on each pin and 3 pH shared. Each case
+is run with 0 and 30 ohm in series with vsub's feed (``rsub``). Le2 returns
+through vss2, so vss2's feed is part of stage 2's degeneration. The low ends
+of the range and the tie give the most gain and the worst S22 and S11, the
+high end gives the least gain at slow, and 30 ohm in the substrate feed
+gives the lowest K.
 
 The ground range sweep runs the sp bench on the extracted core over the
-whole matrix at the four corners, on three workers with one ngspice thread
-each, and prints the worst figure of each row with its corner and case:
+whole matrix at the four corners, one ngspice thread a worker, and prints
+the worst figure of each row with its corner and case:
 
 .. code-block:: sh
 
-   .venv/bin/python sweeps/ground_range.py
-   .venv/bin/python sweeps/ground_range.py --reuse --set lc2=105p --param ibias2=0.6m
-   .venv/bin/python sweeps/ground_range.py --reuse --resize "c4 rfout cap_cmim" "w=5.5u l=5.5u"
+   .venv/bin/python sweeps/ground_range.py --workers 8
+   .venv/bin/python sweeps/ground_range.py --reuse --set lc2=80p --param ibias2=0.6m
+   .venv/bin/python sweeps/ground_range.py --reuse --resize "c4 rfout cap_cmim" "w=6u l=6u"
 
 Without ``--reuse`` it first runs ``signoff sim signoff/elavo.toml sp`` at
 the four corners, which draws and extracts the current layout, and reuses
-each corner's run.sp and cells.spice from build/ground_range/base. After
-the layout is redrawn, run it once without ``--reuse``. ``--netlist`` takes
-another extracted core in place of the current one. ``--set`` changes a
-parameter of the lna subcircuit (a coil) and ``--param`` a bench parameter.
-A core device is given by its nets and model: ``--resize`` changes its size
-in a copy of cells.spice, and ``--drop`` and ``--add`` remove or add
-devices, so a trial needs no new layout. ``--vss2`` feeds vss2 on its own.
-Each run is kept in build/ground_range/cases, and a run that fails is
-reported and makes the sweep exit non-zero.
+each corner's run.sp and cells.spice from build/ground_range/base.
+``--netlist`` takes another extracted core in place of the current one.
+``--set`` changes a parameter of the lna subcircuit (a coil) and ``--param``
+a bench parameter. A core device is given by its nets and model:
+``--resize`` changes its size in a copy of cells.spice, and ``--drop`` and
+``--add`` remove or add devices, so a trial needs no new layout. A run that
+fails makes the sweep exit non-zero.
 
-The design was changed as follows:
+On the redrawn core (pins side by side, c2 and c4 in Lc1 and Lc2), the
+coils, Cout and Rq were set by a Nelder-Mead search on that sweep that
+maximised the smallest margin of S21 (rsub 0), S11, S22 and five times K - 1
+(rsub 0 and 30), about 100 evaluations of 48 runs each, and then drawn. The
+ballasts were resized with Le1 and Le2.
 
 ==========================  ==============  ==============
-item                        before          after
+item                        first core      redrawn core
 ==========================  ==============  ==============
-Lc1                         90 pH           80 pH
-Lb2                         5 pH            25 pH
+Lc1 (with c2's 21.6 pH)     90 pH           59 pH
+Lb2 (with in3, b3 12.5 pH)  5 pH            15 pH
 Le2                         15 pH           28 pH
-Lc2                         100 pH          110 pH
-Cout (xcout)                5.5 um a side   5.3 um a side
-vc2's cap (xcvc2)           58 um, 5 pF     33 um, 1.6 pF
-vc2's feed (xrvc2)          40 um, 5 ohm    74 um, 2.7 ohm
-stage 2 ballast (xrbal2)    20.12 um        14.43 um
-                            (9.9 ohm)       (13.9 ohm)
+Lc2 (with c4's 27.7 pH)     100 pH          75 pH
+Cout (xcout)                5.5 um a side   6.6 um a side
+Rq (xrq, w 2 um)            l 1.4 um        l 0.54 um
 ibias2                      0.5 mA          0.7 mA
+stage 1 ballast (xrbal1)    13.7 ohm        12.5 ohm
+stage 2 ballast (xrbal2)    9.9 ohm         13.9 ohm
 ==========================  ==============  ==============
 
-The ballast stays 12 times the DC resistance of Le2 and the e3 strap
-(0.70 plus 0.45 ohm). The wider vc2 feed runs past the old right edge of the
-core, which grows from 37063 to 39778 um2. Rq and the substrate decoupling
-are unchanged.
+Each ballast is N times the DC resistance of its emitter coil and strap
+(8 times 1.11 plus 0.45 ohm, 12 times 0.70 plus 0.45 ohm). vc1's and vc2's
+caps stay 5 pF at their pins, and their feeds stay 5 ohm. Worst figure of
+each row over the matrix and the four corners, on the extracted core, from
+``signoff run signoff/elavo.toml``:
 
-Worst figure of each row over the matrix and the four corners, on the
-extracted core (the sweep, confirmed by ``signoff sim`` with ``--at`` at
-every case):
+==========================  =========  ======================================
+row                         worst      corner and case
+==========================  =========  ======================================
+S21 lowest, rsub 0          11.40 dB   slow, 10 pH a pin, 2 pH shared
+S21 lowest, tie             12.05 dB   slow, 2 pH a pin, 3 pH shared
+S11 highest                 -12.80 dB  fast, 10 pH a pin, 0.1 pH shared, 30 ohm
+S22 highest                 -9.58 dB   fast, 10 pH a pin, 0.1 pH shared
+K lowest                    1.29       fast, 10 pH a pin, 2 pH shared, 30 ohm
+K lowest, tie               4.83       fast, 30 ohm
+delta highest               0.677      every case, at 1 GHz
+==========================  =========  ======================================
 
-==========================  ========  ======================================
-row                         worst     corner and case
-==========================  ========  ======================================
-S21 lowest, rsub 0          11.97 dB  slow, 10 pH a pin, 0.1 pH shared
-S21 lowest, rsub 30         11.88 dB  slow, 10 pH a pin, 0.1 pH shared
-S11 highest, rsub 0         -9.90 dB  fast, tied (2 pH, 3 pH)
-S11 highest, rsub 30        -9.86 dB  fast, 0.1 pH a pin, 2 pH shared
-S22 highest, rsub 0         -9.16 dB  fast, 0.1 pH a pin, 2 pH shared
-S22 highest, rsub 30        -9.29 dB  fast, 0.1 pH a pin, 2 pH shared
-K lowest, rsub 0            1.76      fast, 10 pH a pin, 2 pH shared
-K lowest, rsub 30           1.36      fast, 10 pH a pin, 2 pH shared
-delta highest               0.970     fast, 0.1 pH a pin, 0.1 pH shared
-==========================  ========  ======================================
+Delta peaks at 1 GHz, where Lesd shorts rfin, and does not depend on the
+ground. The search traded gain at slow for the match and K. Rq at about
+100 ohm lowers the output Q enough that S22 holds from 0.1 to 10 pH on
+vss2, and its return rides on vc2's cap beside the c4 pin. With 30 ohm
+between both substrate caps and vsub (the case that broke the first core)
+K stays at 2.41 at fast and 10 pH a pin, and S22 reaches -7.93 dB there.
+That case cannot be drawn on this core, because metal joins the caps' tie
+rows to vsub (rows strap_vsub and ties_on_vsub).
 
-Delta peaks at 1 GHz, where both ports reflect almost fully, and does not
-depend on the ground. The first design missed S22 by up to 1.9 dB (-6.11 dB,
-fast, 0.1 pH a pin and 2 pH shared), S11 by 1.3 dB with 30 ohm in the
-substrate feed (-7.73 dB, fast, 10 pH a pin, 0.1 pH shared) and K (0.73,
-fast, 10 pH a pin, 2 pH shared, 30 ohm).
-
-What each change buys is shown by undoing it alone in the final design
-(worst over the matrix, both substrate resistances):
-
-=========================  ========  ========  ========  ======
-undone                     S21 (dB)  S11 (dB)  S22 (dB)  K
-=========================  ========  ========  ========  ======
-none (final)               11.88     -9.86     -9.16     1.36
-Lc1 back to 90 pH          13.63     -9.50     -8.83     1.21
-Lb2 back to 5 pH           11.44     -9.83     -9.16     1.31
-Le2 back to 15 pH          13.37     -9.09     -7.55     1.15
-Lc2 back to 100 pH         11.55     -9.72     -6.16     1.27
-Cout back to 5.5 um        11.90     -9.90     -8.96     1.36
-vc2's cap back to 5 pF     11.93     -8.90     -8.60     1.21
-vc2's feed back to 5 ohm   10.98     -9.86     -8.53     1.15
-ibias2 back to 0.5 mA      11.35     -9.87     -9.20     1.45
-=========================  ========  ========  ========  ======
-
-Lc2 recentres the output on the range. With the larger Le2, 10 pH on vss2
-is 23 percent of stage 2's degeneration instead of 40 percent (Le2 and the
-e3 strap are 33 pH). Both take gain, which
-0.7 mA in ibias2 (8.4 mA in stage 2, 5 mW) and Lb2 give back at slow. Lc1
-at 80 pH tunes c2 above the band and buys S11 and K at fast for 1.7 dB of
-gain at slow. The small cap and low feed resistance at vc2 hold S11 and K
-with 30 ohm in the substrate feed. Note that vc2's cap is now below the
-5 pF of the first plan, and that by hand estimate about a quarter of Lc2's
-return current at 60 GHz reaches vss1 through vcc, the bulk cap and vc1's
-cap. The planted fault that puts
-Lc2 on vc1 is still caught (K 0.76 at fast).
-
-Attempts that were not kept:
+These attempts on the first drawn core (vc1 and vc2 on the far edge, no
+Lesd) are recorded here, each with its worst figures over the matrix:
 
 - Lc2 alone at 110 pH met S22 (-8.05 dB) but left S11 at -8.98 dB and K at
   0.82 with 30 ohm in the substrate feed.
@@ -466,13 +437,13 @@ Attempts that were not kept:
   cap K was -1.35 with no substrate resistance.
 - vc2's feed was raised to 10 and 40 ohm to isolate the two supply returns.
   K fell to 0.51 and 0.06 with 30 ohm in the substrate feed.
-- A coordinate search over the coils, Cout, Rq and ibias2 with the supply
-  unchanged met every row with 0.4 dB to spare (S21 10.38 dB, S11
-  -9.45 dB, S22 -8.40 dB, K 1.05).
-- A second 5 pF cap from vsub to vss2 through about 12 ohm, beside the
-  existing cap, lifted K to 1.41 and the gain at slow by 0.9 dB in that
-  search, but it adds devices to the core and the resized supply holds more
-  margin without it.
+- A search over the coils, Cout, Rq and ibias2 with the supply unchanged
+  met every row with 0.4 dB to spare (S21 10.38 dB, S11 -9.45 dB, S22
+  -8.40 dB, K 1.05).
+- vc2's cap cut to 1.6 pF with a 2.7 ohm feed met every row with about
+  0.9 dB to spare (S21 11.88 dB, S11 -9.86 dB, S22 -9.16 dB, K 1.36). It
+  was not taken to the redrawn core, because each coil return keeps its
+  5 pF at its pin.
 
 Planted faults
 ~~~~~~~~~~~~~~
@@ -480,9 +451,11 @@ Planted faults
 The first circuit fault, ``tests/faults/lc2_on_vc1.patch``, returns the
 output coil Lc2 to vc1, stage 1's supply node, instead of vc2, a slip that a
 designer can make in cells/lna.sp. Stage 2's output tank then closes through
-stage 1's decoupling cap and vss1, and row k_min catches it (K of 0.10 at
-fast, 0.57 at typical, on the extracted core; S22 also rises to -1.4 dB at
-fast). The layout fault, ``tests/faults/thin_emitter_strap.patch``, draws
+stage 1's decoupling cap and vss1. On the first drawn core row k_min caught
+it (K of 0.10 at fast). On the redrawn core, with the match centred on the
+ground range, K at the bench's ground stays at 2.7, and row
+ground_range_k_min catches it (K 0.62 at fast with 10 pH a pin and 2 pH
+shared, -0.27 with 30 ohm in the substrate feed). The layout fault, ``tests/faults/thin_emitter_strap.patch``, draws
 the emitter risers from the e1 and e3 pins 0.5 um wide instead of 2 um. DRC
 and LVS still pass, and row strap_e1 catches it with 1.35 ohm at typical and
 1.89 ohm at slow.
@@ -509,7 +482,10 @@ is also caught (S11 -7.0 dB and K 1.24 at fast), and Le2 on vss1 is not
 (K 3.14 or more, every row met).
 
 The second circuit fault, ``tests/faults/le2_extra_zero.patch``, types
-stage 2's emitter coil as 150 pH instead of 15 pH in cells/lna.sp. It moves
+stage 2's emitter coil with one zero too many in cells/lna.sp (280 pH
+instead of 28 pH on the redrawn core, 150 pH instead of 15 pH on the first,
+whose figures follow). On the redrawn core the lowest in-band S21 falls to
+4.5 to 6.2 dB. It moves
 the figures of the model, because the model bench fits the model to the
 patched amplifier. Row s21_band catches it at every corner, with a lowest
 in-band S21 of 8.26, 7.50, 9.20 and 8.43 dB at typical, slow, slow_cold and
@@ -611,74 +587,139 @@ Drawn core
 ``make layout`` makes every device from the kit's PCells in KLayout
 (``layout/devices.py``, one PCell a layout), reads them into Magic with
 ``gds readonly true`` and places and wires them with ``layout/lna_core.tcl``.
-The core measures 305.8 um by 121.2 um (37,063 um2). Both the models
-configuration and signoff/elavo_core.toml pass the kit's DRC and an LVS
-match (``make lvs``).
+The core measures 249.5 um by 143.8 um (35,878 um2). It passes the kit's DRC
+and an LVS match (``make lvs``). Magic reports 20 "parent and child disagree
+on CIF" warnings for layer PSD, one for each tie piece painted over a
+read-only npn13G2 ring. They are a hierarchy warning only: the written GDS
+passes DRC, LVS matches and the tie trace finds every tie on vsub.
+``make layout`` prints a short summary and keeps Magic's log in
+build/layout/magic.log.
 
 Floorplan
 ~~~~~~~~~
 
-Active devices sit in one row along the lower edge, where every coil pin and
-ground pin lies, from left to right: Cin, reference 1, stage 1, Cc, stage 2,
-Cout and Rq, reference 2. Q1a and Q1b sit mirror-symmetric about stage 1's
-axis, and their emitters reach the e1 pin on that axis by equal Metal2
-paths. Each cascode abuts its input device above it, so n1 (and n3) is a
-5.7 um Metal2 jog inside each pair. The two pairs keep their own n1a, n1b,
-n3a and n3b nodes, because a bridge between the pairs added 16 to 18 fF at
-each cascode node. Each cascode base cap sits directly above its pair, its
-Metal5 plate reaching the base straps on the axis. The row of 2 pF caps
-(cd1, ccas, cb4, cd2) lies above the devices, and the row of 5 pF caps (cvc1,
-the two bulk caps, the substrate cap and cvc2) above that, with the supply
-resistors under them.
+The first drawn core put vc1 and vc2 on the top edge, 148 and 166 um from
+c2 and c4, where the reach alone (108 and 124 pH) exceeded Lc1 and Lc2. The
+core was redrawn so that every coil's two pins sit side by side on the
+bottom edge, and each coil closes outside as one loop whose value includes
+its reach:
 
-Every decoupling cap has its top plate (TopMetal1) on its ground, so the
-ground of each stage is one TopMetal1 net joined by bridges between the
-plates, and every other net reaches its Metal5 plate from below through a
-via stack. The collector node c4 runs on TopMetal1 and Cout has c4 on its
-top plate, because c4's wiring capacitance to the substrate otherwise set the
-stability of the whole amplifier (see the design failures). Each npn13G2 ring
-is tied by contacts on two or three sides, the base feed resistors RB1 and RB3 lie
-under their own pairs, and the long reference lines carry only the decoupled
-reference nodes.
+=====  ============  ==========
+coil   pins          gap (um)
+=====  ============  ==========
+Lesd   rfin, vss1    2.5
+Lb1    in1, b1       1.2
+Le1    e1, vss1      2.0
+Lc1    c2, vc1       0.6
+Lb2    in3, b3       1.2
+Le2    e3, vss2      2.0
+Lc2    c4, vc2       1.9
+=====  ============  ==========
+
+Along the bottom edge, from left to right, lie stage 1's substrate cap with
+its tie row and the vsub and ibias1 pins, the discharge pin pair and Cin,
+stage 1 (axis at x = 97 um), vc1, c2 and Cc, in3, stage 2 (axis at
+x = 148 um), Cout with rfout, then c4, Rq and vc2 with vc2's 5 pF cap on its
+pin, and the ibias2 pin. vss1 has two pins (beside rfin and beside e1),
+joined on TopMetal1. Above the stages sit Q2's base cap, vc1's cap (its plate
+reaches the vc1 pin through a Metal3 and Metal4 tab), Q4's base cap and
+stage 2's substrate cap. The bulk caps, both references, the divider and the
+collector feeds lie along the top, with vcc on the top edge.
+
+Q1a and Q1b sit mirror-symmetric about stage 1's axis, and their emitters
+reach the e1 pin on that axis by equal Metal2 paths. Each cascode abuts its
+input device above it, so n1 (and n3) is a short Metal2 jog inside each
+pair, and each pair keeps its own n1a, n1b, n3a and n3b nodes, because a
+bridge between the pairs added 16 to 18 fF at each cascode node. Each
+cascode pair's collector bar is tapped on the pair's axis, so both cascodes
+reach c2 (or c4) by equal paths. Every decoupling cap has its top plate
+(TopMetal1) on its ground, and c4 runs on TopMetal1 with Cout's top plate on
+c4, because c4's capacitance to the substrate sets the stability.
+
+vsub is one metal net. Every tie piece is joined by Metal1 frames around
+each stage half, which meet a Metal2 spine that ends on both substrate caps'
+tie rows and the vsub pin. The substrate cap is split into two (41 by 41 um
+beside stage 1, 37 by 45.5 um above stage 2), both from vsub to vss1. The
+extraction merges every tie into one node whatever joins them, so the
+tie trace (``elavo/ties.py``, KLayout's net tracing from the tie contacts up
+through the metals) counts the ties that are not on the vsub pin's metal net.
+It finds six tie islands, all on vsub (row ties_on_vsub).
 
 Straps
 ~~~~~~
 
-The layout script records every critical strap as it draws it, and
-``make strap CORNER=...`` computes their resistance and inductance from the
+The layout script records every path of an RF loop as it draws it, and
+``make strap CORNER=...`` computes its resistance and inductance from the
 widths, lengths and via counts with the metal and via values of the kit's
-process specification, at the corner's temperature and resistance corner.
-Mirrored halves in parallel are recorded once at twice their width. The
-cascode base paths include their cap's top plate and the ground spine to the
-pin.
+process specification, at the corner's temperature and resistance corner
+(partial self-inductance of each bar, so loops of close go and return runs
+read high). The paths that a coil closes ride in that coil as
+``rstrap_*`` and ``lstrap_*`` in cells/lna.sp, at their typical values.
 
-=========  ==========================  ==========  =========  =========  =========
-strap      path                        L (pH)      R typical  R slow     R fast
-=========  ==========================  ==========  =========  =========  =========
-b1         pin to Q1's base bars       3.1         0.379      0.556      0.246
-e1         pin to Q1's emitters        5.0         0.451      0.636      0.313
-b3         pin to Q3's base bars       3.1         0.379      0.556      0.246
-e3         pin to Q3's emitters        5.0         0.451      0.636      0.313
-vcas1      Q2's base to the vss1 pin   22.4        1.08       2.38       0.59
-vcas2      Q4's base to the vss2 pin   24.3        1.18       2.53       0.66
-vss1       pin to the stage 1 plates   8.1         0.065      0.092      0.045
-vss2       pin to the stage 2 plates   8.9         0.093      0.132      0.064
-vsub       pin to Q1a's ring           1.9         0.79       1.16       0.51
-=========  ==========================  ==========  =========  =========  =========
+=========  ================================  ========  =========  =========  ============
+path       from, to                          L (pH)    R typical  R slow     carried in
+=========  ================================  ========  =========  =========  ============
+b1         pin to Q1's base bars             3.05      0.379      0.556      Lb1
+in1        pin to Cin's plate                12.9      0.148      0.210      Lb1
+e1         pin to Q1's emitters              4.98      0.451      0.636      Le1
+c2         Q2's collectors to the pin        21.6      1.106      2.188      Lc1
+in3        pin to Cc's plate                 9.39      0.095      0.134      Lb2
+b3         pin to Q3's base bars             3.08      0.381      0.559      Lb2
+e3         pin to Q3's emitters              5.01      0.453      0.638      Le2
+c4         Q4's collectors to the pin        27.7      1.164      2.252      Lc2
+esd        rfin and vss1 discharge pins      11.3      0.119      0.168      Lesd
+vc1        pin to vc1's cap                  11.1      0.506      0.874      row
+vc2        pin to vc2's cap                  1.43      0.217      0.306      row
+vss1       Le1's pin to stage 1's plates     11.0      0.081      0.115      row
+vss2       Le2's pin to Q4's base cap        11.1      0.082      0.116      row
+rq         Rq to c4 and to vc2's cap         2.91      3.39       8.57       row
+vcas1      Q2's base to the vss1 pin         32.1      1.41       2.86       row
+vcas2      Q4's base to the vss2 pin         29.4      1.31       2.72       row
+vsub       pin to stage 1's ties             37.9      2.25       3.17       row
+=========  ================================  ========  =========  =========  ============
 
-The b1, e1, b3 and e3 straps are simulated in their coil models with their
-typical values, and the reference ballasts copy the emitter straps: 13.7 ohm
-for reference 1 (8 times 1.26 plus 0.45 ohm) and 13.9 ohm for reference 2
-(12 times 0.70 plus 0.45 ohm). The e3 strap more than doubles stage 2's DC
-emitter resistance with the first 15 pH Le2, so its ballast had to grow from
-4.5 ohm, or Q3 would run about 10 percent low. With the ballasts and 0.7 mA
-in ibias2, the power bench gives 3.01 mA and 8.31 mA at typical and 2.95 mA
-and 8.08 mA at slow.
+The rows hold each path that no coil absorbs near its drawn inductance, and
+tests/test_coil_parameters.py fails when a coil's strap parameters differ
+from the table by more than 2 percent. Rq's return is mostly its via
+stacks. With the ballasts and 0.7 mA in ibias2 the power bench gives
+3.01 mA and 8.31 mA at typical and 2.95 mA and 8.08 mA at slow.
 
-Recentring on the extracted core
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+On the redrawn core with the first coil values, c2 and c4 in Lc1 and Lc2
+pulled both tanks low and their resistance lowered the Q: the lowest
+in-band S21 at slow fell from 14.90 to 10.27 dB and S22 rose to -4.82 dB,
+until the coils were retuned (see Ground range).
 
-On the extracted core the first coil values (Lb1 110 pH, Lc1 100 pH, Lb2
+Density
+~~~~~~~
+
+DRC with density on was run once for the core alone (outside CI). The
+density rules are chip-wide, so these figures only show what the chip's fill
+must bring:
+
+=========  ========  ===================
+layer      density   rule
+=========  ========  ===================
+Activ      1.05 %    at least 35 %
+GatPoly    0.37 %    at least 15 %
+Metal1     3.5 %     at least 35 %
+Metal2     4.6 %     at least 35 %
+Metal3     3.1 %     at least 35 %
+Metal4     4.9 %     at least 35 %
+Metal5     69.7 %    at most 60 %
+TopMetal1  66.5 %    at most 70 %
+TopMetal2  0 %       minimum missed
+=========  ========  ===================
+
+Metal5 is over its maximum because of the MIM bottom plates. The chip's fill
+must keep out of the bottom band of the core (y 0 to 22 um, x 55 to 184 um)
+on every layer, because it holds b1 and b3 on Metal1, in1 and in3 with Cin's
+and Cc's plates, c2 and c4 with their risers, rfin and rfout, and fill there
+would move the tune.
+
+Recentring on the first drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the first extracted core the first coil values (Lb1 110 pH, Lc1 100 pH, Lb2
 20 pH, Lc2 125 pH) gave a lowest in-band S21 of 13.8 dB at slow and S22 of
 -8.2 dB there, because the c4 wiring adds about 9 fF and tunes the output
 low. Lc1, Lb2 and Lc2 were swept over a grid at slow, then the best points
@@ -756,8 +797,14 @@ skin effect sets most of its loss at 60 GHz. Input compression moves from
 -16.44 dBm (typical, slow, slow_cold, fast).
 
 Le1 at 44 pH has 0.15 ohm less DC resistance than the 50 pH that the stage 1
-ballast copies, so stage 1 runs at 3.036 mA at typical instead of 3.012 mA.
-The ballast was left as drawn.
+ballast first copied, so stage 1 ran at 3.036 mA at typical. The ballast was
+redrawn at 12.5 ohm with the redrawn core.
+
+On the redrawn and retuned core, removing Lesd at the same tune lowers the
+noise figure at 60 GHz from 3.32, 4.98, 3.35 and 2.24 dB to 3.26, 4.85,
+3.28 and 2.21 dB (typical, slow, slow_cold, fast), and Lesd's own share of
+F - 1 at slow is 0.027. The DC path from rfin to vss1 is the coil model's
+9.55 ohm plus 0.12 ohm of drawn pins.
 
 After a new extraction, rerun the sweep with a grid around the chosen point,
 for example::
@@ -775,36 +822,34 @@ finds go into cells/lna.sp by hand.
 Results on the extracted core
 -----------------------------
 
-Every locked row on the extracted core with the bench's ground (5 pH on
-each pin, 1 pH shared), from
-``signoff sim signoff/elavo.toml BENCH --corner CORNER --samples 0``:
+Every locked row on the redrawn, extracted core with the bench's ground
+(5 pH on each pin, 1 pH shared), from the runs of
+``signoff run signoff/elavo.toml`` (commit of this text):
 
 ==================  =======  =======  =========  =======
 figure              typical  slow     slow_cold  fast
 ==================  =======  =======  =========  =======
-S21 at 60 GHz (dB)  16.42    13.95    16.32      17.96
-S21 lowest (dB)     16.04    13.66    16.11      17.37
-S11 worst (dB)      -16.40   -23.04   -18.19     -11.56
-S22 worst (dB)      -10.79   -10.62   -10.56     -11.15
-K lowest            4.85     8.33     5.60       2.66
-delta highest       0.968    0.962    0.968      0.969
-NF 60 GHz (dB)      3.42     5.03     3.41       2.35
-NF highest (dB)     3.50     5.24     3.53       2.38
+S21 at 60 GHz (dB)  15.93    12.70    15.56      17.90
+S21 lowest (dB)     15.58    11.74    14.96      17.18
+S11 worst (dB)      -25.76   -16.72   -22.11     -17.19
+S22 worst (dB)      -13.82   -13.30   -13.90     -12.36
+K lowest            6.61     10.17    7.20       4.49
+delta highest       0.677    0.677    0.676      0.677
+NF 60 GHz (dB)      3.32     4.98     3.35       2.24
+NF highest (dB)     3.47     5.31     3.54       2.29
+input P1dB (dBm)    -14.77   -13.82   -15.07     -13.94
 power (mW)          25.16    23.26    23.72      26.93
-stage 1 (mA)        3.01     2.95     2.99       3.05
+stage 1 (mA)        3.01     2.95     2.98       3.05
 stage 2 (mA)        8.31     8.08     8.27       8.47
-Vce highest (V)     1.06     1.07     1.11       1.08
-idle output (nV)    0.55     0.56     0.81       1.00
+Vce highest (V)     1.04     1.05     1.09       1.06
+idle output (nV)    1.19     1.26     1.80       2.13
 ==================  =======  =======  =========  =======
 
-The input compression point is -12.66 dBm at typical and -16.70 dBm at
-slow_cold. Ten fixed-seed mismatch samples at typical give a lowest in-band
-S21 from 15.52 to 16.48 dB
-(``signoff sim signoff/elavo.toml sp --corner typical --samples 10``). The
-output match is centred on the ground range rather than on the bench's
-ground, so S22 there is about -10.6 dB instead of the -15 to -17 dB of the
-first design. The gain there is 1.2 dB (slow) to 3.0 dB (fast) lower, and the
-noise figure 0.2 to 0.3 dB higher.
+Ten fixed-seed mismatch samples at typical give a lowest in-band S21 from
+15.04 to 16.07 dB. Against the first drawn core, the design holds over the
+whole ground range at the cost of 3.1 dB of gain at typical and 3.2 dB at
+slow, 0.1 to 0.3 dB of noise figure and 5 mW. Compression improved by
+1.6 dB at typical, because the gain fell and stage 2 runs at 8.3 mA.
 
 Behavioural model
 -----------------
@@ -1015,21 +1060,45 @@ Each entry gives what went wrong, its cause and the fix.
    of squares moves by 2 percent from 0 to 50 ohm), so the loss ends at
    3 or 30 ohm, the bounds that keep its Q within about 3 times of 15.
 
+#. **The redrawn core lost its tune.** With every coil's pins side by side,
+   c2 and c4 (21.6 and 27.7 pH, about 1.1 ohm each) ride in Lc1 and Lc2, and
+   the lowest in-band S21 at slow fell to 10.27 dB with S22 at -4.82 dB.
+   Cause: the first values of Lc1 and Lc2 were tuned with those runs unseen.
+   Fix: Lc1, Lb2, Le2, Lc2, Cout and Rq searched again over the ground range
+   on the redrawn core.
+#. **The output match needed the benches' ground.** With 0.1 pH on each
+   ground pin and 2 pH shared, S22 was -6.11 dB at fast, and -7.25 dB with
+   the pins tied through 3 pH. Cause: Le2 was 15 pH, so a few pH of vss2's
+   feed was a third of stage 2's degeneration, and the match was centred on
+   5 pH. Fix: Le2 28 pH, stage 2 at 8.3 mA, and the output match searched
+   over the whole range.
+#. **K fell below 1 with 30 ohm in the substrate feed.** K was 0.73 at fast
+   with 10 pH a pin and 2 pH shared. Cause: nearly all of the substrate's RF
+   current then returns through the substrate cap and vss1, stage 1's
+   return. Fix: the search counts K with 30 ohm in the feed, and Rq's lower
+   resistance damps the output, which holds K at 1.29.
+#. **The Lc2 return fault escaped row k_min.** On the retuned core, Lc2 on
+   vc1 still leaves K at 2.7 with the bench's ground. Cause: the lower
+   output Q damps the loop through vc1's cap at 5 pH a pin. Fix: the fault
+   is aimed at row ground_range_k_min, which it fails (K 0.62 at fast with
+   10 pH a pin and 2 pH shared).
+#. **Layout slips of the redraw.** A TopMetal1 notch at the join of Q2's
+   base cap and vc1's cap, and another at Cout's plate after Cout grew to
+   6.6 um, failed rule TM1.b. Stage 2's ballast first touched xcd2's Metal5
+   plate, which LVS showed as a short to ibias2. Fix: full-edge bridges and
+   links aligned to the plates' edges, and the ballast moved 0.7 um clear.
+
 Open points
 -----------
 
 The specification's current budget gives stage 2 4 mA and the bias 0.5 mA,
-while the design runs stage 2 at 6 mA (about 20 mW in all), because 4 mA
-cannot meet S22, the gain at slow and compression together. The stage 1
-replica resistor is 46.43 um long, while the block sweep's formula gives
-45.97 um for eight emitters. The effect of that difference on stage 1's
-current has not been simulated. The model fits S21 over the band only, so
-it should not be used below 57 GHz or above 64 GHz where gain matters to
-within 1 dB.
-
-The results table above, the README's results and the datasheet still
-show the design before Lesd and need a new sign-off run. S22 still misses
--8 dB at some ground cases with a good ground (-6.26 dB at fast with 0.1 pH
-on each pin and 2 pH shared), which the output match has to cover. The
-fault tests/faults/le2_extra_zero.patch no longer applies to cells/lna.sp,
-because its context line predates Lesd and the retuned Lb1 and Le1.
+while the design runs stage 2 at 8.3 mA (25.2 mW in all at typical),
+because 4 mA cannot meet S22, the gain at slow and compression together,
+and the ground range takes a larger Le2. The stage 1 replica resistor is
+46.43 um long, while the block sweep's formula gives 45.97 um for eight
+emitters. The effect of that difference on stage 1's current has not been
+simulated. The model fits S21 over the band only, so it should not be used
+below 57 GHz or above 64 GHz where gain matters to within 1 dB. The model
+ships its typical fit only, its noise is fitted at a 50 ohm source only, and
+no two-tone run has been made on the transistors. These three stand in
+signoff/pending.

@@ -5,7 +5,9 @@ The plan was reviewed before any design work, by reading and hand calculation
 against the requirements and the npn13G2 model card. A second review of the
 plan and the specification followed, also by reading alone. The first cut was
 then reviewed by rerunning it at every corner, and the ground plan that
-followed was reviewed by reading and by a trial split on the schematic. Each finding below
+followed was reviewed by reading and by a trial split on the schematic. The
+drawn and extracted amplifier was then rerun as an integrator would wire it,
+and the plan revised for it was reviewed once more by reading. Each finding below
 gives the failing case, its severity, the fix taken and the test or run that
 covers it. Where no test covers a finding yet, the table says so and the item
 stands in ``signoff/pending``.
@@ -281,3 +283,142 @@ Review of the ground plan
      - Row strap_e3 (1 ohm) and the stage currents of the power bench. At
        slow they run 1.6 percent under 3 mA and 3.4 percent under 6 mA, the
        base-current loss that R12 budgets.
+
+Review of the drawn core and the model
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The output match was centred on 5 pH a ground pin. With a better
+       ground S22 reached -7.06 dB at fast (0.01 pH a pin, 1 pH shared), and
+       -5.19 dB with the pins tied through 3 pH.
+     - serious
+     - The ground is a range (0.1 to 10 pH a pin, 0.1 to 2 pH shared, or
+       tied with 2 pH a pin and 3 pH shared). Le2 is 28 pH, so vss2's feed
+       moves stage 2 less, stage 2 runs at 8.3 mA, and Lc1, Lb2, Lc2, Cout
+       and Rq were set for the largest worst-case margin over the range.
+     - Rows ground_range_k_min, ground_range_s11, ground_range_s22,
+       ground_range_s21 and ground_tie_* at every corner.
+   * - H2
+     - vc1 and vc2 sat 148 and 166 um from c2 and c4, so Lc1 and Lc2 could
+       not be built between their pins, and Lb2 spanned 23 um.
+     - serious
+     - Every coil's two pins sit side by side on the bottom edge, at most
+       2.5 um apart. vc1's and vc2's 5 pF caps sit at their pins.
+     - Row coil_gap (10 um) from the strap bench's coil_gap_max_um.
+   * - H3
+     - The substrate ties were Metal1 islands, and the substrate cap reached
+       vsub through one tie 130 um from stage 1. With 30 ohm between that
+       tie and vsub, K fell to 0.63 at fast.
+     - serious
+     - vsub is one metal net that joins every tie, both substrate caps' tie
+       rows and the pin. The substrate cap is split beside each stage.
+     - Row ties_on_vsub (0) from a trace of the drawn GDS, rows strap_vsub
+       and strap_vsub_ph, the rsub = 30 ohm cases of the ground rows, and
+       the review's case rerun on the new core (K 2.41 at fast), recorded in
+       the design notes.
+   * - H4
+     - c2, c4 and Rq's return carried inductance that neither the
+       extraction nor the strap table held, and the two cascodes of a pair
+       reached c4 by runs a factor of two apart.
+     - serious
+     - Every RF path is recorded as it is drawn. c2 and c4 ride in Lc1 and
+       Lc2, in3 and b3 in Lb2, and the discharge pins in Lesd. Both
+       cascodes are tapped on the pair's axis.
+     - ``tests/test_coil_parameters.py`` and the inductance rows
+       strap_vc1_ph, strap_vc2_ph, strap_vss1_ph, strap_vss2_ph,
+       strap_rq_ph, strap_vcas1_ph, strap_vcas2_ph and strap_vsub_ph.
+   * - H5
+     - rfin had no discharge path, and a discharge at the pad reached Q1's
+       base through Cin.
+     - serious
+     - Lesd (380 pH, Q of 15) from rfin to vss1 ahead of Cin, folded into
+       the input match. It costs 0.02 to 0.07 dB of noise figure.
+     - Every row with Lesd in place, and the pin table (9.7 ohm from rfin
+       to vss1).
+   * - H6
+     - The shipped model is the typical fit, which reads S21 3.9 dB high in
+       band at slow.
+     - serious
+     - Not built yet. The fit of each corner is still only in its run
+       folder.
+     - Listed in ``signoff/pending`` (model_cards).
+   * - H7
+     - The model's noise is fitted at 50 ohm only, so it reads 0.7 and
+       1.1 dB off with 25 and 100 ohm sources.
+     - serious
+     - Not built yet.
+     - Listed in ``signoff/pending`` (model_noise_parameters).
+   * - H8
+     - The model's intercept follows from its tanh limit and is not
+       measured on the transistors.
+     - minor
+     - Not built yet.
+     - Listed in ``signoff/pending`` (two_tone_transistors).
+   * - H9
+     - Compression was judged at typical only, and ``make p1db`` ignored
+       CORNER.
+     - minor
+     - ``make p1db`` runs at the corner given.
+     - Row ip1db_corners at every corner (worst -15.07 dBm, slow_cold).
+   * - H10
+     - Density was never run. Metal5 reached 64.9 percent against 60.
+     - minor
+     - The densities and the fill blockage of the RF nets are recorded.
+     - The DRC run with density on, recorded in the design notes.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - A tie of the ground pins at 0.1 pH a pin cannot be drawn.
+     - serious
+     - The tied case is 2 pH a pin and 3 pH shared.
+     - Rows ground_tie_k_min, ground_tie_s11, ground_tie_s22 and
+       ground_tie_s21 at every corner.
+   * - J2
+     - Le2 returns through vss2, so vss2's feed is part of stage 2's
+       degeneration.
+     - serious
+     - Le2 at 28 pH with its 5 pH strap keeps 10 pH on vss2 to 23 percent
+       of the degeneration. Every row holds over the whole range, so no
+       narrower range on vss2 is given.
+     - The ground range rows at every corner.
+   * - J3
+     - 30 ohm in vsub's feed was tried only at the nominal ground.
+     - serious
+     - rsub of 0 and 30 ohm is crossed with every ground case.
+     - The rsub cases of ground_range_k_min, ground_range_s11,
+       ground_range_s22 and the ground_tie rows (worst K 1.29, fast, 10 pH
+       a pin, 2 pH shared).
+   * - J4
+     - Strap values reached lna.sp by hand copy, and Lb2 drawn in the core
+       would merge in3 and b3.
+     - serious
+     - in3 and b3 stay a pin pair 1.2 um apart. A test fails when the strap
+       parameters in lna.sp differ from the drawn table by more than 2
+       percent.
+     - ``tests/test_coil_parameters.py`` and the inductance rows.
+   * - J5
+     - Judging model_agreement on committed cards would change what it
+       measures.
+     - moderate
+     - Not built yet. model_agreement stays on the fresh fit.
+     - Listed in ``signoff/pending`` (model_cards).

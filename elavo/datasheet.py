@@ -34,6 +34,7 @@ SOURCES = {
     "p1db": "extracted layout",
     "power": "extracted layout",
     "strap": "drawn layout widths",
+    "ties": "drawn layout GDS",
     "model": "model",
 }
 UNIT_SUFFIXES = {
@@ -78,21 +79,23 @@ and the compression. Each stage copies its current from its own reference pin
 through an npn mirror whose emitter ballast replicates the DC resistance of
 the stage's emitter coil and strap.
 
-The six coils are lumped models with a Q of 15 at 60 GHz and are placed
-outside the drawn core. The core holds only kit devices (npn13G2, cap_cmim and
-rppd). Each stage closes its RF loops on its own ground pin (vss1, vss2), and
-every substrate tie goes to a third pin (vsub), which a 5 pF cap returns to
-vss1 inside the core."""
+The seven coils are lumped models with a Q of 15 at 60 GHz and are placed
+outside the drawn core, each between two pins side by side on its bottom
+edge. The core holds only kit devices (npn13G2, cap_cmim and rppd). Each
+stage closes its RF loops on its own ground pin (vss1, vss2), and every
+substrate tie is on a third pin (vsub), one metal net that two caps beside
+the stages return to vss1 inside the core. A shunt coil from rfin to vss1
+gives the input pad a discharge path and is part of the input match."""
 
 PINS = (
-    ("rfin", "RF input from a 50 ohm source, DC blocked inside", ""),
-    ("rfout", "RF output into a 50 ohm mixer input, DC blocked inside", ""),
+    ("rfin", "RF input from a 50 ohm source", "DC path to vss1 through Lesd, 9.7 ohm; Cin blocks DC toward Q1"),
+    ("rfout", "RF output into a 50 ohm mixer input", "DC blocked by Cout toward the mixer"),
     ("ibias1", "stage 1 reference current, sourced from the supply", "0.375 mA (stage 1 runs at 3 mA)"),
-    ("ibias2", "stage 2 reference current, sourced from the supply", "0.7 mA (stage 2 runs at 8.4 mA)"),
+    ("ibias2", "stage 2 reference current, sourced from the supply", "0.7 mA (stage 2 runs at 8.3 mA)"),
     ("vcc", "supply", "2.0 V plus or minus 5%"),
     ("vss1", "stage 1 ground", "0.1 to 10 pH of its own"),
     ("vss2", "stage 2 ground", "0.1 to 10 pH of its own"),
-    ("vsub", "substrate ground", "0.1 to 10 pH of its own"),
+    ("vsub", "substrate ground", "0.1 to 10 pH of its own, up to 30 ohm"),
 )
 
 GROUND_ALLOWANCE = """\
@@ -100,12 +103,12 @@ You must connect the three ground pins to the ground of the RF ports and of
 the bias sources through 0.1 to 2 pH shared, with 0.1 to 10 pH on each pin,
 or tie the pins together with up to 2 pH on each pin and 3 pH shared. The
 substrate contact may add up to 30 ohm in series with vsub. The results
-below are at 5 pH on each pin and 1 pH shared, and the rows named ground_10ph
-at 10 pH and 2 pH. The design notes give the worst figures over the whole
-range."""
+below are at 5 pH on each pin and 1 pH shared. The rows named ground_range
+hold the ends of the range, and the rows named ground_tie the tied pins,
+each with 0 and 30 ohm in the substrate feed."""
 
 CURRENT_REASON = """\
-Stage 2 runs at 8.4 mA instead of the 4 mA of the specification's budget,
+Stage 2 runs at 8.3 mA instead of the 4 mA of the specification's budget,
 because at 4 mA it cannot meet the output match (S22), the gain at the slow
 corner and the input compression limit of {ip1db_limit} together, and the
 gain at slow must also hold over the whole ground range. The two
@@ -955,7 +958,7 @@ def write_datasheet(arguments):
         "",
         "Every row of the specification is listed with its limit and its value at each corner. "
         "The benches sp, noise, p1db and power simulate the Magic-extracted core (capacitance only) "
-        "with the six coil models, the strap rows are computed from the drawn widths, lengths and via counts, "
+        "with the seven coil models, the strap rows are computed from the drawn widths, lengths and via counts, "
         "and the rows of the model bench are figures of the behavioural model, not of the transistors. "
         "Mismatch rows give the range over their samples. A value outside its limit is marked unmet.",
         "",
@@ -974,7 +977,7 @@ def write_datasheet(arguments):
         "## Drawn core",
         "",
         f"The drawn core measures {width:.1f} um by {height:.1f} um ({area:,.0f} um2), as read from {' and '.join(origin)}. "
-        "The six coils are placed outside it.",
+        "The seven coils are placed outside it.",
         "",
         f"![drawn core]({link(layout, output)})",
         "",

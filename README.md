@@ -13,8 +13,10 @@ the current ratio holds with lossy coils. An rppd divider biases the cascode
 bases, and each coil returns to its own decoupled supply node.
 
 Each stage closes its RF loops on its own ground pin (vss1, vss2), and every
-substrate tie and substrate terminal is on a third pin (vsub), which a 5 pF
-cap returns to vss1 inside the core. The seven coils are lumped models with Q
+substrate tie and substrate terminal is on a third pin (vsub), one metal net
+that two caps beside the stages return to vss1 inside the core. A shunt coil
+Lesd from rfin to vss1 gives the input pad a discharge path and is part of
+the input match. The seven coils are lumped models with Q
 of 15 at 60 GHz and stay outside the drawn core. Everything else is kit
 devices (npn13G2, cap_cmim, rppd), drawn as one core in Magic and extracted
 for capacitance.
@@ -33,7 +35,7 @@ rfin --Cin--in1--LLL--b1            c2 --+-- Cc --in3--LLL--b3             c4 --
 
 ibias1 --> reference 1 --RB1--> b1          vcc --> divider --1 kohm each--> vcas1, vcas2
 ibias2 --> reference 2 --RB3--> b3          vcc --rppd--> vc1, vc2, damped bulk RC across vcc
-                                            vsub --5 pF--> vss1
+                                            vsub --2 x 2.5 pF--> vss1
 ```
 
 | block | file | ports |
@@ -50,19 +52,27 @@ ibias2 --> reference 2 --RB3--> b3          vcc --rppd--> vc1, vc2, damped bulk 
 
 | pin | function | bias or allowance |
 | --- | --- | --- |
-| rfin | RF input, 50 ohm | DC blocked by Cin |
-| rfout | RF output into a 50 ohm mixer input | DC blocked by Cout |
+| rfin | RF input, 50 ohm | DC path to vss1 through Lesd, 9.7 ohm (coil model and pins); Cin blocks DC toward Q1 |
+| rfout | RF output into a 50 ohm mixer input | DC blocked by Cout toward the mixer |
 | ibias1 | stage 1 reference current, sourced from the supply | 0.375 mA (stage 1 runs at 3 mA) |
-| ibias2 | stage 2 reference current, sourced from the supply | 0.5 mA (stage 2 runs at 6 mA) |
+| ibias2 | stage 2 reference current, sourced from the supply | 0.7 mA (stage 2 runs at 8.3 mA) |
 | vcc | supply | 2.0 V plus or minus 5%, fed through 0.5 ohm and 0.5 nH in the testbenches |
-| vss1 | stage 1 ground: Le1, the stage 1 caps, reference 1, the divider | at most 5 pH of its own |
-| vss2 | stage 2 ground: Le2, the stage 2 caps, reference 2 | at most 5 pH of its own |
-| vsub | substrate: every substrate tie and device substrate terminal | at most 5 pH of its own |
+| vss1 | stage 1 ground: Le1, Lesd, the stage 1 caps, reference 1, the divider | 0.1 to 10 pH of its own |
+| vss2 | stage 2 ground: Le2, the stage 2 caps, reference 2 | 0.1 to 10 pH of its own |
+| vsub | substrate: every substrate tie and device substrate terminal | 0.1 to 10 pH of its own, up to 30 ohm |
 
-The three ground pins must meet the ground of the RF ports and of the
-sources through at most 1 pH shared. Every testbench feeds them so (`lpin`
-and `lshared` in the decks). With 10 pH on each pin and 2 pH shared the
-amplifier still holds every row (see the crossings in the design notes).
+The ground is a range. Each ground pin may have 0.1 to 10 pH of its own, and
+the three meet the ground of the RF ports and of the bias sources through
+0.1 to 2 pH shared. You may also tie the three pins together, which leaves
+about 2 pH on each, and join the tie to that ground through up to 3 pH.
+The substrate pin's feed may carry up to 30 ohm. Every S-parameter row holds
+at every corner at the ends of that range, at the tie, and with 0 and 30 ohm
+in the substrate feed (rows ground_range_* and ground_tie_*). The
+testbenches feed each pin through `lpin` (5 pH), join them through
+`lshared` (1 pH) and put `rsub` (0 ohm) in series with vsub's feed.
+Stage 2's emitter coil Le2 returns through vss2, so vss2's feed adds to its
+degeneration, and the design holds over the whole range without a narrower
+limit on vss2.
 
 Every coil closes outside the core between two pins that sit side by side
 on its bottom edge, at most 10 um apart.
@@ -99,7 +109,7 @@ mirror ratio otherwise drifts.
 
 The figures below come from `signoff sim` runs of the configuration
 signoff/elavo.toml, which simulates the extracted core (Magic, capacitance
-only) with the six coils and the strap models. The schematic column is the
+only) with the seven coils and the strap models. The schematic column is the
 same bench with `--schematic`, which drops every wire load, so it is no
 longer the tuned design. The worst corner is the worst of typical, slow,
 slow_cold and fast. The model rows come from the model bench of
@@ -108,30 +118,35 @@ extracted core at each corner and then simulates the model.
 
 | figure | limit | extracted, typical | extracted, worst corner | schematic, typical | command |
 | --- | --- | --- | --- | --- | --- |
-| S21 at 60 GHz | at least 10 dB | 19.0 dB | 15.9 dB (slow) | 17.8 dB | `make sp` |
-| lowest S21, 57 to 64 GHz | at least 10 dB | 18.7 dB | 14.9 dB (slow) | 16.7 dB | `make sp` |
-| worst S11, 57 to 64 GHz | at most -9 dB | -16.8 dB | -12.0 dB (fast) | -19.7 dB | `make sp` |
-| worst S22, 57 to 64 GHz | at most -8 dB | -16.9 dB | -14.9 dB (fast) | -6.4 dB | `make sp` |
-| lowest K, 1 to 120 GHz | above 1 | 5.28 | 3.36 (fast) | 10.8 | `make sp` |
-| highest delta, 1 to 120 GHz | below 1 | 0.968 | 0.969 (fast) | 0.967 | `make sp` |
-| noise figure at 60 GHz | at most 7.0 dB | 3.21 dB | 4.71 dB (slow) | 3.26 dB | `make nf` |
-| highest noise figure, 57 to 64 GHz | at most 7.0 dB | 3.30 dB | 4.96 dB (slow) | 3.32 dB | `make nf` |
-| input 1 dB compression | at least -22 dBm | -16.4 dBm | typical only | -17.2 dBm | `make p1db` |
-| power, references included | at most 30 mW | 20.1 mW | typical only | 20.1 mW | `make power` |
-| highest static Vce | at most 1.5 V | 1.04 V | 1.08 V (slow_cold) | | `make power` |
-| idle output after power-up | at most 1.0 mV | 0.7 nV | 1.1 nV (slow_cold) | | `make power` |
-| lowest S21 over 10 mismatch samples | at least 10 dB | 18.2 to 18.9 dB | typical only | | `signoff run` |
+| S21 at 60 GHz | at least 10 dB | 15.9 dB | 12.7 dB (slow) | 13.0 dB | `make sp` |
+| lowest S21, 57 to 64 GHz | at least 10 dB | 15.6 dB | 11.7 dB (slow) | 12.4 dB | `make sp` |
+| worst S11, 57 to 64 GHz | at most -9 dB | -25.8 dB | -16.7 dB (slow) | -15.6 dB | `make sp` |
+| worst S22, 57 to 64 GHz | at most -8 dB | -13.8 dB | -12.4 dB (fast) | -10.8 dB | `make sp` |
+| lowest K, 1 to 120 GHz | above 1 | 6.61 | 4.49 (fast) | 13.8 | `make sp` |
+| highest delta, 1 to 120 GHz | below 1 | 0.677 | 0.677 (fast) | 0.680 | `make sp` |
+| noise figure at 60 GHz | at most 7.0 dB | 3.32 dB | 4.98 dB (slow) | 3.66 dB | `make nf` |
+| highest noise figure, 57 to 64 GHz | at most 7.0 dB | 3.47 dB | 5.31 dB (slow) | 3.75 dB | `make nf` |
+| input 1 dB compression | at least -22 dBm | -14.8 dBm | -15.1 dBm (slow_cold) | -12.5 dBm | `make p1db` |
+| power, references included | at most 30 mW | 25.2 mW | typical only | | `make power` |
+| highest static Vce | at most 1.5 V | 1.04 V | 1.09 V (slow_cold) | | `make power` |
+| idle output after power-up | at most 1.0 mV | 1.2 nV | 2.1 nV (fast) | | `make power` |
+| lowest S21 over 10 mismatch samples | at least 10 dB | 15.0 to 16.1 dB | typical only | | `signoff run` |
+| over the ground range and tie: lowest S21, worst S11, worst S22, lowest K | as above | | 11.4 dB, -12.8 dB, -9.6 dB, 1.29 | | `signoff run` |
+| largest gap between a coil's pins | at most 10 um | 2.5 um | | | `make strap` |
+| substrate ties off vsub's metal | 0 | 0 | | | `signoff run` |
 | b1, e1 and e3 strap resistance | at most 1 ohm | 0.38, 0.45, 0.45 ohm | 0.56, 0.64, 0.64 ohm (slow) | | `make strap` |
-| cascode base path resistance, vcas1 and vcas2 | at most 5 ohm | 1.08, 1.18 ohm | 2.38, 2.53 ohm (slow) | | `make strap` |
-| model against transistors, S21 at 60 GHz | within 1.0 dB | 0.05 dB | 0.05 dB (typical) | | `signoff run` |
-| gain ripple, 57 to 64 GHz, model | none | 0.18 dB | 1.15 dB (slow) | | `signoff run` |
-| input third-order intercept, model | none | -7.4 dBm | -8.0 dBm (slow_cold) | | `signoff run` |
+| cascode base path resistance, vcas1 and vcas2 | at most 5 ohm | 1.41, 1.31 ohm | 2.86, 2.72 ohm (slow) | | `make strap` |
+| model against transistors, S21 at 60 GHz | within 1.0 dB | MODEL_T | MODEL_W | | `signoff run` |
 
 The drawn core measures 249.5 um by 143.8 um (35,878 um2, the figure
 lna_core.area_um2 of `make lvs`). Its configuration signoff/elavo_core.toml
-holds the lowest in-band S21 of the core with its coils, 10.3 dB at slow
-with the coil values tuned on the previous core. The table above was
-measured on that previous core.
+holds the lowest in-band S21 of the core with its coils, 11.7 dB at slow.
+
+signoff's tables say "met on the schematic" for every row of
+signoff/elavo.toml, although lna_core is simulated as its extracted layout.
+They name a row so when its netlist holds any schematic block, and the
+coils, which the core does not contain, are schematic blocks. The run
+folder's cells.spice shows what was simulated.
 The power bench probes the extracted core's inner nets by their flat names,
 so it runs only on the drawn core, not with `--schematic`.
 
@@ -162,7 +177,7 @@ are typical, slow, slow_cold and fast.
 | --- | --- |
 | `make sp CORNER=slow` | S-parameters, K and delta of the extracted amplifier |
 | `make nf CORNER=slow` | noise figure from 57 to 64 GHz with its per-device budget |
-| `make p1db` | input compression at typical, a stepped 60 GHz tone in transient |
+| `make p1db CORNER=slow` | input compression, a stepped 60 GHz tone in transient (typical unless CORNER is given) |
 | `make power CORNER=slow` | supply ramp and idle: power, stage currents, highest static Vce, idle output |
 | `make layout` | draws the core into build/layout/lna_core.gds |
 | `make lvs` | the kit's DRC and LVS on the drawn core, through signoff |
@@ -173,6 +188,7 @@ are typical, slow, slow_cold and fast.
 | `make datasheet` | writes doc/datasheet.md and its plots from the last sign-off runs, running them first when a source has changed |
 | `make sweep DECK=stage2_sp CORNER=slow` | one sizing sweep deck at one corner |
 | `.venv/bin/python sweeps/input_match.py` | Lesd, Lb1 and Le1 over every corner and ground case, on the current extraction |
+| `.venv/bin/python sweeps/ground_range.py` | the sp bench over every ground case, both substrate feeds and every corner, on the current extraction, with trial coil values and core device sizes |
 | `make crossings` | every crossing case, run by hand and never by CI |
 
 The datasheet in `doc/datasheet.md` gives every figure at every corner with
