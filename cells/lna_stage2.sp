@@ -8,7 +8,7 @@
 xcc in3 c2 cap_cmim w={cc_side} l={cc_side}
 
 * gain pair
-* 12 emitters at 0.5 mA each run at the density of the stage 2 reference
+* 12 emitters at 0.7 mA each run at the density of the stage 2 reference
 xq3a n3a b3 e3 vsub npn13G2 Nx=6
 xq3b n3b b3 e3 vsub npn13G2 Nx=6
 
@@ -20,10 +20,11 @@ xq4b c4 vcas2 n3b vsub npn13G2 Nx=4
 xcb4 vss2 vcas2 cap_cmim w=37u l=37u
 
 * output match
-* 45 fF series arm with Lc2 as the shunt arm transforms c4 to 50 ohm
+* 65 fF series arm with Lc2 as the shunt arm transforms c4 to 50 ohm
 * c4 takes the top plate, because c4's substrate capacitance sets the stability
 xcout c4 rfout cap_cmim w={cout_side} l={cout_side}
-* about 215 ohm across Lc2 lowers the tank Q so S22 holds over 57 to 64 GHz
+* About 100 ohm across Lc2 lowers the tank Q, so S22 holds over the band
+* with 0.1 to 10 pH on vss2, at the cost of gain.
 xrq c4 vc2 vsub rppd w=2u l={rq_l}
 
 .ends lna_stage2

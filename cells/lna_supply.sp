@@ -12,7 +12,7 @@ xrcas1 tap vcas1 vsub rppd w=1u l=3.6u
 xrcas2 tap vcas2 vsub rppd w=1u l=3.6u
 
 * stage collector feeds
-* 5 ohm separates the coil returns and drops 30 mV at 6 mA
+* 5 ohm separates the coil returns and drops 42 mV at 8.3 mA
 xrvc1 vcc vc1 vsub rppd w=40u l=0.5u
 xrvc2 vcc vc2 vsub rppd w=40u l=0.5u
 * 5 pF undamped at each return keeps Lc1 and Lc2 at their full Q
@@ -28,11 +28,10 @@ xcbulka vss1 bulk cap_cmim w=58u l=58u
 xcbulkb vss1 bulk cap_cmim w=58u l=58u
 
 * substrate decoupling
-* Return the substrate's RF current to vss1 through 5 pF. Without it the
-* wire loads of c4 and rfout drive vsub through its own pin feed into the
-* b1 and e1 wire loads, and K fell to 0.12 at fast with 10 pH on each pin.
-* Half of it sits beside each stage; the second half is taller than wide to
-* fit above stage 2's cascode base cap.
+* Return the substrate's RF current to vss1 through 5 pF, because the wire
+* loads of c4 and rfout otherwise drive vsub through its own pin feed into
+* the b1 and e1 wire loads. Half sits beside each stage, and the second half
+* is taller than wide to fit above stage 2's cascode base cap.
 xcsub1 vss1 vsub cap_cmim w=41u l=41u
 xcsub2 vss1 vsub cap_cmim w=37u l=45.5u
 .ends lna_supply
