@@ -24,6 +24,10 @@ PHASE_TOLERANCE_DEG = 2.0
 NF_TOLERANCE_DB = 0.1
 COMPRESSION_DROP_DB = 1.0
 
+# Upper bound of the noise capacitance, in units of 1 / (2 pi 60 GHz 50 ohm)
+# of 53 fF each, so 530 fF
+NOISE_CAPACITANCE_LIMIT = 10.0
+
 # These two are held, because S21 sets only their products with fitted values
 TANK_INDUCTANCE = 100e-12
 OUTPUT_TRANSCONDUCTANCE = 0.1
@@ -64,6 +68,7 @@ class ModelParameters:
     noise_voltage: float = 2.215e-9
     noise_current: float = 28.77e-12
     noise_correlation: float = -1.0
+    noise_capacitance: float = 0.0
 
     def as_dict(self):
         return asdict(self)
@@ -207,7 +212,9 @@ def model_nf_db(parameters, frequency_hz, z0=50.0):
     p = parameters
     shunt, loop, reference = _noise_terms(p, frequency_hz, z0)
     uncorrelated = (1.0 - p.noise_correlation ** 2) * p.noise_voltage ** 2
-    correlated = np.abs(p.noise_correlation * p.noise_voltage + p.noise_current * loop) ** 2
+    voltage = p.noise_correlation * p.noise_voltage
+    current = p.noise_current + 1j * _omega(frequency_hz) * p.noise_capacitance * voltage
+    correlated = np.abs(voltage + current * loop) ** 2
     factor = 1.0 + np.abs(shunt) ** 2 * (uncorrelated + correlated) / reference
     return 10.0 * np.log10(factor)
 
@@ -384,17 +391,25 @@ def fit_gain(parameters, frequency, s21, z0):
 
 
 def fit_noise(parameters, frequency, nf_db, z0):
-    """Fit the input noise voltage, current and their correlation to the noise figure."""
+    """Fit the input noise voltage, current, their correlation and the noise capacitance to the noise figure.
+
+    The capacitance carries a current j omega C times the correlated noise
+    voltage, as collector shot noise does when it is referred to the base.
+    """
     shunt, loop, reference = _noise_terms(parameters, frequency, z0)
     target = 10.0 ** (np.asarray(nf_db) / 10.0) - 1.0
+    frequency = np.asarray(frequency, dtype=float)
 
-    # Work in units of the source's own noise so that all three unknowns are near 1
+    # Work in units of the source's own noise so that all four unknowns are near 1
     voltage_unit = math.sqrt(reference)
     current_unit = voltage_unit / z0
+    capacitance_unit = 1.0 / (2.0 * math.pi * CENTRE_HZ * z0)
+    relative = frequency / CENTRE_HZ
 
     def excess(x):
-        correlated_voltage, uncorrelated_voltage, current = x
-        value = uncorrelated_voltage ** 2 + np.abs(correlated_voltage + current * loop / z0) ** 2
+        correlated_voltage, uncorrelated_voltage, current, capacitance = x
+        total_current = current + 1j * relative * capacitance * correlated_voltage
+        value = uncorrelated_voltage ** 2 + np.abs(correlated_voltage + total_current * loop / z0) ** 2
         return np.abs(shunt) ** 2 * value
 
     def residual(x):
@@ -402,23 +417,31 @@ def fit_noise(parameters, frequency, nf_db, z0):
 
     level = math.sqrt(float(np.mean(target)))
     starts = [
-        (0.0, level, 0.0),
-        (0.0, 0.0, level / 2.0),
-        (-level, level / 2.0, level / 2.0),
-        (level / 2.0, level / 2.0, level / 4.0),
+        (voltage, uncorrelated, current, capacitance)
+        for voltage, uncorrelated, current in (
+            (0.0, level, 0.0),
+            (0.0, 0.0, level / 2.0),
+            (-level, level / 2.0, level / 2.0),
+            (level / 2.0, level / 2.0, level / 4.0),
+            (-2.0 * level, 0.0, level),
+            (-5.0 * level, 0.0, 2.0 * level),
+        )
+        for capacitance in (0.0, 0.2, 1.0)
     ]
-    lower, upper = (-10.0 * level - 1.0, 0.0, 0.0), (10.0 * level + 1.0, 10.0 * level + 1.0, 10.0 * level + 1.0)
+    lower = (-10.0 * level - 1.0, 0.0, 0.0, 0.0)
+    upper = (10.0 * level + 1.0, 10.0 * level + 1.0, 10.0 * level + 1.0, NOISE_CAPACITANCE_LIMIT)
     best = None
     for start in starts:
         result = least_squares(residual, np.clip(start, lower, upper), bounds=(lower, upper), method="trf")
         if best is None or result.cost < best.cost:
             best = result
-    correlated_voltage, uncorrelated_voltage, current = best.x
+    correlated_voltage, uncorrelated_voltage, current, capacitance = best.x
     total = math.hypot(correlated_voltage, uncorrelated_voltage)
     return {
         "noise_voltage": total * voltage_unit,
         "noise_current": current * current_unit,
         "noise_correlation": correlated_voltage / total if total > 0 else 0.0,
+        "noise_capacitance": capacitance * capacitance_unit,
     }
 
 

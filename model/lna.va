@@ -12,7 +12,7 @@ module elavo_lna(rfin, rfout, vss);
   // contributions that shared a node with a named coil branch, without a warning.
   branch (rfin, vss) input_pad, input_shunt;
   branch (rfin, gate) input_arm;
-  branch (gate, vss) input_gate;
+  branch (gate, vss) input_gate, gate_noise;
   branch (hiss, vss) unit_noise;
   branch (tank, vss) tank_shunt, tank_coil;
   branch (tank, base) interstage_arm;
@@ -50,10 +50,11 @@ module elavo_lna(rfin, rfout, vss);
   parameter real output_series_capacitance = 21.36e-15 from (0:inf);
   parameter real output_pad_capacitance = 24.29e-15 from [0:inf);
 
-  // input noise (V/sqrt(Hz), A/sqrt(Hz)) and correlation
+  // input noise (V/sqrt(Hz), A/sqrt(Hz), F) and correlation
   parameter real noise_voltage = 2.215e-9 from [0:inf);
   parameter real noise_current = 28.77e-12 from [0:inf);
   parameter real noise_correlation = -1.0 from [-1:1];
+  parameter real noise_capacitance = 0.0 from [0:inf);
 
   analog begin
     // unit noise shared by both input sources
@@ -69,6 +70,12 @@ module elavo_lna(rfin, rfout, vss);
     V(input_arm) <+ white_noise((1.0 - noise_correlation * noise_correlation) * noise_voltage * noise_voltage, "series");
     I(input_gate) <+ input_capacitance * ddt(V(input_gate));
     I(input_gate) <+ noise_current * V(unit_noise);
+    // The noise current also carries j omega noise_capacitance times the
+    // correlated noise voltage, as collector shot noise does at the base. A
+    // white current alone cannot follow the noise figure's rise at slow.
+    // Keep this term on its own branch. On input_gate, beside the gate's own
+    // ddt, OpenVAF compiled a model whose S21 was wrong even with a zero value.
+    I(gate_noise) <+ noise_capacitance * noise_correlation * noise_voltage * ddt(V(unit_noise));
     I(input_pad) <+ input_pad_capacitance * ddt(V(input_pad));
     V(input_shunt) <+ input_shunt_resistance * I(input_shunt) + input_shunt_inductance * ddt(I(input_shunt));
 

@@ -8,6 +8,7 @@ from dataclasses import fields, replace
 
 import numpy as np
 import pytest
+from scipy.optimize import least_squares
 
 from conftest import ROOT, run_ngspice
 from elavo.model import (
@@ -52,9 +53,10 @@ KNOWN = ModelParameters(
     output_series_inductance=345e-12,
     output_series_capacitance=25e-15,
     output_pad_capacitance=29e-15,
-    noise_voltage=1.0e-9,
-    noise_current=15e-12,
-    noise_correlation=-0.5,
+    noise_voltage=5.0e-9,
+    noise_current=45e-12,
+    noise_correlation=-0.99,
+    noise_capacitance=13e-15,
 )
 UNIQUE_FIELDS = (
     "input_resistance",
@@ -141,6 +143,28 @@ def test_noise_figure_comes_back(fitted):
     parameters, _ = fitted
     error = model_nf_db(parameters, NOISE_GRID) - model_nf_db(KNOWN, NOISE_GRID)
     assert np.max(np.abs(error)) < 0.01
+
+
+def test_noise_capacitance_is_needed(fitted):
+    # Drop the capacitance from the fit and refit the rest, which must then miss
+    parameters, _ = fitted
+    target = model_nf_db(KNOWN, NOISE_GRID)
+    progress(f"fitted noise capacitance {parameters.noise_capacitance * 1e15:.2f} fF, known {KNOWN.noise_capacitance * 1e15:g} fF")
+    assert parameters.noise_capacitance > 0.5 * KNOWN.noise_capacitance
+
+    def white_miss(x):
+        trial = replace(parameters, noise_voltage=abs(x[0]), noise_current=x[1], noise_correlation=x[2], noise_capacitance=0.0)
+        return model_nf_db(trial, NOISE_GRID) - target
+
+    best = min(
+        (
+            least_squares(white_miss, start, bounds=([0.0, 0.0, -1.0], [1e-7, 1e-9, 1.0]), x_scale=[1e-9, 1e-11, 1.0])
+            for start in ([1e-9, 10e-12, -0.5], [5e-9, 45e-12, -0.99], [2e-9, 20e-12, 0.5])
+        ),
+        key=lambda result: result.cost,
+    )
+    progress(f"a white noise current misses the known noise figure by {np.max(np.abs(best.fun)):.3f} dB")
+    assert np.max(np.abs(best.fun)) > 0.1
 
 
 def test_compression_point_comes_back(fitted):
