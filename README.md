@@ -190,8 +190,8 @@ the input 1 dB point. Its input holds a shunt coil with its series loss
 from rfin to ground, which stands for Lesd, beside a pad capacitance and the
 series loop to the first stage. S11 follows the extracted core within 0.03
 from 50 to 70 GHz, but it barely sets the coil's loss, so the fitted loss
-sits at 3 or 30 ohm, the ends of its range. The defaults are the typical
-fit. The fit at each corner is in
+sits on a bound of its range, 3 or 30 ohm (30 ohm at every corner of the
+current design). The defaults are the typical fit. The fit at each corner is in
 `build/signoff/elavo/spec/model/CORNER/model_parameters.txt` after
 `signoff run`, and in the datasheet. Load the compiled model in
 ngspice with `pre_osdi build/model/lna.osdi` and instantiate it as
@@ -199,9 +199,22 @@ ngspice with `pre_osdi build/model/lna.osdi` and instantiate it as
     .model lna_fit elavo_lna
     n1 rfin rfout 0 lna_fit
 
+The input noise is a noise voltage in the series loop and a noise current at
+the first stage's input. The whole current and the correlated part of the
+voltage come from one shared source. The current holds a white part (`noise_current`) and a part that rises with
+frequency, j omega times `noise_capacitance` times the correlated noise
+voltage, as collector shot noise does when it is referred to the base.
+Without that part the model cannot follow the steeper rise of the noise
+figure over the band at slow. The fit holds the noise figure at 50 ohm
+within 0.1 dB over 57 to 64 GHz, and only that, so the four noise
+parameters are not unique and say little about the noise at other source
+impedances.
+
 The model fits S21 from 57 to 64 GHz, where it agrees with the extracted
-core within 0.1 dB. Outside the band it is up to 1.3 dB off (at 50 GHz),
-and it has no reverse path, so judge stability on the transistors.
+core within 0.1 dB at typical and fast and within 0.25 dB at slow and
+slow_cold. Outside the band it is up to 1.0 dB off at typical (at 50 GHz)
+and up to 2.5 dB off at slow_cold (at 70 GHz), and it has no reverse path,
+so judge stability on the transistors.
 
 The design notes in `doc/design_notes.rst` hold the sizing sweeps, the
 crossings and the design failures, and `doc/design_review.rst` holds the
