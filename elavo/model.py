@@ -45,30 +45,30 @@ class FitError(MeasurementError):
 class ModelParameters:
     """Parameters of elavo_lna in model/lna.va, in SI units. The defaults are the typical fit."""
 
-    input_resistance: float = 45.15
-    input_inductance: float = 40.36e-12
-    input_capacitance: float = 89.40e-15
+    input_resistance: float = 45.06
+    input_inductance: float = 61.34e-12
+    input_capacitance: float = 79.17e-15
     input_pad_capacitance: float = 1e-18
-    input_shunt_inductance: float = 473.2e-12
-    input_shunt_resistance: float = 3.0
-    input_transconductance: float = 91.59e-3
+    input_shunt_inductance: float = 643e-12
+    input_shunt_resistance: float = 30.0
+    input_transconductance: float = 76.45e-3
     tank_inductance: float = TANK_INDUCTANCE
-    tank_capacitance: float = 42.20e-15
-    interstage_resistance: float = 98.07
-    interstage_inductance: float = 81.22e-12
-    interstage_capacitance: float = 34.71e-15
+    tank_capacitance: float = 52.44e-15
+    interstage_resistance: float = 124.6
+    interstage_inductance: float = 81.81e-12
+    interstage_capacitance: float = 46.35e-15
     output_transconductance: float = OUTPUT_TRANSCONDUCTANCE
-    output_current_limit: float = 24.13e-3
-    output_resistance: float = 48.57
-    output_inductance: float = 55.84e-12
-    output_capacitance: float = 109.1e-15
-    output_series_inductance: float = 362.3e-12
-    output_series_capacitance: float = 21.36e-15
-    output_pad_capacitance: float = 24.29e-15
-    noise_voltage: float = 2.215e-9
-    noise_current: float = 28.77e-12
+    output_current_limit: float = 21.00e-3
+    output_resistance: float = 47.67
+    output_inductance: float = 86.8e-12
+    output_capacitance: float = 76.86e-15
+    output_series_inductance: float = 294.2e-12
+    output_series_capacitance: float = 31.41e-15
+    output_pad_capacitance: float = 34.64e-15
+    noise_voltage: float = 5.537e-9
+    noise_current: float = 45.58e-12
     noise_correlation: float = -1.0
-    noise_capacitance: float = 0.0
+    noise_capacitance: float = 11.44e-15
 
     def as_dict(self):
         return asdict(self)

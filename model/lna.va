@@ -23,38 +23,38 @@ module elavo_lna(rfin, rfout, vss);
   branch (rfout, vss) output_pad;
 
   // input match (ohm, H, F)
-  parameter real input_resistance = 45.15 from [0:inf);
-  parameter real input_inductance = 40.36e-12 from (0:inf);
-  parameter real input_capacitance = 89.40e-15 from (0:inf);
+  parameter real input_resistance = 45.06 from [0:inf);
+  parameter real input_inductance = 61.34e-12 from (0:inf);
+  parameter real input_capacitance = 79.17e-15 from (0:inf);
   parameter real input_pad_capacitance = 1e-18 from [0:inf);
-  parameter real input_shunt_inductance = 473.2e-12 from (0:inf);
-  parameter real input_shunt_resistance = 3.0 from [0:inf);
+  parameter real input_shunt_inductance = 643e-12 from (0:inf);
+  parameter real input_shunt_resistance = 30.0 from [0:inf);
 
   // first stage and interstage (S, H, F, ohm)
-  parameter real input_transconductance = 91.59e-3 from [0:inf);
+  parameter real input_transconductance = 76.45e-3 from [0:inf);
   parameter real tank_inductance = 100e-12 from (0:inf);
-  parameter real tank_capacitance = 42.20e-15 from (0:inf);
-  parameter real interstage_resistance = 98.07 from [0:inf);
-  parameter real interstage_inductance = 81.22e-12 from (0:inf);
-  parameter real interstage_capacitance = 34.71e-15 from (0:inf);
+  parameter real tank_capacitance = 52.44e-15 from (0:inf);
+  parameter real interstage_resistance = 124.6 from [0:inf);
+  parameter real interstage_inductance = 81.81e-12 from (0:inf);
+  parameter real interstage_capacitance = 46.35e-15 from (0:inf);
 
   // second stage and its limit (S, A)
   parameter real output_transconductance = 0.1 from (0:inf);
-  parameter real output_current_limit = 24.13e-3 from (0:inf);
+  parameter real output_current_limit = 21.00e-3 from (0:inf);
 
   // output match (ohm, H, F)
-  parameter real output_resistance = 48.57 from (0:inf);
-  parameter real output_inductance = 55.84e-12 from (0:inf);
-  parameter real output_capacitance = 109.1e-15 from (0:inf);
-  parameter real output_series_inductance = 362.3e-12 from (0:inf);
-  parameter real output_series_capacitance = 21.36e-15 from (0:inf);
-  parameter real output_pad_capacitance = 24.29e-15 from [0:inf);
+  parameter real output_resistance = 47.67 from (0:inf);
+  parameter real output_inductance = 86.8e-12 from (0:inf);
+  parameter real output_capacitance = 76.86e-15 from (0:inf);
+  parameter real output_series_inductance = 294.2e-12 from (0:inf);
+  parameter real output_series_capacitance = 31.41e-15 from (0:inf);
+  parameter real output_pad_capacitance = 34.64e-15 from [0:inf);
 
   // input noise (V/sqrt(Hz), A/sqrt(Hz), F) and correlation
-  parameter real noise_voltage = 2.215e-9 from [0:inf);
-  parameter real noise_current = 28.77e-12 from [0:inf);
+  parameter real noise_voltage = 5.537e-9 from [0:inf);
+  parameter real noise_current = 45.58e-12 from [0:inf);
   parameter real noise_correlation = -1.0 from [-1:1];
-  parameter real noise_capacitance = 0.0 from [0:inf);
+  parameter real noise_capacitance = 11.44e-15 from [0:inf);
 
   analog begin
     // unit noise shared by both input sources
