@@ -24,8 +24,7 @@ PHASE_TOLERANCE_DEG = 2.0
 NF_TOLERANCE_DB = 0.1
 COMPRESSION_DROP_DB = 1.0
 
-# Upper bound of the noise capacitance, in units of 1 / (2 pi 60 GHz 50 ohm)
-# of 53 fF each, so 530 fF
+# Largest noise capacitance, in units of 1 / (2 pi 60 GHz 50 ohm) or 53 fF
 NOISE_CAPACITANCE_LIMIT = 10.0
 
 # These two are held, because S21 sets only their products with fitted values
