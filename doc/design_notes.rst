@@ -1060,6 +1060,16 @@ Each entry gives what went wrong, its cause and the fix.
    of squares moves by 2 percent from 0 to 50 ohm), so the loss ends at
    3 or 30 ohm, the bounds that keep its Q within about 3 times of 15.
 
+#. **The model's noise fit refused at slow.** On the retuned design the
+   transistors' noise figure at slow curves upward across the band (4.82 to
+   5.31 dB), and the fit missed it by 0.14 dB against its 0.1 dB tolerance.
+   Cause: a white noise current fully correlated with a white noise voltage
+   gives a nearly straight noise figure over the band. Fix: a noise current
+   of j omega times a noise capacitance on the correlated voltage, as
+   collector shot noise referred to the base has, fitted at 8.7 to 13.2 fF.
+   The noise figure now fits within 1e-4 dB at every corner. OpenVAF gave a
+   wrong S21 when that term shared the gate's branch with its own ddt, so
+   the term has a named branch of its own.
 #. **The redrawn core lost its tune.** With every coil's pins side by side,
    c2 and c4 (21.6 and 27.7 pH, about 1.1 ohm each) ride in Lc1 and Lc2, and
    the lowest in-band S21 at slow fell to 10.27 dB with S22 at -4.82 dB.

@@ -136,7 +136,9 @@ extracted core at each corner and then simulates the model.
 | substrate ties off vsub's metal | 0 | 0 | | | `signoff run` |
 | b1, e1 and e3 strap resistance | at most 1 ohm | 0.38, 0.45, 0.45 ohm | 0.56, 0.64, 0.64 ohm (slow) | | `make strap` |
 | cascode base path resistance, vcas1 and vcas2 | at most 5 ohm | 1.41, 1.31 ohm | 2.86, 2.72 ohm (slow) | | `make strap` |
-| model against transistors, S21 at 60 GHz | within 1.0 dB | MODEL_T | MODEL_W | | `signoff run` |
+| model against transistors, S21 at 60 GHz | within 1.0 dB | 0.04 dB | 0.10 dB (slow) | | `signoff run` |
+| gain ripple, 57 to 64 GHz, model | none | 0.27 dB | 1.38 dB (slow) | | `signoff run` |
+| input third-order intercept, model | none | -5.7 dBm | -6.0 dBm (slow_cold) | | `signoff run` |
 
 The drawn core measures 249.5 um by 143.8 um (35,878 um2, the figure
 lna_core.area_um2 of `make lvs`). Its configuration signoff/elavo_core.toml
