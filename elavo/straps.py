@@ -127,17 +127,21 @@ def _parse_vias(text, layer, where):
     return tuple(vias)
 
 
-def read_table(path):
-    """Return the segments of a strap table in file order."""
+def _table_lines(path, header):
+    """Lines of a tab-separated table whose first line must be header."""
     try:
         with open(path, encoding="utf-8") as handle:
             lines = handle.read().splitlines()
     except UnicodeDecodeError as error:
         raise MeasurementError(f"{path}: not a text table ({error.reason})") from None
+    if not lines or tuple(lines[0].split("\t")) != header:
+        raise MeasurementError(f"{path}:1: header must be {' '.join(header)}, separated by tabs")
+    return lines
 
-    # Check the header
-    if not lines or tuple(lines[0].split("\t")) != HEADER:
-        raise MeasurementError(f"{path}:1: header must be {' '.join(HEADER)}, separated by tabs")
+
+def read_table(path):
+    """Return the segments of a strap table in file order."""
+    lines = _table_lines(path, HEADER)
 
     # Parse the rows
     segments = []
@@ -225,13 +229,7 @@ def coil_straps(totals):
 
 def read_pins(path):
     """Return the pins of a pin table and the cell's boundary box."""
-    try:
-        with open(path, encoding="utf-8") as handle:
-            lines = handle.read().splitlines()
-    except UnicodeDecodeError as error:
-        raise MeasurementError(f"{path}: not a text table ({error.reason})") from None
-    if not lines or tuple(lines[0].split("\t")) != PIN_HEADER:
-        raise MeasurementError(f"{path}:1: header must be {' '.join(PIN_HEADER)}, separated by tabs")
+    lines = _table_lines(path, PIN_HEADER)
 
     # Parse the rows; the row of layer 'boundary' is the cell's outline
     pins, boundary = [], None
