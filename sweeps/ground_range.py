@@ -15,12 +15,9 @@ sys.path.insert(0, str(ROOT))
 
 from elavo.sp import figures  # noqa: E402
 from elavo.touchstone import read_s2p  # noqa: E402
+from batch import CORNERS, GROUNDS, run_ngspice  # noqa: E402
 
 CONFIG = "signoff/elavo.toml"
-CORNERS = ("typical", "slow", "slow_cold", "fast")
-
-# (lpin, lshared): the four ends of the integrator's range, the tied pins and the bench default
-GROUNDS = (("0.1p", "0.1p"), ("0.1p", "2p"), ("10p", "0.1p"), ("10p", "2p"), ("2p", "3p"), ("5p", "1p"))
 SUBSTRATE = ("0", "30")
 
 # figure, label, worse when higher
@@ -143,12 +140,9 @@ def simulate(job):
     shutil.copy(job["spiceinit"], folder / ".spiceinit")
     (folder / NETLIST).write_text(job["netlist"])
     (folder / DECK).write_text(job["deck"])
-    with open(folder / "run.log", "w") as log:
-        completed = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
-    errors = [line.strip() for line in text.splitlines() if re.match(r"\s*error\b", line, re.I)]
-    if completed.returncode != 0 or errors or not (folder / "lna.s2p").is_file():
-        return None, f"ngspice exit {completed.returncode}: {'; '.join(errors[:3]) or 'no Touchstone file'}"
+    errors = run_ngspice(folder, DECK)
+    if errors or not (folder / "lna.s2p").is_file():
+        return None, "; ".join(errors[:3]) or "no Touchstone file"
     try:
         return figures(read_s2p(folder / "lna.s2p")), None
     except Exception as error:  # a figure that cannot be read is a failed case

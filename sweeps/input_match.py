@@ -16,11 +16,9 @@ from elavo import MeasurementError  # noqa: E402
 from elavo.noise import BAND_HZ, CENTRE_HZ, analyse, band_maximum, read_noise_plot  # noqa: E402
 from elavo.sp import figures  # noqa: E402
 from elavo.touchstone import read_s2p  # noqa: E402
+from batch import CORNERS, DEFAULT_GROUND, GROUNDS, run_ngspice  # noqa: E402
 
 CONFIG = "signoff/elavo.toml"
-CORNERS = ("typical", "slow", "slow_cold", "fast")
-DEFAULT_GROUND = ("5p", "1p")
-GROUNDS = (("0.1p", "0.1p"), ("0.1p", "2p"), ("10p", "0.1p"), ("10p", "2p"), ("2p", "3p"), DEFAULT_GROUND)
 OUT = ROOT / "build" / "sweeps" / "input_match"
 
 
@@ -105,11 +103,9 @@ def simulate(job):
     (folder / "run.sp").write_text(patch(deck, candidate))
     shutil.copy(spiceinit(template), folder / ".spiceinit")
 
-    with open(folder / "run.log", "w") as log:
-        completed = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
-    if completed.returncode != 0 or re.search(r"^\s*error\b|simulation interrupted", text, re.IGNORECASE | re.MULTILINE):
-        raise RuntimeError(f"ngspice failed (exit {completed.returncode}) in {folder}")
+    errors = run_ngspice(folder)
+    if errors:
+        raise RuntimeError(f"ngspice failed in {folder}: {'; '.join(errors[:3])}")
 
     if bench == "sp":
         return figures(read_s2p(str(folder / "lna.s2p"), z0=50.0))

@@ -4,16 +4,15 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
+from batch import run_ngspice
+
 ROOT = Path(__file__).resolve().parent.parent
 SWEEPS = ROOT / "sweeps"
 LIMITS = ROOT / "signoff" / "elavo.limits.toml"
-# A missing vector only warns and ngspice still exits 0, so it counts as a failure here.
-FAILURE = re.compile(r"^\s*error\b|is not available|no such vector|measure.*failed", re.IGNORECASE)
 MOS = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 
 
@@ -67,13 +66,9 @@ def main(argv=None):
 
     # run ngspice on one thread
     print(f"run_sweep: {source.name} at {arguments.corner} in {folder}", flush=True)
-    environment = dict(os.environ, PDK="ihp-sg13g2")
-    with open(folder / "run.log", "w") as log:
-        completed = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
-    errors = [line for line in text.splitlines() if FAILURE.search(line)]
-    if completed.returncode != 0 or errors:
-        print(f"run_sweep: ngspice failed (exit {completed.returncode}); see {folder / 'run.log'}", file=sys.stderr)
+    errors = run_ngspice(folder)
+    if errors:
+        print(f"run_sweep: ngspice failed; see {folder / 'run.log'}", file=sys.stderr)
         for line in errors[:10]:
             print(f"  {line}", file=sys.stderr)
         return 1
