@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -25,6 +26,7 @@ GROUPS = (
     "coil loss",
     "bias network",
 )
+SWITCH = "gain switch"
 OTHER = "other"
 
 # npn13G2 is a VBIC model, which calls its extrinsic base resistance rb
@@ -40,6 +42,11 @@ BJT_GROUPS = {
     "ibep": "base shot",
     "ic": "collector shot",
 }
+
+
+# The kit's MOS devices are OSDI models, named after their card in the
+# vector names (n.xm.nsg13_lv_nmos). Only the gain step holds any.
+MOS = re.compile(r"nsg13_(lv|hv)_(n|p)mos$")
 
 
 @dataclass
@@ -67,7 +74,7 @@ class NoiseResult:
         return 10.0 * math.log10(self.factor)
 
     def groups(self):
-        totals = {name: 0.0 for name in GROUPS + (OTHER,)}
+        totals = {name: 0.0 for name in GROUPS + (SWITCH, OTHER)}
         for generator in self.generators:
             totals[generator.group] += generator.power / self.source_power
         return totals
@@ -98,6 +105,8 @@ def _classify(device, generator, bjt_paths):
         return "bias network"
     if kind == "n" and "thermal noise" in generator:
         return "bias network"
+    if kind == "n" and MOS.match(leaf):
+        return SWITCH
     return OTHER
 
 
@@ -119,7 +128,8 @@ def _devices(path, names):
 
 
 def read_noise_plot(path):
-    plots = [plot for plot in read_raw(path) if plot.name.startswith("Noise Spectral Density")]
+    # The kit's MOS card gives two generators the name flicker
+    plots = [plot for plot in read_raw(path, repeats=True) if plot.name.startswith("Noise Spectral Density")]
     if len(plots) != 1:
         raise MeasurementError(f"{path}: expected one noise spectral density plot, found {len(plots)}")
     plot = plots[0]

@@ -35,8 +35,20 @@ def _to_int(path, text, what):
         raise MeasurementError(f"{path}: {what} '{text}' is not an integer") from None
 
 
-def read_raw(path):
-    """Read every plot of an ASCII raw file, as ngspice 'write' makes it with filetype=ascii."""
+def _number_repeats(names):
+    seen = {}
+    numbered = []
+    for name in names:
+        seen[name] = seen.get(name, 0) + 1
+        numbered.append(name if seen[name] == 1 else f"{name}#{seen[name]}")
+    return numbered
+
+
+def read_raw(path, repeats=False):
+    """Read every plot of an ASCII raw file, as ngspice 'write' makes it with filetype=ascii.
+
+    With repeats, a name that a plot repeats is kept as NAME#2, NAME#3 and so on.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: raw file not found")
@@ -85,7 +97,9 @@ def read_raw(path):
             types.append(fields[2])
             index += 1
         if len(set(names)) != len(names):
-            raise MeasurementError(f"{path}: plot '{name}' repeats a variable name")
+            if not repeats:
+                raise MeasurementError(f"{path}: plot '{name}' repeats a variable name")
+            names = _number_repeats(names)
         _header_value(path, lines, index, "Values:")
         index += 1
 

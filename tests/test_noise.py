@@ -8,7 +8,8 @@ import pytest
 
 from conftest import ROOT, deck_text, run_ngspice
 from elavo import MeasurementError
-from elavo.noise import GROUPS, OTHER, _classify, analyse, band_maximum, check_budget
+from elavo.noise import GROUPS, OTHER, SWITCH, _classify, analyse, band_maximum, check_budget
+from elavo.rawfile import read_raw
 
 HOT = (".temp 16.85", ".temp 85")
 SQUARED = ("set num_threads=1", "set num_threads=1\nset sqrnoise")
@@ -143,10 +144,39 @@ def test_stage_npn_resistances_are_not_base_resistance(stage_raw):
         ("r.xdut.xcore.xstage1.xcin.r1", "thermal", "other"),
         ("n.xdut.xcore.xstage2.xrq.nr1", "body thermal noise", "bias network"),
         ("rc", "thermal", "bias network"),
+        ("n.xdut.xcore.xstep.xswitch.nsg13_lv_nmos", "idid", SWITCH),
+        ("n.xdut.xsteerdrv.xshift.nsg13_hv_pmos", "flicker#2", SWITCH),
+        ("n.xdut.xcore.xstep.xrgate.nr1", "body thermal noise", "bias network"),
     ],
 )
 def test_generator_groups(device, generator, group):
     assert _classify(device, generator, {("xq1",), ("xlna", "xcore", "xq1")}) == group
+
+
+@pytest.fixture(scope="module")
+def switch_raw(tmp_path_factory):
+    return run_ngspice(deck_text("noise_switch.sp"), tmp_path_factory.mktemp("switch"), "noise.raw", kit=True)
+
+
+def test_switch_raw_repeats_a_name(switch_raw):
+    with pytest.raises(MeasurementError, match="repeats a variable name"):
+        read_raw(switch_raw)
+    names = read_raw(switch_raw, repeats=True)[0].names
+    flicker = [name for name in names if "nsg13_lv_nmos_flicker" in name]
+    assert [name.rsplit("_", 1)[1] for name in flicker] == ["flicker", "flicker#2"]
+
+
+def test_switch_has_a_group_of_its_own(switch_raw, stage_raw):
+    result = analyse(switch_raw)
+    totals = check_budget(result, switch_raw)
+    switch = [item for item in result.generators if item.group == SWITCH]
+    assert {item.device for item in switch} == {"n.xswitch.nsg13_lv_nmos"}
+    assert {"flicker", "flicker#2", "idid"} <= {item.name for item in switch}
+    assert totals[SWITCH] == pytest.approx(sum(item.power for item in switch) / result.source_power, rel=1e-9)
+    assert totals[SWITCH] > 0.01 * (result.factor - 1)
+    assert sum(totals.values()) == pytest.approx(result.factor - 1, rel=0.01)
+    assert check_budget(analyse(stage_raw), stage_raw)[SWITCH] == 0
+    print(f"switch stage: NF {result.nf_db:.2f} dB, switch F - 1 {totals[SWITCH]:.4f} of {result.factor - 1:.4f}")
 
 
 def test_missing_raw_fails(tmp_path):
