@@ -34,15 +34,19 @@ def check_coverage(network, low, high, what):
         )
 
 
-def figures(network):
-    """Return the six figures of the sp bench as a dict."""
+def centre_s21_db(network):
     frequency = network.frequency
-    check_coverage(network, *SWEEP_HZ, "sweep")
-
-    # Find the centre point
     centre = np.flatnonzero(np.abs(frequency - CENTRE_HZ) <= TOLERANCE * CENTRE_HZ)
     if centre.size != 1:
         raise MeasurementError(f"{network.source}: no data point at exactly {CENTRE_HZ / 1e9:g} GHz")
+    return float(db20(network.s21[centre[0]]))
+
+
+def figures(network):
+    """Return the figures of the sp bench as a dict."""
+    frequency = network.frequency
+    check_coverage(network, *SWEEP_HZ, "sweep")
+    centre = centre_s21_db(network)
 
     # Reduce the band
     band = _select(frequency, *BAND_HZ)
@@ -56,13 +60,15 @@ def figures(network):
     sweep = _select(frequency, *SWEEP_HZ)
     sweep_s = network.s[sweep]
 
+    band_s21 = db20(band_s[:, 1, 0])
     return {
-        "s21_60_db": float(db20(network.s21[centre[0]])),
-        "s21_min_db": float(np.min(db20(band_s[:, 1, 0]))),
+        "s21_60_db": centre,
+        "s21_min_db": float(np.min(band_s21)),
         "s11_max_db": float(np.max(db20(band_s[:, 0, 0]))),
         "s22_max_db": float(np.max(db20(band_s[:, 1, 1]))),
         "k_min": float(np.min(rollett_k(sweep_s))),
         "delta_max": float(np.max(np.abs(determinant(sweep_s)))),
+        "s21_flatness_db": float(np.max(band_s21) - np.min(band_s21)),
     }
 
 
@@ -107,6 +113,7 @@ def main(argv=None):
     parser.add_argument("--table", help="write a readable table here")
     parser.add_argument("--points", type=int, help="expected number of frequency points")
     parser.add_argument("--z0", type=float, default=50.0, help="expected reference impedance (ohm)")
+    parser.add_argument("--high", help="Touchstone file of the high-gain state with a 60 GHz point, for step_db")
     arguments = parser.parse_args(argv)
 
     # Read the file
@@ -119,6 +126,12 @@ def main(argv=None):
 
     # Reduce to figures
     result = figures(network)
+
+    # Step from the high-gain state
+    if arguments.high:
+        progress(TOOL, f"reading the high-gain state from {arguments.high}")
+        high = read_s2p(arguments.high, z0=arguments.z0)
+        result["step_db"] = centre_s21_db(high) - result["s21_60_db"]
     if arguments.table:
         write_table(network, arguments.table)
         progress(TOOL, f"table written to {arguments.table}")

@@ -100,11 +100,47 @@ def test_command_line_prints_figures(tmp_path):
     )
     assert completed.returncode == 0, completed.stderr
     names = [line.split(" = ")[0] for line in completed.stdout.splitlines()]
-    assert names == ["s21_60_db", "s21_min_db", "s11_max_db", "s22_max_db", "k_min", "delta_max"]
+    assert names == ["s21_60_db", "s21_min_db", "s11_max_db", "s22_max_db", "k_min", "delta_max", "s21_flatness_db"]
     for line in completed.stdout.splitlines():
         float(line.split(" = ")[1])
     rows = [line for line in table.read_text().splitlines() if line.strip()[:1].isdigit() and line.endswith("*")]
     assert len(rows) == 8
+
+
+@pytest.mark.parametrize("rising", [True, False], ids=["rising", "falling"])
+def test_flatness_in_both_orders(tmp_path, rising):
+    frequency = sweep_frequencies()
+    result = figures(read_s2p(write_s2p(tmp_path / "ramp.s2p", frequency, build(frequency, rising))))
+    assert result["s21_flatness_db"] == pytest.approx(20 * np.log10(8.0 / 5.0), abs=1e-4)
+
+
+def step_command(tmp_path, low_s21, high_s21, high_frequency=None):
+    frequency = sweep_frequencies()
+    low = build(frequency, True)
+    low[59, 1, 0] = low_s21
+    high_frequency = np.array([59e9, 60e9, 61e9]) if high_frequency is None else high_frequency
+    high = np.tile(np.array([[0.1, 0.01], [high_s21, 0.1]], dtype=complex), (len(high_frequency), 1, 1))
+    low_path = write_s2p(tmp_path / "low.s2p", frequency, low)
+    high_path = write_s2p(tmp_path / "high.s2p", high_frequency, high)
+    return subprocess.run(
+        [sys.executable, "-m", "elavo.sp", str(low_path), "--high", str(high_path)],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+
+
+@pytest.mark.parametrize("low_s21, high_s21", [(0.5, 9.0), (9.0, 0.5)], ids=["step-down", "step-up"])
+def test_step_from_the_high_gain_state(tmp_path, low_s21, high_s21):
+    completed = step_command(tmp_path, low_s21, high_s21)
+    assert completed.returncode == 0, completed.stderr
+    figures_printed = dict(line.split(" = ") for line in completed.stdout.splitlines())
+    assert float(figures_printed["step_db"]) == pytest.approx(20 * np.log10(high_s21 / low_s21), abs=1e-4)
+
+
+def test_step_needs_a_60_ghz_point(tmp_path):
+    completed = step_command(tmp_path, 0.5, 9.0, np.array([59e9, 61e9]))
+    assert completed.returncode != 0
+    assert completed.stdout == ""
+    assert "high.s2p: no data point at exactly 60 GHz" in completed.stderr
 
 
 def test_command_line_fails_on_bad_input(tmp_path):
