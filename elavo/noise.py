@@ -286,6 +286,7 @@ def main(argv=None):
     parser.add_argument("--rs", type=float, default=50.0, help="source resistance (ohm)")
     parser.add_argument("--f0", type=float, default=CENTRE_HZ, help="frequency of nf_db and of the budget (Hz)")
     parser.add_argument("--table", help="write the per-device budget here")
+    parser.add_argument("--low", help="raw file of the low-gain state at f0, for nf_low_db")
     arguments = parser.parse_args(argv)
     if not arguments.rs > 0:
         raise MeasurementError(f"source resistance {arguments.rs} must be positive")
@@ -313,6 +314,13 @@ def main(argv=None):
         worst, where = band_maximum(arguments.file, arguments.rs, *BAND_HZ, plot=plot, curve=band)
         progress(TOOL, f"highest noise figure {worst:.3f} dB at {where / 1e9:g} GHz")
         figures["nf_max_db"] = worst
+
+    # Add the low-gain state
+    if arguments.low:
+        progress(TOOL, f"reading the low-gain state from {arguments.low}")
+        low = analyse(arguments.low, rs=arguments.rs, frequency=arguments.f0)
+        figures["nf_low_db"] = low.nf_db
+        progress(TOOL, f"low-gain state: gain from vin {20 * math.log10(low.gain):.2f} dB, NF {low.nf_db:.3f} dB")
 
     if arguments.table:
         write_table(result, totals, arguments.table, arguments.file, band)

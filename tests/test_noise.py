@@ -179,6 +179,29 @@ def test_switch_has_a_group_of_its_own(switch_raw, stage_raw):
     print(f"switch stage: NF {result.nf_db:.2f} dB, switch F - 1 {totals[SWITCH]:.4f} of {result.factor - 1:.4f}")
 
 
+@pytest.mark.parametrize("order", ["stage-then-switch", "switch-then-stage"])
+def test_low_gain_state_command_line(stage_raw, switch_raw, order):
+    main, low = (stage_raw, switch_raw) if order == "stage-then-switch" else (switch_raw, stage_raw)
+    completed = subprocess.run(
+        [sys.executable, "-m", "elavo.noise", str(main), "--low", str(low)], cwd=ROOT, capture_output=True, text=True
+    )
+    assert completed.returncode == 0, completed.stderr
+    figures = dict(line.split(" = ") for line in completed.stdout.splitlines())
+    assert list(figures) == ["nf_db", "nf_low_db"]
+    assert float(figures["nf_db"]) == pytest.approx(analyse(main).nf_db, abs=1e-4)
+    assert float(figures["nf_low_db"]) == pytest.approx(analyse(low).nf_db, abs=1e-4)
+
+
+def test_missing_low_gain_state_fails(stage_raw, tmp_path):
+    completed = subprocess.run(
+        [sys.executable, "-m", "elavo.noise", str(stage_raw), "--low", str(tmp_path / "absent.raw")],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    assert completed.returncode != 0
+    assert completed.stdout == ""
+    assert "absent.raw: raw file not found" in completed.stderr
+
+
 def test_missing_raw_fails(tmp_path):
     with pytest.raises(MeasurementError, match="absent.raw: raw file not found"):
         analyse(tmp_path / "absent.raw")
