@@ -13,13 +13,14 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 GDS := build/layout/lna_core.gds
 OSDI := build/model/lna.osdi
+COSIM := build/logic/lna_gain_ctrl_cosim.vvp
 REPORT := build/signoff/elavo/report.json
 CORE_REPORT := build/signoff/elavo_core/report.json
 COIL_DC_ENDS := low high
 ENDS_REPORTS := $(foreach end,$(COIL_DC_ENDS),build/signoff/elavo-coil_dc_$(end)/report.json)
 RUN_END = signoff run $(CONFIG) -D coil_dc=$(1) -D variant=-coil_dc_$(1)
 
-.PHONY: all venv test layout lvs pex strap plot sp nf p1db two_tone power discharge model cards datasheet sweep crossings check corner pending clean
+.PHONY: all venv test layout lvs pex strap plot sp nf p1db two_tone power discharge gain_switch logic cosim model cards datasheet sweep crossings check corner pending clean
 
 all: check
 
@@ -93,6 +94,20 @@ power: corner venv layout
 discharge: corner venv layout
 	signoff sim $(CONFIG) discharge --corner $(CORNER) --samples 0
 
+gain_switch: corner venv layout $(COSIM)
+	signoff sim $(CONFIG) gain_switch --corner $(CORNER) --samples 0
+
+# the controller's self-checking bench and reset test in Icarus
+logic: venv
+	signoff sim $(CONFIG) logic --corner typical --samples 0
+
+# compile the controller with its d_cosim wrapper for the switching bench
+cosim: $(COSIM)
+
+$(COSIM): rtl/lna_gain_ctrl.sv benches/logic/lna_gain_ctrl_cosim.sv
+	mkdir -p build/logic
+	iverilog -g2012 -Wall -s lna_gain_ctrl_cosim -o $@ benches/logic/lna_gain_ctrl_cosim.sv rtl/lna_gain_ctrl.sv
+
 # compile the behavioural model
 model: $(OSDI)
 
@@ -108,7 +123,7 @@ cards: venv
 	$(PYTHON) -m elavo.cards build/signoff/elavo --output model/lna_cards.lib
 
 # rerun the models configuration only when a source has moved
-$(REPORT): $(GDS) $(wildcard cells/*.sp benches/*.sp model/*.va model/*.lib signoff/elavo.toml signoff/elavo.limits.toml) $(filter-out elavo/datasheet.py,$(wildcard elavo/*.py)) | $(PYTHON)
+$(REPORT): $(GDS) $(COSIM) $(wildcard cells/*.sp benches/*.sp benches/logic/*.sv rtl/*.sv model/*.va model/*.lib signoff/elavo.toml signoff/elavo.limits.toml) $(filter-out elavo/datasheet.py,$(wildcard elavo/*.py)) | $(PYTHON)
 	signoff run $(CONFIG)
 
 # rerun the models configuration at an end of the coil DC-resistance range
@@ -138,7 +153,7 @@ crossings: venv
 	$(PYTHON) crossings/run_crossings.py
 
 # tests, then every configuration, then the open items
-check: venv layout
+check: venv layout cosim
 	$(PYTHON) -m pytest -v tests
 	for config in signoff/*.toml; do \
 	  case "$$config" in *.limits.toml) continue;; esac; \

@@ -6,6 +6,7 @@ import json
 import math
 import os
 import re
+import tomllib
 from dataclasses import dataclass, field
 from datetime import datetime, timezone
 from functools import cache
@@ -27,6 +28,7 @@ TOOL = "elavo.datasheet"
 GDS = "build/layout/lna_core.gds"
 LOGS = ("run.log", "command.log", "post.log")
 DRAWN = ("strap", "ties")
+RTL = ("logic",)
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -175,6 +177,8 @@ class Run:
     def source(self, bench, figure=""):
         if bench in DRAWN:
             return "drawn layout"
+        if bench in RTL:
+            return "RTL in Icarus"
         if bench == "model" and figure not in TRANSISTOR_FIGURES:
             return "model"
         heads = {read(path)[:200] for path in self.spec.glob(f"{bench}/*/cells.spice")}
@@ -202,7 +206,22 @@ def read_values(path):
     return values
 
 
-def load_rows(run):
+def configured_figures(root):
+    """Bench and figure of each row, as the configuration files under signoff/ name them"""
+    figures = {}
+    for path in sorted((Path(root) / "signoff").glob("*.toml")):
+        try:
+            rows = tomllib.loads(read(path)).get("spec", [])
+        except tomllib.TOMLDecodeError as error:
+            raise MeasurementError(f"{path}: {error}") from None
+        for row in rows:
+            bench, _, figure = str(row.get("figure", "")).partition(".")
+            if "name" in row and figure:
+                figures.setdefault(row["name"], (bench, figure))
+    return figures
+
+
+def load_rows(run, configured=None):
     """Rows in the run's order, with signoff's words, limits, verdicts and values"""
     rows = []
     for item in run.items:
@@ -236,13 +255,13 @@ def load_rows(run):
             ends = zip((entry["Least"], entry["Greatest"]), (min(row.values.values()), max(row.values.values())))
             if not all(math.isclose(as_number(listed), end, rel_tol=1e-3, abs_tol=1e-9) for listed, end in ends):
                 raise MeasurementError(f"{listing}: the line of row {row.name} does not hold its values")
-            row.bench, row.figure = place(run, row)
+            row.bench, row.figure = place(run, row, configured or {})
     if values:
         raise MeasurementError(f"{run.spec / 'values.csv'}: rows {', '.join(values)} are not in the report")
     return rows
 
 
-def place(run, row):
+def place(run, row, configured):
     """Bench and figure that printed every value of the row"""
     candidates = None
     for where, value in row.values.items():
@@ -251,6 +270,11 @@ def place(run, row):
                  for name, figure in run.figures(bench, folder).items()
                  if math.isclose(figure, value, rel_tol=1e-5, abs_tol=1e-12)}
         candidates = found if candidates is None else candidates & found
+
+    # Take the configured figure where it printed the values, because figures
+    # such as logic.failures share no word with their row.
+    if configured.get(row.name) in candidates:
+        return configured[row.name]
 
     # Tell apart benches that print the same number, such as a zero, by the words of the row's name
     if len({bench for bench, _ in candidates}) > 1:
@@ -429,7 +453,7 @@ def write_datasheet(arguments):
 
     # Read the run before writing anything
     progress(TOOL, f"reading the run in {name}")
-    rows = load_rows(run)
+    rows = load_rows(run, configured_figures(root))
     corners = list(dict.fromkeys(where.split()[0] for row in rows for where in row.values))
     settings = {}
     for corner in corners:

@@ -201,3 +201,22 @@ def test_every_missing_figure_listed(tmp_path):
         generate(tmp_path, run_folder)
     note(f"message: {raised.value}")
     assert "'nfmin_db = number'" in str(raised.value) and "'le1_dc_ma = number'" in str(raised.value)
+
+
+def test_rows_of_zero_take_their_configured_figure(tmp_path):
+    from elavo.datasheet import Row, Run, configured_figures, place
+
+    # print zeros from the logic bench and the tie trace, as a passing run does
+    for bench, text in (("logic", "failures = 0\nunknown_outputs = 0\n"), ("ties", "ties_off_vsub = 0\n")):
+        folder = tmp_path / "spec" / bench / "typical"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    (tmp_path / "report.json").write_text(json.dumps({"checks": {"spec": {"items": [], "notes": []}}}))
+    run = Run(tmp_path)
+    configured = configured_figures(ROOT)
+    note(f"configured figures of logic_bench and logic_reset: {configured['logic_bench']}, {configured['logic_reset']}")
+    for name, figure in (("logic_bench", "failures"), ("logic_reset", "unknown_outputs"), ("ties_on_vsub", "ties_off_vsub")):
+        row = Row(name, "met", values={"typical": 0.0})
+        assert place(run, row, configured)[1] == figure
+    with pytest.raises(MeasurementError, match="row logic_bench are printed by no bench"):
+        place(run, Row("logic_bench", "met", values={"typical": 0.0}), {})

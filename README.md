@@ -202,8 +202,9 @@ so it runs only on the drawn core, not with `--schematic`.
 
 ## Using it
 
-You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45, OpenVAF, Magic, KLayout
-and the sign-off tool `signoff`, which the project does not ship. Only a
+You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its d_cosim
+library for Icarus, Icarus Verilog 13, OpenVAF, Magic, KLayout and the
+sign-off tool `signoff`, which the project does not ship. Only a
 verdict of SIGNOFF PASS on the last line of `signoff run` is signed off;
 SIGNOFF OPEN means that every failure is on the list of open items in
 `signoff/pending`.
@@ -228,6 +229,9 @@ are typical, slow, slow_cold and fast.
 | `make p1db CORNER=slow` | input compression, a 60 GHz tone stepped up to the absolute maximum input, and the highest Vce peak of any npn13G2 (typical unless CORNER is given) |
 | `make power CORNER=slow` | supply ramp and idle: power, stage currents, each coil's DC current, the reference pins' voltage, highest static Vce, idle output |
 | `make discharge CORNER=slow` | a 2 kV human-body-model pulse at rfin of the unpowered part: peaks on rfin and across Cin, the largest reverse base-emitter voltage |
+| `make gain_switch CORNER=slow` | the amplifier switching gain with the controller co-simulated: step, settling and ready time |
+| `make logic` | the controller's self-checking testbench and reset test in Icarus |
+| `make cosim` | compiles the controller and its d_cosim wrapper into build/logic/lna_gain_ctrl_cosim.vvp |
 | `make two_tone CORNER=slow` | two tones 100 MHz apart near 60 GHz at -36 and -30 dBm: the input third-order intercept and the slope of the products (about 2 minutes) |
 | `make layout` | draws the core into build/layout/lna_core.gds |
 | `make lvs` | the kit's DRC and LVS on the drawn core, through signoff |
@@ -302,6 +306,58 @@ The Python scripts use numpy, scipy, scikit-rf and matplotlib, installed into
 `.venv` from `requirements.txt`. The model needs OpenVAF on the PATH. The layout plot uses the KLayout Python
 module of the machine's `$PYTHON_EXE`.
 
-The low-gain step and its controller (lna_gain_ctrl, on the 1.2 V logic
-supply vddl) are not built yet. The locked rows of the controller's bench,
-reset test and flow are listed in `signoff/pending` until they are.
+## Gain-step controller
+
+The controller lna_gain_ctrl (rtl/lna_gain_ctrl.sv) runs from a 200 MHz
+clock on the 1.2 V logic supply vddl. It synchronises the asynchronous
+request gain_req in two flops and moves gain_low to it once the present
+state has lasted DWELL cycles, so a chattering request cannot switch the
+amplifier faster than it settles. gain_ready falls with every change of
+gain_low and rises SETTLE cycles later. Reset asserts at once and is
+released through a two-flop synchroniser. It leaves gain_low and gain_ready
+low, and gain_ready rises SETTLE cycles after the release. The controller
+has nine flops.
+
+| port | direction | function |
+| --- | --- | --- |
+| clk | input | 200 MHz clock |
+| rst_n | input | reset, low asserts it |
+| gain_req | input | asynchronous request, high for low gain |
+| gain_low | output | high selects low gain |
+| gain_ready | output | high once the amplifier has settled after a change |
+
+| parameter | default | function |
+| --- | --- | --- |
+| DWELL | 4 | cycles that a state lasts before gain_low may change |
+| SETTLE | 4 | cycles from a change of gain_low to gain_ready |
+
+The defaults give 20 ns from a gain_low edge to gain_ready, the
+amplifier's settling budget, and are set again from the measured settling.
+
+`make logic` runs the self-checking testbench and the reset test of
+benches/logic in Icarus, with the RTL's own DWELL and SETTLE and with three
+other pairs, and prints failures and unknown_outputs (rows logic_bench and
+logic_reset).
+
+`make gain_switch` simulates the amplifier switching gain in ngspice while
+Icarus runs the controller through d_cosim. `make cosim` compiles the RTL
+with the wrapper benches/logic/lna_gain_ctrl_cosim.sv, whose ports are one
+vector each way. d_cosim gives the first node of each list the highest bit.
+
+| bit | ports_in | ports_out |
+| --- | --- | --- |
+| 2 | clk | gain_low |
+| 1 | rst_n | gain_ready |
+| 0 | gain_req | unknown, high while any controller port is x or z |
+
+The adc_bridge compares at half of vddl with in_low equal to in_high,
+because a band between them turns each clock edge into two events and every
+flop steps twice. The dac_bridge drives 0 V and vddl with 0.1 ns edges
+through 1 kohm. A 60 GHz tone at -30 dBm from 50 ohm drives rfin, gain_req
+rises in reset and falls again so that each state lasts at least 22.5 ns,
+and the run lasts 78 ns. The deck's dwell and settle must equal the RTL's
+DWELL and SETTLE, and a test holds them equal. The post script prints the
+step, the output level in each state, the settling time to within 1 dB of
+the final level (the larger of the two edges), the time from the gain_low
+edge to gain_ready and the margin between them. It fails the run when a
+controller port is unknown after reset.
