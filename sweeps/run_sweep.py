@@ -24,9 +24,12 @@ def corner_lines(name):
     lines = [f"* corner {name}"]
     for kind in ("hbt", "res", "cap"):
         lines.append(f".lib corner{kind.upper()}.lib {kind}_{corner.get(kind, 'typ')}")
-    lines.append(f".lib cornerMOSlv.lib {MOS[corner['process']]}")
+    for kind in ("lv", "hv"):
+        lines.append(f".lib cornerMOS{kind}.lib {MOS[corner['process']]}")
     lines.append(f".temp {corner['temp']}")
     lines.append(f".param vdd={corner['vdd']}")
+    for name, value in corner.get("params", {}).items():
+        lines.append(f".param {name}={value}")
     return lines
 
 
