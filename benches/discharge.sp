@@ -1,12 +1,15 @@
 elavo human-body-model discharge at rfin
 .include ../cells/coil.sp
 .include ../cells/lna_core.sp
+.include ../cells/lna_step_drv.sp
+.include ../cells/lna_steer_drv.sp
 .include ../cells/lna.sp
 
 * return the grounds through the fixture
 * vss1, vss2 and vsub keep the pin and shared paths of every other bench.
 * Their few pH are nothing against the pulse's 7.5 uH.
 .include fixture.sp
+.include gain_state.sp
 
 * charge the pulse network
 * 100 pF charged to vhbm discharges through 1.5 kohm (ANSI/ESDA/JEDEC JS-001,
@@ -38,16 +41,18 @@ vshort ref3 0 0
 * leave the supply and references unpowered
 * vcc, ibias1 and ibias2 get no source and no resistor to ground. The solver
 * needs none, because the core's resistors and junctions tie them to vss1.
-* vcc keeps the fixture's feed, which ends at the unused node sup.
+* vcc keeps the fixture's feed, which ends at the unused node sup. The
+* fixture's logic supply and gain request are set to 0 V in the control
+* block, so vddl and gain_low stay at 0 V.
 rload rfout 0 50
 
-xdut rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub lna rdc={rdc} lesd_dc={lesd_dc}
+xdut rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub gain_low vddl lna rdc={rdc} lesd_dc={lesd_dc}
 
 * Inner nets carry the extracted core's flat names (xstage1_n1a for
 * xstage1.n1a).
 .save v(rfin) i(vshort) i(l.xdut.xlesd.l1)
 + v(xdut.in1) v(xdut.b1) v(xdut.e1) v(xdut.b3) v(xdut.e3)
-+ v(xdut.xcore.vcas1) v(xdut.xcore.vcas2)
++ v(xdut.xcore.vcas1) v(xdut.vcas2) v(xdut.dump_b)
 + v(xdut.xcore.xstage1_n1a) v(xdut.xcore.xstage1_n1b)
 + v(xdut.xcore.xstage2_n3a) v(xdut.xcore.xstage2_n3b)
 + v(xdut.xcore.xmirror_br1) v(xdut.xcore.xmirror_er1)
@@ -56,6 +61,8 @@ xdut rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub lna rdc={rdc} lesd_dc={lesd_dc}
 
 .control
 set num_threads=1
+alter vlogic dc = 0
+alter vrequest dc = 0
 run
 
 * check the short-circuit pulse
@@ -86,21 +93,23 @@ echo "lesd_peak_a = $&lesd_peak_a"
 
 * take the reverse base-emitter voltage of every npn13G2
 * Q1a and Q1b share b1 and e1, and Q3a and Q3b share b3 and e3.
-let reverse = vector(8)*0
+let reverse = vector(10)*0
 let reverse[0] = vecmax(v(xdut.e1) - v(xdut.b1))
 let reverse[1] = vecmax(v(xdut.xcore.xstage1_n1a) - v(xdut.xcore.vcas1))
 let reverse[2] = vecmax(v(xdut.xcore.xstage1_n1b) - v(xdut.xcore.vcas1))
 let reverse[3] = vecmax(v(xdut.e3) - v(xdut.b3))
-let reverse[4] = vecmax(v(xdut.xcore.xstage2_n3a) - v(xdut.xcore.vcas2))
-let reverse[5] = vecmax(v(xdut.xcore.xstage2_n3b) - v(xdut.xcore.vcas2))
+let reverse[4] = vecmax(v(xdut.xcore.xstage2_n3a) - v(xdut.vcas2))
+let reverse[5] = vecmax(v(xdut.xcore.xstage2_n3b) - v(xdut.vcas2))
 let reverse[6] = vecmax(v(xdut.xcore.xmirror_er1) - v(xdut.xcore.xmirror_br1))
 let reverse[7] = vecmax(v(xdut.xcore.xmirror_er2) - v(xdut.xcore.xmirror_br2))
-set devices = ( xq1a,xq1b xq2a xq2b xq3a,xq3b xq4a xq4b xqr1 xqr2 )
+let reverse[8] = vecmax(v(xdut.xcore.xstage2_n3a) - v(xdut.dump_b))
+let reverse[9] = vecmax(v(xdut.xcore.xstage2_n3b) - v(xdut.dump_b))
+set devices = ( xq1a,xq1b xq2a xq2b xq3a,xq3b xq4a xq4b xqr1 xqr2 xdumpa xdumpb )
 
 * Clamp at zero, because a junction that was never reverse-biased reads a
 * few 1e-16 V below it from the starting point.
 let k = 0
-while k < 8
+while k < 10
   if reverse[k] < 0
     let reverse[k] = 0
   end
@@ -110,7 +119,7 @@ end
 * name the device with the largest reverse voltage
 let worst = 0
 let k = 1
-while k < 8
+while k < 10
   if reverse[k] > reverse[worst]
     let worst = k
   end

@@ -1,9 +1,12 @@
 elavo DC currents of the drawn paths
 .include ../cells/coil.sp
 .include ../cells/lna_core.sp
+.include ../cells/lna_step_drv.sp
+.include ../cells/lna_steer_drv.sp
 .include ../cells/lna.sp
 
 .include fixture.sp
+.include gain_state.sp
 
 * Ramp from 0.2 V, because npn13G2 self-heating stalls at zero current.
 vsup sup 0 pwl(0 0.2 1n {vdd})
@@ -16,7 +19,7 @@ iref2 ref2 ibias2 pwl(0 {ibias2/10} 1n {ibias2})
 rsource rfin 0 50
 rload rfout 0 50
 
-xdut rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub lna rdc={rdc}
+xdut rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub gain_low vddl lna rdc={rdc}
 
 * Devices carry the extracted core's flat names (xstage2_xq4a for
 * xstage2.xq4a), because every row is judged on the drawn core.
@@ -29,6 +32,7 @@ xdut rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub lna rdc={rdc}
 + @q.xdut.xcore.xstage2_xq4a.qnpn13g2[ib] @q.xdut.xcore.xstage2_xq4b.qnpn13g2[ib]
 + @q.xdut.xcore.xstage2_xq4a.qnpn13g2[ic] @q.xdut.xcore.xstage2_xq4b.qnpn13g2[ic]
 + @q.xdut.xcore.xmirror_xqr1.qnpn13g2[ib] @q.xdut.xcore.xmirror_xqr2.qnpn13g2[ib]
++ @q.xdut.xcore.xstage2_xsteer_xdumpa.qnpn13g2[ic] @q.xdut.xcore.xstage2_xsteer_xdumpb.qnpn13g2[ic]
 .tran 1p 50n 0 1p
 
 .control
@@ -60,6 +64,8 @@ meas tran i_c4a avg @q.xdut.xcore.xstage2_xq4a.qnpn13g2[ic] from=49n to=50n
 meas tran i_c4b avg @q.xdut.xcore.xstage2_xq4b.qnpn13g2[ic] from=49n to=50n
 meas tran i_qr1 avg @q.xdut.xcore.xmirror_xqr1.qnpn13g2[ib] from=49n to=50n
 meas tran i_qr2 avg @q.xdut.xcore.xmirror_xqr2.qnpn13g2[ib] from=49n to=50n
+meas tran i_dumpa avg @q.xdut.xcore.xstage2_xsteer_xdumpa.qnpn13g2[ic] from=49n to=50n
+meas tran i_dumpb avg @q.xdut.xcore.xstage2_xsteer_xdumpb.qnpn13g2[ic] from=49n to=50n
 
 * print every probe in mA, as the strap table names them
 let vcc_ma = abs(i_vcc)*1e3
@@ -79,6 +85,8 @@ let b3_ma = abs(i_q3a + i_q3b)*1e3
 let vcas2_ma = abs(i_q4a + i_q4b)*1e3
 let br1_ma = abs(i_qr1)*1e3
 let br2_ma = abs(i_qr2)*1e3
+let dumpa_ma = abs(i_dumpa)*1e3
+let dumpb_ma = abs(i_dumpb)*1e3
 echo "vcc_ma = $&vcc_ma"
 echo "ibias1_ma = $&ibias1_ma"
 echo "ibias2_ma = $&ibias2_ma"
@@ -96,5 +104,7 @@ echo "b3_ma = $&b3_ma"
 echo "vcas2_ma = $&vcas2_ma"
 echo "br1_ma = $&br1_ma"
 echo "br2_ma = $&br2_ma"
+echo "dumpa_ma = $&dumpa_ma"
+echo "dumpb_ma = $&dumpb_ma"
 .endc
 .end

@@ -14,3 +14,10 @@ lvss2 vss2 gjoin {lpin}
 rvsub vsub subfeed {rsub}
 lvsub subfeed gjoin {lpin}
 lshare gjoin 0 {lshared}
+
+* feed the logic supply
+* vddl takes its typical 1.2 V where the corner carries no vddl, as in the
+* core's own configuration, and signoff's later value wins elsewhere.
+.param vddl=1.2
+vlogic logic 0 dc {vddl}
+rlogic logic vddl 0.5

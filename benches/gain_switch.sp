@@ -1,6 +1,8 @@
 elavo gain switching with the controller co-simulated
 .include ../cells/coil.sp
 .include ../cells/lna_core.sp
+.include ../cells/lna_step_drv.sp
+.include ../cells/lna_steer_drv.sp
 .include ../cells/lna.sp
 
 .include fixture.sp
@@ -12,7 +14,7 @@ elavo gain switching with the controller co-simulated
 * they must equal the DWELL and SETTLE compiled into the controller. A
 * request takes three edges after the release to reach gain_low.
 .param fin=60g pin=-30 tclk=5n tfirst=0.5n tedge=50p
-.param dwell=4 settle=4 hold=22.5n
+.param dwell=2 settle=2 hold=22.5n
 .param trelease={tfirst + 0.5n}
 .param tchange={tfirst + (2 + max(dwell, 3))*tclk}
 .param tback={tchange + max(max(dwell, settle + 1), ceil(hold/tclk))*tclk}
@@ -24,11 +26,6 @@ elavo gain switching with the controller co-simulated
 vsup sup 0 dc {vdd}
 iref1 sup ibias1 dc {ibias1}
 iref2 sup ibias2 dc {ibias2}
-
-* feed the logic supply
-vlogic logic_sup 0 dc {vddl}
-rlogic_feed logic_sup logic_feed 0.5
-llogic_feed logic_feed vddl 0.5n
 
 * drive the clock, reset and request through 200 ohm into the pin loads
 vclk clk_src 0 pulse(0 {vddl} {tfirst - tedge/2} {tedge} {tedge} {tclk/2 - tedge} {tclk})

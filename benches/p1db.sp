@@ -1,9 +1,12 @@
 elavo input compression
 .include ../cells/coil.sp
 .include ../cells/lna_core.sp
+.include ../cells/lna_step_drv.sp
+.include ../cells/lna_steer_drv.sp
 .include ../cells/lna.sp
 
 .include fixture.sp
+.include gain_state.sp
 
 * Step the available power by 1 dB every 60 periods (1 ns), from -36 dBm up to
 * -12 dBm, the absolute maximum input. The base and cascode feeds settle in
@@ -24,11 +27,11 @@ bemf emf 0 v={vstart*pwr(10, floor(time/tstep)/20)*sin(6.283185307*fin*time)}
 rsource emf rfin 50
 rload rfout 0 50
 
-xdut rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub lna rdc={rdc}
+xdut rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub gain_low vddl lna rdc={rdc}
 
 * Inner nets carry the extracted core's flat names, as in the power bench.
 .save v(emf) v(rfout) v(ibias1) v(ibias2)
-+ v(xdut.e1) v(xdut.c2) v(xdut.e3) v(xdut.c4)
++ v(xdut.e1) v(xdut.c2) v(xdut.e3) v(xdut.c4) v(xdut.vc2)
 + v(xdut.xcore.xstage1_n1a) v(xdut.xcore.xstage1_n1b)
 + v(xdut.xcore.xstage2_n3a) v(xdut.xcore.xstage2_n3b)
 + v(xdut.xcore.xmirror_er1) v(xdut.xcore.xmirror_er2)
@@ -41,7 +44,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata p1db.txt v(emf) v(rfout)
 
-* take Vce of all ten npn13G2 over the whole sweep
+* take Vce of all twelve npn13G2 over the whole sweep
 let vce_q1a = v(xdut.xcore.xstage1_n1a) - v(xdut.e1)
 let vce_q1b = v(xdut.xcore.xstage1_n1b) - v(xdut.e1)
 let vce_q2a = v(xdut.c2) - v(xdut.xcore.xstage1_n1a)
@@ -52,6 +55,8 @@ let vce_q4a = v(xdut.c4) - v(xdut.xcore.xstage2_n3a)
 let vce_q4b = v(xdut.c4) - v(xdut.xcore.xstage2_n3b)
 let vce_qr1 = v(ibias1) - v(xdut.xcore.xmirror_er1)
 let vce_qr2 = v(ibias2) - v(xdut.xcore.xmirror_er2)
+let vce_dumpa = v(xdut.vc2) - v(xdut.xcore.xstage2_n3a)
+let vce_dumpb = v(xdut.vc2) - v(xdut.xcore.xstage2_n3b)
 
 * find each peak and the step it came in
 * Steps of 4 ns raised the highest peak by 5 mV at fast, although
@@ -60,7 +65,7 @@ let index = vector(length(time))
 let vce_peak_max_v = 0
 let worst_level = 0
 set worst = none
-foreach device q1a q1b q2a q2b q3a q3b q4a q4b qr1 qr2
+foreach device q1a q1b q2a q2b q3a q3b q4a q4b qr1 qr2 dumpa dumpb
   let peak = maximum(vce_$device)
   let at = maximum(index*(vce_$device ge peak))
   let level = pstart + floor(time[at]/tstep)

@@ -1,9 +1,12 @@
 elavo power-up and idle
 .include ../cells/coil.sp
 .include ../cells/lna_core.sp
+.include ../cells/lna_step_drv.sp
+.include ../cells/lna_steer_drv.sp
 .include ../cells/lna.sp
 
 .include fixture.sp
+.include gain_state.sp
 
 * Ramp from 0.2 V, because npn13G2 self-heating stalls at zero current.
 vsup sup 0 pwl(0 0.2 1n {vdd})
@@ -14,14 +17,14 @@ iref2 sup ibias2 pwl(0 {ibias2/10} 1n {ibias2})
 rsource rfin 0 50
 rload rfout 0 50
 
-xdut rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub lna rdc={rdc}
+xdut rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub gain_low vddl lna rdc={rdc}
 
 * Inner nets carry the extracted core's flat names (xstage1_n1a for
 * xstage1.n1a), because every row is judged on the drawn core.
 .save v(rfout) v(sup) i(vsup)
 + i(l.xdut.xlesd.l1) i(l.xdut.xlb1.l1) i(l.xdut.xle1.l1) i(l.xdut.xlc1.l1)
 + i(l.xdut.xlb2.l1) i(l.xdut.xle2.l1) i(l.xdut.xlc2.l1)
-+ v(xdut.c2) v(xdut.e1) v(xdut.c4) v(xdut.e3) v(ibias1) v(ibias2)
++ v(xdut.c2) v(xdut.e1) v(xdut.c4) v(xdut.e3) v(xdut.vc2) v(xdut.vdoff) v(ibias1) v(ibias2)
 + v(xdut.xcore.xstage1_n1a) v(xdut.xcore.xstage1_n1b)
 + v(xdut.xcore.xstage2_n3a) v(xdut.xcore.xstage2_n3b)
 + v(xdut.xcore.xmirror_er1) v(xdut.xcore.xmirror_er2)
@@ -79,9 +82,13 @@ meas tran vbias2 avg v(ibias2) from=49n to=50n
 echo "ibias1_v = $&vbias1"
 echo "ibias2_v = $&vbias2"
 
-* take Vce of all ten npn13G2 at the end of the idle
+* read the dump bases' off voltage
+meas tran vdoff avg v(xdut.vdoff) from=49n to=50n
+echo "vdoff_v = $&vdoff"
+
+* take Vce of all twelve npn13G2 at the end of the idle
 let last = length(v(rfout)) - 1
-let vce = vector(10)
+let vce = vector(12)
 let vce[0] = v(xdut.xcore.xstage1_n1a)[last] - v(xdut.e1)[last]
 let vce[1] = v(xdut.xcore.xstage1_n1b)[last] - v(xdut.e1)[last]
 let vce[2] = v(xdut.c2)[last] - v(xdut.xcore.xstage1_n1a)[last]
@@ -92,6 +99,8 @@ let vce[6] = v(xdut.c4)[last] - v(xdut.xcore.xstage2_n3a)[last]
 let vce[7] = v(xdut.c4)[last] - v(xdut.xcore.xstage2_n3b)[last]
 let vce[8] = v(ibias1)[last] - v(xdut.xcore.xmirror_er1)[last]
 let vce[9] = v(ibias2)[last] - v(xdut.xcore.xmirror_er2)[last]
+let vce[10] = v(xdut.vc2)[last] - v(xdut.xcore.xstage2_n3a)[last]
+let vce[11] = v(xdut.vc2)[last] - v(xdut.xcore.xstage2_n3b)[last]
 let vce_max_v = maximum(vce)
 echo "vce_max_v = $&vce_max_v"
 .endc

@@ -1,9 +1,12 @@
 elavo S-parameters
 .include ../cells/coil.sp
 .include ../cells/lna_core.sp
+.include ../cells/lna_step_drv.sp
+.include ../cells/lna_steer_drv.sp
 .include ../cells/lna.sp
 
 .include fixture.sp
+.include gain_state.sp
 
 * source the supply and the references
 vsup sup 0 dc {vdd}
@@ -14,7 +17,7 @@ iref2 sup ibias2 dc {ibias2}
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-xdut rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub lna rdc={rdc}
+xdut rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub gain_low vddl lna rdc={rdc}
 
 .sp lin 239 1g 120g
 .csparam Rbase=50
@@ -23,5 +26,11 @@ xdut rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub lna rdc={rdc}
 set num_threads=1
 run
 wrs2p lna.s2p
+
+* take the high-gain state at 60 GHz for the step
+alterparam glow=0
+reset
+sp lin 3 59g 61g
+wrs2p lna_high.s2p
 .endc
 .end

@@ -1,9 +1,12 @@
 elavo two-tone intermodulation
 .include ../cells/coil.sp
 .include ../cells/lna_core.sp
+.include ../cells/lna_step_drv.sp
+.include ../cells/lna_steer_drv.sp
 .include ../cells/lna.sp
 
 .include fixture.sp
+.include gain_state.sp
 
 * Two equal tones 100 MHz apart. Both tones and both third-order products lie
 * on the 50 MHz bins of a 20 ns record, and the bins halfway between them
@@ -22,7 +25,7 @@ bemf emf 0 v={vtone*(sin(2*pi*flow*time)+sin(2*pi*fhigh*time))}
 rsource emf rfin 50
 rload rfout 0 50
 
-xdut rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub lna rdc={rdc}
+xdut rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub gain_low vddl lna rdc={rdc}
 
 .save v(emf) v(rfout)
 

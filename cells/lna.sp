@@ -11,14 +11,21 @@
 * (make strap), because the extraction gives capacitance only. Each path that
 * a coil closes rides in that coil as rstrap_* and lstrap_*, typed from the
 * strap table at typical, and tests/test_coil_parameters.py holds them to it.
-.subckt lna rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub
+.subckt lna rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub gain_low vddl
 + rdc=0.525 lesd_dc=2
-+ lesd=380p lb1=100p le1=44p lc1=59p lb2=15p le2=28p lc2=75p
++ lesd=380p lb1=100p le1=44p lc1=44p lb2=6p le2=28p lc2=75p
 + rstrap_b1=0.5266 lstrap_b1=15.96p rstrap_e1=0.3584 lstrap_e1=2.719p
-+ rstrap_b3=0.4752 lstrap_b3=12.47p rstrap_e3=0.322 lstrap_e3=2.543p
++ rstrap_b3=0.6193 lstrap_b3=22.06p rstrap_e3=0.322 lstrap_e3=2.543p
 + rstrap_c2=1.12 lstrap_c2=21.72p rstrap_c4=0.996 lstrap_c4=26.57p
 + rstrap_esd=0.1188 lstrap_esd=11.28p
-xcore rfin in1 b1 e1 c2 vc1 in3 b3 e3 c4 vc2 rfout ibias1 ibias2 vcc vss1 vss2 vsub lna_core
+xcore rfin in1 b1 e1 c2 vc1 in3 b3 e3 c4 vc2 rfout ibias1 ibias2 vcc vss1 vss2 vsub
++ shunt_g dump_b vcas2 vdoff lna_core
+
+* drive the gain step
+* gain_low on vddl sets the shunt's gate and moves the dump bases from vdoff
+* to vcas2. Low gain_low or an unpowered vddl leaves the high-gain state.
+xstepdrv gain_low shunt_g vddl vss1 vsub lna_step_drv
+xsteerdrv gain_low dump_b vcas2 vdoff vcc vddl vss2 vsub lna_steer_drv
 
 * input discharge path
 * Lesd gives rfin a DC path to vss1 ahead of Cin, so a discharge at the pad
@@ -34,7 +41,13 @@ xlb1 in1 b1 coil l={lb1} lstrap={lstrap_b1} rstrap={rstrap_b1} rdc={rdc}
 xle1 e1 vss1 coil l={le1} lstrap={lstrap_e1} rstrap={rstrap_e1} rdc={rdc}
 
 * interstage
+* Lc1 is 44 pH, because the drawn shunt at c2 brings its DC block's bottom
+* plate and its drain wiring behind the off switch, about 15 fF more than the
+* trial shunt with which 53 pH was found.
 xlc1 c2 vc1 coil l={lc1} lstrap={lstrap_c2} rstrap={rstrap_c2} rdc={rdc}
+* Lb2 is 6 pH, because the drawn path from Cc around the DC block to b3
+* already holds 22 pH, and 6 pH gave the lowest worst-corner loss of in-band
+* S21 with the step drawn.
 xlb2 in3 b3 coil l={lb2} lstrap={lstrap_b3} rstrap={rstrap_b3} rdc={rdc}
 * vss2's feed adds 0.1 to 12 pH to Le2, so Le2 is large enough that the feed
 * moves stage 2's gain by a few dB at most. The stage 2 ballast copies its DC

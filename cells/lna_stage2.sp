@@ -1,5 +1,5 @@
 * Stage 2 cascode
-.subckt lna_stage2 c2 in3 b3 e3 c4 rfout vcas2 vc2 vss2 vsub
+.subckt lna_stage2 c2 in3 b3 e3 c4 rfout vcas2 vc2 dump_b vss2 vsub
 + cc_side=6.5u cout_side=6.6u rq_l=0.54u
 
 * interstage coupling
@@ -18,6 +18,9 @@ xq4a c4 vcas2 n3a vsub npn13G2 Nx=4
 xq4b c4 vcas2 n3b vsub npn13G2 Nx=4
 * 2 pF at the base itself keeps the cascode grounded from 1 GHz up
 xcb4 vss2 vcas2 cap_cmim w=37u l=37u
+
+* steer the low-gain step
+xsteer n3a n3b vc2 dump_b vss2 vsub lna_steer
 
 * output match
 * 65 fF series arm with Lc2 as the shunt arm transforms c4 to 50 ohm

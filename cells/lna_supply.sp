@@ -1,10 +1,14 @@
 * Bias and supply network
-.subckt lna_supply vcc vc1 vc2 vcas1 vcas2 vss1 vss2 vsub
+.subckt lna_supply vcc vc1 vc2 vcas1 vcas2 vdoff vss1 vss2 vsub
 
 * cascode base divider
 * the 0.89 tap holds every static Vce at or below 1.5 V up to 2.1 V, with 10 kohm in all
+* The bottom leg is split at vdoff, about 0.55 V, which holds the dump bases
+* off in high gain. Their emitters sit near 0.89 V, so 0 V there would put
+* most of the 1.0 V minimum emitter-base breakdown across them.
 xrtop vcc tap vsub rppd w=1u l=3.6u
-xrbot tap vss1 vsub rppd w=1u l=34u
+xrmid tap vdoff vsub rppd w=1u l=23.5u
+xrbot vdoff vss1 vsub rppd w=1u l=10.5u
 
 * cascode base feeds
 * about 1 kohm each isolates the two cascode bases, whose own 2 pF caps sit in the stages

@@ -44,7 +44,7 @@ BLOCKS = {
     "p1db": ("p1db.sp", ("p1db.txt",), ()),
     "two_tone": ("two_tone.sp", tuple(two_tone.record_name(level) for level in two_tone.TONE_DBM), ()),
 }
-LISTED_CELLS = ("coil.sp", "lna_core.sp")
+LISTED_CELLS = ("coil.sp", "lna_core.sp", "lna_step_drv.sp", "lna_steer_drv.sp")
 P1DB_STEP_S = 1e-9
 P1DB_CYCLES = 4
 

@@ -15,17 +15,19 @@ HEADER = ("strap", "layer", "width_um", "length_um", "vias", "current")
 PIN_HEADER = ("pin", "layer", "x1_um", "y1_um", "x2_um", "y2_um")
 REQUIRED = (
     "b1", "e1", "b3", "e3", "in1", "c2", "vc1", "vss1", "in3", "c4", "vc2", "vss2",
-    "esd", "rq", "vcas1", "vcas2", "vsub",
+    "esd", "rq", "vcas1", "vcas2", "vsub", "cc", "shunt",
 )
 
 # Paths that ride in each coil model of cells/lna.sp. The supply taps (vc1,
 # vc2), the ground straps (vss1, vss2), Rq's return, the cascode bases and
-# the substrate feed ride in no coil and are held by rows instead.
+# the substrate feed ride in no coil and are held by rows instead. Strap cc
+# joins Cc's bottom plate to c2 across the low-gain shunt's DC block, in
+# series with Lb2, and strap shunt is the shunt's own loop to vss1.
 COILS = {
     "lb1": ("in1", "b1"),
     "le1": ("e1",),
     "lc1": ("c2",),
-    "lb2": ("in3", "b3"),
+    "lb2": ("in3", "cc", "b3"),
     "le2": ("e3",),
     "lc2": ("c4",),
     "lesd": ("esd",),

@@ -334,16 +334,28 @@ set upper {via2 via3 via4}
 # lie, and the stages sit on that edge too. From the left: the substrate cap
 # of stage 1, the input cap with rfin and its discharge return, stage 1
 # (in1, b1, e1, vss1), vc1 and c2 with the interstage cap, stage 2 (in3,
-# b3, e3, vss2), rfout, c4 and vc2 at its decoupling cap. The cascode base
-# caps and vc1's cap sit over the stages, the supply caps above them.
+# b3, e3, vss2), rfout, c4 and vc2 at its decoupling cap. The low-gain
+# shunt lies between c2 and the interstage cap. The cascode base caps and
+# vc1's cap sit over the stages, the dumps over Q4 with their base cap, the
+# supply caps above them. The step's control pins are on the top edge.
+
+# Everything right of the c2 riser is drawn at its coordinate plus shift,
+# which leaves room for the shunt at c2 and for the dumps' base cap between
+# vc1's cap and Q4's base cap.
+set shift 27
+proc right {x} {
+    global shift
+    return [expr {$x + $shift}]
+}
 
 set a1 97
-set a2 148
+set a2 [right 148]
 
 # DC that each ground net can carry: its stage's emitter coil, when the
 # integrator grounds the other pin, plus its reference and the divider
-set ground1 {le1 + ibias1 + vcc - c4 - lc1}
+set ground1 {le1 + ibias1 + vcc - c4 - dumpa - dumpb - lc1}
 set ground2 {le2 + ibias2}
+set divider {vcc - c4 - dumpa - dumpb - lc1}
 
 # ---------------------------------------------------------------- stage 1
 half left xq1a 4 [expr {$a1 - 11.9}] xq2a 4 [expr {$a1 - 11.9}]
@@ -395,13 +407,102 @@ strap vc1 metal4 112.6 0 115.6 0.6 -flow y -current lc1
 pin vc1 metal4 112.6 0 115.6 0.6
 place xcvc1 cmim_58 85.9 22.2
 
-# Cc's bottom plate abuts the c2 riser, and in3 runs on TopMetal1 along
-# the bottom edge to its pin beside b3
-place xcc cmim_6p5 120.6 3
+# Cc sits beyond the low-gain shunt, and in3 runs on TopMetal1 along the
+# bottom edge to its pin beside b3
+place xcc cmim_6p5 [right 120.6] 3
 path in3 TopMetal1 6.3 6.3 -current lb2
-rect metal6 120.7 0 127 3.2
-strap in3 metal6 127 0 [expr {$a2 - 4}] 4 -current lb2
+rect metal6 [right 120.7] 0 [right 127] 3.2
+strap in3 metal6 [right 127] 0 [expr {$a2 - 4}] 4 -current lb2
 pin in3 metal6 [expr {$a2 - 9.5}] 0 [expr {$a2 - 4}] 0.6
+
+# ---------------------------------------------------------------- low-gain shunt
+# The DC block's top plate meets the c2 riser on TopMetal1, and its bottom
+# plate feeds the switch's drain. The source climbs through a Metal5 island
+# into vc1's cap plate, which is vss1. The loop is recorded as strap shunt.
+place xcblock cmim_18 121.2 1.8
+strap shunt metal6 118.6 2.4 121.8 19.2 -flow x
+# The RF current crosses each plate through the MIM, so each plate counts
+# at half its side.
+path shunt TopMetal1 17.64 9
+path shunt Metal5 19.2 9.6
+
+# switch with its fingers upright, drain comb down and source comb up
+# Each comb takes its vias on its own half of the fingers, so the drain and
+# source metal do not run beside each other, because every femtofarad on the
+# drain loads c2 through the block.
+set sx 141.6
+set sy 12.2
+place xswitch nmos_w18_l0p13_ng6 $sx $sy
+foreach finger {0 1 2 3 4 5 6} {
+    set centre [expr {$sx + 0.15 + 0.51 * $finger}]
+    set x1 [expr {$centre - 0.145}]
+    set x2 [expr {$centre + 0.145}]
+    if {$finger % 2} {
+        rect metal1 $x1 $sy $x2 [expr {$sy + 1.5}]
+        rect via1 [expr {$centre - 0.1}] [expr {$sy + 0.1}] [expr {$centre + 0.1}] [expr {$sy + 1.4}]
+        rect metal2 $x1 10.4 $x2 [expr {$sy + 1.5}]
+    } else {
+        rect metal1 $x1 [expr {$sy + 1.5}] $x2 [expr {$sy + 3}]
+        rect via1 [expr {$centre - 0.1}] [expr {$sy + 1.6}] [expr {$centre + 0.1}] [expr {$sy + 2.9}]
+        rect metal2 $x1 [expr {$sy + 1.5}] $x2 [expr {$sy + 3}]
+        rect via2 [expr {$centre - 0.1}] [expr {$sy + 1.6}] [expr {$centre + 0.1}] [expr {$sy + 2.9}]
+    }
+}
+set strips [cuts via1 0 0 0.2 1.3]
+
+# drain bar into the block's bottom plate
+rect metal2 137 10.4 [expr {$sx + 2.845}] 11.95
+set vias [stack {via2 via3 via4} 137 10.4 140.8 15]
+path shunt Metal5 3.8 4.6 -vias $vias
+strap shunt metal2 140.8 10.4 [expr {$sx + 2.845}] 11.95 -flow x
+path shunt Metal2 0.87 1.5 -vias "Via1:[expr {3 * $strips}]"
+
+# source plate over the switch, up into vc1's cap plate
+rect metal3 $sx [expr {$sy + 1.5}] [expr {$sx + 3.36}] 21.39
+path shunt Metal3 3.36 5 -vias "Via1:[expr {4 * $strips}],Via2:[expr {4 * $strips}]"
+rect metal5 140.5 15.3 144.4 21.39
+set lower [stack {via3 via4} $sx 15.4 144.4 21.39]
+set upper [stack via5 140.7 15.3 143.3 21.39]
+path shunt Metal5 2.6 3 -vias "$lower,$upper"
+strap shunt metal6 140.7 15.3 143.3 22.6 -flow y
+
+# gate bar under the fingers, out to the gate feed
+rect poly [expr {$sx + 0.34}] [expr {$sy - 0.65}] [expr {$sx + 3.02}] [expr {$sy - 0.14}]
+foreach contact {0 1 2 3 4} {
+    set x1 [expr {$sx + 0.6 + 0.5 * $contact}]
+    rect pc $x1 [expr {$sy - 0.55}] [expr {$x1 + 0.16}] [expr {$sy - 0.39}]
+}
+rect metal1 [expr {$sx + 0.4}] [expr {$sy - 0.6}] 147.08 [expr {$sy - 0.34}]
+place xrgate rppd_w0p5_l20 146.6 12.5
+rect metal1 146.62 [expr {$sy - 0.6}] 147.08 12.37
+
+# substrate tie of the switch, up to the spine
+tie 145.3 $sy 145.8 [expr {$sy + 3}]
+rect metal1 145.34 [expr {$sy + 2.9}] 145.76 16.9
+stack via1 145.3 16.2 145.8 16.9
+
+# drain hold under the block, from its bottom plate to the source
+place xrhold rppd_w0p5_l20 137.6 1
+rect metal1 136.2 0.57 138.08 0.87
+stack $all 136.2 0.3 137.4 1.9
+rect metal1 137.62 21.13 143.4 21.43
+stack {via1 via2} 142.4 20.9 143.4 21.45
+
+# shunt_g from the gate feed up the free column to the top edge
+rect metal1 146.4 32.5 147.3 33.6
+stack {via1 via2} 146.4 32.5 147.3 33.6
+rect metal3 146.4 32.5 147.3 143.8
+pin shunt_g metal3 146.4 143.2 147.3 143.8
+
+# Cc's bottom plate reaches c2 from the block's top plate, so the crossing
+# rides in Lb2 as strap cc
+rect metal6 138.7 3.5 140.05 10
+set vias [stack via5 140.05 3.5 146 10]
+rect metal5 140.05 2.4 147 10.1
+path cc TopMetal1 16.8 3.2
+path cc TopMetal1 6.5 17.64
+strap cc metal6 139.02 3.5 146 10 -flow x -vias $vias
+strap cc metal5 146 2.4 147 10.1 -flow x
 
 # ---------------------------------------------------------------- stage 2
 half left xq3a 6 [expr {$a2 - 15.6}] xq4a 4 [expr {$a2 - 13.75}]
@@ -412,14 +513,14 @@ set reach [list [expr {$a2 - 15.6 - 0.93}] [expr {$a2 + 6.35 + 9.25 + 0.93}]]
 emitters e3 $a2 [expr {$a2 - 5.425}] [expr {$a2 + 5.425}] $reach 8.5 le2
 
 # cascode base vcas2, straight up beside the axis into its cap
-cascode_base vcas2 $a2 [expr {$a2 - 7.225}] [expr {$a2 + 7.225}] 145.3 147.8 vcas2 -gap {16.2 21.7}
-place xcb4 cmim_37 145.6 22.2
+cascode_base vcas2 $a2 [expr {$a2 - 7.225}] [expr {$a2 + 7.225}] [right 145.3] [right 147.8] vcas2 -gap {16.2 21.7}
+place xcb4 cmim_37 [right 145.6] 22.2
 path vcas2 TopMetal1 37 37 -current $ground2
 path vcas2 TopMetal1 5 22.8 -current $ground2
 
 # collector c4 to its pin beside vc2
-collectors c4 $a2 [list [expr {$a2 - 13.75}] [expr {$a2 + 8.2}]] 5.55 175 178.6 [expr {$a2 + 8}] \
-    -tap 3 -double 1 -under 18.3 -edge 178.6 -pin metal6 -current c4
+collectors c4 $a2 [list [expr {$a2 - 13.75}] [expr {$a2 + 8.2}]] 5.55 [right 175] [right 178.6] [expr {$a2 + 8}] \
+    -tap 3 -double 1 -under 18.3 -edge [right 178.6] -pin metal6 -current c4
 
 # base feed rb3 under Q3b
 place xrb3 rppd_w0p5_l5p57 [expr {$a2 + 7.05}] 1.7 90
@@ -427,42 +528,107 @@ strap rb3 metal1 [expr {$a2 + 2.75}] 0.8 [expr {$a2 + 6.95}] 1.68 -current b3
 rect metal1 [expr {$a2 + 12.75}] 1.22 [expr {$a2 + 14.05}] 1.68
 rect metal1 [expr {$a2 + 12.95}] 1.0 [expr {$a2 + 14.05}] 1.9
 set vias [stack via1 [expr {$a2 + 13}] 1.05 [expr {$a2 + 14}] 1.85]
-strap rb3 metal2 [expr {$a2 + 12.95}] 1.0 249.5 1.9 -vias $vias -current b3
+strap rb3 metal2 [expr {$a2 + 12.95}] 1.0 [right 249.5] 1.9 -vias $vias -current b3
 
 # ground vss2 for Le2, straight up into the plate of Q4's base cap
 strap vss2 metal6 [expr {$a2 + 3}] 0 [expr {$a2 + 8}] 22.8 -current $ground2
 pin vss2 metal6 [expr {$a2 + 3}] 0 [expr {$a2 + 8}] 0.6
 
+# ---------------------------------------------------------------- dumps
+# Each dump sits over its cascode above the c4 run, under the caps. Its
+# emitter strap leaves the n3 jog on Metal3 round the cascode's collector
+# vias, and Metal3 doubles its emitter bar. The collectors join a Metal4 bus
+# under the caps into xcvc2's plate. The base bars join across the axis and
+# reach the base cap's plate beside dumpa.
+set dy 24.4
+set s [expr {1.85 * 7}]
+set dumps {}
+foreach {dump q4} [list xdumpa [expr {$a2 - 13.75}] xdumpb [expr {$a2 + 8.2}]] {
+    set x [expr {$q4 + 2.775 - $s / 2}]
+    lappend dumps $x
+    npn $dump 8 $x $dy {bottom}
+    set middle [expr {$x + $s / 2}]
+    rect metal1 [expr {$middle - 0.96}] 16.65 [expr {$middle + 0.96}] [expr {$dy - 2.75}]
+    set name [string range $dump 1 end]
+
+    # emitter strap from the jog
+    set jog1 [expr {$q4 + 1.8}]
+    set jog2 [expr {$q4 + 3.75}]
+    set jog [stack via2 $jog1 9.2 $jog2 12.2]
+    set bar [stack via2 [expr {$q4 - 0.925}] 12.325 [expr {$q4 + 6.475}] 13.88]
+    set vias "Via2:[expr {[lindex [split $jog :] 1] + [lindex [split $bar :] 1]}]"
+    if {$q4 < $a2} {
+        set x1 [expr {$q4 - 5.25}]
+        set x2 [expr {$x1 + 4.5}]
+        strap $name metal3 $x1 9.2 [expr {$q4 + 6.475}] 13.88 -flow x -vias $vias -current $name
+    } else {
+        set x2 [expr {$q4 + 10.8}]
+        set x1 [expr {$x2 - 4.5}]
+        strap $name metal3 [expr {$q4 - 0.925}] 9.2 $x2 13.88 -flow x -vias $vias -current $name
+    }
+    strap $name metal3 $x1 13.88 $x2 [expr {$dy - 0.785}] -current $name
+    set vias [stack via2 [expr {$x - 0.925}] [expr {$dy - 0.785}] [expr {$x + $s + 0.925}] [expr {$dy + 0.77}]]
+    path $name Metal3 3.11 [expr {$s / 2}] -vias $vias -current $name
+
+    # collectors up into the bus
+    set vias [stack {via1 via2 via3} $x [expr {$dy + 1.1}] [expr {$x + $s}] [expr {$dy + 2.8}]]
+    path dump_vc2 Metal4 $s 1.7 -vias $vias -current $name
+}
+lassign $dumps xa xb
+
+# collector bus to xcvc2's plate
+strap dump_vc2 metal4 [expr {$xa + $s}] 26.3 $xb 32.3 -current dumpa
+strap dump_vc2 metal4 [expr {$xb + $s}] 26.3 [right 184] 32.3 -current {dumpa + dumpb}
+rect metal4 $xa 26.3 [right 186.5] 32.3
+set vias [stack via4 [right 184] 26.3 [right 186.5] 32.3]
+path dump_vc2 Metal4 6 2.5 -vias $vias -current {dumpa + dumpb}
+
+# base bars across the axis and into the base cap's plate
+place xcdump cmim_25 145.6 22.2
+strap dump_b metal1 [expr {$xa + $s + 0.975}] [expr {$dy - 2.4}] [expr {$xb - 0.975}] [expr {$dy - 1.02}]
+strap dump_b metal1 150 [expr {$dy - 2.4}] [expr {$xa - 0.975}] [expr {$dy - 1.02}] \
+    -vias [stack $all 150 19 154 23.4]
+strap vss2_plates metal6 169.8 30 173.2 45 -flow x
+
+# dump_b and vcas2 up the free column to the top edge
+stack via4 160 45.5 161 47.5
+rect metal4 160 45.5 161 143.8
+pin dump_b metal4 160 143.2 161 143.8
+stack via4 172.2 50 173.6 59.5
+rect metal4 164 58 173.6 59.5
+rect metal4 164 58 165 143.8
+pin vcas2 metal4 164 143.2 165 143.8
+
 # ---------------------------------------------------------------- output
-place xcout cmim_6p6 167.1 1.9
-rect metal5 168.5 0 172.5 2.6
-pin rfout metal5 168.5 0 172.5 0.6
-rect metal6 173 2.05 178 8.35
+place xcout cmim_6p6 [right 167.1] 1.9
+rect metal5 [right 168.5] 0 [right 172.5] 2.6
+pin rfout metal5 [right 168.5] 0 [right 172.5] 0.6
+rect metal6 [right 173] 2.05 [right 178] 8.35
 
 # Rq sits between the c4 riser and vc2's cap, so its return is a short
 # Metal5 bridge into the plate
-place xrq rppd_w2_l0p54 179.3 11
-rect metal1 179.3 11.67 181.3 14.3
-stack $all 179.3 12.6 181.3 14.3
-strap rq metal5 178.6 12.6 181.3 14.3 -current {c4 - lc2}
-rect metal1 179.3 8.6 181.3 10.87
-set vias [stack $all 179.3 8.6 181.3 10.3]
-strap rq metal5 179.3 8.6 184.2 10.3 -vias $vias -current {c4 - lc2}
+place xrq rppd_w2_l0p54 [right 179.3] 11
+rect metal1 [right 179.3] 11.67 [right 181.3] 14.3
+stack $all [right 179.3] 12.6 [right 181.3] 14.3
+strap rq metal5 [right 178.6] 12.6 [right 181.3] 14.3 -current {c4 - lc2}
+rect metal1 [right 179.3] 8.6 [right 181.3] 10.87
+set vias [stack $all [right 179.3] 8.6 [right 181.3] 10.3]
+strap rq metal5 [right 179.3] 8.6 [right 184.2] 10.3 -vias $vias -current {c4 - lc2}
 
 # vc2 leaves its cap's plate on Metal5 and climbs to a TopMetal1 pin,
 # which keeps clear of the plate's TopMetal1
-place xcvc2 cmim_58 184.2 0.6
-strap vc2 metal5 180.5 0 184.2 8.3 -flow x -current lc2
-set vias [stack via5 180.5 0 182.5 8.3]
+place xcvc2 cmim_58 [right 184.2] 0.6
+strap vc2 metal5 [right 180.5] 0 [right 184.2] 8.3 -flow x -current lc2
+set vias [stack via5 [right 180.5] 0 [right 182.5] 8.3]
 # The current leaves the plate along the whole via column, so the column
 # counts at half its length.
 path vc2 TopMetal1 2 [expr {8.3 / 2}] -vias $vias -current lc2
-pin vc2 metal6 180.5 0 182.5 0.6
+pin vc2 metal6 [right 180.5] 0 [right 182.5] 0.6
 
 # ---------------------------------------------------------------- substrate
 # Every tie reaches one Metal2 spine along the top of the stages, which
 # ends on the tie rows of both substrate caps, so vsub is one metal net.
-rect metal2 82 16.2 181.5 18
+rect metal2 82 16.2 [right 181.5] 18
 strap vsub metal2 45.6 16.2 82 18
 
 # stage 1's half of the substrate cap, with its own row of ties and the pin
@@ -476,22 +642,22 @@ path vsub Metal2 3 16.2
 
 # stage 2's half over Q4's base cap, its ties on a row below it and a
 # Metal2 and Metal3 riser down to the spine
-place xcsub2 cmim_37_45p5 145.6 64
-tie 145.7 60.4 182.5 62.6
-stack $all 145.5 60.2 182.7 62.8
-rect metal5 145.5 62.5 182.7 63.6
-stack via2 178.5 16.2 181.5 60.4
+place xcsub2 cmim_37_45p5 [right 145.6] 64
+tie [right 145.7] 60.4 [right 182.5] 62.6
+stack $all [right 145.5] 60.2 [right 182.7] 62.8
+rect metal5 [right 145.5] 62.5 [right 182.7] 63.6
+stack via2 [right 178.5] 16.2 [right 181.5] 60.4
 
 # ---------------------------------------------------------------- ground plates
 # vss1 joins the plates of every cap whose top plate it is, and vss2 joins
 # xcb4, xcvc2 and xcd2. Every plate is wider than the joins that feed it.
 strap vss1_plates metal6 84 22.18 86.3 58.72 -flow x -current $ground1
 strap vss1_plates metal6 41 5 55.6 20 -flow x -current $ground1
-strap vss1_plates metal6 143 65 146.5 80 -flow x -current $ground1
+strap vss1_plates metal6 143 65 [right 146.5] 80 -flow x -current $ground1
 strap vss1_plates metal6 5 82 30 86 -flow y -current $ground1
 strap vss1_plates metal6 100 80 130 85.5 -flow y -current $ground1
-strap vss2_plates metal6 182 30 185 50 -flow x -current $ground2
-strap vss2_plates metal6 190 58 215 61 -flow y -current $ground2
+strap vss2_plates metal6 [right 182] 30 [right 185] 50 -flow x -current $ground2
+strap vss2_plates metal6 [right 190] 58 [right 215] 61 -flow y -current $ground2
 
 # ---------------------------------------------------------------- reference 1
 # The replica base resistor lies along the top of stage 1's substrate cap
@@ -538,43 +704,43 @@ rect metal1 39.09 46.2 45.31 46.6
 rect metal1 39.09 46.2 39.51 47.44
 
 # ---------------------------------------------------------------- reference 2
-place xcd2 cmim_36p5 184.2 60.4
-npn xqr2 1 226 66 {left right}
-place xrrep2 rppd_w0p5_l69p79 240 70
-place xrbal2 rppd_w24p09_l0p5 200 101
+place xcd2 cmim_36p5 [right 184.2] 60.4
+npn xqr2 1 [right 226] 66 {left right}
+place xrrep2 rppd_w0p5_l69p79 [right 240] 70
+place xrbal2 rppd_w24p09_l0p5 [right 200] 101
 
 # reference node ibias2: collector, xcd2's plate, xrrep2 and the rb3 feed
-set vias [stack $all 225.1 67.01 226.9 68.85]
+set vias [stack $all [right 225.1] 67.01 [right 226.9] 68.85]
 path ibias2 Metal2 1.8 1.84 -vias $vias -current ibias2
-rect metal5 220 67.01 226.9 68.85
-strap ibias2 metal2 248.5 0 249.5 68.8 -current ibias2
-strap ibias2 metal2 226.9 67.1 249.5 68.8 -current ibias2
-pin ibias2 metal2 248.5 0 249.5 0.6
+rect metal5 [right 220] 67.01 [right 226.9] 68.85
+strap ibias2 metal2 [right 248.5] 0 [right 249.5] 68.8 -current ibias2
+strap ibias2 metal2 [right 226.9] 67.1 [right 249.5] 68.8 -current ibias2
+pin ibias2 metal2 [right 248.5] 0 [right 249.5] 0.6
 
 # replica base br2, led down the right side on Metal3
-set vias [stack via1 239.9 67.2 240.6 68.8]
-strap br2 metal1 239.9 67.2 240.6 69.87 -vias $vias -current br2
-rect metal1 239.9 139.9 240.6 141
-set vias [stack {via1 via2} 239.9 140 242.9 141]
+set vias [stack via1 [right 239.9] 67.2 [right 240.6] 68.8]
+strap br2 metal1 [right 239.9] 67.2 [right 240.6] 69.87 -vias $vias -current br2
+rect metal1 [right 239.9] 139.9 [right 240.6] 141
+set vias [stack {via1 via2} [right 239.9] 140 [right 242.9] 141]
 path br2 Metal1 0.7 1.1 -vias $vias -current br2
-strap br2 metal3 242 63.7 242.9 141 -current br2
-strap br2 metal3 225.1 63.7 242.9 64.9 -current br2
-set vias [stack {via1 via2} 225.1 63.65 226.9 64.95]
+strap br2 metal3 [right 242] 63.7 [right 242.9] 141 -current br2
+strap br2 metal3 [right 225.1] 63.7 [right 242.9] 64.9 -current br2
+set vias [stack {via1 via2} [right 225.1] 63.65 [right 226.9] 64.95]
 path br2 Metal3 1.3 1.8 -vias $vias -current br2
 
 # ballast er2 and its return to vss2
-strap er2 metal2 223.8 65.3 225.1 66.7 -flow x -current ibias2
-strap er2 metal2 223.8 65.3 224.8 103.2 -current ibias2
-set vias [stack via1 222 101.63 224.8 103.2]
-strap er2 metal1 200 101.63 224.8 103.2 -vias $vias -current ibias2
-rect metal1 200 98.2 223.5 100.87
-set vias [stack {via1 via2 via3 via4 via5} 200 98.2 223.5 100.4]
-strap er2 metal6 200 96 223.5 100.4 -flow y -vias $vias -current ibias2
+strap er2 metal2 [right 223.8] 65.3 [right 225.1] 66.7 -flow x -current ibias2
+strap er2 metal2 [right 223.8] 65.3 [right 224.8] 103.2 -current ibias2
+set vias [stack via1 [right 222] 101.63 [right 224.8] 103.2]
+strap er2 metal1 [right 200] 101.63 [right 224.8] 103.2 -vias $vias -current ibias2
+rect metal1 [right 200] 98.2 [right 223.5] 100.87
+set vias [stack {via1 via2 via3 via4 via5} [right 200] 98.2 [right 223.5] 100.4]
+strap er2 metal6 [right 200] 96 [right 223.5] 100.4 -flow y -vias $vias -current ibias2
 
 # substrate ties of the reference to the cap's tie row
-rect metal1 182.5 61 229.11 61.8
-rect metal1 222.89 61 223.31 63.44
-rect metal1 228.69 61 229.11 63.44
+rect metal1 [right 182.5] 61 [right 229.11] 61.8
+rect metal1 [right 222.89] 61 [right 223.31] 63.44
+rect metal1 [right 228.69] 61 [right 229.11] 63.44
 
 # ---------------------------------------------------------------- supply
 place xcbulka cmim_58 85.9 85.2
@@ -587,11 +753,11 @@ rect metal5 59 95 85.6 105
 strap vcc metal6 150 142.9 152 143.8 -flow y -current vcc
 pin vcc metal6 150 143.2 152 143.8
 set vias [stack {via4 via5} 146 137 152 142.9]
-path vc1_feed TopMetal1 6 5.9 -vias $vias -current {vcc - c4}
+path vc1_feed TopMetal1 6 5.9 -vias $vias -current {vcc - c4 - dumpa - dumpb}
 rect metal4 0 137 152 143
-path vc1_feed Metal4 6 [expr {146 - 120}] -current {vcc - c4}
-path divider Metal4 6 [expr {110 - 66.2}] -current {vcc - c4 - lc1}
-strap vc2_feed metal6 152 138.5 248.5 142.9 -current c4
+path vc1_feed Metal4 6 [expr {146 - 120}] -current {vcc - c4 - dumpa - dumpb}
+path divider Metal4 6 [expr {110 - 66.2}] -current $divider
+strap vc2_feed metal6 152 138.5 [right 248.5] 142.9 -current {c4 + dumpa + dumpb}
 
 # vc1's feed between its cap and the bulk cap. Its riser meets the
 # resistor's head in the middle, so each half of the head carries at most
@@ -606,13 +772,13 @@ strap vc1_feed metal1 95 80.3 135 82.27 -flow y -vias $vias -current lc1
 path vc1_feed Metal5 38 58 -current lc1
 
 # vc2's feed beside its cap, fed from TopMetal1 on the right edge
-place xrvc2 rppd_w40_l0p5 244 45 90
-set vias [stack {via1 via2 via3 via4 via5} 245.2 5.5 248 44.5]
-strap vc2_feed metal6 244 5 248.5 138.5 -vias $vias -current c4
-strap vc2_feed metal1 244.63 5 246.2 45 -flow x -current c4
-set vias [stack $all 242.3 5.5 243.3 44.5]
-strap vc2_feed metal1 242.3 5 243.87 45 -flow x -vias $vias -current c4
-path vc2_feed Metal5 39 58 -current c4
+place xrvc2 rppd_w40_l0p5 [right 244] 45 90
+set vias [stack {via1 via2 via3 via4 via5} [right 245.2] 5.5 [right 248] 44.5]
+strap vc2_feed metal6 [right 244] 5 [right 248.5] 138.5 -vias $vias -current {c4 + dumpa + dumpb}
+strap vc2_feed metal1 [right 244.63] 5 [right 246.2] 45 -flow x -current {c4 + dumpa + dumpb}
+set vias [stack $all [right 242.3] 5.5 [right 243.3] 44.5]
+strap vc2_feed metal1 [right 242.3] 5 [right 243.87] 45 -flow x -vias $vias -current {c4 + dumpa + dumpb}
+path vc2_feed Metal5 39 58 -current {c4 + dumpa + dumpb}
 
 # damping resistor between vcc and the bulk plates
 place xrbulk rppd_w30_l0p54 72 135 90
@@ -623,41 +789,54 @@ rect metal1 72.67 105 74.5 135
 stack {via1 via2 via3} 73.5 105.5 74.5 134.5
 rect metal4 73.5 105.5 74.5 143
 
-# cascode base divider: tap from vcc, xrbot to vss1 on xcbulkb's plate
-place xrbot rppd_w1_l34 62 100
+# cascode base divider: tap from vcc, xrmid to vdoff, xrbot beside it to
+# vss1 on xcbulkb's plate
+place xrmid rppd_w1_l23p5 62 100
+place xrbot rppd_w1_l10p5 60 123.8
 place xrtop rppd_w1_l3p6 65 100
-strap divider metal4 65 105 66.2 137 -current {vcc - c4 - lc1}
+strap divider metal4 65 105 66.2 137 -current $divider
 rect metal1 65 103.73 66.2 105
 set vias [stack {via1 via2 via3} 65 104 66.2 105]
-path divider Metal1 1.2 1.27 -vias $vias -current {vcc - c4 - lc1}
-strap tap metal1 62 98.8 66 99.87 -current {vcc - c4 - lc1}
+path divider Metal1 1.2 1.27 -vias $vias -current $divider
+strap tap metal1 62 98.8 66 99.87 -current $divider
+strap divider metal1 60 123.37 63 123.93 -current $divider
+rect metal1 60 134.13 63.4 134.73
 rect metal1 61.8 134.13 63.4 136.4
 set vias [stack {via1 via2 via3 via4 via5} 61.8 134.4 63.4 136.4]
-strap divider metal6 58 134.4 63.4 136.5 -flow x -vias $vias -current {vcc - c4 - lc1}
+strap divider metal6 58 134.4 63.4 136.5 -flow x -vias $vias -current $divider
 
-# xrcas1 onto xccas's plate, xrcas2 under xcvc1 onto the vcas2 riser, both
+# vdoff up to its pin on the top edge, on Metal2 under the vcc bus
+rect metal1 63 123.37 64.6 123.93
+stack via1 63.8 123.2 64.6 124.1
+rect metal2 63.8 123.2 64.6 136.3
+rect metal2 63.8 135.3 155 136.3
+rect metal2 154 135.3 155 143.8
+pin vdoff metal2 154 143.2 155 143.8
+
+# xrcas1 onto xccas's plate, xrcas2 beside dumpb up into xcb4's plate, both
 # fed from the tap by one Metal2 line
 place xrcas1 rppd_w1_l3p6 80 62
 rect metal1 79.8 59.9 81.2 61.87
 set vias [stack $all 79.8 59.9 81.2 61.5]
 strap tap metal5 79.8 59.0 81.2 61.5 -vias $vias -current vcas1
-place xrcas2 rppd_w1_l3p6 142.5 23.5
-rect metal1 142.3 22.3 143.7 23.37
-set vias [stack {via1 via2} 142.3 22.3 143.7 23.4]
-strap tap metal3 142.3 22.3 147.8 23.4 -vias $vias -current vcas2
-foreach {x y current} {80 66.03 vcas1 142.5 27.53 vcas2} {
+set x [right 169.6]
+place xrcas2 rppd_w1_l3p6 $x 23
+rect metal1 [expr {$x - 0.4}] 21.8 [expr {$x + 1.2}] 22.87
+set vias [stack $all [expr {$x - 0.4}] 21.8 [expr {$x + 1.2}] 22.9]
+strap tap metal5 [expr {$x - 0.4}] 21.8 [expr {$x + 1.2}] 22.9 -vias $vias -current vcas2
+foreach {x y current} [list 80 66.03 vcas1 [right 169.6] 27.03 vcas2] {
     rect metal1 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 1.2}] [expr {$y + 1.2}]
     set vias [stack via1 [expr {$x - 0.2}] [expr {$y + 0.1}] [expr {$x + 1.2}] [expr {$y + 1.2}]]
     path tap Metal1 1.4 1.5 -vias $vias -current $current
 }
-rect metal2 66.5 28.1 143.7 28.73
+rect metal2 66.5 28.1 [right 170.8] 28.73
 rect metal2 66.5 28.1 67.5 99.87
 rect metal2 66.5 66.1 81.2 67.23
 rect metal1 66 98.8 67.5 99.87
 set vias [stack via1 66.5 98.8 67.5 99.87]
 path tap Metal2 1 71.8 -vias $vias -current {vcas1 + vcas2}
 path tap Metal2 1.13 14.7 -current vcas1
-path tap Metal2 0.63 77.2 -current vcas2
+path tap Metal2 0.63 [expr {[right 170.8] - 66.5}] -current vcas2
 
 # ---------------------------------------------------------------- write
 select top cell

@@ -3,8 +3,8 @@
 `timescale 1ns / 1ps
 
 module lna_gain_ctrl #(
-    parameter int DWELL = 4,
-    parameter int SETTLE = 4
+    parameter int DWELL = 2,
+    parameter int SETTLE = 2
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -2,9 +2,13 @@ whole amplifier interstage and output coil sweep
 .include ../cells/coil.sp
 .include ../cells/lna_stage1.sp
 .include ../cells/lna_stage2.sp
+.include ../cells/lna_step.sp
+.include ../cells/lna_steer.sp
 .include ../cells/lna_mirror.sp
 .include ../cells/lna_supply.sp
 .include ../cells/lna_core.sp
+.include ../cells/lna_step_drv.sp
+.include ../cells/lna_steer_drv.sp
 .include ../cells/lna.sp
 
 .param ibias1=0.375m ibias2=0.5m lpin=5p lshared=1p
@@ -25,7 +29,7 @@ lvss2 vss2 gjoin {lpin}
 lvsub vsub gjoin {lpin}
 lshare gjoin 0 {lshared}
 
-xdut rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub lna lc1={lc1v} lb2={lb2v} lc2={lc2v}
+xdut rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub gain_low vddl lna lc1={lc1v} lb2={lb2v} lc2={lc2v}
 
 .control
 set num_threads=1

@@ -23,6 +23,14 @@ of 15 at 60 GHz and stay outside the drawn core. Everything else is kit
 devices (npn13G2, cap_cmim, rppd), drawn as one core in Magic and extracted
 for capacitance.
 
+A switched low-gain step lowers the gain by 15 dB or more for strong nearby
+signals. A shunt switch at the interstage node c2 lowers the signal that
+reaches stage 2, which sets the compression, and dump devices beside stage
+2's cascodes take two thirds of its signal current by their emitter ratio.
+Both sit in the drawn core. Their drivers run from the 1.2 V logic supply
+vddl, and the controller lna_gain_ctrl (SystemVerilog) sets the state from
+the chip's request.
+
 ## Block diagram
 
 ```
@@ -30,6 +38,7 @@ for capacitance.
 rfin --Cin--in1--LLL--b1            c2 --+-- Cc --in3--LLL--b3             c4 --+-- Cout -- rfout
   |                    |                 |                      |               |
  Lesd to vss1   Q1a, Q1b (n1a, n1b)  Q2a, Q2b, base vcas1   Q3a, Q3b (n3a, n3b) Q4a, Q4b, base vcas2
+                                     step: shunt c2 to vss1                 step: dumps n3a, n3b to vc2
                        |                                        |           Rq from c4 to vc2
                   e1  Le1                                  e3  Le2
                        |                                        |
@@ -38,16 +47,24 @@ rfin --Cin--in1--LLL--b1            c2 --+-- Cc --in3--LLL--b3             c4 --
 ibias1 --> reference 1 --RB1--> b1          vcc --> divider --1 kohm each--> vcas1, vcas2
 ibias2 --> reference 2 --RB3--> b3          vcc --rppd--> vc1, vc2, damped bulk RC across vcc
                                             vsub --2 x 2.5 pF--> vss1
+
+gain_req --> lna_gain_ctrl (clk, rst_n; vddl) --gain_low--> lna_step_drv (vddl) --shunt_g--> shunt gate
+                                              |          --> lna_steer_drv (vddl to vcc) --dump_b--> dump bases
+                                              <--gain_ready--
 ```
 
 | block | file | ports |
 | --- | --- | --- |
-| lna | cells/lna.sp | rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub |
-| lna_core | cells/lna_core.sp | rfin in1 b1 e1 c2 vc1 in3 b3 e3 c4 vc2 rfout ibias1 ibias2 vcc vss1 vss2 vsub |
+| lna | cells/lna.sp | rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub gain_low vddl |
+| lna_core | cells/lna_core.sp | rfin in1 b1 e1 c2 vc1 in3 b3 e3 c4 vc2 rfout ibias1 ibias2 vcc vss1 vss2 vsub shunt_g dump_b vcas2 vdoff |
 | lna_stage1 | cells/lna_stage1.sp | rfin in1 b1 e1 c2 vcas1 vss1 vsub |
-| lna_stage2 | cells/lna_stage2.sp | c2 in3 b3 e3 c4 rfout vcas2 vc2 vss2 vsub |
+| lna_stage2 | cells/lna_stage2.sp | c2 in3 b3 e3 c4 rfout vcas2 vc2 dump_b vss2 vsub |
+| lna_steer | cells/lna_steer.sp | n3a n3b vc2 dump_b vss2 vsub |
+| lna_step | cells/lna_step.sp | c2 shunt_g vss1 vsub |
 | lna_mirror | cells/lna_mirror.sp | ibias1 ibias2 b1 b3 vss1 vss2 vsub |
-| lna_supply | cells/lna_supply.sp | vcc vc1 vc2 vcas1 vcas2 vss1 vss2 vsub |
+| lna_supply | cells/lna_supply.sp | vcc vc1 vc2 vcas1 vcas2 vdoff vss1 vss2 vsub |
+| lna_step_drv | cells/lna_step_drv.sp | gain_low shunt_g vddl vss1 vsub |
+| lna_steer_drv | cells/lna_steer_drv.sp | gain_low dump_b vcas2 vdoff vcc vddl vss2 vsub |
 | coil | cells/coil.sp | a b (parameters l, lstrap, rstrap) |
 
 ## Pins
@@ -62,6 +79,8 @@ ibias2 --> reference 2 --RB3--> b3          vcc --rppd--> vc1, vc2, damped bulk 
 | vss1 | stage 1 ground: Le1, Lesd, the stage 1 caps, reference 1, the divider | 0.1 to 10 pH of its own |
 | vss2 | stage 2 ground: Le2, the stage 2 caps, reference 2 | 0.1 to 10 pH of its own |
 | vsub | substrate: every substrate tie and device substrate terminal | 0.1 to 10 pH of its own, up to 30 ohm |
+| gain_low | gain select, CMOS input on vddl | high (vddl) selects low gain, low or left at 0 V with vddl off selects high gain |
+| vddl | logic supply of the step's drivers | 1.2 V plus or minus 10 percent, no static current beyond leakage |
 
 ## Absolute maximum ratings
 
@@ -119,7 +138,9 @@ on its bottom edge, at most 10 um apart.
 
 vss1 has two labels (beside rfin and beside e1), joined on TopMetal1 inside
 the core. The other pins (ibias1, ibias2, vsub, rfout) are on the bottom
-edge too, and vcc is on the top edge.
+edge too. vcc and the four pins of the low-gain step (shunt_g, vdoff, dump_b
+and vcas2, from the left) are on the top edge, where the step's drivers
+connect.
 
 The extraction gives capacitance only, so every path of an RF loop is
 recorded as it is drawn (build/layout/straps.tsv) and `make strap` computes
@@ -186,7 +207,7 @@ extracted core at each corner and then simulates the model.
 | slope of the third-order products | 2.7 to 3.3 dB per dB | 3.04 | 3.08 (fast) | | `make two_tone` |
 | input third-order intercept, model | none | -5.8 dBm | -6.1 dBm (slow_cold) | | `signoff run` |
 
-The drawn core measures 249.5 um by 143.8 um (35,878 um2, the figure
+The drawn core measures 276.5 um by 143.8 um (39,761 um2, the figure
 lna_core.area_um2 of `make lvs`). Its configuration signoff/elavo_core.toml
 holds the lowest in-band S21 of the core with its coils, 11.7 dB at slow.
 
