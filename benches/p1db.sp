@@ -39,6 +39,7 @@ xdut rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub gain_low vddl lna rdc={rdc}
 
 .control
 set num_threads=1
+echo "power steps of $&tstep s"
 run
 set wr_singlescale
 set wr_vecnames

@@ -23,7 +23,8 @@ xcore rfin in1 b1 e1 c2 vc1 in3 b3 e3 c4 vc2 rfout ibias1 ibias2 vcc vss1 vss2 v
 
 * drive the gain step
 * gain_low on vddl sets the shunt's gate and moves the dump bases from vdoff
-* to vcas2. Low gain_low or an unpowered vddl leaves the high-gain state.
+* to vcas2. Low gain_low leaves the high-gain state. With vddl off, gain_low
+* must sit at 0 V, and both drivers then hold the high-gain state.
 xstepdrv gain_low shunt_g vddl vss1 vsub lna_step_drv
 xsteerdrv gain_low dump_b vcas2 vdoff vcc vddl vss2 vsub lna_steer_drv
 

@@ -457,27 +457,47 @@ Review of the low-gain step
        cost. An 18 um switch gave 10.0 dB at typical for 0.05 dB, a 40 um
        one 14.4 dB for 0.78 dB.
      - serious
-     - Not built yet. The step is to be split between a shunt at c2 set by
-       its switch alone and dump devices in stage 2's cascode.
-     - Listed in ``signoff/pending`` (lna_step, lna_steer).
+     - The step is split. An 18 um sg13_lv_nmos behind a 0.5 pF DC block
+       shunts c2 to vss1, set by its on-resistance alone, and Nx = 8 dumps
+       beside the Nx = 4 cascodes take 8/12 of stage 2's current. The split
+       was set by a sweep at every corner (design notes, Split sweep). On
+       the drawn core the high-gain cost is 0.86 to 1.01 dB of in-band S21
+       and up to 0.37 dB of NF, over the budget after three recorded
+       attempts (design notes, Drawn step and its high-gain cost).
+     - Row step (15 to 25 dB) and the rows low_* at every corner. Rows
+       step_cost_s21_* and step_cost_nf_* are open in ``signoff/pending``
+       with their best figures.
    * - K2
      - The compression deck ends at -8 dBm and its step length was proven
        for the high-gain state only.
      - moderate
-     - Not built yet.
-     - Listed in ``signoff/pending`` (lna_step).
+     - The low-gain rows run the compression deck with gain_low at vddl
+       from -26 dBm to +1 dBm, the low-gain state's absolute maximum
+       input, and read the step length from the deck's log. Doubling the
+       step at slow_cold moved the figure from -9.52 to -9.79 dBm (1 to
+       2 ns) and to -9.91 dBm (4 ns), so 2 ns steps are used and the
+       figure is not proven to 0.05 dB.
+     - Rows low_ip1db and low_vce_peak at every corner. The step length is
+       open in ``signoff/pending`` (low_ip1db_step).
    * - K3
      - Default bridges clock the controller twice and drive the switch's
        gate at 1.0 V instead of vddl.
      - moderate
-     - Not built yet.
-     - Listed in ``signoff/pending`` (gain_switch, and the rows
-       logic_bench and logic_reset).
+     - The switching bench's adc_bridge has in_low equal to in_high at half
+       of vddl, and its dac_bridge drives vddl with 0.1 ns edges through
+       1 kohm. The wrapper flags any unknown controller port, and the post
+       script fails the run on it after reset.
+     - Rows switch_settle and switch_ready at every corner, and rows
+       logic_bench and logic_reset.
    * - K4
      - The new transients would take about half of CI's time.
      - moderate
-     - Not built yet.
-     - Listed in ``signoff/pending`` (gain_switch).
+     - The switching bench runs at a 0.5 ps maximum step and raises
+       gain_req during reset, 73 ns a corner, and each new bench was timed
+       once at slow on the extracted core (README, bench table). The model
+       bench no longer repeats the transistors' two-tone run, whose
+       intercept the two_tone bench already gives.
+     - CI's time.
 
 Review of the drawn core's reliability
 --------------------------------------

@@ -61,7 +61,7 @@ NEEDED = {
     "power": "vce_max_v rfout_idle_mv",
     "p1db": "ip1db_dbm",
 }
-TRANSISTOR_FIGURES = {"nfmin_db", "rn_ohm", "gamma_opt_mag", "gamma_opt_deg", "iip3_transistor_dbm"}
+TRANSISTOR_FIGURES = {"nfmin_db", "rn_ohm", "gamma_opt_mag", "gamma_opt_deg"}
 
 PARAMETER_UNITS = (
     (r"_resistance$", "ohm"), (r"_inductance$", "H"), (r"_capacitance$", "F"), (r"conductance$", "S"),
@@ -102,6 +102,11 @@ def engineering(value, unit):
 
 def reading(value):
     return f"{value:.4g}"
+
+
+def intercept_error(run, corner):
+    """Model minus transistors of the input third-order intercept at a corner (dB)"""
+    return run.figure("model", corner, "iip3_dbm") - run.figure("two_tone", corner, "iip3_dbm")
 
 
 def table(header, rows):
@@ -512,7 +517,7 @@ def write_datasheet(arguments):
                         "angle of Gamma opt (deg)": ("model", "gamma_opt_deg")})
     intercept = per_corner({"IIP3, transistors (dBm)": ("two_tone", "iip3_dbm"),
                             "IM3 slope (dB/dB)": ("two_tone", "im3_slope"), "IIP3, model (dBm)": ("model", "iip3_dbm"),
-                            "model minus transistors (dB)": ("model", "iip3_error_db")})
+                            "model minus transistors (dB)": lambda corner: intercept_error(run, corner)})
     coil_table = table(
         ["coil", "pins", "gap (um)", "value", "drawn path carried", "Q", "loss at Q", "DC resistance",
          *(f"DC current, {corner} (mA)" for corner in corners)],

@@ -110,8 +110,13 @@ NOISE_FIELDS = (
 # The noise fit works in the source's own noise at z0: voltages in
 # sqrt(4 k T0 z0), the current in sqrt(4 k T0 / z0), the conductance in 1 / z0
 # and the capacitance as its susceptance at 60 GHz in 1 / z0.
-NOISE_FIT_BOUNDS = ((1e-3, 1e-3, 1e-3, -20.0, 0.0), (10.0, 10.0, 10.0, 20.0, 20.0))
+NOISE_FIT_BOUNDS = ((1e-3, 0.0, 0.0, -20.0, 0.0), (10.0, 10.0, 10.0, 20.0, 20.0))
 BOUND_MARGIN = 1e-6
+
+# Either uncorrelated source may vanish, because the other still keeps the
+# noise apart from the correlated voltage. Both at zero is a fully
+# correlated source that the model cannot hold.
+UNCORRELATED = ("noise_voltage_uncorrelated", "noise_current_uncorrelated")
 
 # Noise fit weights, the error in each figure that counts as one unit of the residual
 NF_WEIGHT_DB = 0.03
@@ -481,9 +486,15 @@ def _noise_values(x, z0):
 def _check_noise_bounds(x, z0):
     """Raise FitError when a fitted noise value sits on a bound of its range."""
     lower, upper = NOISE_FIT_BOUNDS
+    vanished = [
+        name for index, name in enumerate(NOISE_FIELDS)
+        if name in UNCORRELATED and x[index] <= lower[index] + BOUND_MARGIN * (upper[index] - lower[index])
+    ]
     for index, name in enumerate(NOISE_FIELDS):
         margin = BOUND_MARGIN * (upper[index] - lower[index])
         if lower[index] + margin < x[index] < upper[index] - margin:
+            continue
+        if vanished == [name]:
             continue
         bound = np.array(x, dtype=float)
         bound[index] = lower[index] if x[index] <= lower[index] + margin else upper[index]

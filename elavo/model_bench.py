@@ -29,7 +29,8 @@ SIMULATION_TIMEOUT_S = 1800
 
 # The block runs are the sign-off benches themselves, so the fit sees the
 # same feeds, ground pins and ports as the rows do. The noise parameters come
-# from the sp bench with two-port noise over the band.
+# from the sp bench with two-port noise over the band. The transistors'
+# intercept is the two_tone bench's own, so it is not run again here.
 BLOCKS = {
     "sp": ("sp.sp", ("lna.s2p",), ()),
     "noise": ("noise.sp", ("noise.raw",), ()),
@@ -42,7 +43,6 @@ BLOCKS = {
         ),
     ),
     "p1db": ("p1db.sp", ("p1db.txt",), ()),
-    "two_tone": ("two_tone.sp", tuple(two_tone.record_name(level) for level in two_tone.TONE_DBM), ()),
 }
 LISTED_CELLS = ("coil.sp", "lna_core.sp", "lna_step_drv.sp", "lna_steer_drv.sp")
 P1DB_STEP_S = 1e-9
@@ -138,12 +138,7 @@ def transistor_runs(header, netlist, folder):
     sweep = steps(p1db_path, time, emf, output, CENTRE_HZ, P1DB_STEP_S, RS, RS, P1DB_CYCLES)
     gain_db, ip1db = compression(p1db_path, sweep)
     progress(TOOL, f"transistors: gain {gain_db:.3f} dB, input 1 dB compression {ip1db:.3f} dBm")
-
-    # Read the intercept only from runs that kept the tolerances and whole steps
-    two_tone.check_log(folder / "two_tone" / "run.log")
-    tones = two_tone.measure(dict(zip(two_tone.TONE_DBM, results["two_tone"])))
-    progress(TOOL, f"transistors: intercept {tones.iip3_dbm:.3f} dBm, products rise {tones.im3_slope:.3f} dB per dB")
-    return network, nf, noise, ip1db, tones
+    return network, nf, noise, ip1db
 
 
 def compile_model(folder):
@@ -292,7 +287,7 @@ def main(argv=None):
     folder.mkdir(parents=True, exist_ok=True)
 
     # Simulate the transistors
-    network, nf, noise, ip1db, tones = transistor_runs(header, netlist, folder / "transistors")
+    network, nf, noise, ip1db = transistor_runs(header, netlist, folder / "transistors")
 
     # Fit the model
     progress(TOOL, "fitting the model")
@@ -361,8 +356,6 @@ def main(argv=None):
         "ip1db_error_db": abs(model_ip1db - ip1db),
         "gain_ripple_db": float(np.max(model_gain) - np.min(model_gain)),
         "iip3_dbm": model_tones.iip3_dbm,
-        "iip3_transistor_dbm": tones.iip3_dbm,
-        "iip3_error_db": model_tones.iip3_dbm - tones.iip3_dbm,
     }
     print_figures(figures)
 

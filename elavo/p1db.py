@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -167,16 +168,40 @@ def write_table(path, sweep, small_signal, point, source):
         handle.write("\n".join(lines) + "\n")
 
 
+def step_from_log(path):
+    """Step length from the deck's line 'power steps of T s' in its run log"""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: run log not found")
+    lines = [line.strip() for line in path.read_text(encoding="ascii", errors="replace").splitlines()]
+    found = [line for line in lines if line.startswith("power steps of")]
+    if len(found) != 1:
+        raise MeasurementError(f"{path}: {len(found)} lines 'power steps of T s', expected one")
+    match = re.fullmatch(r"power steps of (\S+) s", found[0])
+    try:
+        value = float(match.group(1)) if match else math.nan
+    except ValueError:
+        value = math.nan
+    if not value > 0:
+        raise MeasurementError(f"{path}: garbled line '{found[0]}'")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m elavo.p1db", description="Input 1 dB compression from a stepped transient")
     parser.add_argument("file", help="wrdata file: time, v(emf), v(rfout)")
     parser.add_argument("--f0", type=float, required=True, help="tone frequency (Hz)")
-    parser.add_argument("--step-s", type=float, required=True, help="duration of each power step (s)")
+    steps_given = parser.add_mutually_exclusive_group(required=True)
+    steps_given.add_argument("--step-s", type=float, help="duration of each power step (s)")
+    steps_given.add_argument("--log", help="run log whose line 'power steps of T s' gives the step")
     parser.add_argument("--rs", type=float, default=50.0, help="source resistance (ohm)")
     parser.add_argument("--rl", type=float, default=50.0, help="load resistance (ohm)")
     parser.add_argument("--cycles", type=int, default=4, help="whole cycles taken at the end of each step")
     parser.add_argument("--table", help="write the sweep table here")
     arguments = parser.parse_args(argv)
+    if arguments.log:
+        arguments.step_s = step_from_log(arguments.log)
+        progress(TOOL, f"{arguments.log}: power steps of {arguments.step_s:g} s")
     for name in ("f0", "step_s", "rs", "rl", "cycles"):
         if not getattr(arguments, name) > 0:
             raise MeasurementError(f"--{name.replace('_', '-')} must be positive")

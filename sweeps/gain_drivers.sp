@@ -1,27 +1,28 @@
 Gain step drivers in both states and with vddl off
 .include ../cells/lna_step_drv.sp
 .include ../cells/lna_steer_drv.sp
-.param dump_cap_side=31.5u off_source=3k
+.param dump_cap_side=25u
 
 * core around the drivers
-* The divider copies the core's cascode base network, and vdoff is 0.55 V
-* from 3 kohm with no cap of its own, the slow end of its range. The npn13G2
-* run without self-heating, because the dumps at zero current stalled the
-* operating point at slow_cold.
+* The cascode base divider with its vdoff tap, the dumps with their cap and
+* the shunt copy the core. The npn13G2 run without self-heating, because the
+* dumps at zero current stalled the operating point at slow_cold.
 .subckt core_load shunt_g dump_b vcas2 vdoff vcc vss1 vss2 vsub
 xrtop vcc tap vsub rppd w=1u l=3.6u
-xrbot tap vss2 vsub rppd w=1u l=34u
+xrmid tap vdoff vsub rppd w=1u l=23.5u
+xrbot vdoff vss2 vsub rppd w=1u l=10.5u
 xrcas1 tap vcas1 vsub rppd w=1u l=3.6u
 xrcas2 tap vcas2 vsub rppd w=1u l=3.6u
 xccas1 vss2 vcas1 cap_cmim w=36.5u l=36.5u
 xcb4 vss2 vcas2 cap_cmim w=37u l=37u
-rofftop vcc vdoff {off_source*vdd/0.55}
-roffbot vdoff vss2 {off_source*vdd/(vdd - 0.55)}
+
+* dump_b's cap and the core's extracted wiring
+xcdump vss2 dump_b cap_cmim w={dump_cap_side} l={dump_cap_side}
+xwdump_b dump_b vsub cparasitic c=45f
 
 * dumps and cascodes on Q3's emitter nodes
-xcdump vss2 dump_b cap_cmim w={dump_cap_side} l={dump_cap_side}
-xqda vcc dump_b n3a vsub npn13G2 Nx=6 selft=0
-xqdb vcc dump_b n3b vsub npn13G2 Nx=6 selft=0
+xqda vcc dump_b n3a vsub npn13G2 Nx=8 selft=0
+xqdb vcc dump_b n3b vsub npn13G2 Nx=8 selft=0
 xq4a cascode vcas2 n3a vsub npn13G2 Nx=4 selft=0
 xq4b cascode vcas2 n3b vsub npn13G2 Nx=4 selft=0
 vcascode vcc cascode 0
@@ -29,9 +30,9 @@ ie3a n3a vss2 4.15m
 ie3b n3b vss2 4.15m
 
 * shunt switch behind its gate feed
-xrgate shunt_g gate vsub rppd w=0.5u l=39.1u b=0
-xmshunt vss1 gate vss1 vsub sg13_lv_nmos w=24u l=0.13u ng=8
-+ as=5.46p ad=4.56p ps=33.64u pd=27.04u
+xrgate shunt_g gate vsub rppd w=0.5u l=20u b=0
+xmshunt vss1 gate vss1 vsub sg13_lv_nmos w=18u l=0.13u ng=6
++ as=4.32p ad=3.42p ps=26.88u pd=20.28u
 .ends core_load
 
 * drivers on a core
@@ -54,18 +55,18 @@ vvddl vddl 0 {vddl}
 vdriver vdriver 0 {vdd}
 xon gsrc vddl vdriver vcore shunt_g dump_b vcas2 vdoff drivers
 
-* vddl off, latch started wrong or between its states
-* Case wrong starts the latch and the shunt gate in low gain, and case mid
-* starts both latch nodes at half of vcc.
+* vddl off, drivers started wrong or between their states
+* Case wrong starts every driver node, dump_b and the shunt gate in the
+* low-gain state, and case mid starts them at half of their supply.
 vnone none 0 0
 vdriver_wrong vdriver_wrong 0 {vdd}
 vdriver_mid vdriver_mid 0 {vdd}
 xwrong none none vdriver_wrong vcore shunt_g_wrong dump_b_wrong vcas2_wrong vdoff_wrong drivers
 xmid none none vdriver_mid vcore shunt_g_mid dump_b_mid vcas2_mid vdoff_mid drivers
-.ic v(xwrong.xsteer.shift_a)=0 v(xwrong.xsteer.shift_b)={vdd}
-+ v(shunt_g_wrong)=1.32 v(xwrong.xstep.gain_n)=0
-.ic v(xmid.xsteer.shift_a)={vdd/2} v(xmid.xsteer.shift_b)={vdd/2}
-+ v(shunt_g_mid)=0.66 v(xmid.xstep.gain_n)=0.66
+.ic v(xwrong.xsteer.release)=0 v(xwrong.xsteer.select_n)={vdd} v(xwrong.xsteer.select)=0
++ v(xwrong.xsteer.kick)={vdd} v(dump_b_wrong)={0.89*vdd} v(shunt_g_wrong)=1.32
+.ic v(xmid.xsteer.release)={vdd/2} v(xmid.xsteer.select_n)={vdd/2} v(xmid.xsteer.select)={vdd/2}
++ v(xmid.xsteer.kick)={vdd/2} v(dump_b_mid)={vdd/2} v(shunt_g_mid)=0.66
 
 .option method=gear reltol=1e-4
 .control
@@ -131,6 +132,14 @@ let step = 20*log10(cascode_high/cascode_low)
 let gain_error_low = 20*log10(cascode_late_low/cascode_low)
 let gain_error_high = 20*log10(cascode_late_high/cascode_high)
 
+* time the cascode's share into 1 dB of its final share
+let share_error_low = abs(db(i(v.xon.xload.vcascode)/cascode_low))
+let share_error_high = abs(db(i(v.xon.xload.vcascode)/cascode_high))
+meas tran settle_low trig v(gsrc) val=$&edge rise=1 targ share_error_low val=1 fall=last from=20n to=319n
+meas tran settle_high trig v(gsrc) val=$&edge fall=1 targ share_error_high val=1 fall=last from=320n to=619n
+let settle_low = settle_low*1e9
+let settle_high = settle_high*1e9
+
 * average the supply currents late in each state
 meas tran ivddl_high avg i(vvddl) from=10n to=19n
 meas tran ivddl_low avg i(vvddl) from=310n to=319n
@@ -189,6 +198,8 @@ echo "vcas2_error_20ns_high_gain_mV = $&cas_error_high"
 echo "cascode_step_dB = $&step"
 echo "cascode_error_20ns_low_gain_dB = $&gain_error_low"
 echo "cascode_error_20ns_high_gain_dB = $&gain_error_high"
+echo "cascode_settle_1dB_low_gain_ns = $&settle_low"
+echo "cascode_settle_1dB_high_gain_ns = $&settle_high"
 echo "supply currents"
 echo "vddl_high_gain_nA = $&vddl_high"
 echo "vddl_low_gain_nA = $&vddl_low"

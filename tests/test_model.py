@@ -276,6 +276,16 @@ def test_fully_correlated_noise_is_caught():
         fit(GRID, synthetic(), NOISE_GRID, model_nf_db(correlated, NOISE_GRID), IP1DB_DBM, noise=known_noise(correlated))
 
 
+def test_one_vanished_uncorrelated_source_is_fitted():
+    quiet = replace(KNOWN, noise_voltage_uncorrelated=0.0)
+    progress("fitting noise with no uncorrelated loop voltage")
+    fitted = fit(GRID, synthetic(), NOISE_GRID, model_nf_db(quiet, NOISE_GRID), IP1DB_DBM, noise=known_noise(quiet))
+    assert fitted.noise_voltage_uncorrelated < 0.05 * KNOWN.noise_voltage_uncorrelated
+    assert fitted.noise_current_uncorrelated == pytest.approx(KNOWN.noise_current_uncorrelated, rel=0.1)
+    for rs in (25.0, 100.0):
+        assert np.max(np.abs(model_nf_db(fitted, NOISE_GRID, rs) - model_nf_db(quiet, NOISE_GRID, rs))) < 0.05
+
+
 def test_negative_noise_capacitance_is_caught():
     inductive = replace(KNOWN, noise_capacitance=-KNOWN.noise_capacitance)
     progress("fitting noise that needs a negative capacitance")

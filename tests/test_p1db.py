@@ -92,6 +92,47 @@ def test_ngspice_cubic_deck(tmp_path):
     assert point == pytest.approx(cubic_answer(3633.6), abs=0.1)
 
 
+@pytest.mark.parametrize(
+    "log, message",
+    [
+        ("power steps of 100e-12 s\n", None),
+        ("other lines\n", "0 lines 'power steps of T s'"),
+        ("power steps of 100e-12 s\npower steps of 100e-12 s\n", "2 lines 'power steps of T s'"),
+        ("power steps of 1OO s\n", "garbled line"),
+        ("power steps of -1e-9 s\n", "garbled line"),
+    ],
+    ids=["found", "missing", "twice", "garbled", "negative"],
+)
+def test_step_from_the_run_log(tmp_path, log, message):
+    answer = cubic_answer(3633.6)
+    path = synthetic(tmp_path / "log.txt", np.arange(answer - 20.0, answer + 4.0, 1.0), lambda x: A1 * x - 3633.6 * x ** 3)
+    (tmp_path / "run.log").write_text(log)
+    completed = subprocess.run(
+        [sys.executable, "-m", "elavo.p1db", str(path), "--f0", "60e9", "--log", str(tmp_path / "run.log")],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    if message is None:
+        assert completed.returncode == 0, completed.stderr
+        assert float(completed.stdout.split(" = ")[1]) == pytest.approx(answer, abs=0.15)
+    else:
+        assert completed.returncode != 0
+        assert completed.stdout == ""
+        assert message in completed.stderr
+
+
+def test_step_from_the_log_is_used(tmp_path):
+    answer = cubic_answer(3633.6)
+    path = synthetic(tmp_path / "long.txt", np.arange(answer - 20.0, answer + 4.0, 1.0), lambda x: A1 * x - 3633.6 * x ** 3)
+    (tmp_path / "run.log").write_text("power steps of 700e-12 s\n")
+    completed = subprocess.run(
+        [sys.executable, "-m", "elavo.p1db", str(path), "--f0", "60e9", "--log", str(tmp_path / "run.log")],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+    assert completed.returncode != 0
+    assert completed.stdout == ""
+    assert "not a whole number of 7e-10 s steps" in completed.stderr
+
+
 def test_command_line(tmp_path):
     answer = cubic_answer(3633.6)
     path = synthetic(tmp_path / "cli.txt", np.arange(answer - 20.0, answer + 4.0, 1.0), lambda x: A1 * x - 3633.6 * x ** 3)

@@ -27,9 +27,10 @@ A switched low-gain step lowers the gain by 15 dB or more for strong nearby
 signals. A shunt switch at the interstage node c2 lowers the signal that
 reaches stage 2, which sets the compression, and dump devices beside stage
 2's cascodes take two thirds of its signal current by their emitter ratio.
-Both sit in the drawn core. Their drivers run from the 1.2 V logic supply
-vddl, and the controller lna_gain_ctrl (SystemVerilog) sets the state from
-the chip's request.
+Both sit in the drawn core. The controller lna_gain_ctrl (SystemVerilog)
+on the 1.2 V logic supply vddl sets the state from the chip's request, and
+two driver cells outside the core carry gain_low to the shunt's gate and,
+shifted to vcc, to the dump bases.
 
 ## Block diagram
 
@@ -48,8 +49,8 @@ ibias1 --> reference 1 --RB1--> b1          vcc --> divider --1 kohm each--> vca
 ibias2 --> reference 2 --RB3--> b3          vcc --rppd--> vc1, vc2, damped bulk RC across vcc
                                             vsub --2 x 2.5 pF--> vss1
 
-gain_req --> lna_gain_ctrl (clk, rst_n; vddl) --gain_low--> lna_step_drv (vddl) --shunt_g--> shunt gate
-                                              |          --> lna_steer_drv (vddl to vcc) --dump_b--> dump bases
+gain_req --> lna_gain_ctrl (clk, rst_n; vddl) --gain_low--> lna_step_drv (rppd) --shunt_g--> shunt gate
+                                              |          --> lna_steer_drv (to vcc) --dump_b--> dump bases
                                               <--gain_ready--
 ```
 
@@ -79,8 +80,8 @@ gain_req --> lna_gain_ctrl (clk, rst_n; vddl) --gain_low--> lna_step_drv (vddl) 
 | vss1 | stage 1 ground: Le1, Lesd, the stage 1 caps, reference 1, the divider | 0.1 to 10 pH of its own |
 | vss2 | stage 2 ground: Le2, the stage 2 caps, reference 2 | 0.1 to 10 pH of its own |
 | vsub | substrate: every substrate tie and device substrate terminal | 0.1 to 10 pH of its own, up to 30 ohm |
-| gain_low | gain select, CMOS input on vddl | high (vddl) selects low gain, low or left at 0 V with vddl off selects high gain |
-| vddl | logic supply of the step's drivers | 1.2 V plus or minus 10 percent, no static current beyond leakage |
+| gain_low | gain select, driven by a CMOS output on vddl | high (vddl) selects low gain, 0 V selects high gain, with vddl on or off; the pin loads the output with about 0.2 pF |
+| vddl | logic supply of the controller, and the reference of the dump base driver | 1.2 V plus or minus 10 percent, no static current beyond leakage |
 
 ## Absolute maximum ratings
 
@@ -88,12 +89,13 @@ gain_req --> lna_gain_ctrl (clk, rst_n; vddl) --gain_low--> lna_step_drv (vddl) 
 | --- | --- |
 | supply vcc | 2.7 V |
 | RF input power, continuous wave, high gain | -12 dBm available |
+| RF input power, continuous wave, low gain | +1 dBm available |
 | discharge at rfin, human-body model, unpowered | 2 kV, both polarities, with Lesd as required below |
 | temperature, operating | -20 to 85 C |
 
 Up to 2.7 V every static Vce stays at or below the model card's 1.6 V at
-every corner, and up to -12 dBm of input so does every instantaneous Vce
-(row vce_peak). The current-density limits of the metal hold for 11 years at
+every corner, and up to -12 dBm of input in high gain and +1 dBm in low
+gain so does every instantaneous Vce (rows vce_peak and low_vce_peak). The current-density limits of the metal hold for 11 years at
 105 C (SG13G2 Process Specification, section 2.15), and row current_density
 holds every drawn path to them at every corner.
 
@@ -164,52 +166,82 @@ coil_dc=low -D variant=-coil_dc_low`, and the same with high), so every row
 holds at both ends of the range, and the datasheet gives each coil's range
 of DC resistance with the stage currents at both ends.
 
+## Low-gain step
+
+Drive gain_low high (at vddl) to select the low-gain state. The shunt
+switch at c2 then lowers the signal that reaches stage 2, and the dump
+devices beside Q4a and Q4b take 8/12 of stage 2's current into vc2. The
+dumps' part follows their emitter ratio, so it tracks the corners, while
+the shunt's part follows the switch's on-resistance and so sets the
+spread of the step over the corners. gain_low at 0 V leaves the amplifier
+in high gain, with vddl on or off. Neither driver draws static current
+beyond leakage. The dumps carry DC in the low-gain state, and row
+current_density holds every drawn path in both states.
+
+| item | high gain | low gain |
+| --- | --- | --- |
+| gain_low | 0 V | vddl |
+| shunt switch at c2 | off | on, 40 to 90 ohm to vss1 |
+| dump bases (dump_b) | vdoff, about 0.55 V, which keeps their reverse base-emitter voltage far from breakdown | vcas2 |
+| absolute maximum input, continuous wave | -12 dBm available | +1 dBm available |
+
+The step's settling sets the controller's counts. rfout settles to within
+1 dB of its final level within 3.8 ns of a gain_low edge at slow (rows
+switch_settle and switch_ready), so the controller's defaults of DWELL = 2
+and SETTLE = 2 cycles at 200 MHz hold each state for at least 10 ns and
+raise gain_ready 10 ns after each change.
+
 ## Results
 
-The figures below come from `signoff run signoff/elavo.toml`, which
-simulates the extracted core (Magic, capacitance only) with the seven coils
-and the strap models, at the middle of the coils' DC-resistance range. The
-schematic column is `signoff sim` of the same bench with `--schematic`,
-which drops every wire load, so it is no longer the tuned design. The worst corner is the worst of typical, slow,
-slow_cold and fast. The model rows come from the model bench of
-`signoff run signoff/elavo.toml`, which fits the Verilog-A model to the
-extracted core at each corner and then simulates the model.
+The figures below come from `signoff run signoff/elavo.toml` on the
+working tree of commit cfcba1a with the leaner step drivers, which
+simulates the extracted core (Magic, capacitance only) with the seven
+coils, the strap models and the step's drivers, at the middle of the
+coils' DC-resistance range. The worst corner is the worst of typical,
+slow, slow_cold and fast. The low-gain column is the same bench with
+gain_low at vddl (rows step and low_*). The model's rows are in the
+datasheet, and the model has no low-gain mode yet.
 
-| figure | limit | extracted, typical | extracted, worst corner | schematic, typical | command |
+| figure | limit | high gain, typical | high gain, worst corner | low gain, worst corner | command |
 | --- | --- | --- | --- | --- | --- |
-| S21 at 60 GHz | at least 10 dB | 16.0 dB | 12.7 dB (slow) | 13.6 dB | `make sp` |
-| lowest S21, 57 to 64 GHz | at least 10 dB | 15.7 dB | 11.7 dB (slow) | 13.0 dB | `make sp` |
-| worst S11, 57 to 64 GHz | at most -9 dB | -24.2 dB | -16.1 dB (slow) | -15.3 dB | `make sp` |
-| worst S22, 57 to 64 GHz | at most -8 dB | -12.6 dB | -11.2 dB (fast) | -10.5 dB | `make sp` |
-| lowest K, 1 to 120 GHz | above 1 | 6.17 | 4.19 (fast) | 13.2 | `make sp` |
-| highest delta, 1 to 120 GHz | below 1 | 0.911 | 0.911 (fast) | 0.911 | `make sp` |
-| noise figure at 60 GHz | at most 7.0 dB | 3.32 dB | 4.99 dB (slow) | 3.62 dB | `make nf` |
-| highest noise figure, 57 to 64 GHz | at most 7.0 dB | 3.49 dB | 5.34 dB (slow) | 3.70 dB | `make nf` |
-| input 1 dB compression | at least -22 dBm | -14.8 dBm | -15.1 dBm (slow_cold) | | `make p1db` |
-| highest Vce peak up to -12 dBm of input | at most 1.6 V | 1.34 V | 1.53 V (fast) | | `make p1db` |
+| S21 at 60 GHz | at least 10 dB (high gain) | 15.3 dB | 11.8 dB (slow) | | `make sp` |
+| step, high minus low S21 at 60 GHz | 15 to 25 dB | 17.8 dB | 15.6 dB (slow), 18.9 dB (fast) | | `make sp` |
+| lowest S21, 57 to 64 GHz | at least 10 dB (high gain) | 14.9 dB | 10.6 dB (slow) | | `make sp` |
+| S21 flatness, 57 to 64 GHz | within 3 dB (low gain) | | | 1.55 dB (slow) | `make sp` |
+| worst S11, 57 to 64 GHz | at most -9 dB | -21.7 dB | -15.4 dB (slow) | -15.7 dB (slow) | `make sp` |
+| worst S22, 57 to 64 GHz | at most -8 dB | -12.7 dB | -10.9 dB (slow) | -9.8 dB (slow) | `make sp` |
+| lowest K, 1 to 120 GHz | above 1 | 6.03 | 4.25 (fast) | 37.3 (fast) | `make sp` |
+| highest delta, 1 to 120 GHz | below 1 | 0.911 | 0.911 (fast) | 0.911 (fast) | `make sp` |
+| noise figure at 60 GHz | at most 7.0 dB (high gain) | 3.51 dB | 5.34 dB (slow) | 13.2 dB (slow), recorded only | `make nf` |
+| highest noise figure, 57 to 64 GHz | at most 7.0 dB | 3.68 dB | 5.74 dB (slow) | | `make nf` |
+| input 1 dB compression | at least -22 dBm (high), -10 dBm (low) | -14.6 dBm | -14.8 dBm (slow_cold) | -9.93 dBm (slow), 2 ns steps | `make p1db` |
+| highest Vce peak up to the absolute maximum input | at most 1.6 V | 1.34 V | 1.53 V (fast) | 1.54 V (fast) | `make p1db` |
+| settling of rfout to within 1 dB after a gain_low edge | at most 20 ns | 2.50 ns | 3.62 ns (slow) | | `make gain_switch` |
+| gain_ready after rfout has settled | at least 0 ns | 7.45 ns | 6.33 ns (slow) | | `make gain_switch` |
 | power, references included | at most 30 mW | 25.2 mW | typical only | | `make power` |
-| highest static Vce | at most 1.5 V | 1.05 V | 1.10 V (slow_cold) | | `make power` |
-| idle output after power-up | at most 1.0 mV | 1.1 nV | 2.0 nV (fast) | | `make power` |
-| lowest S21 over 10 mismatch samples | at least 10 dB | 15.2 to 16.1 dB | typical only | | `signoff run` |
-| over the ground range and tie: lowest S21, worst S11, worst S22, lowest K | as above | | 11.4 dB, -12.4 dB, -8.8 dB, 1.21 | | `signoff run` |
+| highest static Vce | at most 1.5 V | 1.07 V | 1.12 V (slow_cold) | | `make power` |
+| idle output after power-up | at most 1.0 mV | 1.1 nV | 1.8 nV (slow_cold) | | `make power` |
+| lowest S21 over 10 mismatch samples | at least 10 dB | 14.5 to 15.0 dB | typical only | | `signoff run` |
+| over the ground range and tie: lowest S21, worst S11, worst S22, lowest K | as above | | 10.6 dB, -11.7 dB, -9.1 dB, 1.16 | S11 -15.1 dB, S22 -9.8 dB, K 15.3 | `signoff run` |
 | largest gap between a coil's pins | at most 10 um | 2.5 um | | | `make strap` |
-| substrate ties off vsub's metal | 0 | 0 | | | `signoff run` |
 | b1, e1 and e3 strap resistance | at most 1 ohm | 0.38, 0.36, 0.32 ohm | 0.56, 0.75, 0.70 ohm (slow) | | `make strap` |
-| cascode base path resistance, vcas1 and vcas2 | at most 5 ohm | 1.41, 1.41 ohm | 2.86, 2.86 ohm (slow) | | `make strap` |
-| highest DC current density over its limit, rdc = 0.05 and 1 | at most 1.0 | 0.71 | 0.75 (fast) | | `signoff run` |
-| reverse Vbe of any npn13G2, 2 kV discharge at rfin | at most 0.7 V | 0.59 V | 0.65 V (slow) | | `make discharge` |
+| cascode base path resistance, vcas1 and vcas2 | at most 5 ohm | 1.41, 1.40 ohm | 2.86, 2.86 ohm (slow) | | `make strap` |
+| highest DC current density over its limit, both states, rdc = 0.05 and 1 | at most 1.0 | 0.71 | 0.75 (fast, high gain) | | `signoff run` |
+| reverse Vbe of any npn13G2, 2 kV discharge at rfin | at most 0.7 V | 0.16 V | 0.65 V (slow) | | `make discharge` |
 | voltage across Cin, 2 kV discharge at rfin | at most 10.5 V | 2.08 V | 2.10 V (slow) | | `make discharge` |
-| model against transistors, S21 at 60 GHz, fresh fit | within 1.0 dB | 0.03 dB | 0.03 dB (typical) | | `signoff run` |
-| shipped model card against transistors, S21 at 60 GHz | within 0.5 dB | 0.04 dB | 0.04 dB (typical) | | `signoff run` |
-| model against transistors, NF at 60 GHz from 25 and 100 ohm | within 0.5 dB | 0.016, 0.009 dB | 0.022, 0.014 dB (slow) | | `signoff run` |
-| gain ripple, 57 to 64 GHz, model | none | 0.18 dB | 1.40 dB (slow) | | `signoff run` |
-| input third-order intercept, transistors | none | -4.8 dBm | -5.0 dBm (slow_cold) | | `make two_tone` |
-| slope of the third-order products | 2.7 to 3.3 dB per dB | 3.04 | 3.08 (fast) | | `make two_tone` |
-| input third-order intercept, model | none | -5.8 dBm | -6.1 dBm (slow_cold) | | `signoff run` |
+| controller bench failures and unknown outputs after reset | 0 | 0, 0 | | | `make logic` |
+| input third-order intercept, transistors | none | -5.2 dBm | -5.2 dBm (slow_cold) | | `make two_tone` |
+| slope of the third-order products | 2.7 to 3.3 dB per dB | 3.02 | 3.06 (fast) | | `make two_tone` |
+
+The high-gain state costs 0.86 to 1.01 dB of in-band S21 and up to
+0.36 dB of NF against the design before the step, over the budget of
+0.5 dB and 0.2 dB (rows step_cost_*, open in `signoff/pending`, design
+notes, Drawn step and its high-gain cost). The low-gain compression figure
+comes from 2 ns steps and is not proven to 0.05 dB by doubling.
 
 The drawn core measures 276.5 um by 143.8 um (39,761 um2, the figure
 lna_core.area_um2 of `make lvs`). Its configuration signoff/elavo_core.toml
-holds the lowest in-band S21 of the core with its coils, 11.7 dB at slow.
+holds the lowest in-band S21 of the core with its coils.
 
 signoff's tables say "met on the schematic" for every row of
 signoff/elavo.toml, although lna_core is simulated as its extracted layout.
@@ -253,7 +285,7 @@ are typical, slow, slow_cold and fast.
 | `make gain_switch CORNER=slow` | the amplifier switching gain with the controller co-simulated: step, settling and ready time |
 | `make logic` | the controller's self-checking testbench and reset test in Icarus |
 | `make cosim` | compiles the controller and its d_cosim wrapper into build/logic/lna_gain_ctrl_cosim.vvp |
-| `make two_tone CORNER=slow` | two tones 100 MHz apart near 60 GHz at -36 and -30 dBm: the input third-order intercept and the slope of the products (about 2 minutes) |
+| `make two_tone CORNER=slow` | two tones 100 MHz apart near 60 GHz at -36 and -30 dBm: the input third-order intercept and the slope of the products (about 5 minutes) |
 | `make layout` | draws the core into build/layout/lna_core.gds |
 | `make lvs` | the kit's DRC and LVS on the drawn core, through signoff |
 | `make pex CORNER=slow` | extracts the core, then reruns sp and nf on the extracted netlist |
@@ -266,6 +298,17 @@ are typical, slow, slow_cold and fast.
 | `.venv/bin/python sweeps/input_match.py` | Lesd, Lb1 and Le1 over every corner and ground case, on the current extraction |
 | `.venv/bin/python sweeps/ground_range.py` | the sp bench over every ground case, both substrate feeds and every corner, on the current extraction, with trial coil values and core device sizes |
 | `make crossings` | every crossing case, run by hand and never by CI |
+
+The new benches of the low-gain step were each timed once on the extracted
+core with `signoff sim`, next to other runs on the machine:
+
+| bench | corner | time |
+| --- | --- | --- |
+| gain_switch, 73 ns at 0.5 ps | slow | 2 min 28 s with the present drivers (4 min 21 s with the first ones) |
+| p1db with gain_low at vddl, 28 steps of 2 ns | slow | 4 min 10 s with the first drivers |
+| sp with gain_low at vddl, with its 15 ground cases | slow | 5 s in all |
+| logic, both Icarus benches at four pairs of counts | none | under 10 s |
+| two_tone, for reference | typical | 4 min 43 s with the present drivers (8 min 42 s with the first ones) |
 
 The datasheet in `doc/datasheet.md` gives the test conditions, every figure
 at every corner with its source and run, the noise parameters, the
@@ -349,11 +392,11 @@ has nine flops.
 
 | parameter | default | function |
 | --- | --- | --- |
-| DWELL | 4 | cycles that a state lasts before gain_low may change |
-| SETTLE | 4 | cycles from a change of gain_low to gain_ready |
+| DWELL | 2 | cycles that a state lasts before gain_low may change |
+| SETTLE | 2 | cycles from a change of gain_low to gain_ready |
 
-The defaults give 20 ns from a gain_low edge to gain_ready, the
-amplifier's settling budget, and are set again from the measured settling.
+The defaults give 10 ns from a gain_low edge to gain_ready, against the
+amplifier's settling of 3.8 ns at slow, and a dwell of 10 ns.
 
 `make logic` runs the self-checking testbench and the reset test of
 benches/logic in Icarus, with the RTL's own DWELL and SETTLE and with three
@@ -376,7 +419,7 @@ because a band between them turns each clock edge into two events and every
 flop steps twice. The dac_bridge drives 0 V and vddl with 0.1 ns edges
 through 1 kohm. A 60 GHz tone at -30 dBm from 50 ohm drives rfin, gain_req
 rises in reset and falls again so that each state lasts at least 22.5 ns,
-and the run lasts 78 ns. The deck's dwell and settle must equal the RTL's
+and the run lasts 73 ns. The deck's dwell and settle must equal the RTL's
 DWELL and SETTLE, and a test holds them equal. The post script prints the
 step, the output level in each state, the settling time to within 1 dB of
 the final level (the larger of the two edges), the time from the gain_low
