@@ -226,6 +226,18 @@ def configured_figures(root):
     return figures
 
 
+def cornerless_benches(root):
+    """Benches that the configuration files under signoff/ run once, with no_corners"""
+    benches = set()
+    for path in sorted((Path(root) / "signoff").glob("*.toml")):
+        try:
+            entries = tomllib.loads(read(path)).get("bench", [])
+        except tomllib.TOMLDecodeError as error:
+            raise MeasurementError(f"{path}: {error}") from None
+        benches |= {entry["name"] for entry in entries if "name" in entry and "no_corners" in entry}
+    return benches
+
+
 def load_rows(run, configured=None):
     """Rows in the run's order, with signoff's words, limits, verdicts and values"""
     rows = []
@@ -458,7 +470,9 @@ def write_datasheet(arguments):
 
     # Read the run before writing anything
     progress(TOOL, f"reading the run in {name}")
-    rows = load_rows(run, configured_figures(root))
+    configured = configured_figures(root)
+    once = cornerless_benches(root)
+    rows = load_rows(run, configured)
     corners = list(dict.fromkeys(where.split()[0] for row in rows for where in row.values))
     settings = {}
     for corner in corners:
@@ -541,7 +555,7 @@ def write_datasheet(arguments):
         ["coil DC resistance", "corner", "stage 1 (mA)", "stage 2 (mA)", "power (mW)", "rows unmet", "verdict"],
         [[end if share is None else f"{end} (rdc = {share:g})", corner,
           *(reading(other.figure("power", corner, name)) for name in ("stage1_ma", "stage2_ma", "power_mw")),
-          ", ".join(row.name for row in load_rows(other) if row.status.startswith("unmet")) or "none",
+          ", ".join(row.name for row in load_rows(other, configured) if row.status.startswith("unmet")) or "none",
           f"SIGNOFF {other.report.get('verdict', 'unknown')}"]
          for end, (other, share) in ends.items() for corner in corners])
     for other in variants.values():
@@ -559,8 +573,10 @@ def write_datasheet(arguments):
                    for key in run.figures(bench, corner)]
         for key in dict.fromkeys(NEEDED.get(bench, "").split() + printed):
             if (bench, key) not in run.shown:
-                others.append([key, bench, *(reading(run.figure(bench, corner, key)) for corner in corners),
-                               run.source(bench, key)])
+                # A bench without corners runs once, in the first corner's folder
+                kept = corners[:1] if bench in once else corners
+                others.append([key, bench, *(reading(run.figure(bench, corner, key)) if corner in kept else "once"
+                                             for corner in corners), run.source(bench, key)])
     if run.missing:
         raise MeasurementError(f"the run lacks {len(run.missing)} figures or folders:\n" + "\n".join(run.missing))
 
