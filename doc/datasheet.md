@@ -4,7 +4,7 @@
 
 elavo is a low-noise amplifier for 57 to 64 GHz in IHP SG13G2, for the receive front end of a short-range multi-gigabit radio. Two npn13G2 cascode stages amplify the signal of a 50 ohm source into a 50 ohm mixer input. The first stage is inductively degenerated and matched for noise and power at once, and the second stage sets the gain, the output match and the compression. Each stage copies its current from its own reference pin. The drawn core holds only kit devices (npn13G2, cap_cmim and rppd). The seven coils are placed outside it between pin pairs on its bottom edge, and the simulations model them as lumped coils. Each stage returns to its own ground pin (vss1, vss2), and every substrate tie is on a third pin (vsub).
 
-Every figure here comes from the sign-off run in build/signoff/elavo, whose report was written at 2026-12-23 04:21 UTC with the verdict SIGNOFF OPEN, on the drawn core with SHA-256 ff8048433880f3d2. Each figure names its source: the model, the schematic, the extracted layout (the core as Magic extracts it, capacitance only, with the seven coil models) or the drawn layout (paths computed from the drawn widths, lengths and vias).
+Every figure here comes from the sign-off run in build/signoff/elavo, whose report was written at 2026-12-23 09:02 UTC with the verdict SIGNOFF OPEN, on the drawn core with SHA-256 28efda3aa63725f8. Each figure names its source: the model, the schematic, the extracted layout (the core as Magic extracts it, capacitance only, with the seven coil models) or the drawn layout (paths computed from the drawn widths, lengths and vias).
 
 ## Test conditions
 
@@ -51,28 +51,28 @@ These are the specification's rows as signoff judged them in this run. A row run
 
 | row | what | limit | typical | slow | slow_cold | fast | source | status |
 |---|---|---|---|---|---|---|---|---|
-| amplifies_typical | S21 at 60 GHz, whole amplifier on transistors | at least 10 dB | 15.99 | n/a | n/a | n/a | extracted layout, bench sp (s21_60_db) | met |
-| s21_band | lowest S21 from 57 to 64 GHz | at least 10 dB | 15.74 | 11.66 | 14.89 | 17.42 | extracted layout, bench sp (s21_min_db) | met |
-| nf_60ghz | noise figure at 60 GHz from .noise, source at 290 K | at most 7 dB | 3.319 | 4.985 | 3.348 | 2.234 | extracted layout, bench noise (nf_db) | met |
-| s11_band | highest S11 from 57 to 64 GHz | at most -9 dB | -24.21 | -16.05 | -20.93 | -17.93 | extracted layout, bench sp (s11_max_db) | met |
-| s22_band | highest S22 from 57 to 64 GHz | at most -8 dB | -12.6 | -12.14 | -12.7 | -11.25 | extracted layout, bench sp (s22_max_db) | met |
-| k_min | lowest Rollett K from 1 to 120 GHz, which must stay above 1 | at least 1 | 6.172 | 9.494 | 6.713 | 4.195 | extracted layout, bench sp (k_min) | met |
+| amplifies_typical | S21 at 60 GHz, whole amplifier on transistors | at least 10 dB | 15.34 | n/a | n/a | n/a | extracted layout, bench sp (s21_60_db) | met |
+| s21_band | lowest S21 from 57 to 64 GHz | at least 10 dB | 14.93 | 10.64 | 14.02 | 16.72 | extracted layout, bench sp (s21_min_db) | met |
+| nf_60ghz | noise figure at 60 GHz from .noise, source at 290 K | at most 7 dB | 3.508 | 5.344 | 3.558 | 2.341 | extracted layout, bench noise (nf_db) | met |
+| s11_band | highest S11 from 57 to 64 GHz | at most -9 dB | -21.7 | -15.38 | -19.27 | -17.01 | extracted layout, bench sp (s11_max_db) | met |
+| s22_band | highest S22 from 57 to 64 GHz | at most -8 dB | -12.73 | -10.92 | -11.86 | -12.07 | extracted layout, bench sp (s22_max_db) | met |
+| k_min | lowest Rollett K from 1 to 120 GHz, which must stay above 1 | at least 1 | 6.034 | 9.088 | 6.437 | 4.249 | extracted layout, bench sp (k_min) | met |
 | delta_max | highest \|delta\| from 1 to 120 GHz, which must stay below 1 | at most 1 | 0.9113 | 0.9111 | 0.9112 | 0.9114 | extracted layout, bench sp (delta_max) | met |
-| s21_mismatch | lowest S21 from 57 to 64 GHz over fixed-seed mismatch samples | at least 10 dB | 15.21 to 16.12 (10 samples) | n/a | n/a | n/a | extracted layout, bench sp (s21_min_db) | met |
-| vce_static | highest static collector-emitter voltage of any npn13G2, after power-up | at most 1.5 V | 1.051 | 1.059 | 1.097 | 1.067 | extracted layout, bench power (vce_max_v) | met |
-| ip1db | input 1 dB compression at 60 GHz, transient | at least -22 dBm | -14.78 | n/a | n/a | n/a | extracted layout, bench p1db (ip1db_dbm) | met |
+| s21_mismatch | lowest S21 from 57 to 64 GHz over fixed-seed mismatch samples | at least 10 dB | 14.52 to 14.99 (10 samples) | n/a | n/a | n/a | extracted layout, bench sp (s21_min_db) | met |
+| vce_static | highest static collector-emitter voltage of any npn13G2, after power-up | at most 1.5 V | 1.068 | 1.076 | 1.115 | 1.083 | extracted layout, bench power (vce_max_v) | met |
+| ip1db | input 1 dB compression at 60 GHz, transient | at least -22 dBm | -14.62 | n/a | n/a | n/a | extracted layout, bench p1db (ip1db_dbm) | met |
 | power | supply power after power-up, reference current included | at most 30 mW | 25.17 | n/a | n/a | n/a | extracted layout, bench power (power_mw) | met |
-| model_agreement | \|S21 of the Verilog-A model minus S21 of the transistors\| at 60 GHz | at most 1 dB | 0.03428 | 0.02762 | 0.02938 | 0.03235 | model, bench model (s21_error_db) | met |
-| quiet_after_power_up | peak-to-peak of rfout over the last 2 ns of a 50 ns idle after the supply ramp, with no RF input | at most 1 mV | 1.09e-06 | 1.146e-06 | 1.65e-06 | 1.983e-06 | extracted layout, bench power (rfout_idle_mv) | met |
-| logic_bench | failed checks of the controller's self-checking bench in Icarus, around a model of the gain states | at most 0 | not measured | not measured | not measured | not measured | not run | not measured, open item: the gain-step controller and its Icarus bench are not built yet; they come with the low-gain step |
-| logic_reset | controller outputs sampled unknown or high impedance after reset in Icarus | at most 0 | not measured | not measured | not measured | not measured | not run | not measured, open item: the gain-step controller and its reset test are not built yet; they come with the low-gain step |
+| model_agreement | \|S21 of the Verilog-A model minus S21 of the transistors\| at 60 GHz | at most 1 dB | 0.04755 | 0.02349 | 0.04163 | 0.04549 | model, bench model (s21_error_db) | met |
+| quiet_after_power_up | peak-to-peak of rfout over the last 2 ns of a 50 ns idle after the supply ramp, with no RF input | at most 1 mV | 1.087e-06 | 1.285e-06 | 1.788e-06 | 1.734e-06 | extracted layout, bench power (rfout_idle_mv) | met |
+| logic_bench | failed checks of the controller's self-checking bench in Icarus, around a model of the gain states | at most 0 | 0 | n/a | n/a | n/a | RTL in Icarus, bench logic (failures) | met |
+| logic_reset | controller outputs sampled unknown or high impedance after reset in Icarus | at most 0 | 0 | n/a | n/a | n/a | RTL in Icarus, bench logic (unknown_outputs) | met |
 | flow_routed | detailed-route violations of the controller from the kit's stock OpenROAD flow | at most 0 | not measured | not measured | not measured | not measured | not run | not measured, open item: the controller's flow comes with the drawn drivers |
 | flow_setup_slow | worst setup slack of the routed controller at the slow corner with a 5 percent derate | at least 0 ns | not measured | not measured | not measured | not measured | not run | not measured, open item: the controller's flow comes with the drawn drivers |
 | flow_hold_slow | worst hold slack of the routed controller at the slow corner with a 5 percent derate | at least 0 ns | not measured | not measured | not measured | not measured | not run | not measured, open item: the controller's flow comes with the drawn drivers |
 | flow_setup_fast | worst setup slack of the routed controller at the fast corner with a 5 percent derate | at least 0 ns | not measured | not measured | not measured | not measured | not run | not measured, open item: the controller's flow comes with the drawn drivers |
 | flow_hold_fast | worst hold slack of the routed controller at the fast corner with a 5 percent derate | at least 0 ns | not measured | not measured | not measured | not measured | not run | not measured, open item: the controller's flow comes with the drawn drivers |
-| nf_band | highest noise figure from 57 to 64 GHz, source at 290 K | at most 7 dB | 3.486 | 5.336 | 3.552 | 2.295 | extracted layout, bench noise (nf_max_db) | met |
-| current_density | highest DC current of any recorded segment over its layer's limit (SG13G2 Process Specification, section 2.15), at both ends of the coils' DC-resistance range | at most 1 | 0.672 to 0.7107 (2 cases) | 0.6588 to 0.6775 (2 cases) | 0.6688 to 0.702 (2 cases) | 0.6762 to 0.746 (2 cases) | extracted layout, bench em (em_ratio_max) | met |
+| nf_band | highest noise figure from 57 to 64 GHz, source at 290 K | at most 7 dB | 3.676 | 5.744 | 3.771 | 2.392 | extracted layout, bench noise (nf_max_db) | met |
+| current_density | highest DC current of any recorded segment over its layer's limit (SG13G2 Process Specification, section 2.15), at both ends of the coils' DC-resistance range, in both gain states | at most 1 | 0.6518 to 0.7107 (4 cases) | 0.6413 to 0.6775 (4 cases) | 0.6488 to 0.702 (4 cases) | 0.6554 to 0.746 (4 cases) | extracted layout, bench em (em_ratio_max) | met |
 | ties_on_vsub | substrate ties that metal does not join to the vsub pin | at most 0 | 0 | 0 | 0 | 0 | drawn layout, bench ties (ties_off_vsub) | met |
 | coil_gap | largest edge-to-edge gap between the two pins of any coil on the core's edge | at most 10 um | 2.5 | 2.5 | 2.5 | 2.5 | drawn layout, bench strap (coil_gap_max_um) | met |
 | strap_b1 | series resistance of the b1 strap from its pin to Q1's base bars | at most 1 ohm | 0.3787 | 0.5564 | 0.3905 | 0.2459 | drawn layout, bench strap (strap_b1_ohm) | met |
@@ -89,25 +89,51 @@ These are the specification's rows as signoff judged them in this run. A row run
 | strap_vcas2_ph | inductance from Q4's base through its cap to the vss2 pin, drawn 28.5 pH, with 30 percent margin | at most 37 pH | 28.52 | 28.52 | 28.52 | 28.52 | drawn layout, bench strap (strap_vcas2_ph) | met |
 | strap_vsub_ph | inductance of the vsub feed from its pin to stage 1's ties, drawn 37.9 pH, with 20 percent margin | at most 45 pH | 37.92 | 37.92 | 37.92 | 37.92 | drawn layout, bench strap (strap_vsub_ph) | met |
 | strap_vsub | series resistance of the vsub feed from its pin to stage 1's ties; 30 ohm there cost the stability margin | at most 5 ohm | 2.255 | 3.175 | 2.205 | 1.563 | drawn layout, bench strap (strap_vsub_ohm) | met |
-| ground_range_k_min | lowest Rollett K from 1 to 120 GHz at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at least 1 | 1.749 to 194.3 (8 cases) | 2.675 to 219.8 (8 cases) | 1.838 to 176.1 (8 cases) | 1.211 to 178.4 (8 cases) | extracted layout, bench sp (k_min) | met |
-| ground_range_s11 | highest S11 from 57 to 64 GHz at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at most -9 dB | -19.99 to -14.79 (8 cases) | -14.7 to -13.06 (8 cases) | -18.01 to -13.77 (8 cases) | -17.29 to -12.42 (8 cases) | extracted layout, bench sp (s11_max_db) | met |
-| ground_range_s22 | highest S22 from 57 to 64 GHz at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at most -8 dB | -13.11 to -11.11 (8 cases) | -16.32 to -11.36 (8 cases) | -15.12 to -11.45 (8 cases) | -16.59 to -8.81 (8 cases) | extracted layout, bench sp (s22_max_db) | met |
-| ground_range_s21 | lowest S21 from 57 to 64 GHz at the ends of the ground range | at least 10 dB | 13.84 to 17.38 (4 cases) | 11.38 to 12.6 (4 cases) | 13.87 to 16.18 (4 cases) | 15.31 to 19.46 (4 cases) | extracted layout, bench sp (s21_min_db) | met |
-| ground_tie_k_min | lowest Rollett K from 1 to 120 GHz with the ground pins tied, with 0 and 30 ohm in vsub's feed | at least 1 | 6.59 to 6.895 (2 cases) | 9.676 to 9.75 (2 cases) | 6.773 to 7.346 (2 cases) | 4.686 to 5.004 (2 cases) | extracted layout, bench sp (k_min) | met |
-| ground_tie_s11 | highest S11 from 57 to 64 GHz with the ground pins tied, with 0 and 30 ohm in vsub's feed | at most -9 dB | -19.69 to -18.33 (2 cases) | -15.56 to -14.73 (2 cases) | -18.83 to -17.44 (2 cases) | -21.41 to -18.72 (2 cases) | extracted layout, bench sp (s11_max_db) | met |
-| ground_tie_s22 | highest S22 from 57 to 64 GHz with the ground pins tied, with 0 and 30 ohm in vsub's feed | at most -8 dB | -13.62 to -13.03 (2 cases) | -11.89 to -11.51 (2 cases) | -12.34 to -11.79 (2 cases) | -15.9 to -15.53 (2 cases) | extracted layout, bench sp (s22_max_db) | met |
-| ground_tie_s21 | lowest S21 from 57 to 64 GHz with the ground pins tied | at least 10 dB | 16.48 | 11.96 | 15.31 | 19.08 | extracted layout, bench sp (s21_min_db) | met |
-| ip1db_corners | input 1 dB compression at 60 GHz, transient, at every corner | at least -22 dBm | -14.78 | -13.85 | -15.11 | -13.61 | extracted layout, bench p1db (ip1db_dbm) | met |
-| vce_peak | highest instantaneous Vce of any npn13G2 while a 60 GHz tone in the high-gain state steps up to the absolute maximum input of -12 dBm available, against vce_max of the kit's npn13G2 model card (the target BVCEO of the SG13G2 Process Specification, section 3.1) | at most 1.6 V | 1.338 | 1.256 | 1.341 | 1.529 | extracted layout, bench p1db (vce_peak_max_v) | met |
-| model_card | \|S21 of the shipped model card of the corner minus S21 of the transistors\| at 60 GHz | at most 0.5 dB | 0.03748 | 0.02846 | 0.03109 | 0.03429 | model, bench model (card_s21_error_db) | met |
-| model_nf_25ohm | \|noise figure of the model minus that of the transistors\| at 60 GHz from a 25 ohm source | at most 0.5 dB | 0.01603 | 0.02209 | 0.01586 | 0.008319 | model, bench model (nf_error_25_db) | met |
-| model_nf_100ohm | \|noise figure of the model minus that of the transistors\| at 60 GHz from a 100 ohm source | at most 0.5 dB | 0.009313 | 0.01394 | 0.008195 | 0.007055 | model, bench model (nf_error_100_db) | met |
-| two_tone_third_order | rise of the transistors' third-order products per dB of tone level, between the two tone levels | at least 2.7, at most 3.3 dB/dB | 3.042 | 3.022 | 3.043 | 3.078 | extracted layout, bench two_tone (im3_slope) | met |
-| discharge_q1_vbe | largest reverse base-emitter voltage of Q1 in a 2 kV human-body-model discharge at rfin, 30 percent under the minimum emitter-base breakdown of 1.0 V (SG13G2 Process Specification Rev. 1.2, section 3.1, NPN13G2_BVEBO) | at most 0.7 V | 0.0002552 to 0.5865 (2 cases) | 0.001741 to 0.6457 (2 cases) | 3.392e-05 to 0.6416 (2 cases) | 1.544e-06 to 0.5346 (2 cases) | extracted layout, bench discharge (q1_vbe_reverse_v) | met |
-| discharge_vbe | largest reverse base-emitter voltage of any npn13G2 in a 2 kV human-body-model discharge at rfin, 30 percent under the minimum emitter-base breakdown of 1.0 V (SG13G2 Process Specification Rev. 1.2, section 3.1, NPN13G2_BVEBO) | at most 0.7 V | 0.1621 to 0.5865 (2 cases) | 0.1507 to 0.6457 (2 cases) | 0.1806 to 0.6416 (2 cases) | 0.1531 to 0.5346 (2 cases) | extracted layout, bench discharge (vbe_reverse_max_v) | met |
+| ground_range_k_min | lowest Rollett K from 1 to 120 GHz at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at least 1 | 1.669 to 216.4 (8 cases) | 2.559 to 275.8 (8 cases) | 1.723 to 213 (8 cases) | 1.162 to 189.1 (8 cases) | extracted layout, bench sp (k_min) | met |
+| ground_range_s11 | highest S11 from 57 to 64 GHz at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at most -9 dB | -20.75 to -12.71 (8 cases) | -15.14 to -11.74 (8 cases) | -18.56 to -12 (8 cases) | -18.56 to -11.66 (8 cases) | extracted layout, bench sp (s11_max_db) | met |
+| ground_range_s22 | highest S22 from 57 to 64 GHz at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at most -8 dB | -13.23 to -11.43 (8 cases) | -12.54 to -10.06 (8 cases) | -14.36 to -10.25 (8 cases) | -14.31 to -9.125 (8 cases) | extracted layout, bench sp (s22_max_db) | met |
+| ground_range_s21 | lowest S21 from 57 to 64 GHz at the ends of the ground range | at least 10 dB | 13.33 to 16.2 (4 cases) | 10.64 to 11.24 (4 cases) | 13.36 to 14.88 (4 cases) | 14.81 to 19.15 (4 cases) | extracted layout, bench sp (s21_min_db) | met |
+| ground_tie_k_min | lowest Rollett K from 1 to 120 GHz with the ground pins tied, with 0 and 30 ohm in vsub's feed | at least 1 | 7.269 to 7.96 (2 cases) | 10.48 to 11.7 (2 cases) | 7.143 to 8.69 (2 cases) | 5.335 to 5.694 (2 cases) | extracted layout, bench sp (k_min) | met |
+| ground_tie_s11 | highest S11 from 57 to 64 GHz with the ground pins tied, with 0 and 30 ohm in vsub's feed | at most -9 dB | -21.78 to -20.13 (2 cases) | -16.26 to -15.46 (2 cases) | -20.52 to -18.98 (2 cases) | -23.25 to -19.8 (2 cases) | extracted layout, bench sp (s11_max_db) | met |
+| ground_tie_s22 | highest S22 from 57 to 64 GHz with the ground pins tied, with 0 and 30 ohm in vsub's feed | at most -8 dB | -12.24 to -11.69 (2 cases) | -10.45 to -10.16 (2 cases) | -10.93 to -10.5 (2 cases) | -14.78 to -14.05 (2 cases) | extracted layout, bench sp (s22_max_db) | met |
+| ground_tie_s21 | lowest S21 from 57 to 64 GHz with the ground pins tied | at least 10 dB | 15.35 | 10.76 | 14.15 | 18.51 | extracted layout, bench sp (s21_min_db) | met |
+| ip1db_corners | input 1 dB compression at 60 GHz, transient, at every corner | at least -22 dBm | -14.62 | -13.72 | -14.82 | -13.72 | extracted layout, bench p1db (ip1db_dbm) | met |
+| vce_peak | highest instantaneous Vce of any npn13G2 while a 60 GHz tone in the high-gain state steps up to the absolute maximum input of -12 dBm available, against vce_max of the kit's npn13G2 model card (the target BVCEO of the SG13G2 Process Specification, section 3.1) | at most 1.6 V | 1.341 | 1.238 | 1.342 | 1.53 | extracted layout, bench p1db (vce_peak_max_v) | met |
+| model_card | \|S21 of the shipped model card of the corner minus S21 of the transistors\| at 60 GHz | at most 0.5 dB | 0.04699 | 0.02635 | 0.03748 | 0.04468 | model, bench model (card_s21_error_db) | met |
+| model_nf_25ohm | \|noise figure of the model minus that of the transistors\| at 60 GHz from a 25 ohm source | at most 0.5 dB | 0.02155 | 0.03033 | 0.02045 | 0.01121 | model, bench model (nf_error_25_db) | met |
+| model_nf_100ohm | \|noise figure of the model minus that of the transistors\| at 60 GHz from a 100 ohm source | at most 0.5 dB | 0.01038 | 0.02028 | 0.007316 | 0.007119 | model, bench model (nf_error_100_db) | met |
+| two_tone_third_order | rise of the transistors' third-order products per dB of tone level, between the two tone levels | at least 2.7, at most 3.3 dB/dB | 3.023 | 2.999 | 3.024 | 3.057 | extracted layout, bench two_tone (im3_slope) | met |
+| discharge_q1_vbe | largest reverse base-emitter voltage of Q1 in a 2 kV human-body-model discharge at rfin, 30 percent under the minimum emitter-base breakdown of 1.0 V (SG13G2 Process Specification Rev. 1.2, section 3.1, NPN13G2_BVEBO) | at most 0.7 V | 0.0002553 to 0.5865 (2 cases) | 0.001741 to 0.6457 (2 cases) | 3.388e-05 to 0.6415 (2 cases) | 1.563e-06 to 0.5346 (2 cases) | extracted layout, bench discharge (q1_vbe_reverse_v) | met |
+| discharge_vbe | largest reverse base-emitter voltage of any npn13G2 in a 2 kV human-body-model discharge at rfin, 30 percent under the minimum emitter-base breakdown of 1.0 V (SG13G2 Process Specification Rev. 1.2, section 3.1, NPN13G2_BVEBO) | at most 0.7 V | 0.1621 to 0.5865 (2 cases) | 0.1505 to 0.6457 (2 cases) | 0.1806 to 0.6415 (2 cases) | 0.1531 to 0.5346 (2 cases) | extracted layout, bench discharge (vbe_reverse_max_v) | met |
 | discharge_cin | peak voltage across Cin in a 2 kV human-body-model discharge at rfin, 30 percent under the MIM's minimum breakdown of 15 V (SG13G2 Process Specification Rev. 1.2, section 2.12, BVMIM) | at most 10.5 V | 2.081 to 2.082 (2 cases) | 2.081 to 2.097 (2 cases) | 2.079 to 2.079 (2 cases) | 2.083 to 2.083 (2 cases) | extracted layout, bench discharge (cin_peak_v) | met |
-| nf_stretch | noise figure at 60 GHz | at most 5.5 dB | 3.319 | n/a | n/a | n/a | extracted layout, bench noise (nf_db) | met (stretch goal) |
-| s21_stretch | lowest S21 from 57 to 64 GHz | at least 14 dB | 15.74 | n/a | n/a | n/a | extracted layout, bench sp (s21_min_db) | met (stretch goal) |
+| step | S21 at 60 GHz in the high-gain state minus that in the low-gain state | at least 15, at most 25 dB | 17.83 | 15.56 | 16.55 | 18.85 | extracted layout, bench sp (step_db) | met |
+| low_flatness | highest minus lowest S21 from 57 to 64 GHz in the low-gain state | at most 3 dB | 1.283 | 1.552 | 1.4 | 1.167 | extracted layout, bench sp (s21_flatness_db) | met |
+| low_s11 | highest S11 from 57 to 64 GHz in the low-gain state | at most -9 dB | -23.27 | -15.72 | -20.19 | -18.51 | extracted layout, bench sp (s11_max_db) | met |
+| low_s22 | highest S22 from 57 to 64 GHz in the low-gain state | at most -8 dB | -10.28 | -9.782 | -9.81 | -10.77 | extracted layout, bench sp (s22_max_db) | met |
+| low_k_min | lowest Rollett K from 1 to 120 GHz in the low-gain state | at least 1 | 43.02 | 49.98 | 39.06 | 37.31 | extracted layout, bench sp (k_min) | met |
+| low_delta_max | highest \|delta\| from 1 to 120 GHz in the low-gain state | at most 1 | 0.9112 | 0.9111 | 0.9112 | 0.9114 | extracted layout, bench sp (delta_max) | met |
+| low_ground_range_k_min | lowest Rollett K from 1 to 120 GHz in the low-gain state at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at least 1 | 17.47 to 1442 (8 cases) | 18.45 to 1613 (8 cases) | 15.33 to 1196 (8 cases) | 16.33 to 1351 (8 cases) | extracted layout, bench sp (k_min) | met |
+| low_ground_range_delta | highest \|delta\| from 1 to 120 GHz in the low-gain state at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at most 1 | 0.911 to 0.9115 (8 cases) | 0.9109 to 0.9113 (8 cases) | 0.911 to 0.9114 (8 cases) | 0.9111 to 0.9116 (8 cases) | extracted layout, bench sp (delta_max) | met |
+| low_ground_range_s11 | highest S11 from 57 to 64 GHz in the low-gain state at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at most -9 dB | -22.95 to -22.12 (8 cases) | -15.56 to -15.17 (8 cases) | -19.84 to -19.24 (8 cases) | -19.13 to -17.75 (8 cases) | extracted layout, bench sp (s11_max_db) | met |
+| low_ground_range_s22 | highest S22 from 57 to 64 GHz in the low-gain state at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at most -8 dB | -11.47 to -10.19 (8 cases) | -10.65 to -9.838 (8 cases) | -10.83 to -9.908 (8 cases) | -12.18 to -10.41 (8 cases) | extracted layout, bench sp (s22_max_db) | met |
+| low_ground_tie_k_min | lowest Rollett K from 1 to 120 GHz in the low-gain state with the ground pins tied, with 0 and 30 ohm in vsub's feed | at least 1 | 39.77 to 48.93 (2 cases) | 49.63 to 61.18 (2 cases) | 36.76 to 45.21 (2 cases) | 32.6 to 39.88 (2 cases) | extracted layout, bench sp (k_min) | met |
+| low_ground_tie_delta | highest \|delta\| from 1 to 120 GHz in the low-gain state with the ground pins tied, with 0 and 30 ohm in vsub's feed | at most 1 | 0.9111 to 0.9111 (2 cases) | 0.911 to 0.911 (2 cases) | 0.9111 to 0.9111 (2 cases) | 0.9112 to 0.9112 (2 cases) | extracted layout, bench sp (delta_max) | met |
+| low_ground_tie_s11 | highest S11 from 57 to 64 GHz in the low-gain state with the ground pins tied, with 0 and 30 ohm in vsub's feed | at most -9 dB | -22.67 to -22 (2 cases) | -15.4 to -15.1 (2 cases) | -19.72 to -19.19 (2 cases) | -20.04 to -19.4 (2 cases) | extracted layout, bench sp (s11_max_db) | met |
+| low_ground_tie_s22 | highest S22 from 57 to 64 GHz in the low-gain state with the ground pins tied, with 0 and 30 ohm in vsub's feed | at most -8 dB | -11.15 to -11.14 (2 cases) | -10.4 to -10.37 (2 cases) | -10.5 to -10.47 (2 cases) | -11.89 to -11.88 (2 cases) | extracted layout, bench sp (s22_max_db) | met |
+| low_ip1db | input 1 dB compression at 60 GHz in the low-gain state, transient | at least -10 dBm | -8.926 | -9.927 | -9.781 | -6.791 | extracted layout, bench p1db (ip1db_dbm) | met |
+| low_vce_peak | highest instantaneous Vce of any npn13G2 while a 60 GHz tone in the low-gain state steps up to its absolute maximum input of +1 dBm available, against vce_max of the kit's npn13G2 model card | at most 1.6 V | 1.45 | 1.349 | 1.476 | 1.54 | extracted layout, bench p1db (vce_peak_max_v) | met |
+| step_cost_s21_typical | lowest S21 from 57 to 64 GHz in the high-gain state, at most 0.5 dB under the design before the low-gain step | at least 15.25 dB | 14.93 | n/a | n/a | n/a | extracted layout, bench sp (s21_min_db) | unmet: 14.934 dB (at least 15.25) at typical, open item: out of reach after three recorded attempts (design notes, Drawn step and its high-gain cost): best 14.93 dB against 15.25 dB, because the drawn shunt's drain node loads the interstage tank |
+| step_cost_s21_slow | lowest S21 from 57 to 64 GHz in the high-gain state, at most 0.5 dB under the design before the low-gain step | at least 11.16 dB | n/a | 10.64 | n/a | n/a | extracted layout, bench sp (s21_min_db) | unmet: 10.6448 dB (at least 11.16) at slow, open item: out of reach after three recorded attempts: best 10.64 dB against 11.16 dB |
+| step_cost_s21_slow_cold | lowest S21 from 57 to 64 GHz in the high-gain state, at most 0.5 dB under the design before the low-gain step | at least 14.39 dB | n/a | n/a | 14.02 | n/a | extracted layout, bench sp (s21_min_db) | unmet: 14.0196 dB (at least 14.39) at slow_cold, open item: out of reach after three recorded attempts: best 14.02 dB against 14.39 dB |
+| step_cost_s21_fast | lowest S21 from 57 to 64 GHz in the high-gain state, at most 0.5 dB under the design before the low-gain step | at least 16.92 dB | n/a | n/a | n/a | 16.72 | extracted layout, bench sp (s21_min_db) | unmet: 16.7215 dB (at least 16.92) at fast, open item: out of reach after three recorded attempts: best 16.72 dB against 16.92 dB |
+| step_cost_nf_typical | noise figure at 60 GHz in the high-gain state, at most 0.2 dB over the design before the low-gain step | at most 3.51 dB | 3.508 | n/a | n/a | n/a | extracted layout, bench noise (nf_db) | met |
+| step_cost_nf_slow | noise figure at 60 GHz in the high-gain state, at most 0.2 dB over the design before the low-gain step | at most 5.18 dB | n/a | 5.344 | n/a | n/a | extracted layout, bench noise (nf_db) | unmet: 5.34434 dB (at most 5.18) at slow, open item: out of reach after three recorded attempts: best 5.34 dB against 5.18 dB, 0.36 dB over the design before the step |
+| step_cost_nf_slow_cold | noise figure at 60 GHz in the high-gain state, at most 0.2 dB over the design before the low-gain step | at most 3.54 dB | n/a | n/a | 3.558 | n/a | extracted layout, bench noise (nf_db) | unmet: 3.55782 dB (at most 3.54) at slow_cold, open item: out of reach after three recorded attempts: best 3.56 dB against 3.54 dB, 0.21 dB over the design before the step |
+| step_cost_nf_fast | noise figure at 60 GHz in the high-gain state, at most 0.2 dB over the design before the low-gain step | at most 2.43 dB | n/a | n/a | n/a | 2.341 | extracted layout, bench noise (nf_db) | met |
+| switch_settle | time from a gain_low edge until rfout's 60 GHz level stays within 1 dB of its final level, the slower of the two edges | at most 20 ns | 2.497 | 3.621 | 3.272 | 1.761 | extracted layout, bench gain_switch (settle_ns) | met |
+| switch_ready | time from a gain_low edge to gain_ready, less the settling time, so gain_ready never rises before rfout has settled | at least 0 ns | 7.45 | 6.333 | 6.683 | 8.176 | extracted layout, bench gain_switch (ready_margin_ns) | met |
+| nf_stretch | noise figure at 60 GHz | at most 5.5 dB | 3.508 | n/a | n/a | n/a | extracted layout, bench noise (nf_db) | met (stretch goal) |
+| s21_stretch | lowest S21 from 57 to 64 GHz | at least 14 dB | 14.93 | n/a | n/a | n/a | extracted layout, bench sp (s21_min_db) | met (stretch goal) |
 
 ## Bench figures
 
@@ -115,26 +141,35 @@ The benches also print these figures at every corner. A figure's name ends in it
 
 | figure | bench | typical | slow | slow_cold | fast | source |
 |---|---|---|---|---|---|---|
-| s21_60_db | sp | 15.99 | 12.7 | 15.57 | 18.03 | extracted layout |
-| s21_error_50_db | model | 0.9833 | 0.9778 | 0.94 | 0.8694 | model |
-| s21_error_70_db | model | 0.2332 | 0.07606 | 0.1263 | 0.1613 | model |
-| s11_error_db | model | 0.6508 | 0.2967 | 0.6048 | 0.08803 | model |
-| s22_error_db | model | 0.05355 | 0.1332 | 0.0731 | 0.08722 | model |
-| nf_error_db | model | 0.01191 | 0.01809 | 0.01136 | 0.00672 | model |
-| ip1db_error_db | model | 0.03574 | 0.04363 | 0.05494 | 0.02022 | model |
-| gain_ripple_db | model | 0.1783 | 1.399 | 0.7831 | 1.099 | model |
-| noise_correlation_real | model | -0.3686 | -0.2912 | -0.3466 | -0.4245 | model |
-| noise_correlation_imag | model | 0.4823 | 0.5615 | 0.4837 | 0.5015 | model |
-| iip3_transistor_dbm | model | -4.769 | -4.21 | -5.046 | -4.234 | extracted layout |
-| ties | ties | 6 | 6 | 6 | 6 | drawn layout |
-| pout_tone_low_m36_dbm | two_tone | -20.03 | -23.31 | -20.44 | -18 | extracted layout |
-| pout_tone_high_m36_dbm | two_tone | -20.02 | -23.33 | -20.45 | -17.98 | extracted layout |
-| pout_im3_low_m36_dbm | two_tone | -82.75 | -87.02 | -82.62 | -82.07 | extracted layout |
-| pout_im3_high_m36_dbm | two_tone | -82.84 | -87.13 | -82.71 | -82 | extracted layout |
-| pout_tone_low_m30_dbm | two_tone | -14.08 | -17.35 | -14.5 | -12.04 | extracted layout |
-| pout_tone_high_m30_dbm | two_tone | -14.08 | -17.38 | -14.51 | -12.03 | extracted layout |
-| pout_im3_low_m30_dbm | two_tone | -64.49 | -68.87 | -64.36 | -63.59 | extracted layout |
-| pout_im3_high_m30_dbm | two_tone | -64.59 | -69.02 | -64.46 | -63.54 | extracted layout |
+| s21_60_db | sp | 15.34 | 11.85 | 14.82 | 17.58 | extracted layout |
+| s21_flatness_db | sp | 0.4328 | 1.439 | 0.8305 | 1.49 | extracted layout |
+| step_db | sp | 0 | 0 | 0 | 0 | extracted layout |
+| nf_low_db | noise | 11.88 | 13.22 | 11.33 | 10.54 | extracted layout |
+| vdoff_v | power | 0.5446 | 0.5015 | 0.5097 | 0.5818 | extracted layout |
+| s21_error_50_db | model | 1.164 | 1.056 | 1.079 | 1.002 | model |
+| s21_error_70_db | model | 0.2384 | 0.2621 | 0.09475 | 0.4778 | model |
+| s11_error_db | model | 0.6196 | 0.4517 | 0.8989 | 0.7 | model |
+| s22_error_db | model | 0.03147 | 0.2017 | 0.1587 | 0.1856 | model |
+| nf_error_db | model | 0.01553 | 0.02641 | 0.01431 | 0.007816 | model |
+| ip1db_error_db | model | 0.02894 | 0.03689 | 0.04122 | 0.0206 | model |
+| gain_ripple_db | model | 0.2865 | 1.489 | 0.7738 | 1.464 | model |
+| noise_correlation_real | model | -0.3489 | -0.2865 | -0.3525 | -0.3744 | model |
+| noise_correlation_imag | model | 0.6393 | 0.7122 | 0.6787 | 0.6069 | model |
+| failures | logic | 0 | once | once | once | RTL in Icarus |
+| unknown_outputs | logic | 0 | once | once | once | RTL in Icarus |
+| ties | ties | 7 | once | once | once | drawn layout |
+| pout_tone_low_m36_dbm | two_tone | -20.68 | -24.16 | -21.2 | -18.45 | extracted layout |
+| pout_tone_high_m36_dbm | two_tone | -20.67 | -24.18 | -21.21 | -18.43 | extracted layout |
+| pout_im3_low_m36_dbm | two_tone | -82.44 | -87.44 | -82.91 | -80.57 | extracted layout |
+| pout_im3_high_m36_dbm | two_tone | -82.48 | -87.52 | -82.96 | -80.5 | extracted layout |
+| pout_tone_low_m30_dbm | two_tone | -14.74 | -18.21 | -15.26 | -12.51 | extracted layout |
+| pout_tone_high_m30_dbm | two_tone | -14.73 | -18.23 | -15.27 | -12.48 | extracted layout |
+| pout_im3_low_m30_dbm | two_tone | -64.3 | -69.44 | -64.76 | -62.22 | extracted layout |
+| pout_im3_high_m30_dbm | two_tone | -64.35 | -69.53 | -64.83 | -62.16 | extracted layout |
+| step_db | gain_switch | 17.82 | 15.55 | 16.53 | 18.85 | extracted layout |
+| high_dbm | gain_switch | -14.69 | -18.21 | -15.24 | -12.43 | extracted layout |
+| low_dbm | gain_switch | -32.51 | -33.76 | -31.77 | -31.28 | extracted layout |
+| ready_ns | gain_switch | 9.947 | 9.954 | 9.955 | 9.937 | extracted layout |
 
 ## Noise parameters
 
@@ -142,10 +177,10 @@ The model bench simulates the transistors (extracted layout) for their noise par
 
 | corner | NFmin (dB) | Rn (ohm) | magnitude of Gamma opt | angle of Gamma opt (deg) |
 |---|---|---|---|---|
-| typical | 3.308 | 22.17 | 0.05993 | -42.05 |
-| slow | 4.955 | 36.02 | 0.08877 | -88.14 |
-| slow_cold | 3.333 | 22.23 | 0.06982 | -52.2 |
-| fast | 2.215 | 14.72 | 0.0846 | -2.2 |
+| typical | 3.499 | 23.29 | 0.05312 | -41.41 |
+| slow | 5.315 | 38.69 | 0.08631 | -95.03 |
+| slow_cold | 3.545 | 23.39 | 0.06193 | -54.79 |
+| fast | 2.322 | 15.35 | 0.0843 | 1.762 |
 
 ## Intercept
 
@@ -153,10 +188,10 @@ The input third-order intercept is the two_tone bench's figure on the transistor
 
 | corner | IIP3, transistors (dBm) | IM3 slope (dB/dB) | IIP3, model (dBm) | model minus transistors (dB) |
 |---|---|---|---|---|
-| typical | -4.769 | 3.042 | -5.759 | -0.9897 |
-| slow | -4.21 | 3.022 | -4.837 | -0.6266 |
-| slow_cold | -5.046 | 3.043 | -6.085 | -1.039 |
-| fast | -4.234 | 3.078 | -4.605 | -0.3711 |
+| typical | -5.206 | 3.023 | -5.595 | -0.3882 |
+| slow | -4.368 | 2.999 | -4.707 | -0.3388 |
+| slow_cold | -5.236 | 3.024 | -5.797 | -0.5606 |
+| fast | -5.154 | 3.057 | -4.705 | 0.4485 |
 
 ## Coils
 
@@ -164,11 +199,11 @@ Each coil is drawn outside the core between its two pins. Its value is the desig
 
 | coil | pins | gap (um) | value | drawn path carried | Q | loss at Q | DC resistance | DC current, typical (mA) | DC current, slow (mA) | DC current, slow_cold (mA) | DC current, fast (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| lesd | rfin and vss1 | 2.5 | 380 pH | 11.3 pH and 0.119 ohm | 15 at 60 GHz | 9.67 ohm | 2.12 ohm | 1.572e-06 | 1.894e-06 | 2.13e-06 | 1.463e-06 |
-| lb1 | in1 and b1 | 1.2 | 100 pH | 16 pH and 0.527 ohm | 15 at 60 GHz | 3.04 ohm | 0.652 to 3.04 ohm | 1.86e-06 | 2.571e-06 | 2.808e-06 | 1.627e-06 |
+| lesd | rfin and vss1 | 2.5 | 380 pH | 11.3 pH and 0.119 ohm | 15 at 60 GHz | 9.67 ohm | 2.12 ohm | 1.552e-06 | 1.902e-06 | 2.141e-06 | 1.434e-06 |
+| lb1 | in1 and b1 | 1.2 | 100 pH | 16 pH and 0.527 ohm | 15 at 60 GHz | 3.04 ohm | 0.652 to 3.04 ohm | 2.144e-06 | 2.901e-06 | 3.256e-06 | 1.803e-06 |
 | le1 | e1 and vss1 | 2 | 44 pH | 2.72 pH and 0.358 ohm | 15 at 60 GHz | 1.46 ohm | 0.414 to 1.46 ohm | 3.013 | 2.948 | 2.978 | 3.063 |
-| lc1 | c2 and vc1 | 0.6 | 59 pH | 21.7 pH and 1.12 ohm | 15 at 60 GHz | 2.6 ohm | 1.19 to 2.6 ohm | 3.005 | 2.928 | 2.969 | 3.06 |
-| lb2 | in3 and b3 | 1.2 | 15 pH | 12.5 pH and 0.475 ohm | 15 at 60 GHz | 0.852 ohm | 0.494 to 0.852 ohm | 4.019e-07 | 5.434e-07 | 6.198e-07 | 4.248e-07 |
+| lc1 | c2 and vc1 | 0.6 | 44 pH | 21.7 pH and 1.12 ohm | 15 at 60 GHz | 2.23 ohm | 1.18 to 2.23 ohm | 3.005 | 2.928 | 2.969 | 3.06 |
+| lb2 | in3 and b3 | 1.2 | 6 pH | 22.1 pH and 0.619 ohm | 15 at 60 GHz | 0.77 ohm | 0.627 to 0.77 ohm | 4.89e-07 | 6.667e-07 | 7.737e-07 | 4.635e-07 |
 | le2 | e3 and vss2 | 2 | 28 pH | 2.54 pH and 0.322 ohm | 15 at 60 GHz | 1.03 ohm | 0.357 to 1.03 ohm | 8.312 | 8.078 | 8.247 | 8.513 |
 | lc2 | c4 and vc2 | 1.9 | 75 pH | 26.6 pH and 0.996 ohm | 15 at 60 GHz | 2.88 ohm | 1.09 to 2.88 ohm | 8.132 | 7.873 | 8.075 | 8.336 |
 
@@ -193,10 +228,16 @@ The strap bench computes the series resistance and inductance of each drawn path
 | vcas1 | 1.408 | 2.858 | 1.985 | 0.8093 | 32.07 | 32.07 | 32.07 | 32.07 |
 | vcas2 | 1.405 | 2.858 | 1.986 | 0.8038 | 28.52 | 28.52 | 28.52 | 28.52 |
 | vsub | 2.255 | 3.175 | 2.205 | 1.563 | 37.92 | 37.92 | 37.92 | 37.92 |
+| cc | 0.1441 | 0.2525 | 0.172 | 0.08016 | 9.591 | 9.591 | 9.591 | 9.591 |
+| shunt | 4.002 | 9.597 | 6.658 | 2.026 | 12.15 | 12.15 | 12.15 | 12.15 |
 | rb1 | 8.697 | 17.96 | 12.48 | 4.983 | 37.08 | 37.08 | 37.08 | 37.08 |
 | rb3 | 13.68 | 24.99 | 17.36 | 8.43 | 96.81 | 96.81 | 96.81 | 96.81 |
-| vss1_plates | 0.02903 | 0.04114 | 0.02798 | 0.01999 | 6.703 | 6.703 | 6.703 | 6.703 |
-| vss2_plates | 0.00486 | 0.006887 | 0.004684 | 0.003346 | 1.108 | 1.108 | 1.108 | 1.108 |
+| dumpa | 0.7937 | 1.37 | 0.9516 | 0.5044 | 11.26 | 11.26 | 11.26 | 11.26 |
+| dump_vc2 | 1.173 | 2.549 | 1.77 | 0.6507 | 12.66 | 12.66 | 12.66 | 12.66 |
+| dumpb | 0.7937 | 1.37 | 0.9516 | 0.5044 | 11.26 | 11.26 | 11.26 | 11.26 |
+| dump_b | 1.486 | 2.665 | 1.863 | 0.8908 | 7.041 | 7.041 | 7.041 | 7.041 |
+| vss2_plates | 0.00894 | 0.01267 | 0.008616 | 0.006154 | 1.585 | 1.585 | 1.585 | 1.585 |
+| vss1_plates | 0.06143 | 0.08705 | 0.05921 | 0.04229 | 17.82 | 17.82 | 17.82 | 17.82 |
 | ibias1 | 11.77 | 25.11 | 17.44 | 6.611 | 51.74 | 51.74 | 51.74 | 51.74 |
 | br1 | 19.18 | 48.86 | 33.94 | 9.333 | 20.17 | 20.17 | 20.17 | 20.17 |
 | er1 | 9.588 | 20.03 | 13.94 | 5.312 | 32.53 | 32.53 | 32.53 | 32.53 |
@@ -205,9 +246,9 @@ The strap bench computes the series resistance and inductance of each drawn path
 | er2 | 5.866 | 9.223 | 6.422 | 3.82 | 53.1 | 53.1 | 53.1 | 53.1 |
 | vcc | 0.0081 | 0.01148 | 0.007807 | 0.005576 | 0.1251 | 0.1251 | 0.1251 | 0.1251 |
 | vc1_feed | 1.761 | 2.894 | 2.012 | 1.121 | 76.87 | 76.87 | 76.87 | 76.87 |
-| divider | 15.1 | 35.37 | 24.49 | 7.531 | 56.09 | 56.09 | 56.09 | 56.09 |
-| vc2_feed | 1.348 | 2.25 | 1.543 | 0.8634 | 210.9 | 210.9 | 210.9 | 210.9 |
-| tap | 31.74 | 60.23 | 41.84 | 19.17 | 172.9 | 172.9 | 172.9 | 172.9 |
+| divider | 15.69 | 36.23 | 25.1 | 7.913 | 57.52 | 57.52 | 57.52 | 57.52 |
+| vc2_feed | 1.458 | 2.406 | 1.649 | 0.9394 | 238.1 | 238.1 | 238.1 | 238.1 |
+| tap | 41.99 | 78.45 | 54.49 | 25.58 | 243.2 | 243.2 | 243.2 | 243.2 |
 
 ## Coil DC resistance
 
@@ -215,18 +256,18 @@ The whole configuration is run again with every coil that carries DC at the low 
 
 | coil DC resistance | corner | stage 1 (mA) | stage 2 (mA) | power (mW) | rows unmet | verdict |
 |---|---|---|---|---|---|---|
-| low (rdc = 0.05) | typical | 3.105 | 8.556 | 25.84 | none | SIGNOFF OPEN |
-| low (rdc = 0.05) | slow | 3.002 | 8.195 | 23.56 | none | SIGNOFF OPEN |
-| low (rdc = 0.05) | slow_cold | 3.063 | 8.455 | 24.22 | none | SIGNOFF OPEN |
-| low (rdc = 0.05) | fast | 3.203 | 8.962 | 28.29 | none | SIGNOFF OPEN |
-| middle | typical | 3.013 | 8.312 | 25.17 | none | SIGNOFF OPEN |
-| middle | slow | 2.948 | 8.078 | 23.24 | none | SIGNOFF OPEN |
-| middle | slow_cold | 2.978 | 8.247 | 23.67 | none | SIGNOFF OPEN |
-| middle | fast | 3.063 | 8.513 | 27.05 | none | SIGNOFF OPEN |
-| high (rdc = 1) | typical | 2.929 | 8.09 | 24.56 | none | SIGNOFF OPEN |
-| high (rdc = 1) | slow | 2.898 | 7.967 | 22.94 | none | SIGNOFF OPEN |
-| high (rdc = 1) | slow_cold | 2.9 | 8.055 | 23.16 | none | SIGNOFF OPEN |
-| high (rdc = 1) | fast | 2.939 | 8.123 | 25.98 | none | SIGNOFF OPEN |
+| low (rdc = 0.05) | typical | 3.105 | 8.556 | 25.84 | step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_s21_fast, step_cost_nf_slow, step_cost_nf_slow_cold | SIGNOFF OPEN |
+| low (rdc = 0.05) | slow | 3.002 | 8.195 | 23.57 | step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_s21_fast, step_cost_nf_slow, step_cost_nf_slow_cold | SIGNOFF OPEN |
+| low (rdc = 0.05) | slow_cold | 3.063 | 8.456 | 24.23 | step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_s21_fast, step_cost_nf_slow, step_cost_nf_slow_cold | SIGNOFF OPEN |
+| low (rdc = 0.05) | fast | 3.204 | 8.962 | 28.29 | step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_s21_fast, step_cost_nf_slow, step_cost_nf_slow_cold | SIGNOFF OPEN |
+| middle | typical | 3.013 | 8.312 | 25.17 | step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_s21_fast, step_cost_nf_slow, step_cost_nf_slow_cold | SIGNOFF OPEN |
+| middle | slow | 2.948 | 8.078 | 23.24 | step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_s21_fast, step_cost_nf_slow, step_cost_nf_slow_cold | SIGNOFF OPEN |
+| middle | slow_cold | 2.978 | 8.247 | 23.67 | step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_s21_fast, step_cost_nf_slow, step_cost_nf_slow_cold | SIGNOFF OPEN |
+| middle | fast | 3.063 | 8.513 | 27.05 | step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_s21_fast, step_cost_nf_slow, step_cost_nf_slow_cold | SIGNOFF OPEN |
+| high (rdc = 1) | typical | 2.929 | 8.09 | 24.56 | low_ip1db, step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_s21_fast, step_cost_nf_typical, step_cost_nf_slow, step_cost_nf_slow_cold | SIGNOFF OPEN |
+| high (rdc = 1) | slow | 2.898 | 7.967 | 22.94 | low_ip1db, step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_s21_fast, step_cost_nf_typical, step_cost_nf_slow, step_cost_nf_slow_cold | SIGNOFF OPEN |
+| high (rdc = 1) | slow_cold | 2.9 | 8.055 | 23.16 | low_ip1db, step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_s21_fast, step_cost_nf_typical, step_cost_nf_slow, step_cost_nf_slow_cold | SIGNOFF OPEN |
+| high (rdc = 1) | fast | 2.939 | 8.124 | 25.98 | low_ip1db, step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_s21_fast, step_cost_nf_typical, step_cost_nf_slow, step_cost_nf_slow_cold | SIGNOFF OPEN |
 
 ## Integration
 
@@ -255,31 +296,31 @@ The model bench fits the Verilog-A model to the transistors (extracted layout) a
 
 | parameter | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
-| input_resistance | 44.4 ohm | 42.3 ohm | 43.7 ohm | 43.3 ohm |
-| input_inductance | 59.9 pH | 96 pH | 64.5 pH | 39 pH |
-| input_capacitance | 81.6 fF | 79.1 fF | 85.5 fF | 64.8 fF |
-| input_pad_capacitance | 1 aF | 7.09 fF | 159 aF | 1 aF |
-| input_shunt_inductance | 613 pH | 496 pH | 619 pH | 400 pH |
+| input_resistance | 45.5 ohm | 45.5 ohm | 46.9 ohm | 40.2 ohm |
+| input_inductance | 102 pH | 140 pH | 129 pH | 54.2 pH |
+| input_capacitance | 51.8 fF | 49.6 fF | 45.1 fF | 54.6 fF |
+| input_pad_capacitance | 9.48 fF | 14.9 fF | 14.2 fF | 1 aF |
+| input_shunt_inductance | 300 pH | 246 pH | 237 pH | 343 pH |
 | input_shunt_resistance | 30 ohm | 30 ohm | 30 ohm | 30 ohm |
-| input_transconductance | 76.1 mS | 46.9 mS | 78.1 mS | 189 mS |
+| input_transconductance | 122 mS | 88.5 mS | 149 mS | 813 mS |
 | tank_inductance | 100 pH | 100 pH | 100 pH | 100 pH |
-| tank_capacitance | 51.5 fF | 54.6 fF | 53.4 fF | 51.4 fF |
-| interstage_resistance | 118 ohm | 93.8 ohm | 103 ohm | 146 ohm |
-| interstage_inductance | 76.8 pH | 88.4 pH | 83.4 pH | 38 pH |
-| interstage_capacitance | 46 fF | 44.4 fF | 47.3 fF | 104 fF |
+| tank_capacitance | 55 fF | 60.3 fF | 57.2 fF | 54.4 fF |
+| interstage_resistance | 119 ohm | 98.8 ohm | 100 ohm | 152 ohm |
+| interstage_inductance | 100 fH | 8.09 pH | 100 fH | 100 fH |
+| interstage_capacitance | 119 fF | 131 fF | 166 fF | 575 fF |
 | output_transconductance | 100 mS | 100 mS | 100 mS | 100 mS |
-| output_current_limit | 21 mA | 17.7 mA | 20.9 mA | 26.9 mA |
-| output_resistance | 49.1 ohm | 39.7 ohm | 41.4 ohm | 63.2 ohm |
-| output_inductance | 87 pH | 89 pH | 80.5 pH | 97.5 pH |
-| output_capacitance | 77.6 fF | 80.4 fF | 88.1 fF | 64.6 fF |
-| output_series_inductance | 305 pH | 268 pH | 276 pH | 320 pH |
-| output_series_capacitance | 31 fF | 40.6 fF | 38.4 fF | 25.5 fF |
-| output_pad_capacitance | 35.8 fF | 40.8 fF | 39.7 fF | 29.7 fF |
-| noise_voltage_correlated | 495 pV/sqrt(Hz) | 568 pV/sqrt(Hz) | 443 pV/sqrt(Hz) | 528 pV/sqrt(Hz) |
-| noise_voltage_uncorrelated | 477 pV/sqrt(Hz) | 649 pV/sqrt(Hz) | 515 pV/sqrt(Hz) | 250 pV/sqrt(Hz) |
-| noise_current_uncorrelated | 5.84 pA/sqrt(Hz) | 4.06 pA/sqrt(Hz) | 4.42 pA/sqrt(Hz) | 5.87 pA/sqrt(Hz) |
-| noise_conductance | -11.2 mS | -11.3 mS | -13 mS | -7.61 mS |
-| noise_capacitance | 39 fF | 58 fF | 48 fF | 23.8 fF |
+| output_current_limit | 20.5 mA | 16.9 mA | 20.5 mA | 26.3 mA |
+| output_resistance | 45.5 ohm | 37 ohm | 38.5 ohm | 57.9 ohm |
+| output_inductance | 78.8 pH | 84.8 pH | 74 pH | 85 pH |
+| output_capacitance | 92.4 fF | 91.8 fF | 103 fF | 80.9 fF |
+| output_series_inductance | 323 pH | 277 pH | 286 pH | 361 pH |
+| output_series_capacitance | 31 fF | 42 fF | 39.2 fF | 24.2 fF |
+| output_pad_capacitance | 37.9 fF | 42.7 fF | 41.6 fF | 32.2 fF |
+| noise_voltage_correlated | 716 pV/sqrt(Hz) | 868 pV/sqrt(Hz) | 733 pV/sqrt(Hz) | 627 pV/sqrt(Hz) |
+| noise_voltage_uncorrelated | 417 pV/sqrt(Hz) | 694 pV/sqrt(Hz) | 521 pV/sqrt(Hz) | 1.48 aV/sqrt(Hz) |
+| noise_current_uncorrelated | 5.86 pA/sqrt(Hz) | 2.67 pA/sqrt(Hz) | 3.69 pA/sqrt(Hz) | 6.22 pA/sqrt(Hz) |
+| noise_conductance | -6.14 mS | -6.12 mS | -6.27 mS | -5.3 mS |
+| noise_capacitance | 29.9 fF | 40.4 fF | 32 fF | 22.8 fF |
 
 Load the compiled model with `pre_osdi`, then a corner's card, which defines the model lna_fit, and place it:
 
@@ -290,7 +331,7 @@ The S21 error of each shipped card against the transistors is card_s21_error_db 
 
 ## Drawn core
 
-The drawn core covers 35,878 um2 (figure lna_core.area_um2 of the core's run, drawn layout). The coils are outside it.
+The drawn core covers 39,761 um2 (figure lna_core.area_um2 of the core's run, drawn layout). The coils are outside it.
 
 ![drawn core](lna_core.png)
 
