@@ -373,10 +373,10 @@ Review of the drawn core and the model
        1e-9 and abstol 1e-13 in whole 0.1 ps steps. It reads -4.72 dBm at
        typical with the products rising 3.04 dB per dB. The review's
        -6.89 dBm came from variable steps, whose error lands on the
-       product bins. The model bench compares its own intercept with it.
-     - Row two_tone_third_order at every corner, and the model bench's
-       printed iip3_transistor_dbm and iip3_error_db (the model 0.65 to
-       1.07 dB below the transistors).
+       product bins. The datasheet compares the model's intercept with it.
+     - Row two_tone_third_order at every corner, and the datasheet's
+       intercept table, model minus transistors at each corner (the model
+       bench no longer repeats the transistors' run).
    * - H9
      - Compression was judged at typical only, and ``make p1db`` ignored
        CORNER.
