@@ -20,7 +20,7 @@ COIL_DC_ENDS := low high
 ENDS_REPORTS := $(foreach end,$(COIL_DC_ENDS),build/signoff/elavo-coil_dc_$(end)/report.json)
 RUN_END = signoff run $(CONFIG) -D coil_dc=$(1) -D variant=-coil_dc_$(1)
 
-.PHONY: all venv test layout lvs pex strap plot sp nf p1db two_tone power discharge gain_switch logic cosim model cards datasheet sweep crossings check corner pending clean
+.PHONY: all venv test layout lvs pex paths strap plot sp nf p1db two_tone power discharge gain_switch logic cosim model cards datasheet sweep crossings check corner pending clean
 
 all: check
 
@@ -58,6 +58,12 @@ lvs: layout
 pex: corner venv layout
 	signoff extract signoff/elavo_core.toml
 	$(MAKE) --no-print-directory sp nf CORNER=$(CORNER)
+
+# Cut the drawn paths that ride in no coil into the extracted core, one
+# netlist a corner, for the configuration signoff/elavo_paths.toml
+paths: venv layout
+	signoff extract signoff/elavo_core.toml
+	$(PYTHON) -m elavo.paths build/extracted/lna_core.spice build/layout/straps.tsv --limits $(LIMITS) --output build/paths
 
 strap: corner venv layout
 	signoff sim $(CONFIG) strap --corner $(CORNER) --samples 0
@@ -153,7 +159,7 @@ crossings: venv
 	$(PYTHON) crossings/run_crossings.py
 
 # tests, then every configuration, then the open items
-check: venv layout cosim
+check: venv layout cosim paths
 	$(PYTHON) -m pytest -v tests
 	for config in signoff/*.toml; do \
 	  case "$$config" in *.limits.toml) continue;; esac; \

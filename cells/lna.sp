@@ -6,7 +6,7 @@
 * to 1 for a buildable coil, and the ballasts are sized for 0.525. Lesd's DC
 * resistance with its pad route outside the core is given in ohm as lesd_dc,
 * because the discharge path needs it low whatever the coil's share. The
-* core's own rfin and vss1 routes add rstrap_esd to it.
+* core's own rfin route adds rstrap_esd to it.
 * Every path of an RF loop inside the core is computed by the strap bench
 * (make strap), because the extraction gives capacitance only. Each path that
 * a coil closes rides in that coil as rstrap_* and lstrap_*, typed from the
@@ -17,7 +17,7 @@
 + rstrap_b1=0.5266 lstrap_b1=15.96p rstrap_e1=0.3584 lstrap_e1=2.719p
 + rstrap_b3=0.6193 lstrap_b3=22.06p rstrap_e3=0.322 lstrap_e3=2.543p
 + rstrap_c2=1.12 lstrap_c2=21.72p rstrap_c4=0.996 lstrap_c4=26.57p
-+ rstrap_esd=0.1188 lstrap_esd=11.28p
++ rstrap_esd=0.0374 lstrap_esd=0.2762p
 xcore rfin in1 b1 e1 c2 vc1 in3 b3 e3 c4 vc2 rfout ibias1 ibias2 vcc vss1 vss2 vsub
 + shunt_g dump_b vcas2 vdoff lna_core
 

@@ -116,7 +116,7 @@ def patch_netlist(text, resize, drop, add):
 def patch_deck(text, coils, params, vss2):
     """Give the amplifier its coil values and append the bench parameters."""
     lines = text.splitlines()
-    instance = [i for i, line in enumerate(lines) if re.match(r"xdut\b.*\blna\s*$", line, re.I)]
+    instance = [i for i, line in enumerate(lines) if re.match(r"xdut\b.*\blna\b", line, re.I)]
     if len(instance) != 1:
         raise SystemExit("ground_range: the sp deck has no single 'xdut ... lna' line")
     if coils:
