@@ -13,7 +13,7 @@
 * strap table at typical, and tests/test_coil_parameters.py holds them to it.
 .subckt lna rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub gain_low vddl
 + rdc=0.525 lesd_dc=2
-+ lesd=380p lb1=100p le1=44p lc1=44p lb2=6p le2=28p lc2=75p
++ lesd=400p lb1=100p le1=44p lc1=44p lb2=6p le2=28p lc2=75p
 + rstrap_b1=0.5266 lstrap_b1=15.96p rstrap_e1=0.3584 lstrap_e1=2.719p
 + rstrap_b3=0.6193 lstrap_b3=22.06p rstrap_e3=0.322 lstrap_e3=2.543p
 + rstrap_c2=1.12 lstrap_c2=21.72p rstrap_c4=0.996 lstrap_c4=26.57p
@@ -31,6 +31,8 @@ xsteerdrv gain_low dump_b vcas2 vdoff vcc vddl vss2 vsub lna_steer_drv
 * input discharge path
 * Lesd gives rfin a DC path to vss1 ahead of Cin, so a discharge at the pad
 * does not reach Q1's base. It is also the shunt arm of the input match.
+* 400 pH holds the high-gain noise figure at typical within its step-cost
+* row, now that the route beside rfin rides in vss1 rather than in Lesd.
 xlesd rfin vss1 coil l={lesd} lstrap={lstrap_esd} rstrap={rstrap_esd}
 + rdc={lesd_dc/(6.283185307*60e9*lesd/15)}
 

@@ -16,8 +16,9 @@ xq3b n3b b3 e3 vsub npn13G2 Nx=6
 * 8 emitters near the fT peak keep the c4 capacitance small for the output match
 xq4a c4 vcas2 n3a vsub npn13G2 Nx=4
 xq4b c4 vcas2 n3b vsub npn13G2 Nx=4
-* 2 pF at the base itself keeps the cascode grounded from 1 GHz up
-xcb4 vss2 vcas2 cap_cmim w=37u l=37u
+* 2 pF, wide and shallow, because its plate lies in the base loop, and a
+* deep plate there turned the cascode's output resistance negative
+xcb4 vss2 vcas2 cap_cmim w=63u l=21.8u
 
 * steer the low-gain step
 xsteer n3a n3b vc2 dump_b vss2 vsub lna_steer

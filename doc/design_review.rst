@@ -340,7 +340,7 @@ Review of the drawn core and the model
      - rfin had no discharge path, and a discharge at the pad reached Q1's
        base through Cin.
      - serious
-     - Lesd (380 pH, Q of 15) from rfin to vss1 ahead of Cin, folded into
+     - Lesd (400 pH, Q of 15) from rfin to vss1 ahead of Cin, folded into
        the input match. It costs 0.02 to 0.07 dB of noise figure.
      - Every row with Lesd in place, and the pin table (9.7 ohm from rfin
        to vss1).
@@ -556,3 +556,9 @@ Review of the drawn core's reliability
        (tests/test_coil.py). The ballasts copy rdc = 0.525.
      - Every row, in the runs of the whole configuration at rdc = 0.05 and
        1 (``make check``).
+   * - L5
+     - With the drawn paths cut in, Q4's 17.4 pH base path gives K of -2.48
+       at typical.
+     - serious
+     - xcb4 wide and shallow, 10.5 pH from the bases.
+     - Rows paths_k_min and paths_delta_max, signoff/elavo_paths.toml.

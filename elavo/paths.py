@@ -8,7 +8,7 @@ from pathlib import Path
 
 from elavo import MeasurementError
 from elavo.cli import progress, run
-from elavo.straps import read_table, strap_totals
+from elavo.straps import CORNERS, read_table, strap_totals
 
 TOOL = "elavo.paths"
 CELL = "lna_core"
@@ -101,7 +101,7 @@ def read_core(path):
             if model is None:
                 raise MeasurementError(f"{path}:{number + 1}: device {name} has no known model")
             count = TERMINALS[model]
-            if words[count + 1].lower() != model:
+            if len(words) < count + 2 or words[count + 1].lower() != model:
                 raise MeasurementError(f"{path}:{number + 1}: {name} has not {count} terminals before {model}")
             elements.append(Element(name, model, words[1:count + 1], words[count + 2:]))
         else:
@@ -174,7 +174,9 @@ def corners(limits):
     found = []
     for corner in data.get("corner", []):
         res = corner.get("res", "typ")
-        found.append((corner["name"], {"high": "wcs", "low": "bcs"}.get(res, res), float(corner["temp"])))
+        if res not in CORNERS:
+            raise MeasurementError(f"{limits}: corner {corner['name']} has res '{res}', not one of {', '.join(CORNERS)}")
+        found.append((corner["name"], res, float(corner["temp"])))
     if not found:
         raise MeasurementError(f"{limits}: no corners")
     return found

@@ -512,10 +512,13 @@ bases b3 $a2 [expr {$a2 - 5.425}] [expr {$a2 + 5.425}] {b3 + lb2}
 set reach [list [expr {$a2 - 15.6 - 0.93}] [expr {$a2 + 6.35 + 9.25 + 0.93}]]
 emitters e3 $a2 [expr {$a2 - 5.425}] [expr {$a2 + 5.425}] $reach 8.5 le2
 
-# cascode base vcas2, straight up beside the axis into its cap
+# Cascode base vcas2, straight up beside the axis into the middle of its
+# cap's bottom edge. The cap is wide and shallow over both stages' halves,
+# because its plate lies in Q4's base loop, and a deep plate there made the
+# cascode's output resistance negative above 20 GHz.
 cascode_base vcas2 $a2 [expr {$a2 - 7.225}] [expr {$a2 + 7.225}] [right 145.3] [right 147.8] vcas2 -gap {16.2 21.7}
-place xcb4 cmim_37 [right 145.6] 22.2
-path vcas2 TopMetal1 37 37 -current $ground2
+place xcb4 cmim_63_21p8 146 22.2
+path vcas2 TopMetal1 63 21.8 -current $ground2
 path vcas2 TopMetal1 5 22.8 -current $ground2
 
 # collector c4 to its pin beside vc2
@@ -583,20 +586,21 @@ rect metal4 $xa 26.3 [right 186.5] 32.3
 set vias [stack via4 [right 184] 26.3 [right 186.5] 32.3]
 path dump_vc2 Metal4 6 2.5 -vias $vias -current {dumpa + dumpb}
 
-# base bars across the axis and into the base cap's plate
-place xcdump cmim_25 145.6 22.2
+# base bars across the axis and up Metal4 beside Q4's base cap into their
+# own cap's plate above it
+place xcdump cmim_25 145.6 46
 strap dump_b metal1 [expr {$xa + $s + 0.975}] [expr {$dy - 2.4}] [expr {$xb - 0.975}] [expr {$dy - 1.02}]
 strap dump_b metal1 150 [expr {$dy - 2.4}] [expr {$xa - 0.975}] [expr {$dy - 1.02}] \
-    -vias [stack $all 150 19 154 23.4]
-strap vss2_plates metal6 169.8 30 173.2 45 -flow x
+    -vias [stack {via1 via2 via3} 150 19 154 23.4]
+strap dump_b metal4 150 19 154 50 -vias [stack via4 150 46.5 154 50]
+strap vss2_plates metal6 148 43 168 47.5 -flow y
 
 # dump_b and vcas2 up the free column to the top edge
-stack via4 160 45.5 161 47.5
-rect metal4 160 45.5 161 143.8
+stack via4 160 47 161 49
+rect metal4 160 47 161 143.8
 pin dump_b metal4 160 143.2 161 143.8
-stack via4 172.2 50 173.6 59.5
-rect metal4 164 58 173.6 59.5
-rect metal4 164 58 165 143.8
+stack via4 164 39.5 165.5 43.5
+rect metal4 164 39.5 165 143.8
 pin vcas2 metal4 164 143.2 165 143.8
 
 # ---------------------------------------------------------------- output
@@ -653,10 +657,10 @@ stack via2 [right 178.5] 16.2 [right 181.5] 60.4
 # xcb4, xcvc2 and xcd2. Every plate is wider than the joins that feed it.
 strap vss1_plates metal6 84 22.18 86.3 58.72 -flow x -current $ground1
 strap vss1_plates metal6 41 5 55.6 20 -flow x -current $ground1
-strap vss1_plates metal6 143 65 [right 146.5] 80 -flow x -current $ground1
+strap vss1_plates metal6 143 92 [right 146.5] 107 -flow x -current $ground1
 strap vss1_plates metal6 5 82 30 86 -flow y -current $ground1
 strap vss1_plates metal6 100 80 130 85.5 -flow y -current $ground1
-strap vss2_plates metal6 [right 182] 30 [right 185] 50 -flow x -current $ground2
+strap vss2_plates metal6 [right 182] 25 [right 185] 42 -flow x -current $ground2
 strap vss2_plates metal6 [right 190] 58 [right 215] 61 -flow y -current $ground2
 
 # ---------------------------------------------------------------- reference 1

@@ -149,11 +149,27 @@ recorded as it is drawn (build/layout/straps.tsv) and `make strap` computes
 its resistance and inductance. The paths that a coil absorbs ride in that
 coil's model as `rstrap_*` and `lstrap_*` in cells/lna.sp: in1 and b1 in
 Lb1, e1 in Le1, c2 in Lc1, in3 and b3 in Lb2, e3 in Le2, c4 in Lc2, and the
-rfin and vss1 routes in Lesd. The values are the typical figures at 27 C,
+rfin route in Lesd. The values are the typical figures at 27 C,
 and tests/test_coil_parameters.py fails when they differ from the table by
-more than 2 percent, so copy the new figures after every layout change. The
-supply taps, ground straps, Rq's return, the cascode bases and the substrate
-feed ride in no coil, and rows hold their inductance. Each reference ballast
+more than 2 percent, so copy the new figures after every layout change.
+
+The supply taps, the ground straps (two for vss1, one for vss2), Rq's
+return, the cascode bases, the substrate feed, the shunt's loop and the
+dumps' base, emitter and collector paths ride in no coil. They lie inside
+the core's nets, which every view of the core holds as single nodes, so
+cells/lna.sp cannot carry them. `make paths` cuts each of them into Magic's
+extraction of the core as a series resistance and inductance from the strap
+table at the corner's metal and temperature, and writes
+build/paths/CORNER/lna_core.spice. Include that netlist in place of the
+core when you simulate the amplifier with its drawn paths. The
+configuration signoff/elavo_paths.toml runs the sp bench on it and holds K
+above 1 and delta below 1 from 1 to 120 GHz at every corner (rows
+paths_k_min and paths_delta_max). The cuts leave out the short joins
+between ground plates of one net, and the bias and supply feeds, which reach
+the RF loops only through a kilohm or more or through a decoupled node. The
+models configuration simulates Magic's extraction without these paths.
+
+Each reference ballast
 in cells/lna_mirror.sp is N times the DC resistance of its emitter coil at
 the middle of its range and its emitter strap together (N = 8 for stage 1,
 12 for stage 2), because the mirror ratio otherwise drifts.
@@ -200,7 +216,16 @@ coils, the strap models and the step's drivers, at the middle of the
 coils' DC-resistance range. The worst corner is the worst of typical,
 slow, slow_cold and fast. The low-gain column is the same bench with
 gain_low at vddl (rows step and low_*). The model's rows are in the
-datasheet, and the model has no low-gain mode yet.
+datasheet, and the model has no low-gain mode yet. That run predates the
+wide, shallow cascode base cap xcb4 and Lesd at 400 pH, so the table was
+not rerun for them. The datasheet is generated from the sign-off runs of
+the core as now drawn.
+
+With every drawn path that rides in no coil cut in (`signoff run
+signoff/elavo_paths.toml` on the working tree of the redrawn xcb4, Lesd at
+400 pH), the lowest K from 1 to 120 GHz is 6.60 at typical, 10.1 at slow,
+6.85 at slow_cold and 4.65 at fast, and the highest delta is 0.914, at the
+bench's ground. In the low-gain state the lowest K is 5.83 (fast).
 
 | figure | limit | high gain, typical | high gain, worst corner | low gain, worst corner | command |
 | --- | --- | --- | --- | --- | --- |
@@ -290,6 +315,7 @@ are typical, slow, slow_cold and fast.
 | `make lvs` | the kit's DRC and LVS on the drawn core, through signoff |
 | `make pex CORNER=slow` | extracts the core, then reruns sp and nf on the extracted netlist |
 | `make strap CORNER=slow` | series R and L of the critical straps from the drawn geometry |
+| `make paths` | the extracted core with every drawn path that rides in no coil cut in, one netlist a corner in build/paths |
 | `make plot` | redraws doc/lna_core.png from the GDS |
 | `make model` | compiles model/lna.va with OpenVAF into build/model/lna.osdi |
 | `make cards` | rewrites model/lna_cards.lib from the model fits of the last sign-off run |
