@@ -6,18 +6,18 @@
 * to 1 for a buildable coil, and the ballasts are sized for 0.525. Lesd's DC
 * resistance with its pad route outside the core is given in ohm as lesd_dc,
 * because the discharge path needs it low whatever the coil's share. The
-* core's own rfin route adds rstrap_esd to it.
+* core's own rfin and vss1 routes add rstrap_esd to it.
 * Every path of an RF loop inside the core is computed by the strap bench
 * (make strap), because the extraction gives capacitance only. Each path that
 * a coil closes rides in that coil as rstrap_* and lstrap_*, typed from the
 * strap table at typical, and tests/test_coil_parameters.py holds them to it.
 .subckt lna rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub gain_low vddl
 + rdc=0.525 lesd_dc=2
-+ lesd=400p lb1=100p le1=44p lc1=44p lb2=6p le2=28p lc2=75p
++ lesd=380p lb1=100p le1=44p lc1=44p lb2=6p le2=28p lc2=75p
 + rstrap_b1=0.5266 lstrap_b1=15.96p rstrap_e1=0.3584 lstrap_e1=2.719p
 + rstrap_b3=0.6193 lstrap_b3=22.06p rstrap_e3=0.322 lstrap_e3=2.543p
 + rstrap_c2=1.12 lstrap_c2=21.72p rstrap_c4=0.996 lstrap_c4=26.57p
-+ rstrap_esd=0.0374 lstrap_esd=0.2762p
++ rstrap_esd=0.1188 lstrap_esd=11.28p
 xcore rfin in1 b1 e1 c2 vc1 in3 b3 e3 c4 vc2 rfout ibias1 ibias2 vcc vss1 vss2 vsub
 + shunt_g dump_b vcas2 vdoff lna_core
 
@@ -31,8 +31,6 @@ xsteerdrv gain_low dump_b vcas2 vdoff vcc vddl vss2 vsub lna_steer_drv
 * input discharge path
 * Lesd gives rfin a DC path to vss1 ahead of Cin, so a discharge at the pad
 * does not reach Q1's base. It is also the shunt arm of the input match.
-* 400 pH holds the high-gain noise figure at typical within its step-cost
-* row, now that the route beside rfin rides in vss1 rather than in Lesd.
 xlesd rfin vss1 coil l={lesd} lstrap={lstrap_esd} rstrap={rstrap_esd}
 + rdc={lesd_dc/(6.283185307*60e9*lesd/15)}
 

@@ -340,7 +340,7 @@ Review of the drawn core and the model
      - rfin had no discharge path, and a discharge at the pad reached Q1's
        base through Cin.
      - serious
-     - Lesd (400 pH, Q of 15) from rfin to vss1 ahead of Cin, folded into
+     - Lesd (380 pH, Q of 15) from rfin to vss1 ahead of Cin, folded into
        the input match. It costs 0.02 to 0.07 dB of noise figure.
      - Every row with Lesd in place, and the pin table (9.7 ohm from rfin
        to vss1).

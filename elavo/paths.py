@@ -19,9 +19,8 @@ CELL = "lna_core"
 # the path. A cut inside a net moves the named terminals behind the path and
 # leaves the rest of the net where it was. The cascode base paths run from
 # the bases through the cap to the pin, so the ground strap that the stage's
-# other returns share is taken off them and cut on its own. vss1 has a pin
-# at each end of the stage 1 plates, so its two straps are cut in parallel.
-Cut = namedtuple("Cut", "strap net node terminals less parallel pin")
+# other returns share is taken off them and cut on its own.
+Cut = namedtuple("Cut", "strap net node terminals less pin")
 
 Element = namedtuple("Element", "name model nodes rest")
 
@@ -55,20 +54,20 @@ def _model_beside(model, neighbour):
 DUMPS = ("xstage2_xsteer_xdumpa", "xstage2_xsteer_xdumpb")
 
 CUTS = (
-    Cut("vss1", "vss1", "vss1_core", _every, (), ("vss1_rfin",), True),
-    Cut("vss2", "vss2", "vss2_core", _every, (), (), True),
-    Cut("vc1", "vc1", "vc1_core", _every, (), (), True),
-    Cut("vc2", "vc2", "vc2_core", _every, (), (), True),
+    Cut("vss1", "vss1", "vss1_core", _every, (), True),
+    Cut("vss2", "vss2", "vss2_core", _every, (), True),
+    Cut("vc1", "vc1", "vc1_core", _every, (), True),
+    Cut("vc2", "vc2", "vc2_core", _every, (), True),
     # stage 1's substrate cap sits on the pin's own tie row
-    Cut("vsub", "vsub", "vsub_core", _every_but("cap_cmim", "w=41u"), (), (), True),
-    Cut("vcas1", "vcas1", "vcas1_bases", _terminal(1, "xstage1_xq2a", "xstage1_xq2b"), ("vss1",), (), False),
-    Cut("vcas2", "vcas2", "vcas2_bases", _terminal(1, "xstage2_xq4a", "xstage2_xq4b"), ("vss2",), (), False),
-    Cut("rq", "vc2", "rq_return", _model_beside("rppd", "c4"), (), (), False),
-    Cut("shunt", "vss1", "shunt_source", _model_beside("sg13_lv_nmos", "xstep_drain"), (), (), False),
-    Cut("dump_b", "dump_b", "dump_bases", _terminal(1, *DUMPS), (), (), False),
-    Cut("dumpa", "xstage2_n3a", "dumpa_emitter", _terminal(2, DUMPS[0]), (), (), False),
-    Cut("dumpb", "xstage2_n3b", "dumpb_emitter", _terminal(2, DUMPS[1]), (), (), False),
-    Cut("dump_vc2", "vc2", "dump_collectors", _terminal(0, *DUMPS), (), (), False),
+    Cut("vsub", "vsub", "vsub_core", _every_but("cap_cmim", "w=41u"), (), True),
+    Cut("vcas1", "vcas1", "vcas1_bases", _terminal(1, "xstage1_xq2a", "xstage1_xq2b"), ("vss1",), False),
+    Cut("vcas2", "vcas2", "vcas2_bases", _terminal(1, "xstage2_xq4a", "xstage2_xq4b"), ("vss2",), False),
+    Cut("rq", "vc2", "rq_return", _model_beside("rppd", "c4"), (), False),
+    Cut("shunt", "vss1", "shunt_source", _model_beside("sg13_lv_nmos", "xstep_drain"), (), False),
+    Cut("dump_b", "dump_b", "dump_bases", _terminal(1, *DUMPS), (), False),
+    Cut("dumpa", "xstage2_n3a", "dumpa_emitter", _terminal(2, DUMPS[0]), (), False),
+    Cut("dumpb", "xstage2_n3b", "dumpb_emitter", _terminal(2, DUMPS[1]), (), False),
+    Cut("dump_vc2", "vc2", "dump_collectors", _terminal(0, *DUMPS), (), False),
 )
 
 # Terminal count of each device model of the core; the rest of a line is its parameters
@@ -114,13 +113,10 @@ def path_values(segments, corner, temperature):
     totals = strap_totals(segments, temperature, corner)
     values = {}
     for cut in CUTS:
-        missing = [name for name in (cut.strap, *cut.parallel, *cut.less) if name not in totals]
+        missing = [name for name in (cut.strap, *cut.less) if name not in totals]
         if missing:
             raise MeasurementError(f"the strap table has no rows for strap {', '.join(missing)}")
         ohm, henry = totals[cut.strap]
-        for other in cut.parallel:
-            ohm = 1 / (1 / ohm + 1 / totals[other][0])
-            henry = 1 / (1 / henry + 1 / totals[other][1])
         for shared in cut.less:
             ohm -= totals[shared][0]
             henry -= totals[shared][1]

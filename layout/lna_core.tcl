@@ -393,8 +393,8 @@ path esd Metal5 4 1.7 -current lesd
 strap in1 metal6 70 0 [expr {$a1 - 4}] 2.8 -current lb1
 pin in1 metal6 [expr {$a1 - 9.5}] 0 [expr {$a1 - 4}] 0.6
 
-# vss1 beside rfin, up into the plate of xccas
-strap vss1_rfin metal6 55.5 0 60.5 22.6 -current $ground1
+# discharge return of Lesd, beside rfin, up into the plate of xccas
+strap esd metal6 55.5 0 60.5 22.6 -current $ground1
 pin vss1 metal6 55.5 0 60.5 0.6
 
 # ---------------------------------------------------------------- interstage

@@ -140,10 +140,10 @@ def test_each_cut_adds_one_r_and_one_l_in_series():
     "strap, combine",
     [
         ("vss2", lambda totals, index: totals["vss2"][index]),
-        ("vss1", lambda totals, index: 1 / (1 / totals["vss1"][index] + 1 / totals["vss1_rfin"][index])),
+        ("vsub", lambda totals, index: totals["vsub"][index]),
         ("vcas2", lambda totals, index: totals["vcas2"][index] - totals["vss2"][index]),
     ],
-    ids=["pin", "parallel", "less_ground"],
+    ids=["pin", "substrate", "less_ground"],
 )
 def test_path_values_follow_the_strap_totals(strap, combine):
     totals = strap_totals(read_table(TABLE))
@@ -167,7 +167,7 @@ def test_slow_hot_metal_raises_resistance_only():
     [
         (CASE, "Rfloat0", "Lw0 c4 vc2 1e-12\nRfloat0", "element Lw0 is not a device, capacitor or resistor"),
         (CASE, "X24 vss2 dump_b cap_cmim", "X24 vss2 dump_b cap_rfcmim", "device X24 has no known model"),
-        (TABLE, "vss1_rfin\tTopMetal2\t5.0\t22.6\t-\t-\n", "", "no rows for strap vss1_rfin"),
+        (TABLE, "dump_vc2\tMetal4\t6.0\t20.0\t-\tdumpa + dumpb\n", "", "no rows for strap dump_vc2"),
         (CASE, "Xstage2_xq4", "Xstage2_xq5", "path vcas2: no terminal of net vcas2 to move"),
     ],
     ids=["unknown_element", "unknown_model", "missing_strap", "nothing_to_move"],

@@ -149,11 +149,11 @@ recorded as it is drawn (build/layout/straps.tsv) and `make strap` computes
 its resistance and inductance. The paths that a coil absorbs ride in that
 coil's model as `rstrap_*` and `lstrap_*` in cells/lna.sp: in1 and b1 in
 Lb1, e1 in Le1, c2 in Lc1, in3 and b3 in Lb2, e3 in Le2, c4 in Lc2, and the
-rfin route in Lesd. The values are the typical figures at 27 C,
+rfin and vss1 routes in Lesd. The values are the typical figures at 27 C,
 and tests/test_coil_parameters.py fails when they differ from the table by
 more than 2 percent, so copy the new figures after every layout change.
 
-The supply taps, the ground straps (two for vss1, one for vss2), Rq's
+The supply taps, the ground straps, Rq's
 return, the cascode bases, the substrate feed, the shunt's loop and the
 dumps' base, emitter and collector paths ride in no coil. They lie inside
 the core's nets, which every view of the core holds as single nodes, so
@@ -217,15 +217,14 @@ coils' DC-resistance range. The worst corner is the worst of typical,
 slow, slow_cold and fast. The low-gain column is the same bench with
 gain_low at vddl (rows step and low_*). The model's rows are in the
 datasheet, and the model has no low-gain mode yet. That run predates the
-wide, shallow cascode base cap xcb4 and Lesd at 400 pH, so the table was
-not rerun for them. The datasheet is generated from the sign-off runs of
-the core as now drawn.
+wide, shallow cascode base cap xcb4, and neither this table nor the
+datasheet was rerun for it.
 
 With every drawn path that rides in no coil cut in (`signoff run
-signoff/elavo_paths.toml` on the working tree of the redrawn xcb4, Lesd at
-400 pH), the lowest K from 1 to 120 GHz is 6.60 at typical, 10.1 at slow,
-6.85 at slow_cold and 4.65 at fast, and the highest delta is 0.914, at the
-bench's ground. In the low-gain state the lowest K is 5.83 (fast).
+signoff/elavo_paths.toml` on the working tree of the redrawn xcb4), the
+lowest K from 1 to 120 GHz is 7.11 at typical, 11.1 at slow, 7.35 at
+slow_cold and 4.82 at fast, and the highest delta is 0.911, at the bench's
+ground. In the low-gain state the lowest K is 5.45 (fast).
 
 | figure | limit | high gain, typical | high gain, worst corner | low gain, worst corner | command |
 | --- | --- | --- | --- | --- | --- |
