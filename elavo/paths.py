@@ -75,7 +75,7 @@ TERMINALS = {"npn13g2": 4, "cap_cmim": 2, "rppd": 3, "sg13_lv_nmos": 4}
 
 
 def read_core(path):
-    """Return the header line, the elements and the line count of the core's subcircuit."""
+    """Return the header line and the elements of the core's subcircuit."""
     text = Path(path).read_text(encoding="utf-8", errors="replace")
     text = re.sub(r"\n\+", " ", text)
     lines = text.splitlines()
