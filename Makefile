@@ -20,7 +20,7 @@ COIL_DC_ENDS := low high
 ENDS_REPORTS := $(foreach end,$(COIL_DC_ENDS),build/signoff/elavo-coil_dc_$(end)/report.json)
 RUN_END = signoff run $(CONFIG) -D coil_dc=$(1) -D variant=-coil_dc_$(1)
 
-.PHONY: all venv test layout lvs pex paths strap plot sp nf p1db two_tone power discharge gain_switch logic cosim model cards datasheet sweep crossings check corner pending clean
+.PHONY: all venv test layout lvs pex paths strap strap_cells plot sp nf p1db two_tone power discharge gain_switch logic cosim model cards datasheet sweep crossings check corner pending clean
 
 all: check
 
@@ -67,6 +67,12 @@ paths: venv layout
 
 strap: corner venv layout
 	signoff sim $(CONFIG) strap --corner $(CORNER) --samples 0
+
+# Write the top cell's strap cell at each corner, from the drawn core's
+# strap table at that corner's metal and temperature. The cells are
+# committed for the user, and the tests hold them to the drawn core.
+strap_cells: venv layout
+	$(PYTHON) -m elavo.strap_cells build/layout/straps.tsv --limits $(LIMITS) --output cells/straps
 
 # redraw doc/lna_core.png from the GDS (KLayout's Python)
 plot: layout

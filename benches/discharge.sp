@@ -4,6 +4,7 @@ elavo human-body-model discharge at rfin
 .include ../cells/lna_step_drv.sp
 .include ../cells/lna_steer_drv.sp
 .include ../cells/lna.sp
+.include ../cells/straps/typical.sp
 
 * return the grounds through the fixture
 * vss1, vss2 and vsub keep the pin and shared paths of every other bench.

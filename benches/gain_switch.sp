@@ -4,6 +4,7 @@ elavo gain switching with the controller co-simulated
 .include ../cells/lna_step_drv.sp
 .include ../cells/lna_steer_drv.sp
 .include ../cells/lna.sp
+.include ../cells/straps/typical.sp
 
 .include fixture.sp
 

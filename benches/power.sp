@@ -4,6 +4,7 @@ elavo power-up and idle
 .include ../cells/lna_step_drv.sp
 .include ../cells/lna_steer_drv.sp
 .include ../cells/lna.sp
+.include ../cells/straps/typical.sp
 
 .include fixture.sp
 .include gain_state.sp

@@ -315,10 +315,29 @@ def coil_dc_range(root):
     return tuple(shares)
 
 
+def read_paths(text, folder):
+    """{coil: (ohm, henry)} of the drawn paths in the simulated strap cell, following the cells' includes"""
+    for target in re.findall(r'^\.include\s+"?([^"\s]+)"?', text, re.MULTILINE | re.IGNORECASE):
+        path = Path(target) if Path(target).is_absolute() else folder / target
+        if path.is_file():
+            text += "\n" + read(path)
+    body = re.search(r"^\.subckt lna_straps .*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if body is None:
+        raise MeasurementError(f"{folder}: the netlist holds no .subckt lna_straps")
+    elements = dict(re.findall(r"^([rl]_\w+)\s+\S+\s+\S+\s+(\S+)\s*$", body.group(0), re.MULTILINE))
+    paths = {}
+    for name, value in elements.items():
+        if name.startswith("r_") and f"l_{name[2:]}" in elements:
+            coil = name[2:]
+            paths[coil] = (parse_value(value, f"path {name}"), parse_value(elements[f"l_{coil}"], f"path l_{coil}"))
+    return paths
+
+
 def read_coils(run, corner, shares):
-    """Coil instances of the simulated lna, with their parameters, loss, DC resistance and pins"""
+    """Coil instances of the simulated lna, with their parameters, drawn paths, loss, DC resistance and pins"""
     folder = run.spec / "sp" / corner
     text = "\n".join(read(folder / name) for name in ("cells.spice", "run.sp") if (folder / name).is_file())
+    paths = read_paths(text, folder)
     body, loss = re.search(r"^\.subckt lna (.*?)^\.ends", text, re.MULTILINE | re.DOTALL), COIL_LOSS.search(text)
     if body is None or loss is None:
         raise MeasurementError(f"{folder}: the netlist holds no .subckt lna, or no coil with R1 {{6.283*F*l/Q - max(...) + rstrap}}")
@@ -331,8 +350,11 @@ def read_coils(run, corner, shares):
         given = dict(re.findall(r"(\w+)=(\S+)", parameters.replace("\n+", " ")))
         values = {key: parse_value(defaults.get(value.strip("{}"), value), f"coil {coil}")
                   for key, value in given.items() if key != "rdc"}
-        if coil not in pins or {"l", "lstrap", "rstrap", "rdc"} - {*values, *given}:
-            raise MeasurementError(f"coil {coil}: no l, lstrap, rstrap or rdc in the netlist, or no pins in the strap log")
+        if coil not in pins or coil not in paths or {"l", "rdc"} - {*values, *given}:
+            raise MeasurementError(f"coil {coil}: no l or rdc in the netlist, no drawn path in lna_straps, "
+                                   f"or no pins in the strap log")
+        values["rstrap"], values["lstrap"] = values.get("rstrap", 0.0) + paths[coil][0], \
+            values.get("lstrap", 0.0) + paths[coil][1]
         resistance = 2 * math.pi * frequency * values["l"] / quality
         if given["rdc"] == "{rdc}":
             direct = [share * resistance + values["rstrap"] for share in shares]
@@ -659,7 +681,8 @@ def write_datasheet(arguments):
         intercept,
         "## Coils",
         "Each coil is drawn outside the core between its two pins. Its value is the design value of the simulated "
-        f"netlist ({corners[0]} run of bench sp), and its model also carries the drawn path inside the core. The "
+        f"netlist ({corners[0]} run of bench sp), and the drawn path inside the core that it closes lies in series "
+        f"with it in the strap cell lna_straps, given here at {corners[0]}; every bench takes the corner's own cell. The "
         "model's loss at the design frequency is fixed by Q. A real coil keeps only a share of that loss at DC, "
         f"from {shares[0]:g} to {shares[1]:g} in the model, so a coil that carries DC may have any DC resistance in "
         "the range given, drawn path included. The references' ballasts replicate the emitter paths at the middle "
@@ -693,6 +716,9 @@ def write_datasheet(arguments):
         "ibias1 raised the noise figure at 60 GHz by 0.019 dB, and into ibias2 by 0.005 dB (Design notes, section "
         "Bias source noise). Noise of the sources at low frequencies, which modulates the stage currents, was not run.",
         f"rfin has a DC path to {esd_path}, which discharges the input pad (section Absolute maximum ratings).",
+        "Simulate the amplifier with the strap cell of the corner that the kit's models are set to, "
+        "cells/straps/CORNER.sp beside cells/lna.sp, because the drawn paths' resistance follows the metal corner "
+        "and the temperature.",
         "Metal density was counted on the core alone (Design notes, section Density). It is indicative only, "
         "because the density rules are chip-wide. Metal5 is at 70.5 percent against a 60 percent maximum because of "
         "the MIM bottom plates, and TopMetal1 is at 69.8 percent against its 70 percent maximum. Metal1 to "

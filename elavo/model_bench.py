@@ -44,7 +44,8 @@ BLOCKS = {
     ),
     "p1db": ("p1db.sp", ("p1db.txt",), ()),
 }
-LISTED_CELLS = ("coil.sp", "lna_core.sp", "lna_step_drv.sp", "lna_steer_drv.sp")
+# Cells that the configuration lists, as each bench includes them from cells/
+LISTED_CELLS = ("coil.sp", "lna_core.sp", "lna_step_drv.sp", "lna_steer_drv.sp", "straps/typical.sp")
 P1DB_STEP_S = 1e-9
 P1DB_CYCLES = 4
 
@@ -104,7 +105,7 @@ def block_deck(bench, header, netlist, replacements=()):
         match = re.match(r"^\.include\s+(\S+)", line, re.IGNORECASE)
         if match:
             target = (ROOT / "benches" / match.group(1)).resolve()
-            if target.name in LISTED_CELLS:
+            if target.is_relative_to(ROOT / "cells") and target.relative_to(ROOT / "cells").as_posix() in LISTED_CELLS:
                 continue
             line = f".include {target}"
         deck.append(line)

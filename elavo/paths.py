@@ -7,7 +7,7 @@ from collections import namedtuple
 from pathlib import Path
 
 from elavo import MeasurementError
-from elavo.cli import progress, run
+from elavo.cli import progress, run, strap_table_arguments
 from elavo.straps import CORNERS, read_table, strap_totals
 
 TOOL = "elavo.paths"
@@ -183,9 +183,7 @@ def main(argv=None):
         prog="python -m elavo.paths", description="Cut the drawn paths that ride in no coil into the extracted core"
     )
     parser.add_argument("extracted", help="netlist of the core from signoff extract")
-    parser.add_argument("table", help="tab-separated strap table written by the layout script")
-    parser.add_argument("--limits", default="signoff/elavo.limits.toml", help="limits file whose corners to write")
-    parser.add_argument("--output", default="build/paths", help="folder that takes CORNER/lna_core.spice")
+    strap_table_arguments(parser, "build/paths", "CORNER/lna_core.spice")
     arguments = parser.parse_args(argv)
 
     progress(TOOL, f"reading {arguments.table} and {arguments.extracted}")

@@ -10,6 +10,7 @@ whole amplifier interstage and output coil sweep
 .include ../cells/lna_step_drv.sp
 .include ../cells/lna_steer_drv.sp
 .include ../cells/lna.sp
+.include ../cells/straps/typical.sp
 
 .param ibias1=0.375m ibias2=0.5m lpin=5p lshared=1p
 .param lc1v=120p lb2v=60p lc2v=120p

@@ -33,12 +33,15 @@ def corner_lines(name):
     return lines
 
 
-def run_deck(text, source):
-    """Insert the corner after the title line and make every include absolute."""
+def run_deck(text, source, corner="typical"):
+    """Make every include absolute, and take the top cell's drawn paths at the corner."""
     title, _, body = text.partition("\n")
 
     def absolute(match):
-        return f"{match.group(1)}{(source.parent / match.group(2)).resolve()}"
+        target = (source.parent / match.group(2)).resolve()
+        if target == ROOT / "cells" / "straps" / "typical.sp":
+            target = ROOT / "cells" / "straps" / f"{corner}.sp"
+        return f"{match.group(1)}{target}"
 
     body = re.sub(r"^(\.include\s+)(\S+)", absolute, body, flags=re.MULTILINE | re.IGNORECASE)
     return title, body
@@ -64,7 +67,7 @@ def main(argv=None):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(spiceinit, folder / ".spiceinit")
-    title, body = run_deck(source.read_text(), source)
+    title, body = run_deck(source.read_text(), source, arguments.corner)
     (folder / "run.sp").write_text("\n".join([title, *corner_lines(arguments.corner), body]))
 
     # run ngspice on one thread

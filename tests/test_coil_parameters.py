@@ -1,4 +1,4 @@
-"""Drawn strap values in the coil models"""
+"""Drawn paths that the coils close, in the top cell's strap cells"""
 
 import re
 import sys
@@ -6,63 +6,52 @@ import sys
 import pytest
 
 from conftest import ROOT
-from elavo.straps import COIL_PARAMETERS, COILS, coil_straps, read_table, strap_totals
+from elavo.paths import corners
+from elavo.strap_cells import CELL, STARTS, cell_lines, ports
+from elavo.straps import COILS, read_table
 
 TABLE = ROOT / "build" / "layout" / "straps.tsv"
+LIMITS = ROOT / "signoff" / "elavo.limits.toml"
 NETLIST = ROOT / "cells" / "lna.sp"
-SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+FOLDER = ROOT / "cells" / "straps"
 
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
-    if match is None:
-        raise ValueError(f"'{text}' is not a SPICE number")
-    return float(match.group(1)) * SUFFIX.get(match.group(2)[:1].lower(), 1.0)
-
-
-def lna_text():
-    return re.sub(r"\n\+", " ", NETLIST.read_text())
-
-
-def lna_parameters():
-    for line in lna_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == "lna":
-            return dict(word.lower().split("=", 1) for word in words[2:] if "=" in word)
-    raise AssertionError(f"{NETLIST} has no .subckt lna")
+def lna_lines():
+    text = re.sub(r"\n\+", " ", NETLIST.read_text())
+    return [line.lower().split() for line in text.splitlines() if line.strip() and not line.startswith("*")]
 
 
 @pytest.fixture(scope="module")
-def drawn():
+def segments():
     # make check draws the core before the tests run, so a missing table is a failure
     if not TABLE.is_file():
         pytest.fail(f"{TABLE} is missing; run make layout first")
     print(f"reading {TABLE}", file=sys.stderr)
-    return coil_straps(strap_totals(read_table(TABLE), 27.0, "typ"))
+    return read_table(TABLE)
+
+
+@pytest.mark.parametrize("corner", [name for name, _, _ in corners(LIMITS)])
+def test_strap_cell_matches_the_drawn_paths(segments, corner):
+    name, res, temperature = next(entry for entry in corners(LIMITS) if entry[0] == corner)
+    committed = FOLDER / f"{corner}.sp"
+    assert committed.is_file(), f"{committed} is missing; run make strap_cells"
+    expected = "\n".join(cell_lines(segments, name, res, temperature)) + "\n"
+    print(f"comparing {committed} with the strap table at {res} metal and {temperature:g} C", file=sys.stderr)
+    assert committed.read_text() == expected, f"{committed} differs from the drawn core; run make strap_cells"
+
+
+def test_top_cell_places_the_strap_cell():
+    lines = [words for words in lna_lines() if words[0] == "xstraps"]
+    assert len(lines) == 1, f"{NETLIST} must place {CELL} once"
+    assert lines[0][1:] == [*ports(), CELL]
 
 
 @pytest.mark.parametrize("coil", list(COILS))
-def test_coil_parameters_match_the_drawn_paths(drawn, coil):
-    parameters = lna_parameters()
-    ohm, henry = drawn[coil]
-    suffix = COIL_PARAMETERS[coil]
-    for kind, value, floor in (("rstrap", ohm, 0.005), ("lstrap", henry, 0.05e-12)):
-        name = f"{kind}_{suffix}"
-        assert name in parameters, f"{NETLIST} has no parameter {name} for coil {coil}"
-        typed = spice_number(parameters[name])
-        print(f"{coil} {name}: typed {typed:.4g}, drawn {value:.4g}", file=sys.stderr)
-        assert abs(typed - value) <= max(0.02 * abs(value), floor), (
-            f"{name} = {parameters[name]} in {NETLIST}, but the drawn paths give {value:.4g}"
-        )
-
-
-@pytest.mark.parametrize("coil", list(COILS))
-def test_coil_lines_use_their_parameters(coil):
-    suffix = COIL_PARAMETERS[coil]
-    lines = [line for line in lna_text().splitlines() if line.lower().startswith(f"x{coil} ")]
-    if not lines and coil == "lesd":
-        pytest.xfail("cells/lna.sp has no Lesd line yet; its parameters are checked above")
+def test_each_coil_closes_at_its_path_end(coil):
+    lines = [words for words in lna_lines() if words[0] == f"x{coil}"]
     assert len(lines) == 1, f"{NETLIST} must have one line for coil {coil}"
-    words = lines[0].lower().split()
-    assert f"lstrap={{lstrap_{suffix}}}" in words
-    assert f"rstrap={{rstrap_{suffix}}}" in words
+    words = lines[0]
+    assert words[1] == f"{coil}_end", f"coil {coil} must start at the end of the path from {STARTS[coil]}"
+    assert not any(word.startswith(("lstrap=", "rstrap=")) for word in words), (
+        f"coil {coil} carries a path of its own as well as the strap cell's"
+    )

@@ -17,7 +17,7 @@ def test_block_deck_loads_corner_and_listed_cells(tmp_path):
     assert deck[0] == "elavo S-parameters"
     assert deck[1:3] == [f".include {header}", f".include {netlist}"]
     includes = [line.split()[1] for line in deck if line.lower().startswith(".include")]
-    assert not any(path.endswith(("coil.sp", "lna_core.sp")) for path in includes)
+    assert not any(path.endswith(("coil.sp", "lna_core.sp", "straps/typical.sp")) for path in includes)
     assert str(model_bench.ROOT / "cells" / "lna.sp") in includes
     assert any(line.startswith(".sp lin 239 1g 120g") for line in deck)
 

@@ -66,6 +66,7 @@ gain_req --> lna_gain_ctrl (clk, rst_n; vddl) --gain_low--> lna_step_drv (rppd) 
 | lna_supply | cells/lna_supply.sp | vcc vc1 vc2 vcas1 vcas2 vdoff vss1 vss2 vsub |
 | lna_step_drv | cells/lna_step_drv.sp | gain_low shunt_g vddl vss1 vsub |
 | lna_steer_drv | cells/lna_steer_drv.sp | gain_low dump_b vcas2 vdoff vcc vddl vss2 vsub |
+| lna_straps | cells/straps/CORNER.sp | in1 lb1_end e1 le1_end c2 lc1_end in3 lb2_end e3 le2_end c4 lc2_end rfin lesd_end |
 | coil | cells/coil.sp | a b (parameters l, lstrap, rstrap) |
 
 ## Pins
@@ -146,12 +147,17 @@ connect.
 
 The extraction gives capacitance only, so every path of an RF loop is
 recorded as it is drawn (build/layout/straps.tsv) and `make strap` computes
-its resistance and inductance. The paths that a coil absorbs ride in that
-coil's model as `rstrap_*` and `lstrap_*` in cells/lna.sp: in1 and b1 in
-Lb1, e1 in Le1, c2 in Lc1, in3 and b3 in Lb2, e3 in Le2, c4 in Lc2, and the
-rfin and vss1 routes in Lesd. The values are the typical figures at 27 C,
-and tests/test_coil_parameters.py fails when they differ from the table by
-more than 2 percent, so copy the new figures after every layout change.
+its resistance and inductance. The paths that a coil closes form the cell
+lna_straps, which cells/lna.sp places between each core pin and its coil:
+in1 and b1 before Lb1, e1 before Le1, c2 before Lc1, in3 and b3 before Lb2,
+e3 before Le2, c4 before Lc2, and the rfin and vss1 routes before Lesd.
+Their resistance follows the corner's metal and temperature, so the cell
+comes once a corner, in cells/straps/typical.sp, slow.sp, slow_cold.sp and
+fast.sp: include the one of the corner that the kit's models are set to,
+beside cells/lna.sp. `make strap_cells` writes the four from the strap
+table, and tests/test_coil_parameters.py fails when a committed one differs
+from what the drawn core gives, so run it after every layout change. Every
+bench takes the corner's own cell.
 
 The supply taps, the ground straps, Rq's
 return, the cascode bases, the substrate feed, the shunt's loop and the
