@@ -45,8 +45,13 @@ set polydegree=3
 * the truncation error from cutting steps. A cut step moves with the envelope
 * and lands on the product bins: variable steps at reltol 1e-7 and 1e-8
 * scattered the products at -36 dBm by 0.5 dB, while whole steps of 0.1 and
-* 0.05 ps agreed within 0.08 dB. linearize interpolates along straight lines,
-* so the samples are taken again with cubics (polydegree).
+* 0.05 ps agreed within 0.08 dB. The times of the saved points go to a file
+* of their own, so that the reduction can tell whole steps from the few
+* that a failed Newton iteration cuts to an eighth and doubles back, as a
+* few runs at slow do; a recovery leaves the later points off the grid by
+* less than a step, which the cubic resampling takes up. linearize
+* interpolates along straight lines, so the samples are taken again with
+* cubics (polydegree).
 alterparam tone_dbm=-36
 reset
 option reltol=1e-6 vntol=1e-9 abstol=1e-13 trtol=20
@@ -54,6 +59,7 @@ tran 0.2p 23n 3n 0.1p
 let points=length(time)
 echo "run at -36 dBm: reltol $reltol, vntol $vntol, abstol $abstol, trtol $trtol, $&points points"
 rusage trantime tranpoints
+wrdata two_tone_m36_steps.txt time
 set raw=$curplot
 linearize v(emf) v(rfout)
 let v(emf)=interpolate({$raw}.v(emf))
@@ -67,6 +73,7 @@ tran 0.2p 23n 3n 0.1p
 let points=length(time)
 echo "run at -30 dBm: reltol $reltol, vntol $vntol, abstol $abstol, trtol $trtol, $&points points"
 rusage trantime tranpoints
+wrdata two_tone_m30_steps.txt time
 set raw=$curplot
 linearize v(emf) v(rfout)
 let v(emf)=interpolate({$raw}.v(emf))

@@ -27,6 +27,12 @@ STEP_S = 0.1e-12
 TOLERANCES = {"reltol": 1e-6, "vntol": 1e-9, "abstol": 1e-13, "trtol": 20.0}
 RS = RL = 50.0
 
+# A failed Newton iteration cuts a step to an eighth, or to an eighth of an
+# eighth, and the steps then double back to the whole step. A record may hold
+# a few such recoveries; any other step that is not whole fails it.
+NEWTON_CUT = 8
+MAX_RECOVERIES = 10
+
 # Acceptance of a record
 IM3_SLOPE = 3.0
 IM3_SLOPE_TOLERANCE = 0.3
@@ -208,8 +214,8 @@ def measure(records, settle_s=SETTLE_S, record_s=RECORD_S, sample_s=SAMPLE_S):
     return Intercept(iip3_dbm=levels[1].iip3_dbm, im3_slope=slope, levels=levels, frequency=frequency, power_dbm=power)
 
 
-def check_log(path, levels=TONE_DBM, record_s=RECORD_S, step_s=STEP_S):
-    """Insist that every level ran once, at the deck's tolerances and in whole steps of step_s."""
+def check_log(path, levels=TONE_DBM):
+    """Insist that every level ran once, at the deck's tolerances."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: log not found")
@@ -221,30 +227,67 @@ def check_log(path, levels=TONE_DBM, record_s=RECORD_S, step_s=STEP_S):
         try:
             level = float(match.group(1))
             used = {name: float(match.group(index)) for index, name in enumerate(TOLERANCES, start=2)}
-            points = float(match.group(6))
+            float(match.group(6))
         except ValueError:
             raise MeasurementError(f"{path}:{number}: a field of the run line is not a number") from None
         if level in runs:
             raise MeasurementError(f"{path}:{number}: a second run at {level:g} dBm")
-        runs[level] = used, points
+        runs[level] = used
 
     # Compare each run with the deck
-    expected_points = round(record_s / step_s) + 1
     for level in levels:
         if level not in runs:
             raise MeasurementError(f"{path}: no run line for {level:g} dBm")
-        used, points = runs[level]
         for name, value in TOLERANCES.items():
-            if not math.isclose(used[name], value, rel_tol=1e-6):
-                raise MeasurementError(f"{path}: the run at {level:g} dBm used {name} {used[name]:g}, expected {value:g}")
-        if points != expected_points:
-            raise MeasurementError(
-                f"{path}: the run at {level:g} dBm saved {points:g} points over the record, not {expected_points}, "
-                f"so its steps were not all {step_s:g} s"
-            )
+            if not math.isclose(runs[level][name], value, rel_tol=1e-6):
+                raise MeasurementError(f"{path}: the run at {level:g} dBm used {name} {runs[level][name]:g}, expected {value:g}")
     extra = sorted(set(runs) - set(levels))
     if extra:
         raise MeasurementError(f"{path}: a run at {extra[0]:g} dBm, which is not a level of the bench")
+
+
+def steps_name(tone_dbm):
+    return f"two_tone_{level_tag(tone_dbm)}_steps.txt"
+
+
+def check_steps(path, settle_s=SETTLE_S, record_s=RECORD_S, step_s=STEP_S):
+    """Return the Newton recoveries of a run's saved points, and fail any other step that is not whole."""
+    time, _ = read_wrdata(path, columns=("time",))
+    if time[0] < settle_s - 1e-18 or time[0] > settle_s + step_s * (1.0 + 1e-6):
+        raise MeasurementError(f"{path}: the points start at {time[0]:.6g} s, not within a step of {settle_s:.6g} s")
+    if not math.isclose(time[-1], settle_s + record_s, rel_tol=0, abs_tol=1e-18):
+        raise MeasurementError(f"{path}: the points end at {time[-1]:.6g} s, not at {settle_s + record_s:.6g} s")
+    ratio = np.diff(time) / step_s
+    whole = np.abs(ratio - 1.0) < 1e-4
+    recoveries = 0
+    index = 0
+    last = len(ratio) - 1
+    while index <= last:
+        if whole[index]:
+            index += 1
+            continue
+        if index == last and ratio[index] < 1.0:
+            break  # the last step ends on the stop time
+        first = ratio[index]
+        cuts = [NEWTON_CUT ** -count for count in (1, 2)]
+        if not any(abs(first / cut - 1.0) < 1e-3 for cut in cuts):
+            raise MeasurementError(
+                f"{path}: a step of {first * step_s:.6g} s at {time[index]:.6g} s is neither whole nor cut "
+                f"to an eighth by a failed Newton iteration, so the truncation error cut it"
+            )
+        size = first
+        while index <= last and not whole[index]:
+            if abs(ratio[index] / size - 1.0) > 1e-3 and not (index == last and ratio[index] < size):
+                raise MeasurementError(
+                    f"{path}: after the cut at {time[index]:.6g} s a step of {ratio[index] * step_s:.6g} s "
+                    f"does not double back to the whole step"
+                )
+            size *= 2.0
+            index += 1
+        recoveries += 1
+    if recoveries > MAX_RECOVERIES:
+        raise MeasurementError(f"{path}: {recoveries} Newton recoveries over the record, more than {MAX_RECOVERIES}")
+    return recoveries
 
 
 def write_spectrum(path, frequency, power):
@@ -266,7 +309,11 @@ def main(argv=None):
     if arguments.log:
         check_log(arguments.log)
         used = ", ".join(f"{name} {value:g}" for name, value in TOLERANCES.items())
-        progress(TOOL, f"{arguments.log}: every level ran at {used} in steps of {STEP_S:g} s")
+        progress(TOOL, f"{arguments.log}: every level ran at {used}")
+    for level in TONE_DBM:
+        recoveries = check_steps(folder / steps_name(level))
+        progress(TOOL, f"{level:g} dBm per tone: every step over the record is {STEP_S:g} s, "
+                       f"but for {recoveries} recover{'y' if recoveries == 1 else 'ies'} from a failed Newton iteration")
 
     # Reduce both levels
     records = {level: folder / record_name(level) for level in TONE_DBM}

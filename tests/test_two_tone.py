@@ -22,7 +22,9 @@ from elavo.two_tone import (
     TONE_DBM,
     TONE_HIGH_HZ,
     TONE_LOW_HZ,
+    MAX_RECOVERIES,
     check_log,
+    check_steps,
     intercept,
     measure,
     record_name,
@@ -280,12 +282,11 @@ def test_log_with_every_run_passes(tmp_path):
     [
         (run_line(-36), "no run line for -30 dBm"),
         (run_line(-36) + run_line(-30, reltol="0.0001"), "used reltol 0.0001, expected 1e-06"),
-        (run_line(-36) + run_line(-30, points="200337"), "saved 200337 points"),
         (run_line(-36) + run_line(-30, points="2x0001"), "not a number"),
         (run_line(-36) + run_line(-30) + run_line(-30), "a second run at -30 dBm"),
         (run_line(-36) + run_line(-30) + run_line(-33), "a run at -33 dBm"),
     ],
-    ids=["missing-run", "loose-reltol", "cut-steps", "garbled", "repeated", "extra-level"],
+    ids=["missing-run", "loose-reltol", "garbled", "repeated", "extra-level"],
 )
 def test_bad_log_fails(tmp_path, text, message):
     log = tmp_path / "run.log"
@@ -297,6 +298,76 @@ def test_bad_log_fails(tmp_path, text, message):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(MeasurementError, match="log not found"):
         check_log(tmp_path / "run.log")
+
+
+# the steps of a run
+
+
+def write_steps(path, steps):
+    """Write the times of a run's saved points as the deck does, from the record's start and a list of steps."""
+    time = SETTLE_S + np.concatenate(([0.0], np.cumsum(steps)))
+    rows = np.column_stack((time, time))
+    np.savetxt(path, rows, fmt="%.12e", header=" time              time", comments="")
+    return path
+
+
+def whole_steps(count):
+    return [STEP_S] * count
+
+
+def record_steps(*cuts):
+    """Steps over the record, whole but for each cut (step number, first fraction) that recovers by doubling."""
+    starts = dict(cuts)
+    steps, elapsed = [], 0.0
+    while RECORD_S - elapsed > 1e-6 * STEP_S:
+        sizes = [STEP_S]
+        if len(steps) in starts:
+            sizes = []
+            size = starts.pop(len(steps))
+            while size < 1.0 - 1e-9:
+                sizes.append(size * STEP_S)
+                size *= 2.0
+        for size in sizes:
+            size = min(size, RECORD_S - elapsed)
+            steps.append(size)
+            elapsed += size
+    return steps
+
+
+def test_whole_steps_pass(tmp_path):
+    assert check_steps(write_steps(tmp_path / "steps.txt", record_steps())) == 0
+
+
+def test_newton_recoveries_pass_and_are_counted(tmp_path):
+    path = write_steps(tmp_path / "steps.txt", record_steps((56122, 1 / 8), (120000, 1 / 64)))
+    assert check_steps(path) == 2
+
+
+@pytest.mark.parametrize(
+    "steps, message",
+    [
+        (record_steps((5000, 0.3)), "neither whole nor cut"),
+        (record_steps(*[(1000 * (k + 1), 1 / 8) for k in range(MAX_RECOVERIES + 1)]), "Newton recoveries"),
+        (record_steps()[:-5000], "the points end at"),
+    ],
+    ids=["truncation-cut", "too-many-recoveries", "short-record"],
+)
+def test_bad_steps_fail(tmp_path, steps, message):
+    with pytest.raises(MeasurementError, match=message):
+        check_steps(write_steps(tmp_path / "steps.txt", steps))
+
+
+def test_steps_that_do_not_double_back_fail(tmp_path):
+    steps = record_steps((7000, 1 / 8))
+    steps[7001] = STEP_S / 8
+    steps[-1] += STEP_S / 8
+    with pytest.raises(MeasurementError, match="does not double back"):
+        check_steps(write_steps(tmp_path / "steps.txt", steps))
+
+
+def test_missing_steps_fail(tmp_path):
+    with pytest.raises(MeasurementError, match="data file not found"):
+        check_steps(tmp_path / "steps.txt")
 
 
 # the bench deck
@@ -325,7 +396,7 @@ def test_deck_matches_the_reduction(deck):
     assert levels == list(TONE_DBM)
     for level in levels:
         start = lines.index(f"alterparam tone_dbm={level:g}")
-        run = lines[start : start + 12]
+        run = lines[start : start + 13]
         assert run[1] == "reset"
         options = dict(item.split("=") for item in run[2].split()[1:])
         assert {name: float(value) for name, value in options.items()} == TOLERANCES
@@ -339,6 +410,7 @@ def test_deck_matches_the_reduction(deck):
             echoed = echoed.replace(f"${name}", "1")
         match = two_tone.RUN_LINE.match(echoed.replace("$&points", "200001"))
         assert match and float(match.group(1)) == level
+        assert run[7] == f"wrdata {two_tone.steps_name(level)} time"
         assert run[-1] == f"wrdata {record_name(level)} v(emf) v(rfout)"
 
 

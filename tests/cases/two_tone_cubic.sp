@@ -24,6 +24,7 @@ tran 0.2p 23n 3n 0.1p
 let points=length(time)
 echo "run at -36 dBm: reltol $reltol, vntol $vntol, abstol $abstol, trtol $trtol, $&points points"
 rusage trantime tranpoints
+wrdata two_tone_m36_steps.txt time
 set raw=$curplot
 linearize v(emf) v(rfout)
 let v(emf)=interpolate({$raw}.v(emf))
@@ -37,6 +38,7 @@ tran 0.2p 23n 3n 0.1p
 let points=length(time)
 echo "run at -30 dBm: reltol $reltol, vntol $vntol, abstol $abstol, trtol $trtol, $&points points"
 rusage trantime tranpoints
+wrdata two_tone_m30_steps.txt time
 set raw=$curplot
 linearize v(emf) v(rfout)
 let v(emf)=interpolate({$raw}.v(emf))
