@@ -562,3 +562,9 @@ Review of the drawn core's reliability
      - serious
      - xcb4 wide and shallow, 10.5 pH from the bases.
      - Rows paths_k_min and paths_delta_max, signoff/elavo_paths.toml.
+   * - L6
+     - With slow's drawn paths in every bench, band S21 at slow is 9.37 dB.
+     - minor
+     - Strap cell per corner; Q2's collector plate and a retune; 9.68 dB,
+       open.
+     - Row strap_s21_band_slow, signoff/elavo.toml.

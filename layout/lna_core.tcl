@@ -268,7 +268,7 @@ proc cascode_base {name axis left right x1 x2 current args} {
 # its bar (-double), its tap is widened, and Metal4 runs under its run from
 # the height -under, clear of the substrate spine.
 proc collectors {name axis xs s riser_x1 riser_x2 ground_x2 args} {
-    set o [options $args {-tap 1.5 -double 0 -under {} -edge {} -pin metal5 -current -}]
+    set o [options $args {-tap 1.5 -double 0 -under {} -edge {} -pin metal5 -plate {} -current -}]
     set tap [dict get $o -tap]
     set roof 20.9
     set current [dict get $o -current]
@@ -276,6 +276,53 @@ proc collectors {name axis xs s riser_x1 riser_x2 ground_x2 args} {
     if {$edge eq ""} {
         set edge [expr {$riser_x2 - 1}]
     }
+    set top [expr {$ground_x2 + 1.7}]
+
+    # With -plate, each collector's whole Metal1 bar takes Via1, Via2 rises
+    # beside the base strap's riser, and Metal3, Metal4 and Metal5 form one
+    # plate over both cascodes up to the roof, joined by Via3 and Via4 over
+    # all of it, with Metal3 and Metal4 ending at the plate's x. The three
+    # layers have the same sheet resistance, so the plate counts as one line
+    # three times as wide, to the axis from both collectors and on to the
+    # ground strap's crossing, beyond which TopMetal1 is recorded alone.
+    set plate [dict get $o -plate]
+    if {$plate ne ""} {
+        set counts {Via1 0 Via2 0}
+        foreach x $xs {
+            foreach {layer x1} [list via1 [expr {$x - 0.925}] via2 $x] {
+                set item [stack $layer $x1 14.13 [expr {$x + $s + 0.925}] 15.96]
+                lassign [split $item :] label count
+                dict incr counts $label $count
+            }
+        }
+        set left [lindex $xs 0]
+        rect metal5 [expr {$left - 0.5}] 14.0 $riser_x2 $roof
+        set upper [stack {via3 via4} $left 14.13 $plate $roof]
+        set vias "Via1:[dict get $counts Via1],Via2:[dict get $counts Via2],$upper"
+        set width [expr {3 * ($roof - 14.13)}]
+        set centre [expr {[lindex $xs 1] + $s / 2}]
+        path $name Metal5 [expr {2 * $width}] [expr {$centre - $axis}] -vias $vias -current $current
+        path $name Metal5 $width [expr {$top - $axis}] -current $current
+    } else {
+        collector_bar $name $axis $xs $s $top $riser_x2 $roof $tap $o
+    }
+
+    # riser down to the pin
+    rect metal5 $riser_x1 0 $riser_x2 16.5
+    set vias [stack via5 $top 16.5 $edge 20.5]
+    strap $name metal6 $top 16.5 $edge 20.5 -vias $vias -current $current
+    stack via5 $riser_x1 0.5 $edge 16.5
+    strap $name metal6 $riser_x1 0 $edge 16.5 -current $current
+    if {[dict get $o -pin] eq "metal5"} {
+        strap $name metal5 $riser_x1 0 $riser_x2 0.6 -flow y -current $current
+    }
+    pin $name [dict get $o -pin] $riser_x1 0 $riser_x2 0.6
+}
+
+# Collector bar on Metal5 over both collectors' via stacks, tapped on the
+# axis and run to the ground strap's crossing at top
+proc collector_bar {name axis xs s top riser_x2 roof tap o} {
+    set current [dict get $o -current]
 
     # bar and its vias down to both collectors
     foreach x $xs {
@@ -301,7 +348,6 @@ proc collectors {name axis xs s riser_x1 riser_x2 ground_x2 args} {
     # tap and run
     rect metal5 [expr {$axis - $tap}] 16.1 [expr {$axis + $tap}] 16.5
     path $name Metal5 [expr {2 * $tap}] 0.4 -current $current
-    set top [expr {$ground_x2 + 1.7}]
     set under [dict get $o -under]
     if {$under eq ""} {
         strap $name metal5 [expr {$axis - $tap}] 16.5 $top $roof -current $current
@@ -314,17 +360,6 @@ proc collectors {name axis xs s riser_x1 riser_x2 ground_x2 args} {
         path $name Metal5 $width [expr {$top - $axis + $tap}] -vias $vias -current $current
     }
     rect metal5 $top 16.5 $riser_x2 $roof
-
-    # riser down to the pin
-    rect metal5 $riser_x1 0 $riser_x2 16.5
-    set vias [stack via5 $top 16.5 $edge 20.5]
-    strap $name metal6 $top 16.5 $edge 20.5 -vias $vias -current $current
-    stack via5 $riser_x1 0.5 $edge 16.5
-    strap $name metal6 $riser_x1 0 $edge 16.5 -current $current
-    if {[dict get $o -pin] eq "metal5"} {
-        strap $name metal5 $riser_x1 0 $riser_x2 0.6 -flow y -current $current
-    }
-    pin $name [dict get $o -pin] $riser_x1 0 $riser_x2 0.6
 }
 
 set all {via1 via2 via3 via4}
@@ -370,8 +405,10 @@ place xccas cmim_36p5 47.9 22.2
 path vcas1 TopMetal1 36.5 36.5 -current $ground1
 path vcas1 TopMetal1 5 22.6 -current $ground1
 
-# collector c2 to its pin beside vc1
-collectors c2 $a1 [list [expr {$a1 - 11.9}] [expr {$a1 + 6.35}]] 5.55 116.2 120 [expr {$a1 + 8}] -current lc1
+# collector c2 to its pin beside vc1, on a plate that ends short of vc1's
+# Metal3 and Metal4 strap, because its resistance sets the interstage's Q
+collectors c2 $a1 [list [expr {$a1 - 11.9}] [expr {$a1 + 6.35}]] 5.55 116.2 120 [expr {$a1 + 8}] \
+    -plate 112.3 -current lc1
 
 # base feed rb1 under Q1a
 place xrb1 rppd_w0p5_l5p57 [expr {$a1 - 11}] 1.7 90
@@ -711,7 +748,7 @@ rect metal1 39.09 46.2 39.51 47.44
 place xcd2 cmim_36p5 [right 184.2] 60.4
 npn xqr2 1 [right 226] 66 {left right}
 place xrrep2 rppd_w0p5_l69p79 [right 240] 70
-place xrbal2 rppd_w24p09_l0p5 [right 200] 101
+place xrbal2 rppd_w22p4_l0p5 [right 200] 101
 
 # reference node ibias2: collector, xcd2's plate, xrrep2 and the rb3 feed
 set vias [stack $all [right 225.1] 67.01 [right 226.9] 68.85]

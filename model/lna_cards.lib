@@ -1,123 +1,123 @@
 * elavo behavioural model cards, a library section a corner
 * This file is generated. Regenerate it with the command below instead of editing it.
 * command: .venv/bin/python -m elavo.cards build/signoff/elavo --output model/lna_cards.lib
-* run: build/signoff/elavo, whose report.json is dated 2026-12-23 08:29:44 UTC
-* project commit: cfcba1a
+* run: build/signoff/elavo, whose report.json is dated 2026-12-24 01:46:40 UTC
+* project commit: 4f58bb9
 * Load a corner with '.lib lna_cards.lib CORNER' and the compiled elavo_lna (pre_osdi lna.osdi),
 * then place it as 'n1 rfin rfout vss lna_fit'.
 
 .lib typical
 .model lna_fit elavo_lna
-+ input_resistance=45.45
-+ input_inductance=102.3p
-+ input_capacitance=51.79f
-+ input_pad_capacitance=9.48f
-+ input_shunt_inductance=300.5p
++ input_resistance=48.7
++ input_inductance=162.6p
++ input_capacitance=36f
++ input_pad_capacitance=18.74f
++ input_shunt_inductance=212.5p
 + input_shunt_resistance=30
-+ input_transconductance=122m
++ input_transconductance=62.5m
 + tank_inductance=100p
-+ tank_capacitance=54.99f
-+ interstage_resistance=118.6
++ tank_capacitance=56.32f
++ interstage_resistance=117.1
 + interstage_inductance=100f
-+ interstage_capacitance=119.3f
++ interstage_capacitance=80.79f
 + output_transconductance=100m
 + output_current_limit=20.54m
-+ output_resistance=45.5
-+ output_inductance=78.76p
-+ output_capacitance=92.41f
-+ output_series_inductance=322.7p
-+ output_series_capacitance=31.03f
-+ output_pad_capacitance=37.87f
-+ noise_voltage_correlated=715.9p
-+ noise_voltage_uncorrelated=417p
-+ noise_current_uncorrelated=5.861p
-+ noise_conductance=-6.144m
-+ noise_capacitance=29.86f
++ output_resistance=43.89
++ output_inductance=74.35p
++ output_capacitance=102f
++ output_series_inductance=325.2p
++ output_series_capacitance=31.93f
++ output_pad_capacitance=39.51f
++ noise_voltage_correlated=854.2p
++ noise_voltage_uncorrelated=508.9p
++ noise_current_uncorrelated=3.466p
++ noise_conductance=-5.184m
++ noise_capacitance=26.88f
 .endl typical
 
 .lib slow
 .model lna_fit elavo_lna
-+ input_resistance=45.53
-+ input_inductance=140.2p
-+ input_capacitance=49.56f
-+ input_pad_capacitance=14.89f
-+ input_shunt_inductance=245.5p
++ input_resistance=45.62
++ input_inductance=158.8p
++ input_capacitance=44.56f
++ input_pad_capacitance=17.52f
++ input_shunt_inductance=227.3p
 + input_shunt_resistance=30
-+ input_transconductance=88.49m
++ input_transconductance=65.62m
 + tank_inductance=100p
-+ tank_capacitance=60.34f
-+ interstage_resistance=98.77
-+ interstage_inductance=8.086p
-+ interstage_capacitance=130.7f
++ tank_capacitance=62.85f
++ interstage_resistance=105.5
++ interstage_inductance=100f
++ interstage_capacitance=118.5f
 + output_transconductance=100m
-+ output_current_limit=16.94m
-+ output_resistance=37.03
-+ output_inductance=84.8p
-+ output_capacitance=91.85f
-+ output_series_inductance=277.2p
-+ output_series_capacitance=42.04f
-+ output_pad_capacitance=42.73f
-+ noise_voltage_correlated=868.2p
-+ noise_voltage_uncorrelated=694.1p
-+ noise_current_uncorrelated=2.674p
-+ noise_conductance=-6.125m
-+ noise_capacitance=40.39f
++ output_current_limit=15.54m
++ output_resistance=38.27
++ output_inductance=98.03p
++ output_capacitance=83.99f
++ output_series_inductance=278.7p
++ output_series_capacitance=43.31f
++ output_pad_capacitance=43.37f
++ noise_voltage_correlated=961.7p
++ noise_voltage_uncorrelated=731p
++ noise_current_uncorrelated=0.001297a
++ noise_conductance=-5.597m
++ noise_capacitance=37.95f
 .endl slow
 
 .lib slow_cold
 .model lna_fit elavo_lna
-+ input_resistance=46.86
-+ input_inductance=128.7p
-+ input_capacitance=45.07f
-+ input_pad_capacitance=14.19f
-+ input_shunt_inductance=237.3p
++ input_resistance=48.31
++ input_inductance=167.4p
++ input_capacitance=36.73f
++ input_pad_capacitance=19.22f
++ input_shunt_inductance=202.4p
 + input_shunt_resistance=30
-+ input_transconductance=149m
++ input_transconductance=73.06m
 + tank_inductance=100p
-+ tank_capacitance=57.2f
-+ interstage_resistance=100.3
++ tank_capacitance=59.15f
++ interstage_resistance=103.2
 + interstage_inductance=100f
-+ interstage_capacitance=166.4f
++ interstage_capacitance=100.3f
 + output_transconductance=100m
-+ output_current_limit=20.49m
-+ output_resistance=38.52
-+ output_inductance=74.04p
-+ output_capacitance=103.2f
-+ output_series_inductance=286.1p
-+ output_series_capacitance=39.24f
-+ output_pad_capacitance=41.6f
-+ noise_voltage_correlated=733.5p
-+ noise_voltage_uncorrelated=520.7p
-+ noise_current_uncorrelated=3.691p
-+ noise_conductance=-6.272m
-+ noise_capacitance=32.03f
++ output_current_limit=19.88m
++ output_resistance=37.95
++ output_inductance=74.86p
++ output_capacitance=106.7f
++ output_series_inductance=285.2p
++ output_series_capacitance=40.96f
++ output_pad_capacitance=43.02f
++ noise_voltage_correlated=823.5p
++ noise_voltage_uncorrelated=574.6p
++ noise_current_uncorrelated=1.632p
++ noise_conductance=-5.481m
++ noise_capacitance=29.61f
 .endl slow_cold
 
 .lib fast
 .model lna_fit elavo_lna
-+ input_resistance=40.23
-+ input_inductance=54.21p
-+ input_capacitance=54.6f
-+ input_pad_capacitance=1a
-+ input_shunt_inductance=343.4p
++ input_resistance=50.63
++ input_inductance=160.5p
++ input_capacitance=29.9f
++ input_pad_capacitance=19.14f
++ input_shunt_inductance=214.8p
 + input_shunt_resistance=30
-+ input_transconductance=813.3m
++ input_transconductance=102.1m
 + tank_inductance=100p
-+ tank_capacitance=54.44f
-+ interstage_resistance=152.3
++ tank_capacitance=53.45f
++ interstage_resistance=156.3
 + interstage_inductance=100f
-+ interstage_capacitance=575f
++ interstage_capacitance=98.18f
 + output_transconductance=100m
-+ output_current_limit=26.34m
-+ output_resistance=57.87
-+ output_inductance=84.98p
-+ output_capacitance=80.93f
-+ output_series_inductance=360.6p
-+ output_series_capacitance=24.24f
-+ output_pad_capacitance=32.21f
-+ noise_voltage_correlated=627p
-+ noise_voltage_uncorrelated=1.477a
-+ noise_current_uncorrelated=6.219p
-+ noise_conductance=-5.298m
-+ noise_capacitance=22.78f
++ output_current_limit=27.72m
++ output_resistance=55.35
++ output_inductance=74.23p
++ output_capacitance=97.05f
++ output_series_inductance=380.3p
++ output_series_capacitance=23.89f
++ output_pad_capacitance=34.14f
++ noise_voltage_correlated=759.1p
++ noise_voltage_uncorrelated=315.4p
++ noise_current_uncorrelated=3.64p
++ noise_conductance=-4.761m
++ noise_capacitance=20.94f
 .endl fast

@@ -10,8 +10,8 @@ l_lb1 s_lb1 lb1_end 15.96p
 r_le1 e1 s_le1 0.5194
 l_le1 s_le1 le1_end 2.719p
 * Q2's collectors to the c2 pin, in series with Lc1
-r_lc1 c2 s_lc1 1.528
-l_lc1 s_lc1 lc1_end 21.72p
+r_lc1 c2 s_lc1 0.6081
+l_lc1 s_lc1 lc1_end 16.33p
 * the in3 route, Cc's bottom plate and the b3 route, in series with Lb2
 r_lb2 in3 s_lb2 0.6556
 l_lb2 s_lb2 lb2_end 22.06p

@@ -223,14 +223,18 @@ coils' DC-resistance range. The worst corner is the worst of typical,
 slow, slow_cold and fast. The low-gain column is the same bench with
 gain_low at vddl (rows step and low_*). The model's rows are in the
 datasheet, and the model has no low-gain mode yet. That run predates the
-wide, shallow cascode base cap xcb4, and neither this table nor the
-datasheet was rerun for it.
+wide, shallow cascode base cap xcb4, each corner's strap cell, Q2's
+collector plate and the coils set with them, and neither this table nor
+the datasheet was rerun for them. The present figures of the band's S21,
+the ground range and the noise figure at each corner are in the design
+notes (section Drawn paths at each corner's metal): the band's S21 at slow
+is 9.68 dB, under its 10 dB row and open in signoff/pending.
 
 With every drawn path that rides in no coil cut in (`signoff run
-signoff/elavo_paths.toml` on the working tree of the redrawn xcb4), the
-lowest K from 1 to 120 GHz is 7.11 at typical, 11.1 at slow, 7.35 at
-slow_cold and 4.82 at fast, and the highest delta is 0.911, at the bench's
-ground. In the low-gain state the lowest K is 5.45 (fast).
+signoff/elavo_paths.toml` on the working tree of Q2's collector plate), the
+lowest K from 1 to 120 GHz is 7.36 at typical, 12.6 at slow, 7.91 at
+slow_cold and 4.90 at fast, and the highest delta is 0.913, at the bench's
+ground. In the low-gain state the lowest K is 6.61 (fast).
 
 | figure | limit | high gain, typical | high gain, worst corner | low gain, worst corner | command |
 | --- | --- | --- | --- | --- | --- |
@@ -263,10 +267,10 @@ ground. In the low-gain state the lowest K is 5.45 (fast).
 | input third-order intercept, transistors | none | -5.2 dBm | -5.2 dBm (slow_cold) | | `make two_tone` |
 | slope of the third-order products | 2.7 to 3.3 dB per dB | 3.02 | 3.06 (fast) | | `make two_tone` |
 
-The high-gain state costs 0.86 to 1.01 dB of in-band S21 and up to
-0.36 dB of NF against the design before the step, over the budget of
-0.5 dB and 0.2 dB (rows step_cost_*, open in `signoff/pending`, design
-notes, Drawn step and its high-gain cost). The low-gain compression figure
+The high-gain state costs in-band S21 and NF against the design before the
+step beyond the budget of 0.5 dB and 0.2 dB at typical, slow and slow_cold
+(rows step_cost_*, open in `signoff/pending`, design notes, Drawn step and
+its high-gain cost). The low-gain compression figure
 comes from 2 ns steps and is not proven to 0.05 dB by doubling.
 
 The drawn core measures 276.5 um by 143.8 um (39,761 um2, the figure
