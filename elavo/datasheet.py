@@ -481,7 +481,8 @@ def ground_cases(rows, prefix):
     unmet = [row.name for row in chosen if row.status != "met"]
     verdict = f"{', '.join(unmet)} unmet" if unmet else "every one met"
     names = ", ".join(row.name for row in chosen)
-    return text, f"signoff judged {names} over these cases at every corner, and found {verdict}."
+    return text, (f"signoff judged {names} over these cases at every corner, with the three pins moved together, "
+                  f"and found {verdict}.")
 
 
 def write_datasheet(arguments):
@@ -640,9 +641,9 @@ def write_datasheet(arguments):
             ["ibias1", "stage 1 reference current, sourced from the supply", f"{deck['ibias1'] * 1e3:g} mA"],
             ["ibias2", "stage 2 reference current, sourced from the supply", f"{deck['ibias2'] * 1e3:g} mA"],
             ["vcc", "supply", f"{supplies} over the corners"],
-            ["vss1", "stage 1 ground", f"{span['lpin']} of its own"],
-            ["vss2", "stage 2 ground", f"{span['lpin']} of its own"],
-            ["vsub", "substrate", f"{span['lpin']} of its own, {span['rsub']} in series"],
+            ["vss1", "stage 1 ground", f"{span['lpin']}, the same on all three ground pins"],
+            ["vss2", "stage 2 ground", f"{span['lpin']}, the same on all three ground pins"],
+            ["vsub", "substrate", f"{span['lpin']}, the same on all three ground pins, {span['rsub']} in series"],
         ]),
         "## Absolute maximum ratings",
         "Stress beyond these ratings may damage the core or leave a device outside the range that its model covers. "
@@ -699,10 +700,12 @@ def write_datasheet(arguments):
         "(bench power, extracted layout), the rows that it did not meet and its verdict.",
         ranged,
         "## Integration",
-        f"Each ground pin may have {span['lpin']} of its own, and the three meet the ground of the RF ports and of "
+        f"The three ground pins may each have {span['lpin']}, the same on all three, and they meet the ground of "
+        "the RF ports and of "
         f"the bias sources through {span['lshared']} shared, with {span['rsub']} in series with vsub's feed. You may "
         f"instead tie the three pins together, which leaves {tie['lpin']} on each, and join the tie to that ground "
-        f"through {tie['lshared']}. In this run {range_status} For the tie {tie_status}",
+        f"through {tie['lshared']}. At fast, S22 misses its row when vss1 and vss2 have 10 pH and vsub has 0.1 pH. "
+        f"In this run {range_status} For the tie {tie_status}",
         f"Feed vcc at {supplies}. The table gives the power bench's stage currents and power, the supply current (the "
         f"power over the corner's supply, references included) and the voltage of each reference pin "
         f"({kinds['power']}).",

@@ -119,7 +119,8 @@ def test_every_section(datasheet):
     assert (coil["pins"], coil["gap (um)"], coil["value"], coil["loss at Q"], coil["DC current, slow (mA)"]) == ("in1 and b1", "1.2", "100 pH", "3.01 ohm", "0.015")
     assert coil["DC resistance"] == "0.626 to 3.01 ohm" and table(text, "coil")["lesd"]["DC resistance"] == "2.1 ohm"
     assert table(text, "corner", "## Integration")["slow"]["ibias2 (V)"] == "0.8625"
-    assert "0.1 to 10 pH of its own" in text and "0 and 30 ohm in series with vsub's feed" in text and "leaves 2 pH on each" in text
+    assert "may each have 0.1 to 10 pH, the same on all three" in text and "with the three pins moved together" in text
+    assert "0 and 30 ohm in series with vsub's feed" in text and "leaves 2 pH on each" in text
     assert table(text, "strap")["b1"]["R, slow (ohm)"] == "0.3438"
     assert "35,878 um2" in text
     ratings = table(text, "parameter", "## Absolute maximum ratings")

@@ -78,9 +78,9 @@ gain_req --> lna_gain_ctrl (clk, rst_n; vddl) --gain_low--> lna_step_drv (rppd) 
 | ibias1 | stage 1 reference current, sourced from the supply | 0.375 mA (stage 1 runs at 3 mA), into 0.83 to 0.90 V over the corners |
 | ibias2 | stage 2 reference current, sourced from the supply | 0.7 mA (stage 2 runs at 8.3 mA), into 0.90 to 0.96 V over the corners |
 | vcc | supply | 2.0 V plus or minus 5%, fed through 0.5 ohm and 0.5 nH in the testbenches |
-| vss1 | stage 1 ground: Le1, Lesd, the stage 1 caps, reference 1, the divider | 0.1 to 10 pH of its own |
-| vss2 | stage 2 ground: Le2, the stage 2 caps, reference 2 | 0.1 to 10 pH of its own |
-| vsub | substrate: every substrate tie and device substrate terminal | 0.1 to 10 pH of its own, up to 30 ohm |
+| vss1 | stage 1 ground: Le1, Lesd, the stage 1 caps, reference 1, the divider | 0.1 to 10 pH, the same on all three ground pins |
+| vss2 | stage 2 ground: Le2, the stage 2 caps, reference 2 | 0.1 to 10 pH, the same on all three ground pins |
+| vsub | substrate: every substrate tie and device substrate terminal | 0.1 to 10 pH, the same on all three ground pins, up to 30 ohm |
 | gain_low | gain select, driven by a CMOS output on vddl | high (vddl) selects low gain, 0 V selects high gain, with vddl on or off; the pin loads the output with about 0.2 pF |
 | vddl | logic supply of the controller, and the reference of the dump base driver | 1.2 V plus or minus 10 percent, no static current beyond leakage |
 
@@ -113,13 +113,16 @@ The reference pins' voltages come from the power bench. A bias source's
 white noise current of up to about 40 pA/sqrt(Hz) near 60 GHz adds 0.02 dB
 of noise figure or less (design notes, Bias source noise).
 
-The ground is a range. Each ground pin may have 0.1 to 10 pH of its own, and
-the three meet the ground of the RF ports and of the bias sources through
-0.1 to 2 pH shared. You may also tie the three pins together, which leaves
+The ground is a range. The three ground pins may each have 0.1 to 10 pH,
+the same on all three, and they meet the ground of the RF ports and of the
+bias sources through 0.1 to 2 pH shared. At fast, S22 misses its row when
+vss1 and vss2 have 10 pH and vsub has 0.1 pH. You may also tie the three pins together, which leaves
 about 2 pH on each, and join the tie to that ground through up to 3 pH.
 The substrate pin's feed may carry up to 30 ohm. Every S-parameter row holds
-at every corner at the ends of that range, at the tie, and with 0 and 30 ohm
-in the substrate feed (rows ground_range_* and ground_tie_*). The
+at every corner at the ends of that range, with the three pins moved
+together, at the tie, and with 0 and 30 ohm in the substrate feed (rows
+ground_range_* and ground_tie_*), except the rows listed as open in
+signoff/pending. The
 testbenches feed each pin through `lpin` (5 pH), join them through
 `lshared` (1 pH) and put `rsub` (0 ohm) in series with vsub's feed.
 Stage 2's emitter coil Le2 returns through vss2, so vss2's feed adds to its
