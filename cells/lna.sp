@@ -15,7 +15,7 @@
 * is typical, slow, slow_cold or fast, the corner of the kit's models.
 .subckt lna rfin rfout ibias1 ibias2 vcc vss1 vss2 vsub gain_low vddl
 + rdc=0.525 lesd_dc=2
-+ lesd=380p lb1=100p le1=44p lc1=45p lb2=4p le2=32p lc2=77p
++ lesd=380p lb1=100p le1=44p lc1=46p lb2=4p le2=34p lc2=78p
 xcore rfin in1 b1 e1 c2 vc1 in3 b3 e3 c4 vc2 rfout ibias1 ibias2 vcc vss1 vss2 vsub
 + shunt_g dump_b vcas2 vdoff lna_core
 xstraps in1 lb1_end e1 le1_end c2 lc1_end in3 lb2_end e3 le2_end c4 lc2_end rfin lesd_end
@@ -42,21 +42,21 @@ xlb1 lb1_end b1 coil l={lb1} rdc={rdc}
 xle1 le1_end vss1 coil l={le1} rdc={rdc}
 
 * interstage
-* Lc1 (45 pH) tunes c2 with the drawn shunt's DC block and drain wiring
+* Lc1 (46 pH) tunes c2 with the drawn shunt's DC block and drain wiring
 * behind the off switch and with Q2's collector plate, whose path to the pin
 * holds 16 pH of its own.
 xlc1 lc1_end vc1 coil l={lc1} rdc={rdc}
 * Lb2 is 4 pH, because the drawn path from Cc around the DC block to b3
 * already holds 22 pH.
 xlb2 lb2_end b3 coil l={lb2} rdc={rdc}
-* vss2's feed adds 0.1 to 12 pH to Le2, so Le2 (32 pH) is large enough that
+* vss2's feed adds 0.1 to 12 pH to Le2, so Le2 (34 pH) is large enough that
 * the feed moves stage 2's gain by a few dB at most, and it holds K above 1
 * at fast with 10 pH on each ground pin and 30 ohm in vsub's feed. The stage
 * 2 ballast copies its DC resistance.
 xle2 le2_end vss2 coil l={le2} rdc={rdc}
 
 * output tank
-* Lc1, Lb2, Le2 and Lc2 (77 pH) are set together for the highest worst-case
+* Lc1, Lb2, Le2 and Lc2 (78 pH) are set together for the highest worst-case
 * S21 at slow over the ground range that keeps K, S11 and S22 met there,
 * with each corner's drawn paths (sweeps/ground_range.py).
 xlc2 lc2_end vc2 coil l={lc2} rdc={rdc}

@@ -19,9 +19,9 @@ xcd1 vss1 ibias1 cap_cmim w=36.5u l=36.5u
 xqr2 ibias2 br2 er2 vsub npn13G2 Nx=1
 * 36 kohm replica of 12 x RB3
 xrrep2 ibias2 br2 vsub rppd w=0.5u l=69.79u b=0
-* 8.93 ohm ballast is 12 x the e3 strap (0.322 ohm) and Le2's DC resistance at rdc = 0.525
-* (0.422 ohm)
-xrbal2 er2 vss2 vsub rppd w=22.40u l=0.5u b=0
+* 9.25 ohm ballast is 12 x the e3 strap (0.322 ohm) and Le2's DC resistance at rdc = 0.525
+* (0.449 ohm)
+xrbal2 er2 vss2 vsub rppd w=21.63u l=0.5u b=0
 * 3 kohm keeps the feed noise at the Q3 base small
 xrb3 ibias2 b3 vsub rppd w=0.5u l=5.57u b=0
 * 2 pF shorts the reference noise at the stage 2 input

@@ -565,6 +565,6 @@ Review of the drawn core's reliability
    * - L6
      - With slow's drawn paths in every bench, band S21 at slow is 9.37 dB.
      - minor
-     - Strap cell per corner; Q2's collector plate and a retune; 9.68 dB,
+     - Strap cell per corner; Q2's collector plate and a retune; 9.53 dB,
        open.
      - Row strap_s21_band_slow, signoff/elavo.toml.

@@ -30,9 +30,9 @@ DEVICES = [
     ("rppd_w0p5_l69p79", "rppd", {"w": "0.5u", "l": "69.79u", "b": 0}),
     ("rppd_w0p5_l20", "rppd", {"w": "0.5u", "l": "20u", "b": 0}),
     # Each ballast copies its emitter strap and 0.525 of its emitter coil's
-    # 60 GHz loss, N times over: 8 x (0.358 + 0.581) and 12 x (0.322 + 0.422) ohm
+    # 60 GHz loss, N times over: 8 x (0.358 + 0.581) and 12 x (0.322 + 0.449) ohm
     ("rppd_w26p61_l0p5", "rppd", {"w": "26.61u", "l": "0.5u", "b": 0}),
-    ("rppd_w22p4_l0p5", "rppd", {"w": "22.40u", "l": "0.5u", "b": 0}),
+    ("rppd_w21p63_l0p5", "rppd", {"w": "21.63u", "l": "0.5u", "b": 0}),
     ("rppd_w2_l0p54", "rppd", {"w": "2u", "l": "0.54u", "b": 0}),
     ("rppd_w1_l3p6", "rppd", {"w": "1u", "l": "3.6u", "b": 0}),
     ("rppd_w1_l23p5", "rppd", {"w": "1u", "l": "23.5u", "b": 0}),

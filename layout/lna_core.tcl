@@ -748,7 +748,7 @@ rect metal1 39.09 46.2 39.51 47.44
 place xcd2 cmim_36p5 [right 184.2] 60.4
 npn xqr2 1 [right 226] 66 {left right}
 place xrrep2 rppd_w0p5_l69p79 [right 240] 70
-place xrbal2 rppd_w22p4_l0p5 [right 200] 101
+place xrbal2 rppd_w21p63_l0p5 [right 200] 101
 
 # reference node ibias2: collector, xcd2's plate, xrrep2 and the rb3 feed
 set vias [stack $all [right 225.1] 67.01 [right 226.9] 68.85]

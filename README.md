@@ -231,7 +231,7 @@ collector plate and the coils set with them, and neither this table nor
 the datasheet was rerun for them. The present figures of the band's S21,
 the ground range and the noise figure at each corner are in the design
 notes (section Drawn paths at each corner's metal): the band's S21 at slow
-is 9.68 dB, under its 10 dB row and open in signoff/pending.
+is 9.53 dB, under its 10 dB row and open in signoff/pending.
 
 With every drawn path that rides in no coil cut in (`signoff run
 signoff/elavo_paths.toml` on the working tree of Q2's collector plate), the
