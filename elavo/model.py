@@ -456,11 +456,21 @@ def fit_output(frequency, s22, z0):
 
 
 def fit_gain(parameters, frequency, s21, z0):
-    """Fit the interstage to S21 in the band, as log(model / data), which weighs dB and phase alike."""
+    """Fit the interstage to S21 in the band.
+
+    A least-squares fit of log(model / data), which weighs dB and phase
+    alike, finds the basin from a fixed list of starts. A second fit from
+    there minimises the sum of the eighth powers of each point's dB and phase
+    errors over their tolerances, which comes close to the worst error, the
+    figure that the tolerances judge. A least-squares fit alone spends its
+    freedom on the mean and leaves the band edges at their worst.
+    """
+
+    def trial(x):
+        return ModelParameters(**{**parameters.as_dict(), **dict(zip(GAIN_FIELDS, np.exp(x)))})
 
     def residual(x):
-        trial = ModelParameters(**{**parameters.as_dict(), **dict(zip(GAIN_FIELDS, np.exp(x)))})
-        return _stack(np.log(model_s(trial, frequency, z0)[:, 1, 0] / s21))
+        return _stack(np.log(model_s(trial(x), frequency, z0)[:, 1, 0] / s21))
 
     starts = [
         (0.05, _resonant(first, TANK_INDUCTANCE), arm, inductance, _resonant(second, inductance))
@@ -468,7 +478,18 @@ def fit_gain(parameters, frequency, s21, z0):
         for inductance in (60e-12, 200e-12)
         for first, second in ((55e9, 65e9), (65e9, 55e9))
     ]
-    return _least_squares(residual, GAIN_FIELDS, starts)
+    start = _least_squares(residual, GAIN_FIELDS, starts)
+
+    # Each error in units of its tolerance, squared inside least_squares to the eighth power
+    gain_unit = GAIN_TOLERANCE_DB * math.log(10.0) / 20.0
+    phase_unit = math.radians(PHASE_TOLERANCE_DEG)
+
+    def worst_case(x):
+        ratio = np.log(model_s(trial(x), frequency, z0)[:, 1, 0] / s21)
+        errors = np.concatenate([ratio.real / gain_unit, ratio.imag / phase_unit])
+        return np.sign(errors) * errors ** 4
+
+    return _least_squares(worst_case, GAIN_FIELDS, [tuple(start[name] for name in GAIN_FIELDS)])
 
 
 def _noise_values(x, z0):

@@ -376,8 +376,10 @@ sign-off run. Compile the model and load the card of the corner you want:
 
 with `pre_osdi build/model/lna.osdi` in the control block. The corners are
 typical, slow, slow_cold and fast. The module's own defaults are the typical
-fit, so a part at another corner needs its card. The typical defaults read
-S21 at 60 GHz 3.1 dB high for a slow part, and its noise figure 1.5 dB low.
+fit, so a part at another corner needs its card. Against the transistors
+of the model bench's runs at slow (`signoff sim`, extracted core), the
+typical defaults read S21 at 60 GHz 4.7 dB high and the noise figure
+2.1 dB low.
 
 The input noise has three sources placed where the input network puts them:
 a loop voltage in series with the input arm with a part shared with the gate
@@ -390,9 +392,10 @@ source reflection from ngspice's two-port noise (`.sp ... 1`), rescaled to
 290 K, together with the noise figure at 50 ohm. The fit refuses a noise
 value left on a bound of its range.
 
-The model fits S21 from 57 to 64 GHz. Outside the band it is up to 1 dB off
-at 50 GHz, and it has no reverse path, so judge stability on the
-transistors. The model bench prints the model's errors at each corner, and
+The model fits S21 from 57 to 64 GHz. Outside the band it is up to 1.4 dB
+off at 50 GHz and 1.9 dB at 70 GHz (model bench, `signoff sim` at each
+corner, extracted core), and it has no reverse path, so judge stability on
+the transistors. The model bench prints the model's errors at each corner, and
 the rows model_agreement, model_card, model_nf_25ohm and model_nf_100ohm
 hold them (see Results).
 
