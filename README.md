@@ -218,62 +218,63 @@ raise gain_ready 10 ns after each change.
 
 ## Results
 
-The figures below come from `signoff run signoff/elavo.toml` on the
-working tree of commit cfcba1a with the leaner step drivers, which
-simulates the extracted core (Magic, capacitance only) with the seven
-coils, the strap models and the step's drivers, at the middle of the
-coils' DC-resistance range. The worst corner is the worst of typical,
-slow, slow_cold and fast. The low-gain column is the same bench with
-gain_low at vddl (rows step and low_*). The model's rows are in the
-datasheet, and the model has no low-gain mode yet. That run predates the
-wide, shallow cascode base cap xcb4, each corner's strap cell, Q2's
-collector plate and the coils set with them, and neither this table nor
-the datasheet was rerun for them. The present figures of the band's S21,
-the ground range and the noise figure at each corner are in the design
-notes (section Drawn paths at each corner's metal): the band's S21 at slow
-is 9.53 dB, under its 10 dB row and open in signoff/pending.
+The figures below come from `signoff run signoff/elavo.toml` on commit
+9805b6c (`make datasheet`, which also wrote doc/datasheet.md), at the
+middle of the coils' DC-resistance range. It simulates the extracted core
+(Magic, capacitance only) with the seven coils, each corner's strap cell
+and the step's drivers. The worst corner is the worst of typical, slow,
+slow_cold and fast. The low-gain column is the same bench with gain_low at
+vddl (rows step and low_*). The model's rows are in the datasheet, and the
+model has no low-gain mode yet. The band's S21 at slow is 9.53 dB, under
+its 10 dB row and open in signoff/pending, as are the ground range's and
+the tie's S21 at slow.
 
 With every drawn path that rides in no coil cut in (`signoff run
-signoff/elavo_paths.toml` on the working tree of Q2's collector plate), the
-lowest K from 1 to 120 GHz is 7.36 at typical, 12.6 at slow, 7.91 at
-slow_cold and 4.90 at fast, and the highest delta is 0.913, at the bench's
-ground. In the low-gain state the lowest K is 6.61 (fast).
+signoff/elavo_paths.toml` in CI's run on a fresh clone of commit 6ab1c96,
+whose circuit is the present one), the lowest K from 1 to 120 GHz is 7.51
+at typical, 12.8 at slow, 8.06 at slow_cold and 5.01 at fast, and the
+highest delta is 0.913, at the bench's ground. In the low-gain state the
+lowest K is 6.83 (fast).
 
 | figure | limit | high gain, typical | high gain, worst corner | low gain, worst corner | command |
 | --- | --- | --- | --- | --- | --- |
-| S21 at 60 GHz | at least 10 dB (high gain) | 15.3 dB | 11.8 dB (slow) | | `make sp` |
-| step, high minus low S21 at 60 GHz | 15 to 25 dB | 17.8 dB | 15.6 dB (slow), 18.9 dB (fast) | | `make sp` |
-| lowest S21, 57 to 64 GHz | at least 10 dB (high gain) | 14.9 dB | 10.6 dB (slow) | | `make sp` |
-| S21 flatness, 57 to 64 GHz | within 3 dB (low gain) | | | 1.55 dB (slow) | `make sp` |
-| worst S11, 57 to 64 GHz | at most -9 dB | -21.7 dB | -15.4 dB (slow) | -15.7 dB (slow) | `make sp` |
-| worst S22, 57 to 64 GHz | at most -8 dB | -12.7 dB | -10.9 dB (slow) | -9.8 dB (slow) | `make sp` |
-| lowest K, 1 to 120 GHz | above 1 | 6.03 | 4.25 (fast) | 37.3 (fast) | `make sp` |
-| highest delta, 1 to 120 GHz | below 1 | 0.911 | 0.911 (fast) | 0.911 (fast) | `make sp` |
-| noise figure at 60 GHz | at most 7.0 dB (high gain) | 3.51 dB | 5.34 dB (slow) | 13.2 dB (slow), recorded only | `make nf` |
-| highest noise figure, 57 to 64 GHz | at most 7.0 dB | 3.68 dB | 5.74 dB (slow) | | `make nf` |
-| input 1 dB compression | at least -22 dBm (high), -10 dBm (low) | -14.6 dBm | -14.8 dBm (slow_cold) | -9.93 dBm (slow), 2 ns steps | `make p1db` |
-| highest Vce peak up to the absolute maximum input | at most 1.6 V | 1.34 V | 1.53 V (fast) | 1.54 V (fast) | `make p1db` |
-| settling of rfout to within 1 dB after a gain_low edge | at most 20 ns | 2.50 ns | 3.62 ns (slow) | | `make gain_switch` |
-| gain_ready after rfout has settled | at least 0 ns | 7.45 ns | 6.33 ns (slow) | | `make gain_switch` |
+| S21 at 60 GHz | at least 10 dB (high gain) | 15.9 dB | 11.2 dB (slow) | | `make sp` |
+| step, high minus low S21 at 60 GHz | 15 to 25 dB | 18.9 dB | 16.0 dB (slow), 20.4 dB (fast) | | `make sp` |
+| lowest S21, 57 to 64 GHz | at least 10 dB (high gain) | 15.0 dB | 9.53 dB (slow) | | `make sp` |
+| S21 flatness, 57 to 64 GHz | within 3 dB (low gain) | | | 1.68 dB (slow) | `make sp` |
+| worst S11, 57 to 64 GHz | at most -9 dB | -19.6 dB | -14.8 dB (slow) | -15.6 dB (slow) | `make sp` |
+| worst S22, 57 to 64 GHz | at most -8 dB | -12.3 dB | -10.2 dB (slow) | -9.4 dB (slow_cold) | `make sp` |
+| lowest K, 1 to 120 GHz | above 1 | 6.13 | 4.14 (fast) | 42.9 (fast) | `make sp` |
+| highest delta, 1 to 120 GHz | below 1 | 0.911 | 0.913 (fast) | 0.913 (fast) | `make sp` |
+| noise figure at 60 GHz | at most 7.0 dB (high gain) | 3.41 dB | 5.43 dB (slow) | 13.9 dB (slow), recorded only | `make nf` |
+| highest noise figure, 57 to 64 GHz | at most 7.0 dB | 3.63 dB | 5.92 dB (slow) | | `make nf` |
+| input 1 dB compression | at least -22 dBm (high), -10 dBm (low) | -15.4 dBm | -15.4 dBm (typical) | -9.59 dBm (slow), 2 ns steps | `make p1db` |
+| highest Vce peak up to the absolute maximum input | at most 1.6 V | 1.34 V | 1.57 V (fast) | 1.56 V (fast) | `make p1db` |
+| settling of rfout to within 1 dB after a gain_low edge | at most 20 ns | 2.47 ns | 3.61 ns (slow) | | `make gain_switch` |
+| gain_ready after rfout has settled | at least 0 ns | 7.48 ns | 6.35 ns (slow) | | `make gain_switch` |
 | power, references included | at most 30 mW | 25.2 mW | typical only | | `make power` |
-| highest static Vce | at most 1.5 V | 1.07 V | 1.12 V (slow_cold) | | `make power` |
-| idle output after power-up | at most 1.0 mV | 1.1 nV | 1.8 nV (slow_cold) | | `make power` |
-| lowest S21 over 10 mismatch samples | at least 10 dB | 14.5 to 15.0 dB | typical only | | `signoff run` |
-| over the ground range and tie: lowest S21, worst S11, worst S22, lowest K | as above | | 10.6 dB, -11.7 dB, -9.1 dB, 1.16 | S11 -15.1 dB, S22 -9.8 dB, K 15.3 | `signoff run` |
+| highest static Vce | at most 1.5 V | 1.07 V | 1.11 V (slow_cold) | | `make power` |
+| idle output after power-up | at most 1.0 mV | 1.1 nV | 1.9 nV (slow_cold) | | `make power` |
+| lowest S21 over 10 mismatch samples | at least 10 dB | 14.3 to 15.2 dB | typical only | | `signoff run` |
+| over the ground range and tie: lowest S21, worst S11, worst S22, lowest K | as above | | 9.34 dB, -10.7 dB, -9.1 dB, 1.03 | S11 -15.1 dB, S22 -9.3 dB, K 16.3 | `signoff run` |
 | largest gap between a coil's pins | at most 10 um | 2.5 um | | | `make strap` |
 | b1, e1 and e3 strap resistance | at most 1 ohm | 0.38, 0.36, 0.32 ohm | 0.56, 0.75, 0.70 ohm (slow) | | `make strap` |
-| cascode base path resistance, vcas1 and vcas2 | at most 5 ohm | 1.41, 1.40 ohm | 2.86, 2.86 ohm (slow) | | `make strap` |
-| highest DC current density over its limit, both states, rdc = 0.05 and 1 | at most 1.0 | 0.71 | 0.75 (fast, high gain) | | `signoff run` |
-| reverse Vbe of any npn13G2, 2 kV discharge at rfin | at most 0.7 V | 0.16 V | 0.65 V (slow) | | `make discharge` |
-| voltage across Cin, 2 kV discharge at rfin | at most 10.5 V | 2.08 V | 2.10 V (slow) | | `make discharge` |
+| cascode base path resistance, vcas1 and vcas2 | at most 5 ohm | 1.41, 1.39 ohm | 2.86, 2.84 ohm (slow) | | `make strap` |
+| highest DC current density over its limit, both states, rdc = 0.05 and 1 | at most 1.0 | 0.71 | 0.77 (fast, high gain, rdc 0.05) | | `signoff run` |
+| reverse Vbe of any npn13G2, 2 kV discharge at rfin | at most 0.7 V | 0.59 V | 0.66 V (slow) | | `make discharge` |
+| voltage across Cin, 2 kV discharge at rfin | at most 10.5 V | 2.08 V | 2.15 V (slow) | | `make discharge` |
 | controller bench failures and unknown outputs after reset | 0 | 0, 0 | | | `make logic` |
-| input third-order intercept, transistors | none | -5.2 dBm | -5.2 dBm (slow_cold) | | `make two_tone` |
-| slope of the third-order products | 2.7 to 3.3 dB per dB | 3.02 | 3.06 (fast) | | `make two_tone` |
+| input third-order intercept, transistors | none | -6.0 dBm | -6.3 dBm (fast) | | `make two_tone` |
+| slope of the third-order products | 2.7 to 3.3 dB per dB | 3.03 | 3.09 (fast) | | `make two_tone` |
 
-The high-gain state costs in-band S21 and NF against the design before the
-step beyond the budget of 0.5 dB and 0.2 dB at typical, slow and slow_cold
-(rows step_cost_*, open in `signoff/pending`, design notes, Drawn step and
-its high-gain cost). The low-gain compression figure
+The high-gain state costs in-band S21 against the design before the step
+beyond its budget of 0.5 dB at typical, slow and slow_cold, and NF beyond
+its 0.2 dB at slow (rows step_cost_*, open in `signoff/pending`, design
+notes, Drawn step and its high-gain cost). At the low end of the coils'
+DC-resistance range (the datasheet's runs) the Vce peak at fast is 1.605 V
+against 1.6 V, and the low-gain state at fast does not compress by 1 dB up
+to +1 dBm, so its compression rows give no figure there; both stay open in
+`signoff/pending`. The low-gain compression figure
 comes from 2 ns steps and is not proven to 0.05 dB by doubling.
 
 The drawn core measures 276.5 um by 143.8 um (39,761 um2, the figure
@@ -368,7 +369,12 @@ capacitance and the series loop to the first stage.
 
 The fitted parameters of every corner ship in model/lna_cards.lib, one
 library section a corner, written by `make cards` from the fits of the last
-sign-off run. Compile the model and load the card of the corner you want:
+sign-off run. The cards shipped now come from the sign-off run of commit
+4f58bb9, whose Le2 was 32 pH, and the row model_card holds them against
+the present transistors: in the datasheet's runs they miss S21 at 60 GHz by
+at most 0.22 dB at the middle of the coils' DC-resistance range and 0.39 dB
+at its low end (fast). Compile the model and load the card of the corner
+you want:
 
     make model
     .lib model/lna_cards.lib slow

@@ -4,7 +4,7 @@
 
 elavo is a low-noise amplifier for 57 to 64 GHz in IHP SG13G2, for the receive front end of a short-range multi-gigabit radio. Two npn13G2 cascode stages amplify the signal of a 50 ohm source into a 50 ohm mixer input. The first stage is inductively degenerated and matched for noise and power at once, and the second stage sets the gain, the output match and the compression. Each stage copies its current from its own reference pin. The drawn core holds only kit devices (npn13G2, cap_cmim and rppd). The seven coils are placed outside it between pin pairs on its bottom edge, and the simulations model them as lumped coils. Each stage returns to its own ground pin (vss1, vss2), and every substrate tie is on a third pin (vsub).
 
-Every figure here comes from the sign-off run in build/signoff/elavo, whose report was written at 2026-12-23 09:02 UTC with the verdict SIGNOFF OPEN, on the drawn core with SHA-256 28efda3aa63725f8. Each figure names its source: the model, the schematic, the extracted layout (the core as Magic extracts it, capacitance only, with the seven coil models) or the drawn layout (paths computed from the drawn widths, lengths and vias).
+Every figure here comes from the sign-off run in build/signoff/elavo, whose report was written at 2026-12-24 06:47 UTC with the verdict SIGNOFF OPEN, on the drawn core with SHA-256 f339292cc4f47fa6. Each figure names its source: the model, the schematic, the extracted layout (the core as Magic extracts it, capacitance only, with the seven coil models) or the drawn layout (paths computed from the drawn widths, lengths and vias).
 
 ## Test conditions
 
@@ -28,9 +28,9 @@ The testbenches feed vcc through 0.5 ohm and 0.5 nH. Each ground pin is joined t
 | ibias1 | stage 1 reference current, sourced from the supply | 0.375 mA |
 | ibias2 | stage 2 reference current, sourced from the supply | 0.7 mA |
 | vcc | supply | 1.9 to 2.1 V over the corners |
-| vss1 | stage 1 ground | 0.1 to 10 pH of its own |
-| vss2 | stage 2 ground | 0.1 to 10 pH of its own |
-| vsub | substrate | 0.1 to 10 pH of its own, 0 and 30 ohm in series |
+| vss1 | stage 1 ground | 0.1 to 10 pH, the same on all three ground pins |
+| vss2 | stage 2 ground | 0.1 to 10 pH, the same on all three ground pins |
+| vsub | substrate | 0.1 to 10 pH, the same on all three ground pins, 0 and 30 ohm in series |
 
 ## Absolute maximum ratings
 
@@ -51,19 +51,19 @@ These are the specification's rows as signoff judged them in this run. A row run
 
 | row | what | limit | typical | slow | slow_cold | fast | source | status |
 |---|---|---|---|---|---|---|---|---|
-| amplifies_typical | S21 at 60 GHz, whole amplifier on transistors | at least 10 dB | 15.34 | n/a | n/a | n/a | extracted layout, bench sp (s21_60_db) | met |
-| s21_band | lowest S21 from 57 to 64 GHz | at least 10 dB | 14.93 | 10.64 | 14.02 | 16.72 | extracted layout, bench sp (s21_min_db) | met |
-| nf_60ghz | noise figure at 60 GHz from .noise, source at 290 K | at most 7 dB | 3.508 | 5.344 | 3.558 | 2.341 | extracted layout, bench noise (nf_db) | met |
-| s11_band | highest S11 from 57 to 64 GHz | at most -9 dB | -21.7 | -15.38 | -19.27 | -17.01 | extracted layout, bench sp (s11_max_db) | met |
-| s22_band | highest S22 from 57 to 64 GHz | at most -8 dB | -12.73 | -10.92 | -11.86 | -12.07 | extracted layout, bench sp (s22_max_db) | met |
-| k_min | lowest Rollett K from 1 to 120 GHz, which must stay above 1 | at least 1 | 6.034 | 9.088 | 6.437 | 4.249 | extracted layout, bench sp (k_min) | met |
-| delta_max | highest \|delta\| from 1 to 120 GHz, which must stay below 1 | at most 1 | 0.9113 | 0.9111 | 0.9112 | 0.9114 | extracted layout, bench sp (delta_max) | met |
-| s21_mismatch | lowest S21 from 57 to 64 GHz over fixed-seed mismatch samples | at least 10 dB | 14.52 to 14.99 (10 samples) | n/a | n/a | n/a | extracted layout, bench sp (s21_min_db) | met |
-| vce_static | highest static collector-emitter voltage of any npn13G2, after power-up | at most 1.5 V | 1.068 | 1.076 | 1.115 | 1.083 | extracted layout, bench power (vce_max_v) | met |
-| ip1db | input 1 dB compression at 60 GHz, transient | at least -22 dBm | -14.62 | n/a | n/a | n/a | extracted layout, bench p1db (ip1db_dbm) | met |
+| amplifies_typical | S21 at 60 GHz, whole amplifier on transistors | at least 10 dB | 15.92 | n/a | n/a | n/a | extracted layout, bench sp (s21_60_db) | met |
+| s21_band | lowest S21 from 57 to 64 GHz | at least 10 dB | 14.96 | 9.533 | 13.46 | 17.54 | extracted layout, bench sp (s21_min_db) | unmet: 9.5332 dB (at least 10) at slow; 4 values from 9.5332 to 17.539, 1 outside, open item: out of reach after three recorded attempts (design notes, Drawn paths at each corner's metal): best 9.53 dB against 10 dB at slow with slow's drawn paths, because a lower interstage loss that lifts slow's gain takes K at fast under 1 over the ground range |
+| nf_60ghz | noise figure at 60 GHz from .noise, source at 290 K | at most 7 dB | 3.409 | 5.428 | 3.511 | 2.21 | extracted layout, bench noise (nf_db) | met |
+| s11_band | highest S11 from 57 to 64 GHz | at most -9 dB | -19.65 | -14.83 | -17.8 | -16.72 | extracted layout, bench sp (s11_max_db) | met |
+| s22_band | highest S22 from 57 to 64 GHz | at most -8 dB | -12.3 | -10.19 | -10.98 | -12.41 | extracted layout, bench sp (s22_max_db) | met |
+| k_min | lowest Rollett K from 1 to 120 GHz, which must stay above 1 | at least 1 | 6.126 | 10.09 | 6.818 | 4.144 | extracted layout, bench sp (k_min) | met |
+| delta_max | highest \|delta\| from 1 to 120 GHz, which must stay below 1 | at most 1 | 0.9113 | 0.9093 | 0.9113 | 0.9127 | extracted layout, bench sp (delta_max) | met |
+| s21_mismatch | lowest S21 from 57 to 64 GHz over fixed-seed mismatch samples | at least 10 dB | 14.31 to 15.17 (10 samples) | n/a | n/a | n/a | extracted layout, bench sp (s21_min_db) | met |
+| vce_static | highest static collector-emitter voltage of any npn13G2, after power-up | at most 1.5 V | 1.068 | 1.075 | 1.114 | 1.083 | extracted layout, bench power (vce_max_v) | met |
+| ip1db | input 1 dB compression at 60 GHz, transient | at least -22 dBm | -15.41 | n/a | n/a | n/a | extracted layout, bench p1db (ip1db_dbm) | met |
 | power | supply power after power-up, reference current included | at most 30 mW | 25.17 | n/a | n/a | n/a | extracted layout, bench power (power_mw) | met |
-| model_agreement | \|S21 of the Verilog-A model minus S21 of the transistors\| at 60 GHz | at most 1 dB | 0.04755 | 0.02349 | 0.04163 | 0.04549 | model, bench model (s21_error_db) | met |
-| quiet_after_power_up | peak-to-peak of rfout over the last 2 ns of a 50 ns idle after the supply ramp, with no RF input | at most 1 mV | 1.087e-06 | 1.285e-06 | 1.788e-06 | 1.734e-06 | extracted layout, bench power (rfout_idle_mv) | met |
+| model_agreement | \|S21 of the Verilog-A model minus S21 of the transistors\| at 60 GHz | at most 1 dB | 0.121 | 0.05264 | 0.09517 | 0.136 | model, bench model (s21_error_db) | met |
+| quiet_after_power_up | peak-to-peak of rfout over the last 2 ns of a 50 ns idle after the supply ramp, with no RF input | at most 1 mV | 1.085e-06 | 1.396e-06 | 1.851e-06 | 1.633e-06 | extracted layout, bench power (rfout_idle_mv) | met |
 | logic_bench | failed checks of the controller's self-checking bench in Icarus, around a model of the gain states | at most 0 | 0 | n/a | n/a | n/a | RTL in Icarus, bench logic (failures) | met |
 | logic_reset | controller outputs sampled unknown or high impedance after reset in Icarus | at most 0 | 0 | n/a | n/a | n/a | RTL in Icarus, bench logic (unknown_outputs) | met |
 | flow_routed | detailed-route violations of the controller from the kit's stock OpenROAD flow | at most 0 | not measured | not measured | not measured | not measured | not run | not measured, open item: the controller's flow comes with the drawn drivers |
@@ -71,69 +71,70 @@ These are the specification's rows as signoff judged them in this run. A row run
 | flow_hold_slow | worst hold slack of the routed controller at the slow corner with a 5 percent derate | at least 0 ns | not measured | not measured | not measured | not measured | not run | not measured, open item: the controller's flow comes with the drawn drivers |
 | flow_setup_fast | worst setup slack of the routed controller at the fast corner with a 5 percent derate | at least 0 ns | not measured | not measured | not measured | not measured | not run | not measured, open item: the controller's flow comes with the drawn drivers |
 | flow_hold_fast | worst hold slack of the routed controller at the fast corner with a 5 percent derate | at least 0 ns | not measured | not measured | not measured | not measured | not run | not measured, open item: the controller's flow comes with the drawn drivers |
-| nf_band | highest noise figure from 57 to 64 GHz, source at 290 K | at most 7 dB | 3.676 | 5.744 | 3.771 | 2.392 | extracted layout, bench noise (nf_max_db) | met |
-| current_density | highest DC current of any recorded segment over its layer's limit (SG13G2 Process Specification, section 2.15), at both ends of the coils' DC-resistance range, in both gain states | at most 1 | 0.6518 to 0.7107 (4 cases) | 0.6413 to 0.6775 (4 cases) | 0.6488 to 0.702 (4 cases) | 0.6554 to 0.746 (4 cases) | extracted layout, bench em (em_ratio_max) | met |
+| nf_band | highest noise figure from 57 to 64 GHz, source at 290 K | at most 7 dB | 3.629 | 5.923 | 3.78 | 2.289 | extracted layout, bench noise (nf_max_db) | met |
+| strap_s21_band_slow | lowest S21 from 57 to 64 GHz at slow, with the drawn paths that the coils close at slow's metal and temperature | at least 10 dB | n/a | 9.533 | n/a | n/a | extracted layout, bench sp (s21_min_db) | unmet: 9.5332 dB (at least 10) at slow, open item: out of reach after three recorded attempts: best 9.53 dB against 10 dB at slow, for the same reason as s21_band |
+| current_density | highest DC current of any recorded segment over its layer's limit (SG13G2 Process Specification, section 2.15), at both ends of the coils' DC-resistance range, in both gain states | at most 1 | 0.648 to 0.715 (4 cases) | 0.6295 to 0.6687 (4 cases) | 0.6384 to 0.6975 (4 cases) | 0.6632 to 0.773 (4 cases) | extracted layout, bench em (em_ratio_max) | met |
 | ties_on_vsub | substrate ties that metal does not join to the vsub pin | at most 0 | 0 | 0 | 0 | 0 | drawn layout, bench ties (ties_off_vsub) | met |
 | coil_gap | largest edge-to-edge gap between the two pins of any coil on the core's edge | at most 10 um | 2.5 | 2.5 | 2.5 | 2.5 | drawn layout, bench strap (coil_gap_max_um) | met |
 | strap_b1 | series resistance of the b1 strap from its pin to Q1's base bars | at most 1 ohm | 0.3787 | 0.5564 | 0.3905 | 0.2459 | drawn layout, bench strap (strap_b1_ohm) | met |
 | strap_e1 | series resistance of the e1 strap from its pin to Q1's emitters | at most 1 ohm | 0.3584 | 0.7537 | 0.5194 | 0.1873 | drawn layout, bench strap (strap_e1_ohm) | met |
 | strap_e3 | series resistance of the e3 strap from its pin to Q3's emitters | at most 1 ohm | 0.322 | 0.7024 | 0.4838 | 0.1621 | drawn layout, bench strap (strap_e3_ohm) | met |
 | strap_vcas1 | series resistance from Q2's base through its cap to the vss1 pin | at most 5 ohm | 1.408 | 2.858 | 1.985 | 0.8093 | drawn layout, bench strap (strap_vcas1_ohm) | met |
-| strap_vcas2 | series resistance from Q4's base through its cap to the vss2 pin | at most 5 ohm | 1.405 | 2.858 | 1.986 | 0.8038 | drawn layout, bench strap (strap_vcas2_ohm) | met |
+| strap_vcas2 | series resistance from Q4's base through its cap to the vss2 pin | at most 5 ohm | 1.393 | 2.841 | 1.975 | 0.7957 | drawn layout, bench strap (strap_vcas2_ohm) | met |
 | strap_vc1_ph | inductance of the vc1 tap from its pin to xcvc1's plate, drawn 11.1 pH; 25 percent over it stops a longer tap | at most 14 pH | 11.21 | 11.21 | 11.21 | 11.21 | drawn layout, bench strap (strap_vc1_ph) | met |
 | strap_vc2_ph | inductance of the vc2 tap from its pin into xcvc2's plate, drawn 1.84 pH; 3 pH allows no more than a short tab | at most 3 pH | 1.835 | 1.835 | 1.835 | 1.835 | drawn layout, bench strap (strap_vc2_ph) | met |
 | strap_vss1_ph | inductance of the vss1 strap from Le1's return pin to xcvc1's plate, drawn 11.0 pH, with 25 percent margin | at most 14 pH | 11 | 11 | 11 | 11 | drawn layout, bench strap (strap_vss1_ph) | met |
 | strap_vss2_ph | inductance of the vss2 strap from Le2's return pin to xcb4's plate, drawn 11.1 pH, with 25 percent margin | at most 14 pH | 11.14 | 11.14 | 11.14 | 11.14 | drawn layout, bench strap (strap_vss2_ph) | met |
 | strap_rq_ph | inductance of Rq's bridges from the c4 riser and into xcvc2's plate, drawn 2.9 pH; 5 pH keeps Rq's return short | at most 5 pH | 2.912 | 2.912 | 2.912 | 2.912 | drawn layout, bench strap (strap_rq_ph) | met |
 | strap_vcas1_ph | inductance from Q2's base through its cap to the vss1 pin, drawn 32.1 pH, with 25 percent margin | at most 40 pH | 32.07 | 32.07 | 32.07 | 32.07 | drawn layout, bench strap (strap_vcas1_ph) | met |
-| strap_vcas2_ph | inductance from Q4's base through its cap to the vss2 pin, drawn 28.5 pH, with 30 percent margin | at most 37 pH | 28.52 | 28.52 | 28.52 | 28.52 | drawn layout, bench strap (strap_vcas2_ph) | met |
+| strap_vcas2_ph | inductance from Q4's base through its cap to the vss2 pin, drawn 21.7 pH, with 30 percent margin | at most 28 pH | 21.68 | 21.68 | 21.68 | 21.68 | drawn layout, bench strap (strap_vcas2_ph) | met |
 | strap_vsub_ph | inductance of the vsub feed from its pin to stage 1's ties, drawn 37.9 pH, with 20 percent margin | at most 45 pH | 37.92 | 37.92 | 37.92 | 37.92 | drawn layout, bench strap (strap_vsub_ph) | met |
 | strap_vsub | series resistance of the vsub feed from its pin to stage 1's ties; 30 ohm there cost the stability margin | at most 5 ohm | 2.255 | 3.175 | 2.205 | 1.563 | drawn layout, bench strap (strap_vsub_ohm) | met |
-| ground_range_k_min | lowest Rollett K from 1 to 120 GHz at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at least 1 | 1.669 to 216.4 (8 cases) | 2.559 to 275.8 (8 cases) | 1.723 to 213 (8 cases) | 1.162 to 189.1 (8 cases) | extracted layout, bench sp (k_min) | met |
-| ground_range_s11 | highest S11 from 57 to 64 GHz at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at most -9 dB | -20.75 to -12.71 (8 cases) | -15.14 to -11.74 (8 cases) | -18.56 to -12 (8 cases) | -18.56 to -11.66 (8 cases) | extracted layout, bench sp (s11_max_db) | met |
-| ground_range_s22 | highest S22 from 57 to 64 GHz at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at most -8 dB | -13.23 to -11.43 (8 cases) | -12.54 to -10.06 (8 cases) | -14.36 to -10.25 (8 cases) | -14.31 to -9.125 (8 cases) | extracted layout, bench sp (s22_max_db) | met |
-| ground_range_s21 | lowest S21 from 57 to 64 GHz at the ends of the ground range | at least 10 dB | 13.33 to 16.2 (4 cases) | 10.64 to 11.24 (4 cases) | 13.36 to 14.88 (4 cases) | 14.81 to 19.15 (4 cases) | extracted layout, bench sp (s21_min_db) | met |
-| ground_tie_k_min | lowest Rollett K from 1 to 120 GHz with the ground pins tied, with 0 and 30 ohm in vsub's feed | at least 1 | 7.269 to 7.96 (2 cases) | 10.48 to 11.7 (2 cases) | 7.143 to 8.69 (2 cases) | 5.335 to 5.694 (2 cases) | extracted layout, bench sp (k_min) | met |
-| ground_tie_s11 | highest S11 from 57 to 64 GHz with the ground pins tied, with 0 and 30 ohm in vsub's feed | at most -9 dB | -21.78 to -20.13 (2 cases) | -16.26 to -15.46 (2 cases) | -20.52 to -18.98 (2 cases) | -23.25 to -19.8 (2 cases) | extracted layout, bench sp (s11_max_db) | met |
-| ground_tie_s22 | highest S22 from 57 to 64 GHz with the ground pins tied, with 0 and 30 ohm in vsub's feed | at most -8 dB | -12.24 to -11.69 (2 cases) | -10.45 to -10.16 (2 cases) | -10.93 to -10.5 (2 cases) | -14.78 to -14.05 (2 cases) | extracted layout, bench sp (s22_max_db) | met |
-| ground_tie_s21 | lowest S21 from 57 to 64 GHz with the ground pins tied | at least 10 dB | 15.35 | 10.76 | 14.15 | 18.51 | extracted layout, bench sp (s21_min_db) | met |
-| ip1db_corners | input 1 dB compression at 60 GHz, transient, at every corner | at least -22 dBm | -14.62 | -13.72 | -14.82 | -13.72 | extracted layout, bench p1db (ip1db_dbm) | met |
-| vce_peak | highest instantaneous Vce of any npn13G2 while a 60 GHz tone in the high-gain state steps up to the absolute maximum input of -12 dBm available, against vce_max of the kit's npn13G2 model card (the target BVCEO of the SG13G2 Process Specification, section 3.1) | at most 1.6 V | 1.341 | 1.238 | 1.342 | 1.53 | extracted layout, bench p1db (vce_peak_max_v) | met |
-| model_card | \|S21 of the shipped model card of the corner minus S21 of the transistors\| at 60 GHz | at most 0.5 dB | 0.04699 | 0.02635 | 0.03748 | 0.04468 | model, bench model (card_s21_error_db) | met |
-| model_nf_25ohm | \|noise figure of the model minus that of the transistors\| at 60 GHz from a 25 ohm source | at most 0.5 dB | 0.02155 | 0.03033 | 0.02045 | 0.01121 | model, bench model (nf_error_25_db) | met |
-| model_nf_100ohm | \|noise figure of the model minus that of the transistors\| at 60 GHz from a 100 ohm source | at most 0.5 dB | 0.01038 | 0.02028 | 0.007316 | 0.007119 | model, bench model (nf_error_100_db) | met |
-| two_tone_third_order | rise of the transistors' third-order products per dB of tone level, between the two tone levels | at least 2.7, at most 3.3 dB/dB | 3.023 | 2.999 | 3.024 | 3.057 | extracted layout, bench two_tone (im3_slope) | met |
-| discharge_q1_vbe | largest reverse base-emitter voltage of Q1 in a 2 kV human-body-model discharge at rfin, 30 percent under the minimum emitter-base breakdown of 1.0 V (SG13G2 Process Specification Rev. 1.2, section 3.1, NPN13G2_BVEBO) | at most 0.7 V | 0.0002553 to 0.5865 (2 cases) | 0.001741 to 0.6457 (2 cases) | 3.388e-05 to 0.6415 (2 cases) | 1.563e-06 to 0.5346 (2 cases) | extracted layout, bench discharge (q1_vbe_reverse_v) | met |
-| discharge_vbe | largest reverse base-emitter voltage of any npn13G2 in a 2 kV human-body-model discharge at rfin, 30 percent under the minimum emitter-base breakdown of 1.0 V (SG13G2 Process Specification Rev. 1.2, section 3.1, NPN13G2_BVEBO) | at most 0.7 V | 0.1621 to 0.5865 (2 cases) | 0.1505 to 0.6457 (2 cases) | 0.1806 to 0.6415 (2 cases) | 0.1531 to 0.5346 (2 cases) | extracted layout, bench discharge (vbe_reverse_max_v) | met |
-| discharge_cin | peak voltage across Cin in a 2 kV human-body-model discharge at rfin, 30 percent under the MIM's minimum breakdown of 15 V (SG13G2 Process Specification Rev. 1.2, section 2.12, BVMIM) | at most 10.5 V | 2.081 to 2.082 (2 cases) | 2.081 to 2.097 (2 cases) | 2.079 to 2.079 (2 cases) | 2.083 to 2.083 (2 cases) | extracted layout, bench discharge (cin_peak_v) | met |
-| step | S21 at 60 GHz in the high-gain state minus that in the low-gain state | at least 15, at most 25 dB | 17.83 | 15.56 | 16.55 | 18.85 | extracted layout, bench sp (step_db) | met |
-| low_flatness | highest minus lowest S21 from 57 to 64 GHz in the low-gain state | at most 3 dB | 1.283 | 1.552 | 1.4 | 1.167 | extracted layout, bench sp (s21_flatness_db) | met |
-| low_s11 | highest S11 from 57 to 64 GHz in the low-gain state | at most -9 dB | -23.27 | -15.72 | -20.19 | -18.51 | extracted layout, bench sp (s11_max_db) | met |
-| low_s22 | highest S22 from 57 to 64 GHz in the low-gain state | at most -8 dB | -10.28 | -9.782 | -9.81 | -10.77 | extracted layout, bench sp (s22_max_db) | met |
-| low_k_min | lowest Rollett K from 1 to 120 GHz in the low-gain state | at least 1 | 43.02 | 49.98 | 39.06 | 37.31 | extracted layout, bench sp (k_min) | met |
-| low_delta_max | highest \|delta\| from 1 to 120 GHz in the low-gain state | at most 1 | 0.9112 | 0.9111 | 0.9112 | 0.9114 | extracted layout, bench sp (delta_max) | met |
-| low_ground_range_k_min | lowest Rollett K from 1 to 120 GHz in the low-gain state at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at least 1 | 17.47 to 1442 (8 cases) | 18.45 to 1613 (8 cases) | 15.33 to 1196 (8 cases) | 16.33 to 1351 (8 cases) | extracted layout, bench sp (k_min) | met |
-| low_ground_range_delta | highest \|delta\| from 1 to 120 GHz in the low-gain state at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at most 1 | 0.911 to 0.9115 (8 cases) | 0.9109 to 0.9113 (8 cases) | 0.911 to 0.9114 (8 cases) | 0.9111 to 0.9116 (8 cases) | extracted layout, bench sp (delta_max) | met |
-| low_ground_range_s11 | highest S11 from 57 to 64 GHz in the low-gain state at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at most -9 dB | -22.95 to -22.12 (8 cases) | -15.56 to -15.17 (8 cases) | -19.84 to -19.24 (8 cases) | -19.13 to -17.75 (8 cases) | extracted layout, bench sp (s11_max_db) | met |
-| low_ground_range_s22 | highest S22 from 57 to 64 GHz in the low-gain state at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at most -8 dB | -11.47 to -10.19 (8 cases) | -10.65 to -9.838 (8 cases) | -10.83 to -9.908 (8 cases) | -12.18 to -10.41 (8 cases) | extracted layout, bench sp (s22_max_db) | met |
-| low_ground_tie_k_min | lowest Rollett K from 1 to 120 GHz in the low-gain state with the ground pins tied, with 0 and 30 ohm in vsub's feed | at least 1 | 39.77 to 48.93 (2 cases) | 49.63 to 61.18 (2 cases) | 36.76 to 45.21 (2 cases) | 32.6 to 39.88 (2 cases) | extracted layout, bench sp (k_min) | met |
-| low_ground_tie_delta | highest \|delta\| from 1 to 120 GHz in the low-gain state with the ground pins tied, with 0 and 30 ohm in vsub's feed | at most 1 | 0.9111 to 0.9111 (2 cases) | 0.911 to 0.911 (2 cases) | 0.9111 to 0.9111 (2 cases) | 0.9112 to 0.9112 (2 cases) | extracted layout, bench sp (delta_max) | met |
-| low_ground_tie_s11 | highest S11 from 57 to 64 GHz in the low-gain state with the ground pins tied, with 0 and 30 ohm in vsub's feed | at most -9 dB | -22.67 to -22 (2 cases) | -15.4 to -15.1 (2 cases) | -19.72 to -19.19 (2 cases) | -20.04 to -19.4 (2 cases) | extracted layout, bench sp (s11_max_db) | met |
-| low_ground_tie_s22 | highest S22 from 57 to 64 GHz in the low-gain state with the ground pins tied, with 0 and 30 ohm in vsub's feed | at most -8 dB | -11.15 to -11.14 (2 cases) | -10.4 to -10.37 (2 cases) | -10.5 to -10.47 (2 cases) | -11.89 to -11.88 (2 cases) | extracted layout, bench sp (s22_max_db) | met |
-| low_ip1db | input 1 dB compression at 60 GHz in the low-gain state, transient | at least -10 dBm | -8.926 | -9.927 | -9.781 | -6.791 | extracted layout, bench p1db (ip1db_dbm) | met |
-| low_vce_peak | highest instantaneous Vce of any npn13G2 while a 60 GHz tone in the low-gain state steps up to its absolute maximum input of +1 dBm available, against vce_max of the kit's npn13G2 model card | at most 1.6 V | 1.45 | 1.349 | 1.476 | 1.54 | extracted layout, bench p1db (vce_peak_max_v) | met |
-| step_cost_s21_typical | lowest S21 from 57 to 64 GHz in the high-gain state, at most 0.5 dB under the design before the low-gain step | at least 15.25 dB | 14.93 | n/a | n/a | n/a | extracted layout, bench sp (s21_min_db) | unmet: 14.934 dB (at least 15.25) at typical, open item: out of reach after three recorded attempts (design notes, Drawn step and its high-gain cost): best 14.93 dB against 15.25 dB, because the drawn shunt's drain node loads the interstage tank |
-| step_cost_s21_slow | lowest S21 from 57 to 64 GHz in the high-gain state, at most 0.5 dB under the design before the low-gain step | at least 11.16 dB | n/a | 10.64 | n/a | n/a | extracted layout, bench sp (s21_min_db) | unmet: 10.6448 dB (at least 11.16) at slow, open item: out of reach after three recorded attempts: best 10.64 dB against 11.16 dB |
-| step_cost_s21_slow_cold | lowest S21 from 57 to 64 GHz in the high-gain state, at most 0.5 dB under the design before the low-gain step | at least 14.39 dB | n/a | n/a | 14.02 | n/a | extracted layout, bench sp (s21_min_db) | unmet: 14.0196 dB (at least 14.39) at slow_cold, open item: out of reach after three recorded attempts: best 14.02 dB against 14.39 dB |
-| step_cost_s21_fast | lowest S21 from 57 to 64 GHz in the high-gain state, at most 0.5 dB under the design before the low-gain step | at least 16.92 dB | n/a | n/a | n/a | 16.72 | extracted layout, bench sp (s21_min_db) | unmet: 16.7215 dB (at least 16.92) at fast, open item: out of reach after three recorded attempts: best 16.72 dB against 16.92 dB |
-| step_cost_nf_typical | noise figure at 60 GHz in the high-gain state, at most 0.2 dB over the design before the low-gain step | at most 3.51 dB | 3.508 | n/a | n/a | n/a | extracted layout, bench noise (nf_db) | met |
-| step_cost_nf_slow | noise figure at 60 GHz in the high-gain state, at most 0.2 dB over the design before the low-gain step | at most 5.18 dB | n/a | 5.344 | n/a | n/a | extracted layout, bench noise (nf_db) | unmet: 5.34434 dB (at most 5.18) at slow, open item: out of reach after three recorded attempts: best 5.34 dB against 5.18 dB, 0.36 dB over the design before the step |
-| step_cost_nf_slow_cold | noise figure at 60 GHz in the high-gain state, at most 0.2 dB over the design before the low-gain step | at most 3.54 dB | n/a | n/a | 3.558 | n/a | extracted layout, bench noise (nf_db) | unmet: 3.55782 dB (at most 3.54) at slow_cold, open item: out of reach after three recorded attempts: best 3.56 dB against 3.54 dB, 0.21 dB over the design before the step |
-| step_cost_nf_fast | noise figure at 60 GHz in the high-gain state, at most 0.2 dB over the design before the low-gain step | at most 2.43 dB | n/a | n/a | n/a | 2.341 | extracted layout, bench noise (nf_db) | met |
-| switch_settle | time from a gain_low edge until rfout's 60 GHz level stays within 1 dB of its final level, the slower of the two edges | at most 20 ns | 2.497 | 3.621 | 3.272 | 1.761 | extracted layout, bench gain_switch (settle_ns) | met |
-| switch_ready | time from a gain_low edge to gain_ready, less the settling time, so gain_ready never rises before rfout has settled | at least 0 ns | 7.45 | 6.333 | 6.683 | 8.176 | extracted layout, bench gain_switch (ready_margin_ns) | met |
-| nf_stretch | noise figure at 60 GHz | at most 5.5 dB | 3.508 | n/a | n/a | n/a | extracted layout, bench noise (nf_db) | met (stretch goal) |
-| s21_stretch | lowest S21 from 57 to 64 GHz | at least 14 dB | 14.93 | n/a | n/a | n/a | extracted layout, bench sp (s21_min_db) | met (stretch goal) |
+| ground_range_k_min | lowest Rollett K from 1 to 120 GHz at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at least 1 | 1.597 to 208.1 (8 cases) | 2.796 to 319.9 (8 cases) | 1.747 to 218.8 (8 cases) | 1.032 to 173.6 (8 cases) | extracted layout, bench sp (k_min) | met |
+| ground_range_s11 | highest S11 from 57 to 64 GHz at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at most -9 dB | -20.15 to -12.31 (8 cases) | -15.36 to -12.05 (8 cases) | -18.18 to -12.04 (8 cases) | -18.52 to -10.66 (8 cases) | extracted layout, bench sp (s11_max_db) | met |
+| ground_range_s22 | highest S22 from 57 to 64 GHz at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at most -8 dB | -13.13 to -10.79 (8 cases) | -10.65 to -9.818 (8 cases) | -11.97 to -9.562 (8 cases) | -12.86 to -9.143 (8 cases) | extracted layout, bench sp (s22_max_db) | met |
+| ground_range_s21 | lowest S21 from 57 to 64 GHz at the ends of the ground range | at least 10 dB | 14.2 to 15.58 (4 cases) | 9.343 to 9.819 (4 cases) | 13.45 to 13.88 (4 cases) | 15.87 to 20.12 (4 cases) | extracted layout, bench sp (s21_min_db) | unmet: 9.34296 dB (at least 10) at slow lpin=10p lshared=2p; 16 values from 9.343 to 20.121, 4 outside, open item: out of reach after three recorded attempts: best 9.34 dB against 10 dB at slow (each pin 10 pH, 2 pH shared), for the same reason as s21_band |
+| ground_tie_k_min | lowest Rollett K from 1 to 120 GHz with the ground pins tied, with 0 and 30 ohm in vsub's feed | at least 1 | 7.386 to 7.769 (2 cases) | 11.96 to 12.64 (2 cases) | 8.361 to 8.813 (2 cases) | 5.033 to 5.283 (2 cases) | extracted layout, bench sp (k_min) | met |
+| ground_tie_s11 | highest S11 from 57 to 64 GHz with the ground pins tied, with 0 and 30 ohm in vsub's feed | at most -9 dB | -21.41 to -19.52 (2 cases) | -16.18 to -15.45 (2 cases) | -20.33 to -18.68 (2 cases) | -23.6 to -19.41 (2 cases) | extracted layout, bench sp (s11_max_db) | met |
+| ground_tie_s22 | highest S22 from 57 to 64 GHz with the ground pins tied, with 0 and 30 ohm in vsub's feed | at most -8 dB | -11.52 to -11.06 (2 cases) | -10.12 to -9.915 (2 cases) | -10.41 to -10.09 (2 cases) | -13.84 to -13.05 (2 cases) | extracted layout, bench sp (s22_max_db) | met |
+| ground_tie_s21 | lowest S21 from 57 to 64 GHz with the ground pins tied | at least 10 dB | 14.94 | 9.55 | 13.38 | 19.27 | extracted layout, bench sp (s21_min_db) | unmet: 9.54986 dB (at least 10) at slow lpin=2p lshared=3p; 4 values from 9.5499 to 19.273, 1 outside, open item: out of reach after three recorded attempts: best 9.55 dB against 10 dB at slow, for the same reason as s21_band |
+| ip1db_corners | input 1 dB compression at 60 GHz, transient, at every corner | at least -22 dBm | -15.41 | -13.76 | -15.26 | -15.05 | extracted layout, bench p1db (ip1db_dbm) | met |
+| vce_peak | highest instantaneous Vce of any npn13G2 while a 60 GHz tone in the high-gain state steps up to the absolute maximum input of -12 dBm available, against vce_max of the kit's npn13G2 model card (the target BVCEO of the SG13G2 Process Specification, section 3.1) | at most 1.6 V | 1.342 | 1.22 | 1.324 | 1.574 | extracted layout, bench p1db (vce_peak_max_v) | met |
+| model_card | \|S21 of the shipped model card of the corner minus S21 of the transistors\| at 60 GHz | at most 0.5 dB | 0.1239 | 0.009185 | 0.06397 | 0.2192 | model, bench model (card_s21_error_db) | met |
+| model_nf_25ohm | \|noise figure of the model minus that of the transistors\| at 60 GHz from a 25 ohm source | at most 0.5 dB | 0.02206 | 0.01781 | 0.02119 | 0.01438 | model, bench model (nf_error_25_db) | met |
+| model_nf_100ohm | \|noise figure of the model minus that of the transistors\| at 60 GHz from a 100 ohm source | at most 0.5 dB | 0.007235 | 0.07402 | 0.00922 | 0.001895 | model, bench model (nf_error_100_db) | met |
+| two_tone_third_order | rise of the transistors' third-order products per dB of tone level, between the two tone levels | at least 2.7, at most 3.3 dB/dB | 3.032 | 2.995 | 3.024 | 3.087 | extracted layout, bench two_tone (im3_slope) | met |
+| discharge_q1_vbe | largest reverse base-emitter voltage of Q1 in a 2 kV human-body-model discharge at rfin, 30 percent under the minimum emitter-base breakdown of 1.0 V (SG13G2 Process Specification Rev. 1.2, section 3.1, NPN13G2_BVEBO) | at most 0.7 V | 0.00025 to 0.5865 (2 cases) | 0.002165 to 0.6607 (2 cases) | 3.15e-05 to 0.6404 (2 cases) | 7.757e-07 to 0.5253 (2 cases) | extracted layout, bench discharge (q1_vbe_reverse_v) | met |
+| discharge_vbe | largest reverse base-emitter voltage of any npn13G2 in a 2 kV human-body-model discharge at rfin, 30 percent under the minimum emitter-base breakdown of 1.0 V (SG13G2 Process Specification Rev. 1.2, section 3.1, NPN13G2_BVEBO) | at most 0.7 V | 0.1585 to 0.5865 (2 cases) | 0.1483 to 0.6607 (2 cases) | 0.1767 to 0.6404 (2 cases) | 0.1467 to 0.5253 (2 cases) | extracted layout, bench discharge (vbe_reverse_max_v) | met |
+| discharge_cin | peak voltage across Cin in a 2 kV human-body-model discharge at rfin, 30 percent under the MIM's minimum breakdown of 15 V (SG13G2 Process Specification Rev. 1.2, section 2.12, BVMIM) | at most 10.5 V | 2.081 to 2.082 (2 cases) | 2.13 to 2.151 (2 cases) | 2.075 to 2.076 (2 cases) | 2.046 to 2.047 (2 cases) | extracted layout, bench discharge (cin_peak_v) | met |
+| step | S21 at 60 GHz in the high-gain state minus that in the low-gain state | at least 15, at most 25 dB | 18.95 | 15.96 | 17.37 | 20.44 | extracted layout, bench sp (step_db) | met |
+| low_flatness | highest minus lowest S21 from 57 to 64 GHz in the low-gain state | at most 3 dB | 1.502 | 1.685 | 1.59 | 1.423 | extracted layout, bench sp (s21_flatness_db) | met |
+| low_s11 | highest S11 from 57 to 64 GHz in the low-gain state | at most -9 dB | -22.67 | -15.62 | -19.65 | -18.84 | extracted layout, bench sp (s11_max_db) | met |
+| low_s22 | highest S22 from 57 to 64 GHz in the low-gain state | at most -8 dB | -9.705 | -9.401 | -9.351 | -10.13 | extracted layout, bench sp (s22_max_db) | met |
+| low_k_min | lowest Rollett K from 1 to 120 GHz in the low-gain state | at least 1 | 48.84 | 58.18 | 44.86 | 42.92 | extracted layout, bench sp (k_min) | met |
+| low_delta_max | highest \|delta\| from 1 to 120 GHz in the low-gain state | at most 1 | 0.9112 | 0.9093 | 0.9113 | 0.9127 | extracted layout, bench sp (delta_max) | met |
+| low_ground_range_k_min | lowest Rollett K from 1 to 120 GHz in the low-gain state at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at least 1 | 18.34 to 1764 (8 cases) | 20.16 to 2067 (8 cases) | 16.34 to 1487 (8 cases) | 17.09 to 1635 (8 cases) | extracted layout, bench sp (k_min) | met |
+| low_ground_range_delta | highest \|delta\| from 1 to 120 GHz in the low-gain state at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at most 1 | 0.911 to 0.9115 (8 cases) | 0.9091 to 0.9095 (8 cases) | 0.9111 to 0.9115 (8 cases) | 0.9124 to 0.913 (8 cases) | extracted layout, bench sp (delta_max) | met |
+| low_ground_range_s11 | highest S11 from 57 to 64 GHz in the low-gain state at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at most -9 dB | -22.66 to -21.7 (8 cases) | -15.61 to -15.14 (8 cases) | -19.55 to -18.86 (8 cases) | -19.53 to -18.27 (8 cases) | extracted layout, bench sp (s11_max_db) | met |
+| low_ground_range_s22 | highest S22 from 57 to 64 GHz in the low-gain state at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at most -8 dB | -10.66 to -9.62 (8 cases) | -10.13 to -9.334 (8 cases) | -10.16 to -9.37 (8 cases) | -11.27 to -9.905 (8 cases) | extracted layout, bench sp (s22_max_db) | met |
+| low_ground_tie_k_min | lowest Rollett K from 1 to 120 GHz in the low-gain state with the ground pins tied, with 0 and 30 ohm in vsub's feed | at least 1 | 46.78 to 57.47 (2 cases) | 59.02 to 72.26 (2 cases) | 43.64 to 53.55 (2 cases) | 39.06 to 47.85 (2 cases) | extracted layout, bench sp (k_min) | met |
+| low_ground_tie_delta | highest \|delta\| from 1 to 120 GHz in the low-gain state with the ground pins tied, with 0 and 30 ohm in vsub's feed | at most 1 | 0.9111 to 0.9111 (2 cases) | 0.9092 to 0.9092 (2 cases) | 0.9112 to 0.9112 (2 cases) | 0.9126 to 0.9126 (2 cases) | extracted layout, bench sp (delta_max) | met |
+| low_ground_tie_s11 | highest S11 from 57 to 64 GHz in the low-gain state with the ground pins tied, with 0 and 30 ohm in vsub's feed | at most -9 dB | -22.33 to -21.68 (2 cases) | -15.42 to -15.12 (2 cases) | -19.42 to -18.9 (2 cases) | -20.44 to -19.71 (2 cases) | extracted layout, bench sp (s11_max_db) | met |
+| low_ground_tie_s22 | highest S22 from 57 to 64 GHz in the low-gain state with the ground pins tied, with 0 and 30 ohm in vsub's feed | at most -8 dB | -10.41 to -10.4 (2 cases) | -9.958 to -9.941 (2 cases) | -9.946 to -9.922 (2 cases) | -11.02 to -11.02 (2 cases) | extracted layout, bench sp (s22_max_db) | met |
+| low_ip1db | input 1 dB compression at 60 GHz in the low-gain state, transient | at least -10 dBm | -7.95 | -9.585 | -9.17 | 0.6384 | extracted layout, bench p1db (ip1db_dbm) | met |
+| low_vce_peak | highest instantaneous Vce of any npn13G2 while a 60 GHz tone in the low-gain state steps up to its absolute maximum input of +1 dBm available, against vce_max of the kit's npn13G2 model card | at most 1.6 V | 1.427 | 1.29 | 1.432 | 1.557 | extracted layout, bench p1db (vce_peak_max_v) | met |
+| step_cost_s21_typical | lowest S21 from 57 to 64 GHz in the high-gain state, at most 0.5 dB under the design before the low-gain step | at least 15.25 dB | 14.96 | n/a | n/a | n/a | extracted layout, bench sp (s21_min_db) | unmet: 14.9602 dB (at least 15.25) at typical, open item: out of reach after three recorded attempts (design notes, Drawn step and its high-gain cost): best 14.96 dB against 15.25 dB with each corner's drawn paths, because the drawn shunt's drain node loads the interstage tank |
+| step_cost_s21_slow | lowest S21 from 57 to 64 GHz in the high-gain state, at most 0.5 dB under the design before the low-gain step | at least 11.16 dB | n/a | 9.533 | n/a | n/a | extracted layout, bench sp (s21_min_db) | unmet: 9.5332 dB (at least 11.16) at slow, open item: out of reach after three recorded attempts: best 9.53 dB against 11.16 dB with slow's drawn paths |
+| step_cost_s21_slow_cold | lowest S21 from 57 to 64 GHz in the high-gain state, at most 0.5 dB under the design before the low-gain step | at least 14.39 dB | n/a | n/a | 13.46 | n/a | extracted layout, bench sp (s21_min_db) | unmet: 13.459 dB (at least 14.39) at slow_cold, open item: out of reach after three recorded attempts: best 13.46 dB against 14.39 dB with slow_cold's drawn paths |
+| step_cost_s21_fast | lowest S21 from 57 to 64 GHz in the high-gain state, at most 0.5 dB under the design before the low-gain step | at least 16.92 dB | n/a | n/a | n/a | 17.54 | extracted layout, bench sp (s21_min_db) | met |
+| step_cost_nf_typical | noise figure at 60 GHz in the high-gain state, at most 0.2 dB over the design before the low-gain step | at most 3.51 dB | 3.409 | n/a | n/a | n/a | extracted layout, bench noise (nf_db) | met |
+| step_cost_nf_slow | noise figure at 60 GHz in the high-gain state, at most 0.2 dB over the design before the low-gain step | at most 5.18 dB | n/a | 5.428 | n/a | n/a | extracted layout, bench noise (nf_db) | unmet: 5.42756 dB (at most 5.18) at slow, open item: out of reach after three recorded attempts: best 5.43 dB against 5.18 dB with slow's drawn paths |
+| step_cost_nf_slow_cold | noise figure at 60 GHz in the high-gain state, at most 0.2 dB over the design before the low-gain step | at most 3.54 dB | n/a | n/a | 3.511 | n/a | extracted layout, bench noise (nf_db) | met |
+| step_cost_nf_fast | noise figure at 60 GHz in the high-gain state, at most 0.2 dB over the design before the low-gain step | at most 2.43 dB | n/a | n/a | n/a | 2.21 | extracted layout, bench noise (nf_db) | met |
+| switch_settle | time from a gain_low edge until rfout's 60 GHz level stays within 1 dB of its final level, the slower of the two edges | at most 20 ns | 2.47 | 3.606 | 3.254 | 1.723 | extracted layout, bench gain_switch (settle_ns) | met |
+| switch_ready | time from a gain_low edge to gain_ready, less the settling time, so gain_ready never rises before rfout has settled | at least 0 ns | 7.476 | 6.347 | 6.701 | 8.213 | extracted layout, bench gain_switch (ready_margin_ns) | met |
+| nf_stretch | noise figure at 60 GHz | at most 5.5 dB | 3.409 | n/a | n/a | n/a | extracted layout, bench noise (nf_db) | met (stretch goal) |
+| s21_stretch | lowest S21 from 57 to 64 GHz | at least 14 dB | 14.96 | n/a | n/a | n/a | extracted layout, bench sp (s21_min_db) | met (stretch goal) |
 
 ## Bench figures
 
@@ -141,35 +142,35 @@ The benches also print these figures at every corner. A figure's name ends in it
 
 | figure | bench | typical | slow | slow_cold | fast | source |
 |---|---|---|---|---|---|---|
-| s21_60_db | sp | 15.34 | 11.85 | 14.82 | 17.58 | extracted layout |
-| s21_flatness_db | sp | 0.4328 | 1.439 | 0.8305 | 1.49 | extracted layout |
+| s21_60_db | sp | 15.92 | 11.22 | 14.89 | 18.78 | extracted layout |
+| s21_flatness_db | sp | 0.959 | 2.09 | 1.555 | 1.758 | extracted layout |
 | step_db | sp | 0 | 0 | 0 | 0 | extracted layout |
-| nf_low_db | noise | 11.88 | 13.22 | 11.33 | 10.54 | extracted layout |
-| vdoff_v | power | 0.5446 | 0.5015 | 0.5097 | 0.5818 | extracted layout |
-| s21_error_50_db | model | 1.164 | 1.056 | 1.079 | 1.002 | model |
-| s21_error_70_db | model | 0.2384 | 0.2621 | 0.09475 | 0.4778 | model |
-| s11_error_db | model | 0.6196 | 0.4517 | 0.8989 | 0.7 | model |
-| s22_error_db | model | 0.03147 | 0.2017 | 0.1587 | 0.1856 | model |
-| nf_error_db | model | 0.01553 | 0.02641 | 0.01431 | 0.007816 | model |
-| ip1db_error_db | model | 0.02894 | 0.03689 | 0.04122 | 0.0206 | model |
-| gain_ripple_db | model | 0.2865 | 1.489 | 0.7738 | 1.464 | model |
-| noise_correlation_real | model | -0.3489 | -0.2865 | -0.3525 | -0.3744 | model |
-| noise_correlation_imag | model | 0.6393 | 0.7122 | 0.6787 | 0.6069 | model |
+| nf_low_db | noise | 12.29 | 13.86 | 11.81 | 10.95 | extracted layout |
+| vdoff_v | power | 0.5446 | 0.5018 | 0.5099 | 0.5817 | extracted layout |
+| s21_error_50_db | model | 1.342 | 1.224 | 1.355 | 1.093 | model |
+| s21_error_70_db | model | 0.5834 | 0.4214 | 0.2092 | 1.861 | model |
+| s11_error_db | model | 0.4563 | 0.1838 | 0.4079 | 0.7015 | model |
+| s22_error_db | model | 0.1264 | 0.2472 | 0.3326 | 0.405 | model |
+| nf_error_db | model | 0.01595 | 0.03929 | 0.01653 | 0.007138 | model |
+| ip1db_error_db | model | 0.03662 | 0.04279 | 0.04839 | 0.04408 | model |
+| gain_ripple_db | model | 0.7077 | 2.207 | 1.46 | 1.642 | model |
+| noise_correlation_real | model | -0.3702 | -0.302 | -0.358 | -0.424 | model |
+| noise_correlation_imag | model | 0.732 | 0.7452 | 0.7343 | 0.7221 | model |
 | failures | logic | 0 | once | once | once | RTL in Icarus |
 | unknown_outputs | logic | 0 | once | once | once | RTL in Icarus |
 | ties | ties | 7 | once | once | once | drawn layout |
-| pout_tone_low_m36_dbm | two_tone | -20.68 | -24.16 | -21.2 | -18.45 | extracted layout |
-| pout_tone_high_m36_dbm | two_tone | -20.67 | -24.18 | -21.21 | -18.43 | extracted layout |
-| pout_im3_low_m36_dbm | two_tone | -82.44 | -87.44 | -82.91 | -80.57 | extracted layout |
-| pout_im3_high_m36_dbm | two_tone | -82.48 | -87.52 | -82.96 | -80.5 | extracted layout |
-| pout_tone_low_m30_dbm | two_tone | -14.74 | -18.21 | -15.26 | -12.51 | extracted layout |
-| pout_tone_high_m30_dbm | two_tone | -14.73 | -18.23 | -15.27 | -12.48 | extracted layout |
-| pout_im3_low_m30_dbm | two_tone | -64.3 | -69.44 | -64.76 | -62.22 | extracted layout |
-| pout_im3_high_m30_dbm | two_tone | -64.35 | -69.53 | -64.83 | -62.16 | extracted layout |
-| step_db | gain_switch | 17.82 | 15.55 | 16.53 | 18.85 | extracted layout |
-| high_dbm | gain_switch | -14.69 | -18.21 | -15.24 | -12.43 | extracted layout |
-| low_dbm | gain_switch | -32.51 | -33.76 | -31.77 | -31.28 | extracted layout |
-| ready_ns | gain_switch | 9.947 | 9.954 | 9.955 | 9.937 | extracted layout |
+| pout_tone_low_m36_dbm | two_tone | -20.1 | -24.79 | -21.13 | -17.26 | extracted layout |
+| pout_tone_high_m36_dbm | two_tone | -20.1 | -24.81 | -21.14 | -17.23 | extracted layout |
+| pout_im3_low_m36_dbm | two_tone | -80.34 | -87.92 | -81.94 | -77.35 | extracted layout |
+| pout_im3_high_m36_dbm | two_tone | -80.38 | -87.99 | -82.02 | -77.22 | extracted layout |
+| pout_tone_low_m30_dbm | two_tone | -14.17 | -18.84 | -15.19 | -11.33 | extracted layout |
+| pout_tone_high_m30_dbm | two_tone | -14.17 | -18.87 | -15.21 | -11.29 | extracted layout |
+| pout_im3_low_m30_dbm | two_tone | -62.14 | -69.94 | -63.79 | -58.82 | extracted layout |
+| pout_im3_high_m30_dbm | two_tone | -62.19 | -70.03 | -63.88 | -58.7 | extracted layout |
+| step_db | gain_switch | 18.93 | 15.94 | 17.34 | 20.45 | extracted layout |
+| high_dbm | gain_switch | -14.13 | -18.85 | -15.18 | -11.23 | extracted layout |
+| low_dbm | gain_switch | -33.06 | -34.79 | -32.52 | -31.68 | extracted layout |
+| ready_ns | gain_switch | 9.946 | 9.953 | 9.955 | 9.936 | extracted layout |
 
 ## Noise parameters
 
@@ -177,10 +178,10 @@ The model bench simulates the transistors (extracted layout) for their noise par
 
 | corner | NFmin (dB) | Rn (ohm) | magnitude of Gamma opt | angle of Gamma opt (deg) |
 |---|---|---|---|---|
-| typical | 3.499 | 23.29 | 0.05312 | -41.41 |
-| slow | 5.315 | 38.69 | 0.08631 | -95.03 |
-| slow_cold | 3.545 | 23.39 | 0.06193 | -54.79 |
-| fast | 2.322 | 15.35 | 0.0843 | 1.762 |
+| typical | 3.399 | 22.64 | 0.05527 | -43.02 |
+| slow | 5.4 | 39.57 | 0.08422 | -95.4 |
+| slow_cold | 3.499 | 23.07 | 0.06215 | -55.37 |
+| fast | 2.193 | 14.46 | 0.08086 | -2.586 |
 
 ## Intercept
 
@@ -188,24 +189,24 @@ The input third-order intercept is the two_tone bench's figure on the transistor
 
 | corner | IIP3, transistors (dBm) | IM3 slope (dB/dB) | IIP3, model (dBm) | model minus transistors (dB) |
 |---|---|---|---|---|
-| typical | -5.206 | 3.023 | -5.595 | -0.3882 |
-| slow | -4.368 | 2.999 | -4.707 | -0.3388 |
-| slow_cold | -5.236 | 3.024 | -5.797 | -0.5606 |
-| fast | -5.154 | 3.057 | -4.705 | 0.4485 |
+| typical | -6.003 | 3.032 | -6.374 | -0.371 |
+| slow | -4.433 | 2.995 | -4.749 | -0.3159 |
+| slow_cold | -5.681 | 3.024 | -6.23 | -0.5486 |
+| fast | -6.275 | 3.087 | -6.018 | 0.2565 |
 
 ## Coils
 
-Each coil is drawn outside the core between its two pins. Its value is the design value of the simulated netlist (typical run of bench sp), and its model also carries the drawn path inside the core. The model's loss at the design frequency is fixed by Q. A real coil keeps only a share of that loss at DC, from 0.05 to 1 in the model, so a coil that carries DC may have any DC resistance in the range given, drawn path included. The references' ballasts replicate the emitter paths at the middle of that range, and every row holds at both ends of it (section Coil DC resistance). Lesd must have a low DC resistance of its own, because it carries a discharge at rfin (section Absolute maximum ratings). Pins and gaps come from the strap bench (drawn layout), and DC currents from the power bench (extracted layout).
+Each coil is drawn outside the core between its two pins. Its value is the design value of the simulated netlist (typical run of bench sp), and the drawn path inside the core that it closes lies in series with it in the strap cell lna_straps, given here at typical; every bench takes the corner's own cell. The model's loss at the design frequency is fixed by Q. A real coil keeps only a share of that loss at DC, from 0.05 to 1 in the model, so a coil that carries DC may have any DC resistance in the range given, drawn path included. The references' ballasts replicate the emitter paths at the middle of that range, and every row holds at both ends of it (section Coil DC resistance). Lesd must have a low DC resistance of its own, because it carries a discharge at rfin (section Absolute maximum ratings). Pins and gaps come from the strap bench (drawn layout), and DC currents from the power bench (extracted layout).
 
 | coil | pins | gap (um) | value | drawn path carried | Q | loss at Q | DC resistance | DC current, typical (mA) | DC current, slow (mA) | DC current, slow_cold (mA) | DC current, fast (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| lesd | rfin and vss1 | 2.5 | 380 pH | 11.3 pH and 0.119 ohm | 15 at 60 GHz | 9.67 ohm | 2.12 ohm | 1.552e-06 | 1.902e-06 | 2.141e-06 | 1.434e-06 |
-| lb1 | in1 and b1 | 1.2 | 100 pH | 16 pH and 0.527 ohm | 15 at 60 GHz | 3.04 ohm | 0.652 to 3.04 ohm | 2.144e-06 | 2.901e-06 | 3.256e-06 | 1.803e-06 |
-| le1 | e1 and vss1 | 2 | 44 pH | 2.72 pH and 0.358 ohm | 15 at 60 GHz | 1.46 ohm | 0.414 to 1.46 ohm | 3.013 | 2.948 | 2.978 | 3.063 |
-| lc1 | c2 and vc1 | 0.6 | 44 pH | 21.7 pH and 1.12 ohm | 15 at 60 GHz | 2.23 ohm | 1.18 to 2.23 ohm | 3.005 | 2.928 | 2.969 | 3.06 |
-| lb2 | in3 and b3 | 1.2 | 6 pH | 22.1 pH and 0.619 ohm | 15 at 60 GHz | 0.77 ohm | 0.627 to 0.77 ohm | 4.89e-07 | 6.667e-07 | 7.737e-07 | 4.635e-07 |
-| le2 | e3 and vss2 | 2 | 28 pH | 2.54 pH and 0.322 ohm | 15 at 60 GHz | 1.03 ohm | 0.357 to 1.03 ohm | 8.312 | 8.078 | 8.247 | 8.513 |
-| lc2 | c4 and vc2 | 1.9 | 75 pH | 26.6 pH and 0.996 ohm | 15 at 60 GHz | 2.88 ohm | 1.09 to 2.88 ohm | 8.132 | 7.873 | 8.075 | 8.336 |
+| lesd | rfin and vss1 | 2.5 | 380 pH | 11.3 pH and 0.119 ohm | 15 at 60 GHz | 9.67 ohm | 2.12 ohm | 1.557e-06 | 1.914e-06 | 2.151e-06 | 1.433e-06 |
+| lb1 | in1 and b1 | 1.2 | 100 pH | 16 pH and 0.527 ohm | 15 at 60 GHz | 3.04 ohm | 0.652 to 3.04 ohm | 2.149e-06 | 2.922e-06 | 3.27e-06 | 1.799e-06 |
+| le1 | e1 and vss1 | 2 | 44 pH | 2.72 pH and 0.358 ohm | 15 at 60 GHz | 1.46 ohm | 0.414 to 1.46 ohm | 3.013 | 2.909 | 2.953 | 3.107 |
+| lc1 | c2 and vc1 | 0.6 | 46 pH | 16.3 pH and 0.452 ohm | 15 at 60 GHz | 1.61 ohm | 0.51 to 1.61 ohm | 3.005 | 2.89 | 2.944 | 3.104 |
+| lb2 | in3 and b3 | 1.2 | 4 pH | 22.1 pH and 0.619 ohm | 15 at 60 GHz | 0.72 ohm | 0.624 to 0.72 ohm | 4.839e-07 | 6.664e-07 | 7.684e-07 | 4.518e-07 |
+| le2 | e3 and vss2 | 2 | 34 pH | 2.54 pH and 0.322 ohm | 15 at 60 GHz | 1.18 ohm | 0.365 to 1.18 ohm | 8.311 | 7.95 | 8.154 | 8.711 |
+| lc2 | c4 and vc2 | 1.9 | 78 pH | 26.6 pH and 0.996 ohm | 15 at 60 GHz | 2.96 ohm | 1.09 to 2.96 ohm | 8.128 | 7.673 | 7.95 | 8.563 |
 
 The strap bench computes the series resistance and inductance of each drawn path (drawn layout).
 
@@ -216,7 +217,7 @@ The strap bench computes the series resistance and inductance of each drawn path
 | b3 | 0.3807 | 0.5594 | 0.3926 | 0.2472 | 3.077 | 3.077 | 3.077 | 3.077 |
 | e3 | 0.322 | 0.7024 | 0.4838 | 0.1621 | 2.543 | 2.543 | 2.543 | 2.543 |
 | in1 | 0.1479 | 0.2095 | 0.1425 | 0.1018 | 12.91 | 12.91 | 12.91 | 12.91 |
-| c2 | 1.12 | 2.208 | 1.528 | 0.6521 | 21.72 | 21.72 | 21.72 | 21.72 |
+| c2 | 0.4517 | 0.8829 | 0.6081 | 0.2582 | 16.33 | 16.33 | 16.33 | 16.33 |
 | vc1 | 0.5231 | 0.8992 | 0.6245 | 0.3331 | 11.21 | 11.21 | 11.21 | 11.21 |
 | vss1 | 0.08136 | 0.1153 | 0.07841 | 0.05601 | 11 | 11 | 11 | 11 |
 | in3 | 0.0945 | 0.1339 | 0.09108 | 0.06506 | 9.393 | 9.393 | 9.393 | 9.393 |
@@ -226,7 +227,7 @@ The strap bench computes the series resistance and inductance of each drawn path
 | esd | 0.1188 | 0.168 | 0.115 | 0.08193 | 11.28 | 11.28 | 11.28 | 11.28 |
 | rq | 3.393 | 8.574 | 5.955 | 1.665 | 2.912 | 2.912 | 2.912 | 2.912 |
 | vcas1 | 1.408 | 2.858 | 1.985 | 0.8093 | 32.07 | 32.07 | 32.07 | 32.07 |
-| vcas2 | 1.405 | 2.858 | 1.986 | 0.8038 | 28.52 | 28.52 | 28.52 | 28.52 |
+| vcas2 | 1.393 | 2.841 | 1.975 | 0.7957 | 21.68 | 21.68 | 21.68 | 21.68 |
 | vsub | 2.255 | 3.175 | 2.205 | 1.563 | 37.92 | 37.92 | 37.92 | 37.92 |
 | cc | 0.1441 | 0.2525 | 0.172 | 0.08016 | 9.591 | 9.591 | 9.591 | 9.591 |
 | shunt | 4.002 | 9.597 | 6.658 | 2.026 | 12.15 | 12.15 | 12.15 | 12.15 |
@@ -235,8 +236,8 @@ The strap bench computes the series resistance and inductance of each drawn path
 | dumpa | 0.7937 | 1.37 | 0.9516 | 0.5044 | 11.26 | 11.26 | 11.26 | 11.26 |
 | dump_vc2 | 1.173 | 2.549 | 1.77 | 0.6507 | 12.66 | 12.66 | 12.66 | 12.66 |
 | dumpb | 0.7937 | 1.37 | 0.9516 | 0.5044 | 11.26 | 11.26 | 11.26 | 11.26 |
-| dump_b | 1.486 | 2.665 | 1.863 | 0.8908 | 7.041 | 7.041 | 7.041 | 7.041 |
-| vss2_plates | 0.00894 | 0.01267 | 0.008616 | 0.006154 | 1.585 | 1.585 | 1.585 | 1.585 |
+| dump_b | 2.193 | 3.692 | 2.576 | 1.375 | 26.62 | 26.62 | 26.62 | 26.62 |
+| vss2_plates | 0.009386 | 0.0133 | 0.009047 | 0.006462 | 1.691 | 1.691 | 1.691 | 1.691 |
 | vss1_plates | 0.06143 | 0.08705 | 0.05921 | 0.04229 | 17.82 | 17.82 | 17.82 | 17.82 |
 | ibias1 | 11.77 | 25.11 | 17.44 | 6.611 | 51.74 | 51.74 | 51.74 | 51.74 |
 | br1 | 19.18 | 48.86 | 33.94 | 9.333 | 20.17 | 20.17 | 20.17 | 20.17 |
@@ -256,37 +257,39 @@ The whole configuration is run again with every coil that carries DC at the low 
 
 | coil DC resistance | corner | stage 1 (mA) | stage 2 (mA) | power (mW) | rows unmet | verdict |
 |---|---|---|---|---|---|---|
-| low (rdc = 0.05) | typical | 3.105 | 8.556 | 25.84 | step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_s21_fast, step_cost_nf_slow, step_cost_nf_slow_cold | SIGNOFF OPEN |
-| low (rdc = 0.05) | slow | 3.002 | 8.195 | 23.57 | step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_s21_fast, step_cost_nf_slow, step_cost_nf_slow_cold | SIGNOFF OPEN |
-| low (rdc = 0.05) | slow_cold | 3.063 | 8.456 | 24.23 | step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_s21_fast, step_cost_nf_slow, step_cost_nf_slow_cold | SIGNOFF OPEN |
-| low (rdc = 0.05) | fast | 3.204 | 8.962 | 28.29 | step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_s21_fast, step_cost_nf_slow, step_cost_nf_slow_cold | SIGNOFF OPEN |
-| middle | typical | 3.013 | 8.312 | 25.17 | step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_s21_fast, step_cost_nf_slow, step_cost_nf_slow_cold | SIGNOFF OPEN |
-| middle | slow | 2.948 | 8.078 | 23.24 | step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_s21_fast, step_cost_nf_slow, step_cost_nf_slow_cold | SIGNOFF OPEN |
-| middle | slow_cold | 2.978 | 8.247 | 23.67 | step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_s21_fast, step_cost_nf_slow, step_cost_nf_slow_cold | SIGNOFF OPEN |
-| middle | fast | 3.063 | 8.513 | 27.05 | step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_s21_fast, step_cost_nf_slow, step_cost_nf_slow_cold | SIGNOFF OPEN |
-| high (rdc = 1) | typical | 2.929 | 8.09 | 24.56 | low_ip1db, step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_s21_fast, step_cost_nf_typical, step_cost_nf_slow, step_cost_nf_slow_cold | SIGNOFF OPEN |
-| high (rdc = 1) | slow | 2.898 | 7.967 | 22.94 | low_ip1db, step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_s21_fast, step_cost_nf_typical, step_cost_nf_slow, step_cost_nf_slow_cold | SIGNOFF OPEN |
-| high (rdc = 1) | slow_cold | 2.9 | 8.055 | 23.16 | low_ip1db, step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_s21_fast, step_cost_nf_typical, step_cost_nf_slow, step_cost_nf_slow_cold | SIGNOFF OPEN |
-| high (rdc = 1) | fast | 2.939 | 8.124 | 25.98 | low_ip1db, step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_s21_fast, step_cost_nf_typical, step_cost_nf_slow, step_cost_nf_slow_cold | SIGNOFF OPEN |
+| low (rdc = 0.05) | typical | 3.105 | 8.607 | 25.94 | s21_band, strap_s21_band_slow, ground_range_s21, ground_tie_s21, vce_peak, step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_nf_slow | SIGNOFF OPEN |
+| low (rdc = 0.05) | slow | 2.961 | 8.088 | 23.29 | s21_band, strap_s21_band_slow, ground_range_s21, ground_tie_s21, vce_peak, step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_nf_slow | SIGNOFF OPEN |
+| low (rdc = 0.05) | slow_cold | 3.036 | 8.401 | 24.07 | s21_band, strap_s21_band_slow, ground_range_s21, ground_tie_s21, vce_peak, step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_nf_slow | SIGNOFF OPEN |
+| low (rdc = 0.05) | fast | 3.253 | 9.287 | 29.07 | s21_band, strap_s21_band_slow, ground_range_s21, ground_tie_s21, vce_peak, step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_nf_slow | SIGNOFF OPEN |
+| middle | typical | 3.013 | 8.311 | 25.17 | s21_band, strap_s21_band_slow, ground_range_s21, ground_tie_s21, step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_nf_slow | SIGNOFF OPEN |
+| middle | slow | 2.909 | 7.95 | 22.93 | s21_band, strap_s21_band_slow, ground_range_s21, ground_tie_s21, step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_nf_slow | SIGNOFF OPEN |
+| middle | slow_cold | 2.953 | 8.154 | 23.45 | s21_band, strap_s21_band_slow, ground_range_s21, ground_tie_s21, step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_nf_slow | SIGNOFF OPEN |
+| middle | fast | 3.107 | 8.711 | 27.56 | s21_band, strap_s21_band_slow, ground_range_s21, ground_tie_s21, step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_nf_slow | SIGNOFF OPEN |
+| high (rdc = 1) | typical | 2.929 | 8.043 | 24.47 | s21_band, strap_s21_band_slow, ground_range_s21, ground_tie_s21, step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_nf_slow | SIGNOFF OPEN |
+| high (rdc = 1) | slow | 2.86 | 7.82 | 22.59 | s21_band, strap_s21_band_slow, ground_range_s21, ground_tie_s21, step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_nf_slow | SIGNOFF OPEN |
+| high (rdc = 1) | slow_cold | 2.876 | 7.927 | 22.87 | s21_band, strap_s21_band_slow, ground_range_s21, ground_tie_s21, step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_nf_slow | SIGNOFF OPEN |
+| high (rdc = 1) | fast | 2.979 | 8.221 | 26.26 | s21_band, strap_s21_band_slow, ground_range_s21, ground_tie_s21, step_cost_s21_typical, step_cost_s21_slow, step_cost_s21_slow_cold, step_cost_nf_slow | SIGNOFF OPEN |
 
 ## Integration
 
-Each ground pin may have 0.1 to 10 pH of its own, and the three meet the ground of the RF ports and of the bias sources through 0.1 to 2 pH shared, with 0 and 30 ohm in series with vsub's feed. You may instead tie the three pins together, which leaves 2 pH on each, and join the tie to that ground through 3 pH. In this run signoff judged ground_range_k_min, ground_range_s11, ground_range_s22, ground_range_s21 over these cases at every corner, and found every one met. For the tie signoff judged ground_tie_k_min, ground_tie_s11, ground_tie_s22, ground_tie_s21 over these cases at every corner, and found every one met.
+The three ground pins may each have 0.1 to 10 pH, the same on all three, and they meet the ground of the RF ports and of the bias sources through 0.1 to 2 pH shared, with 0 and 30 ohm in series with vsub's feed. You may instead tie the three pins together, which leaves 2 pH on each, and join the tie to that ground through 3 pH. At fast, S22 misses its row when vss1 and vss2 have 10 pH and vsub has 0.1 pH. In this run signoff judged ground_range_k_min, ground_range_s11, ground_range_s22, ground_range_s21 over these cases at every corner, with the three pins moved together, and found ground_range_s21 unmet. For the tie signoff judged ground_tie_k_min, ground_tie_s11, ground_tie_s22, ground_tie_s21 over these cases at every corner, with the three pins moved together, and found ground_tie_s21 unmet.
 
 Feed vcc at 1.9 to 2.1 V. The table gives the power bench's stage currents and power, the supply current (the power over the corner's supply, references included) and the voltage of each reference pin (extracted layout).
 
 | corner | stage 1 (mA) | stage 2 (mA) | supply (mA) | power (mW) | ibias1 (V) | ibias2 (V) |
 |---|---|---|---|---|---|---|
-| typical | 3.013 | 8.312 | 12.59 | 25.17 | 0.8474 | 0.8997 |
-| slow | 2.948 | 8.078 | 12.23 | 23.24 | 0.8282 | 0.9266 |
-| slow_cold | 2.978 | 8.247 | 12.46 | 23.67 | 0.8999 | 0.9592 |
-| fast | 3.063 | 8.513 | 12.88 | 27.05 | 0.8708 | 0.902 |
+| typical | 3.013 | 8.311 | 12.59 | 25.17 | 0.8474 | 0.9004 |
+| slow | 2.909 | 7.95 | 12.07 | 22.93 | 0.8282 | 0.9274 |
+| slow_cold | 2.953 | 8.154 | 12.34 | 23.45 | 0.8999 | 0.9599 |
+| fast | 3.107 | 8.711 | 13.12 | 27.56 | 0.8708 | 0.9026 |
 
 The specification's current budget is 3 mA for stage 1, 4 mA for stage 2 and 0.5 mA of bias, about 15 mW at 2.0 V. Stage 2 runs at 8.3 mA instead, because 4 mA cannot meet S22, the gain at the slow corner and the compression point together, and the integrator's ground range needs a larger Le2. The reference currents and the cascode divider add about 1.3 mA.
 
 The bias sources must deliver 0.375 mA into ibias1 and 0.7 mA into ibias2 with the pins at the voltages above. The testbenches' current sources are noiseless. A rerun of the noise bench at typical with a white noise current of 40.7 pA/sqrt(Hz) into ibias1 raised the noise figure at 60 GHz by 0.019 dB, and into ibias2 by 0.005 dB (Design notes, section Bias source noise). Noise of the sources at low frequencies, which modulates the stage currents, was not run.
 
 rfin has a DC path to vss1 through lesd (at most 2.12 ohm at DC), which discharges the input pad (section Absolute maximum ratings).
+
+Simulate the amplifier with the strap cell of the corner that the kit's models are set to, cells/straps/CORNER.sp beside cells/lna.sp, because the drawn paths' resistance follows the metal corner and the temperature.
 
 Metal density was counted on the core alone (Design notes, section Density). It is indicative only, because the density rules are chip-wide. Metal5 is at 70.5 percent against a 60 percent maximum because of the MIM bottom plates, and TopMetal1 is at 69.8 percent against its 70 percent maximum. Metal1 to Metal4 are far below their 35 percent minimum, so the chip's fill must bring them up. Keep fill off c2, c4, b1, in1 and the coil pins, because fill there moves the tune.
 
@@ -296,31 +299,31 @@ The model bench fits the Verilog-A model to the transistors (extracted layout) a
 
 | parameter | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
-| input_resistance | 45.5 ohm | 45.5 ohm | 46.9 ohm | 40.2 ohm |
-| input_inductance | 102 pH | 140 pH | 129 pH | 54.2 pH |
-| input_capacitance | 51.8 fF | 49.6 fF | 45.1 fF | 54.6 fF |
-| input_pad_capacitance | 9.48 fF | 14.9 fF | 14.2 fF | 1 aF |
-| input_shunt_inductance | 300 pH | 246 pH | 237 pH | 343 pH |
+| input_resistance | 49.2 ohm | 45.8 ohm | 48.6 ohm | 52.2 ohm |
+| input_inductance | 174 pH | 163 pH | 175 pH | 183 pH |
+| input_capacitance | 34.2 fF | 43.4 fF | 35.5 fF | 27.3 fF |
+| input_pad_capacitance | 20 fF | 18.1 fF | 20 fF | 21.5 fF |
+| input_shunt_inductance | 204 pH | 222 pH | 198 pH | 204 pH |
 | input_shunt_resistance | 30 ohm | 30 ohm | 30 ohm | 30 ohm |
-| input_transconductance | 122 mS | 88.5 mS | 149 mS | 813 mS |
+| input_transconductance | 54.9 mS | 61.2 mS | 68.5 mS | 76.9 mS |
 | tank_inductance | 100 pH | 100 pH | 100 pH | 100 pH |
-| tank_capacitance | 55 fF | 60.3 fF | 57.2 fF | 54.4 fF |
-| interstage_resistance | 119 ohm | 98.8 ohm | 100 ohm | 152 ohm |
-| interstage_inductance | 100 fH | 8.09 pH | 100 fH | 100 fH |
-| interstage_capacitance | 119 fF | 131 fF | 166 fF | 575 fF |
+| tank_capacitance | 57.1 fF | 63.6 fF | 59.8 fF | 54 fF |
+| interstage_resistance | 117 ohm | 104 ohm | 103 ohm | 150 ohm |
+| interstage_inductance | 153 fH | 100 fH | 119 fH | 100 fH |
+| interstage_capacitance | 75.1 fF | 114 fF | 97.2 fF | 82.3 fF |
 | output_transconductance | 100 mS | 100 mS | 100 mS | 100 mS |
-| output_current_limit | 20.5 mA | 16.9 mA | 20.5 mA | 26.3 mA |
-| output_resistance | 45.5 ohm | 37 ohm | 38.5 ohm | 57.9 ohm |
-| output_inductance | 78.8 pH | 84.8 pH | 74 pH | 85 pH |
-| output_capacitance | 92.4 fF | 91.8 fF | 103 fF | 80.9 fF |
-| output_series_inductance | 323 pH | 277 pH | 286 pH | 361 pH |
-| output_series_capacitance | 31 fF | 42 fF | 39.2 fF | 24.2 fF |
-| output_pad_capacitance | 37.9 fF | 42.7 fF | 41.6 fF | 32.2 fF |
-| noise_voltage_correlated | 716 pV/sqrt(Hz) | 868 pV/sqrt(Hz) | 733 pV/sqrt(Hz) | 627 pV/sqrt(Hz) |
-| noise_voltage_uncorrelated | 417 pV/sqrt(Hz) | 694 pV/sqrt(Hz) | 521 pV/sqrt(Hz) | 1.48 aV/sqrt(Hz) |
-| noise_current_uncorrelated | 5.86 pA/sqrt(Hz) | 2.67 pA/sqrt(Hz) | 3.69 pA/sqrt(Hz) | 6.22 pA/sqrt(Hz) |
-| noise_conductance | -6.14 mS | -6.12 mS | -6.27 mS | -5.3 mS |
-| noise_capacitance | 29.9 fF | 40.4 fF | 32 fF | 22.8 fF |
+| output_current_limit | 20.3 mA | 15.4 mA | 19.8 mA | 26.4 mA |
+| output_resistance | 43.4 ohm | 38.2 ohm | 37.6 ohm | 54.4 ohm |
+| output_inductance | 76 pH | 104 pH | 77.5 pH | 74.4 pH |
+| output_capacitance | 101 fF | 81.4 fF | 105 fF | 98 fF |
+| output_series_inductance | 322 pH | 276 pH | 282 pH | 380 pH |
+| output_series_capacitance | 32.8 fF | 44.9 fF | 42.4 fF | 24.2 fF |
+| output_pad_capacitance | 39.9 fF | 43.6 fF | 43.4 fF | 34.8 fF |
+| noise_voltage_correlated | 875 pV/sqrt(Hz) | 995 pV/sqrt(Hz) | 836 pV/sqrt(Hz) | 794 pV/sqrt(Hz) |
+| noise_voltage_uncorrelated | 532 pV/sqrt(Hz) | 736 pV/sqrt(Hz) | 590 pV/sqrt(Hz) | 346 pV/sqrt(Hz) |
+| noise_current_uncorrelated | 2.86 pA/sqrt(Hz) | 0.000203 aA/sqrt(Hz) | 15.9 aA/sqrt(Hz) | 3.18 pA/sqrt(Hz) |
+| noise_conductance | -5.08 mS | -5.62 mS | -5.42 mS | -4.55 mS |
+| noise_capacitance | 26.6 fF | 36.8 fF | 29.5 fF | 20.5 fF |
 
 Load the compiled model with `pre_osdi`, then a corner's card, which defines the model lna_fit, and place it:
 
