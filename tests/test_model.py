@@ -17,12 +17,18 @@ from elavo.model import (
     INPUT_FIELDS,
     NOISE_FIELDS,
     OUTPUT_FIELDS,
+    GAIN_TOLERANCE_DB,
+    MATCH_WINDOW_HZ,
+    PHASE_TOLERANCE_DEG,
     FitError,
     ModelParameters,
     base_voltage,
     compression_drive,
     compression_limit,
     fit,
+    fit_gain,
+    fit_input,
+    fit_output,
     model_ip1db_dbm,
     model_nf_db,
     model_noise_parameters,
@@ -259,6 +265,23 @@ def test_gain_the_model_cannot_follow_is_caught():
     progress("fitting a rippled S21")
     with pytest.raises(FitError, match="S21"):
         fit(GRID, s, NOISE_GRID, model_nf_db(KNOWN, NOISE_GRID), IP1DB_DBM, noise=known_noise())
+
+
+def test_gain_of_the_transistors_at_fast_fits():
+    """The transistors' S21 at fast rises 1.8 dB across the band and peaks at
+    63 GHz; a least-squares fit alone left 0.25 dB at 64 GHz, over the tolerance."""
+    network = read_s2p(ROOT / "tests" / "cases" / "model_fit_fast.s2p")
+    frequency, s = network.frequency, network.s
+    window = (frequency >= MATCH_WINDOW_HZ[0]) & (frequency <= MATCH_WINDOW_HZ[1])
+    band = (frequency >= BAND_HZ[0]) & (frequency <= BAND_HZ[1])
+    values = ModelParameters().as_dict()
+    values.update(fit_input(frequency[window], s[window, 0, 0], 50.0))
+    values.update(fit_output(frequency[window], s[window, 1, 1], 50.0))
+    progress("fitting the transistors' S21 at fast")
+    values.update(fit_gain(ModelParameters(**values), frequency[band], s[band, 1, 0], 50.0))
+    ratio = model_s(ModelParameters(**values), frequency[band])[:, 1, 0] / s[band, 1, 0]
+    assert np.max(np.abs(20.0 * np.log10(np.abs(ratio)))) <= GAIN_TOLERANCE_DB
+    assert np.max(np.abs(np.degrees(np.angle(ratio)))) <= PHASE_TOLERANCE_DEG
 
 
 def test_noise_figure_the_model_cannot_follow_is_caught():
