@@ -42,10 +42,10 @@ def centre_s21_db(network):
     return float(db20(network.s21[centre[0]]))
 
 
-def figures(network):
-    """Return the figures of the sp bench as a dict."""
+def figures(network, sweep_hz=SWEEP_HZ, with_mu=False):
+    """Return the figures of the sp bench as a dict, with K and delta (and mu) taken over sweep_hz."""
     frequency = network.frequency
-    check_coverage(network, *SWEEP_HZ, "sweep")
+    check_coverage(network, *sweep_hz, "sweep")
     centre = centre_s21_db(network)
 
     # Reduce the band
@@ -57,11 +57,11 @@ def figures(network):
     band_s = network.s[band]
 
     # Reduce the sweep
-    sweep = _select(frequency, *SWEEP_HZ)
+    sweep = _select(frequency, *sweep_hz)
     sweep_s = network.s[sweep]
 
     band_s21 = db20(band_s[:, 1, 0])
-    return {
+    result = {
         "s21_60_db": centre,
         "s21_min_db": float(np.min(band_s21)),
         "s11_max_db": float(np.max(db20(band_s[:, 0, 0]))),
@@ -70,6 +70,16 @@ def figures(network):
         "delta_max": float(np.max(np.abs(determinant(sweep_s)))),
         "s21_flatness_db": float(np.max(band_s21) - np.min(band_s21)),
     }
+    if with_mu:
+        result["mu_min"] = float(np.min(mu(sweep_s)))
+    return result
+
+
+def lowest_k(network, sweep_hz):
+    """Lowest Rollett K over sweep_hz and its frequency."""
+    sweep = _select(network.frequency, *sweep_hz)
+    k = rollett_k(network.s[sweep])
+    return float(np.min(k)), float(network.frequency[sweep][np.argmin(k)])
 
 
 def table_rows(network):
@@ -114,7 +124,15 @@ def main(argv=None):
     parser.add_argument("--points", type=int, help="expected number of frequency points")
     parser.add_argument("--z0", type=float, default=50.0, help="expected reference impedance (ohm)")
     parser.add_argument("--high", help="Touchstone file of the high-gain state with a 60 GHz point, for step_db")
+    parser.add_argument(
+        "--sweep", nargs=2, type=float, metavar=("LOW", "HIGH"),
+        help=f"span of k_min and delta_max, and of mu_min, which only this option prints (GHz, default "
+        f"{SWEEP_HZ[0] / 1e9:g} {SWEEP_HZ[1] / 1e9:g})",
+    )
     arguments = parser.parse_args(argv)
+    if arguments.sweep and not 0 < arguments.sweep[0] < arguments.sweep[1]:
+        parser.error("--sweep needs 0 < LOW < HIGH")
+    sweep_hz = tuple(value * 1e9 for value in arguments.sweep) if arguments.sweep else SWEEP_HZ
 
     # Read the file
     progress(TOOL, f"reading {arguments.file}")
@@ -125,7 +143,10 @@ def main(argv=None):
     )
 
     # Reduce to figures
-    result = figures(network)
+    result = figures(network, sweep_hz, with_mu=bool(arguments.sweep))
+    if arguments.sweep:
+        k_min, where = lowest_k(network, sweep_hz)
+        progress(TOOL, f"lowest K {k_min:.4g} at {where / 1e9:g} GHz")
 
     # Step from the high-gain state
     if arguments.high:

@@ -9,6 +9,7 @@ import pytest
 from conftest import ROOT, sweep_frequencies, write_s2p
 from elavo import MeasurementError
 from elavo.sp import figures
+from elavo.stability import mu
 from elavo.touchstone import read_s2p
 
 
@@ -150,3 +151,59 @@ def test_command_line_fails_on_bad_input(tmp_path):
     assert completed.returncode != 0
     assert completed.stdout == ""
     assert "bad.s2p:2: data line has 5 numbers" in completed.stderr
+
+
+def wide_network(tmp_path):
+    """The ramp network from 1 to 300 GHz with a dip of K at 200 GHz."""
+    frequency = np.arange(1, 301) * 1e9
+    s = build(frequency, True)
+    s[199, 0, 0] = 0.95
+    return s, write_s2p(tmp_path / "wide.s2p", frequency, s)
+
+
+def test_sweep_sets_the_span_of_k(tmp_path):
+    s, path = wide_network(tmp_path)
+    network = read_s2p(path)
+    k = reference_k(s)
+    default = figures(network)
+    wide = figures(network, (1e9, 300e9), with_mu=True)
+    assert default["k_min"] == pytest.approx(k[:120].min(), rel=1e-5)
+    assert wide["k_min"] == pytest.approx(k[199], rel=1e-5)
+    assert wide["k_min"] < default["k_min"]
+    assert wide["mu_min"] == pytest.approx(mu(s).min(), rel=1e-5)
+    assert "mu_min" not in default
+
+
+def test_sweep_must_be_covered(tmp_path):
+    frequency = sweep_frequencies()
+    network = read_s2p(write_s2p(tmp_path / "narrow.s2p", frequency, build(frequency, True)))
+    with pytest.raises(MeasurementError, match="do not cover the sweep 1 to 300 GHz"):
+        figures(network, (1e9, 300e9))
+
+
+def sp_command(path, *options):
+    return subprocess.run([sys.executable, "-m", "elavo.sp", str(path), *options], cwd=ROOT, capture_output=True, text=True)
+
+
+def test_command_line_sweep(tmp_path):
+    s, path = wide_network(tmp_path)
+    k = reference_k(s)
+    default = sp_command(path)
+    wide = sp_command(path, "--sweep", "1", "300")
+    assert default.returncode == 0, default.stderr
+    assert wide.returncode == 0, wide.stderr
+    default_figures = dict(line.split(" = ") for line in default.stdout.splitlines())
+    wide_figures = dict(line.split(" = ") for line in wide.stdout.splitlines())
+    assert "mu_min" not in default_figures
+    assert list(wide_figures)[-1] == "mu_min"
+    assert float(default_figures["k_min"]) == pytest.approx(k[:120].min(), rel=1e-5)
+    assert float(wide_figures["k_min"]) == pytest.approx(k[199], rel=1e-5)
+    assert "lowest K 0.4088 at 200 GHz" in wide.stderr
+
+
+def test_command_line_sweep_must_rise(tmp_path):
+    _, path = wide_network(tmp_path)
+    completed = sp_command(path, "--sweep", "300", "1")
+    assert completed.returncode != 0
+    assert completed.stdout == ""
+    assert "--sweep needs 0 < LOW < HIGH" in completed.stderr
