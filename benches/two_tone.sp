@@ -41,8 +41,9 @@ set polydegree=3
 * them once the run has used them, with the points saved over the record,
 * because option's own table holds lines that would be read as figures.
 * The record starts after 3 ns of settling, and 6 ns moved the intercept by
-* 0.001 dB. Every step must be the whole 0.1 ps, so trtol is raised to keep
-* the truncation error from cutting steps. A cut step moves with the envelope
+* 0.001 dB. Every step must be the whole 0.1 ps, so trtol is raised far enough
+* (1000) that the truncation error never cuts a step, even right after a
+* Newton recovery. A cut step moves with the envelope
 * and lands on the product bins: variable steps at reltol 1e-7 and 1e-8
 * scattered the products at -36 dBm by 0.5 dB, while whole steps of 0.1 and
 * 0.05 ps agreed within 0.08 dB. The times of the saved points go to a file
@@ -54,7 +55,7 @@ set polydegree=3
 * cubics (polydegree).
 alterparam tone_dbm=-36
 reset
-option reltol=1e-6 vntol=1e-9 abstol=1e-13 trtol=20
+option reltol=1e-6 vntol=1e-9 abstol=1e-13 trtol=1000
 tran 0.2p 23n 3n 0.1p
 let points=length(time)
 echo "run at -36 dBm: reltol $reltol, vntol $vntol, abstol $abstol, trtol $trtol, $&points points"
@@ -68,7 +69,7 @@ wrdata two_tone_m36.txt v(emf) v(rfout)
 
 alterparam tone_dbm=-30
 reset
-option reltol=1e-6 vntol=1e-9 abstol=1e-13 trtol=20
+option reltol=1e-6 vntol=1e-9 abstol=1e-13 trtol=1000
 tran 0.2p 23n 3n 0.1p
 let points=length(time)
 echo "run at -30 dBm: reltol $reltol, vntol $vntol, abstol $abstol, trtol $trtol, $&points points"

@@ -16,7 +16,9 @@ xq1b n1b b1 e1 vsub npn13G2 Nx=4
 * matched to Q1, because smaller cascodes add up to 0.2 dB of NF through the n1 capacitance
 xq2a c2 vcas1 n1a vsub npn13G2 Nx=4
 xq2b c2 vcas1 n1b vsub npn13G2 Nx=4
-* 2 pF is placed directly at the cascode base to keep it an AC ground from 1 GHz up
-xccas vss1 vcas1 cap_cmim w=36.5u l=36.5u
+* 2 pF keeps the cascode base an AC ground from 1 GHz up, on a wide and
+* shallow plate fed at its middle, because base inductance makes the
+* common-base stage's output resistance negative in the devices' gain
+xccas vss1 vcas1 cap_cmim w=63u l=21.8u
 
 .ends lna_stage1

@@ -22,7 +22,10 @@ xrvc2 vcc vc2 vsub rppd w=40u l=0.5u
 * 5 pF undamped at each return keeps Lc1 and Lc2 at their full Q
 * Every decoupling cap has its top plate on ground, so each stage's ground is
 * one TopMetal1 net in the drawn core.
-xcvc1 vss1 vc1 cap_cmim w=58u l=58u
+* vc1's cap is drawn in three parts round Q2's base cap
+xcvc1a vss1 vc1 cap_cmim w=30.7u l=21.8u
+xcvc1b vss1 vc1 cap_cmim w=58u l=34.7u
+xcvc1c vss1 vc1 cap_cmim w=20u l=34.7u
 xcvc2 vss2 vc2 cap_cmim w=58u l=58u
 
 * damped bulk decoupling

@@ -568,3 +568,10 @@ Review of the drawn core's reliability
      - Strap cell per corner; Q2's collector plate and a retune; 9.53 dB,
        open.
      - Row strap_s21_band_slow, signoff/elavo.toml.
+   * - L7
+     - At fast, with the drawn paths cut in, Q2's 21.1 pH base path makes
+       the amplifier oscillate near 243 GHz.
+     - serious
+     - xccas wide and shallow over stage 1, 13.2 pH from the bases. Q4's
+       path keeps K under 1 above 120 GHz, open.
+     - Rows paths_*kick_residue_db and paths_*wide_*, signoff/elavo_paths.toml.

@@ -705,6 +705,8 @@ def write_datasheet(arguments):
         f"the bias sources through {span['lshared']} shared, with {span['rsub']} in series with vsub's feed. You may "
         f"instead tie the three pins together, which leaves {tie['lpin']} on each, and join the tie to that ground "
         f"through {tie['lshared']}. At fast, S22 misses its row when vss1 and vss2 have 10 pH and vsub has 0.1 pH. "
+        "With the drawn paths that ride in no coil cut in, K at fast falls under 1 over the ground range, also with "
+        "0.1 pH on each pin, and S22 misses its row at 30 ohm in vsub's feed (Design notes, section Ground range). "
         f"In this run {range_status} For the tie {tie_status}",
         f"Feed vcc at {supplies}. The table gives the power bench's stage currents and power, the supply current (the "
         f"power over the corner's supply, references included) and the voltage of each reference pin "

@@ -24,7 +24,7 @@ SETTLE_S = 3e-9
 RECORD_S = 20e-9
 SAMPLE_S = 0.2e-12
 STEP_S = 0.1e-12
-TOLERANCES = {"reltol": 1e-6, "vntol": 1e-9, "abstol": 1e-13, "trtol": 20.0}
+TOLERANCES = {"reltol": 1e-6, "vntol": 1e-9, "abstol": 1e-13, "trtol": 1000.0}
 RS = RL = 50.0
 
 # A failed Newton iteration cuts a step to an eighth, or to an eighth of an

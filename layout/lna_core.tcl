@@ -399,10 +399,13 @@ cascodes xstage1_n1 [list [expr {$a1 - 11.9}] [expr {$a1 + 6.35}]]
 bases b1 $a1 [expr {$a1 - 5.375}] [expr {$a1 + 5.375}] {b1 + lb1}
 emitters e1 $a1 [expr {$a1 - 5.375}] [expr {$a1 + 5.375}] {} 8.5 le1
 
-# cascode base vcas1, led left under the collector bar to its cap
-cascode_base vcas1 $a1 [expr {$a1 - 5.375}] [expr {$a1 + 5.375}] 82.5 84.8 vcas1
-place xccas cmim_36p5 47.9 22.2
-path vcas1 TopMetal1 36.5 36.5 -current $ground1
+# Cascode base vcas1, led left under the collector plate and up a wide
+# riser into the middle of its cap's bottom edge. The cap is wide and
+# shallow over stage 1, because a square plate fed at its corner put 21 pH
+# in Q2's base, and the cascode then oscillated near 244 GHz at fast.
+cascode_base vcas1 $a1 [expr {$a1 - 5.375}] [expr {$a1 + 5.375}] 80.8 84.8 vcas1
+place xccas cmim_63_21p8 48.4 22.2
+path vcas1 TopMetal1 63 21.8 -current $ground1
 path vcas1 TopMetal1 5 22.6 -current $ground1
 
 # collector c2 to its pin beside vc1, on a plate that ends short of vc1's
@@ -418,7 +421,7 @@ rect metal1 [expr {$a1 - 12.5}] 1.0 [expr {$a1 - 11.4}] 1.9
 set vias [stack via1 [expr {$a1 - 12.45}] 1.05 [expr {$a1 - 11.45}] 1.85]
 strap rb1 metal2 46 1.0 [expr {$a1 - 11.4}] 1.9 -vias $vias -current b1
 
-# ground vss1 for Le1, straight up into the plate of vc1's cap
+# ground vss1 for Le1, straight up into the plate of Q2's base cap
 strap vss1 metal6 [expr {$a1 + 3}] 0 [expr {$a1 + 8}] 22.6 -current $ground1
 pin vss1 metal6 [expr {$a1 + 3}] 0 [expr {$a1 + 8}] 0.6
 
@@ -442,7 +445,14 @@ set vias [stack via4 112.6 21.7 115.6 26]
 path vc1 Metal4 3 2 -vias $vias -current lc1
 strap vc1 metal4 112.6 0 115.6 0.6 -flow y -current lc1
 pin vc1 metal4 112.6 0 115.6 0.6
-place xcvc1 cmim_58 85.9 22.2
+
+# vc1's cap in three parts round Q2's base cap, their plates joined on
+# Metal5 beside it and above it
+place xcvc1a cmim_30p7_21p8 113.2 22.2
+place xcvc1b cmim_58_34p7 85.9 45.5
+place xcvc1c cmim_20_34p7 57.9 45.5
+rect metal5 113 44.4 144 45.1
+rect metal5 78 70 86 80
 
 # Cc sits beyond the low-gain shunt, and in3 runs on TopMetal1 along the
 # bottom edge to its pin beside b3
@@ -692,11 +702,12 @@ stack via2 [right 178.5] 16.2 [right 181.5] 60.4
 # ---------------------------------------------------------------- ground plates
 # vss1 joins the plates of every cap whose top plate it is, and vss2 joins
 # xcb4, xcvc2 and xcd2. Every plate is wider than the joins that feed it.
-strap vss1_plates metal6 84 22.18 86.3 58.72 -flow x -current $ground1
+strap vss1_plates metal6 58.45 43.5 143.88 46.2 -flow y -current $ground1
+strap vss1_plates metal6 111 22.39 113.6 43.81 -flow x -current $ground1
 strap vss1_plates metal6 41 5 55.6 20 -flow x -current $ground1
 strap vss1_plates metal6 143 92 [right 146.5] 107 -flow x -current $ground1
 strap vss1_plates metal6 5 82 30 86 -flow y -current $ground1
-strap vss1_plates metal6 100 80 130 85.5 -flow y -current $ground1
+strap vss1_plates metal6 100 79.5 130 85.5 -flow y -current $ground1
 strap vss2_plates metal6 [right 182] 25 [right 185] 42 -flow x -current $ground2
 strap vss2_plates metal6 [right 190] 58 [right 215] 61 -flow y -current $ground2
 
@@ -737,7 +748,7 @@ strap er1 metal2 43.6 49.3 44.6 55.87 -vias $vias -current ibias1
 rect metal1 43.6 55.2 44.6 55.87
 strap er1 metal1 18.4 56.63 45 57.4 -current ibias1
 set vias [stack {via1 via2 via3 via4 via5} 38.2 56.8 45 59.5]
-strap er1 metal6 36 56.8 48.5 59.5 -vias $vias -current ibias1
+strap er1 metal6 36 56.8 58.6 59.5 -vias $vias -current ibias1
 
 # substrate ties of the reference down to the cap's tie row
 rect metal1 44.89 41.0 45.31 47.44
@@ -810,7 +821,8 @@ strap vc1_feed metal4 110 83.35 120 137 -vias $vias -current lc1
 path vc1_feed Metal1 4.97 19 -current {lc1 / 2}
 set vias [stack $all 96 80.3 134 81.5]
 strap vc1_feed metal1 95 80.3 135 82.27 -flow y -vias $vias -current lc1
-path vc1_feed Metal5 38 58 -current lc1
+path vc1_feed Metal5 38 34.7 -current lc1
+path vc1_feed Metal5 30.7 21.8 -current lc1
 
 # vc2's feed beside its cap, fed from TopMetal1 on the right edge
 place xrvc2 rppd_w40_l0p5 [right 244] 45 90
@@ -856,23 +868,23 @@ pin vdoff metal2 154 143.2 155 143.8
 
 # xrcas1 onto xccas's plate, xrcas2 beside dumpb up into xcb4's plate, both
 # fed from the tap by one Metal2 line
-place xrcas1 rppd_w1_l3p6 80 62
-rect metal1 79.8 59.9 81.2 61.87
-set vias [stack $all 79.8 59.9 81.2 61.5]
-strap tap metal5 79.8 59.0 81.2 61.5 -vias $vias -current vcas1
+place xrcas1 rppd_w1_l3p6 80 46
+rect metal1 79.8 43.9 81.2 45.87
+set vias [stack $all 79.8 43.9 81.2 45.5]
+strap tap metal5 79.8 43.0 81.2 45.5 -vias $vias -current vcas1
 set x [right 169.6]
 place xrcas2 rppd_w1_l3p6 $x 23
 rect metal1 [expr {$x - 0.4}] 21.8 [expr {$x + 1.2}] 22.87
 set vias [stack $all [expr {$x - 0.4}] 21.8 [expr {$x + 1.2}] 22.9]
 strap tap metal5 [expr {$x - 0.4}] 21.8 [expr {$x + 1.2}] 22.9 -vias $vias -current vcas2
-foreach {x y current} [list 80 66.03 vcas1 [right 169.6] 27.03 vcas2] {
+foreach {x y current} [list 80 50.03 vcas1 [right 169.6] 27.03 vcas2] {
     rect metal1 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 1.2}] [expr {$y + 1.2}]
     set vias [stack via1 [expr {$x - 0.2}] [expr {$y + 0.1}] [expr {$x + 1.2}] [expr {$y + 1.2}]]
     path tap Metal1 1.4 1.5 -vias $vias -current $current
 }
 rect metal2 66.5 28.1 [right 170.8] 28.73
 rect metal2 66.5 28.1 67.5 99.87
-rect metal2 66.5 66.1 81.2 67.23
+rect metal2 66.5 50.1 81.2 51.23
 rect metal1 66 98.8 67.5 99.87
 set vias [stack via1 66.5 98.8 67.5 99.87]
 path tap Metal2 1 71.8 -vias $vias -current {vcas1 + vcas2}

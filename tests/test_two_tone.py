@@ -268,7 +268,7 @@ def test_uneven_spectrum_fails():
 
 
 def run_line(level, reltol="1E-06", points="200001"):
-    return f"run at {level:g} dBm: reltol {reltol}, vntol 1E-09, abstol 1E-13, trtol 20, {points} points\n"
+    return f"run at {level:g} dBm: reltol {reltol}, vntol 1E-09, abstol 1E-13, trtol 1000, {points} points\n"
 
 
 def test_log_with_every_run_passes(tmp_path):

@@ -19,7 +19,7 @@ set polydegree=3
 
 alterparam tone_dbm=-36
 reset
-option reltol=1e-6 vntol=1e-9 abstol=1e-13 trtol=20
+option reltol=1e-6 vntol=1e-9 abstol=1e-13 trtol=1000
 tran 0.2p 23n 3n 0.1p
 let points=length(time)
 echo "run at -36 dBm: reltol $reltol, vntol $vntol, abstol $abstol, trtol $trtol, $&points points"
@@ -33,7 +33,7 @@ wrdata two_tone_m36.txt v(emf) v(rfout)
 
 alterparam tone_dbm=-30
 reset
-option reltol=1e-6 vntol=1e-9 abstol=1e-13 trtol=20
+option reltol=1e-6 vntol=1e-9 abstol=1e-13 trtol=1000
 tran 0.2p 23n 3n 0.1p
 let points=length(time)
 echo "run at -30 dBm: reltol $reltol, vntol $vntol, abstol $abstol, trtol $trtol, $&points points"
