@@ -569,9 +569,9 @@ Review of the drawn core's reliability
        open.
      - Row strap_s21_band_slow, signoff/elavo.toml.
    * - L7
-     - At fast, with the drawn paths cut in, Q2's 21.1 pH base path makes
-       the amplifier oscillate near 243 GHz.
+     - At fast, with drawn paths, Q2's 21.1 pH base path oscillates near
+       243 GHz.
      - serious
-     - xccas wide and shallow over stage 1, 13.2 pH from the bases. Q4's
-       path keeps K under 1 above 120 GHz, open.
-     - Rows paths_*kick_residue_db and paths_*wide_*, signoff/elavo_paths.toml.
+     - xccas wide and shallow, 13.2 pH from the bases. Q4's path still
+       gives K under 1 above 120 GHz.
+     - Kick and wide K rows of signoff/elavo_paths.toml.

@@ -401,8 +401,8 @@ emitters e1 $a1 [expr {$a1 - 5.375}] [expr {$a1 + 5.375}] {} 8.5 le1
 
 # Cascode base vcas1, led left under the collector plate and up a wide
 # riser into the middle of its cap's bottom edge. The cap is wide and
-# shallow over stage 1, because a square plate fed at its corner put 21 pH
-# in Q2's base, and the cascode then oscillated near 244 GHz at fast.
+# shallow over stage 1, because inductance in Q2's base loop makes the
+# cascode's output resistance negative where the devices still have gain.
 cascode_base vcas1 $a1 [expr {$a1 - 5.375}] [expr {$a1 + 5.375}] 80.8 84.8 vcas1
 place xccas cmim_63_21p8 48.4 22.2
 path vcas1 TopMetal1 63 21.8 -current $ground1

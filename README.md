@@ -116,7 +116,11 @@ of noise figure or less (design notes, Bias source noise).
 The ground is a range. The three ground pins may each have 0.1 to 10 pH,
 the same on all three, and they meet the ground of the RF ports and of the
 bias sources through 0.1 to 2 pH shared. At fast, S22 misses its row when
-vss1 and vss2 have 10 pH and vsub has 0.1 pH. You may also tie the three pins together, which leaves
+vss1 and vss2 have 10 pH and vsub has 0.1 pH. With the drawn paths that
+ride in no coil cut in, K at fast falls under 1 over the ground range, also
+with 0.1 pH on each pin, and S22 misses its row at 30 ohm in vsub's feed
+(row drawn_paths_ground_range in signoff/pending). You may also tie the
+three pins together, which leaves
 about 2 pH on each, and join the tie to that ground through up to 3 pH.
 The substrate pin's feed may carry up to 30 ohm. Every S-parameter row holds
 at every corner at the ends of that range, with the three pins moved
@@ -173,7 +177,12 @@ build/paths/CORNER/lna_core.spice. Include that netlist in place of the
 core when you simulate the amplifier with its drawn paths. The
 configuration signoff/elavo_paths.toml runs the sp bench on it and holds K
 above 1 and delta below 1 from 1 to 120 GHz at every corner (rows
-paths_k_min and paths_delta_max). The cuts leave out the short joins
+paths_k_min and paths_delta_max). It also kicks rfout with a 2 ps, 1 mA
+pulse, with both ports in 50 ohm, and holds the ring from 2.4 to 2.9 ns 40
+dB under its first 0.5 ns (rows paths_kick_residue_db), and it takes K and
+delta up to 300 GHz, where the devices still have gain (rows
+paths_wide_*). Q4's base path takes K under 1 near 180 GHz at typical and
+214 GHz at fast, so those rows stand open in signoff/pending. The cuts leave out the short joins
 between ground plates of one net, and the bias and supply feeds, which reach
 the RF loops only through a kilohm or more or through a decoupled node. The
 models configuration simulates Magic's extraction without these paths.
@@ -219,35 +228,43 @@ raise gain_ready 10 ns after each change.
 ## Results
 
 The figures below come from `signoff run signoff/elavo.toml` on commit
-9805b6c (`make datasheet`, which also wrote doc/datasheet.md), at the
+20f83b6 (`make datasheet`, which also wrote doc/datasheet.md), at the
 middle of the coils' DC-resistance range. It simulates the extracted core
 (Magic, capacitance only) with the seven coils, each corner's strap cell
 and the step's drivers. The worst corner is the worst of typical, slow,
 slow_cold and fast. The low-gain column is the same bench with gain_low at
 vddl (rows step and low_*). The model's rows are in the datasheet, and the
-model has no low-gain mode yet. The band's S21 at slow is 9.53 dB, under
+model has no low-gain mode yet. The band's S21 at slow is 9.59 dB, under
 its 10 dB row and open in signoff/pending, as are the ground range's and
-the tie's S21 at slow.
+the tie's S21 at slow. With the drawn paths that ride in no coil cut in,
+the band's S21 at slow is lower still, 8.08 dB (bench sp of
+signoff/elavo_paths.toml). The stretch goal s21_stretch (at least 14 dB
+from 57 to 64 GHz at typical) is met at 15.0 dB without those paths and
+missed with them (13.36 dB on the same bench).
 
-With every drawn path that rides in no coil cut in (`signoff run
-signoff/elavo_paths.toml` in CI's run on a fresh clone of commit 6ab1c96,
-whose circuit is the present one), the lowest K from 1 to 120 GHz is 7.51
-at typical, 12.8 at slow, 8.06 at slow_cold and 5.01 at fast, and the
-highest delta is 0.913, at the bench's ground. In the low-gain state the
-lowest K is 6.83 (fast).
+With every drawn path that rides in no coil cut in (`signoff sim` of bench
+sp of signoff/elavo_paths.toml at each corner on commit 20f83b6), the
+lowest K from 1 to 120 GHz is 7.61 at typical, 13.0 at slow, 8.22 at
+slow_cold and 5.07 at fast, and the highest delta is 0.913, at the bench's
+ground. In the low-gain state the lowest K is 7.29 (fast). After a kick at
+rfout the ring dies away at every corner in both states. Up to 300 GHz,
+Q4's base path takes K to -2.00 near 180 GHz at typical and to -6.11 near
+214 GHz at fast (0.31 in the low-gain state), so the amplifier is
+potentially unstable there with terminations other than 50 ohm, and those
+rows stand open in signoff/pending.
 
 | figure | limit | high gain, typical | high gain, worst corner | low gain, worst corner | command |
 | --- | --- | --- | --- | --- | --- |
 | S21 at 60 GHz | at least 10 dB (high gain) | 15.9 dB | 11.2 dB (slow) | | `make sp` |
 | step, high minus low S21 at 60 GHz | 15 to 25 dB | 18.9 dB | 16.0 dB (slow), 20.4 dB (fast) | | `make sp` |
-| lowest S21, 57 to 64 GHz | at least 10 dB (high gain) | 15.0 dB | 9.53 dB (slow) | | `make sp` |
-| S21 flatness, 57 to 64 GHz | within 3 dB (low gain) | | | 1.68 dB (slow) | `make sp` |
-| worst S11, 57 to 64 GHz | at most -9 dB | -19.6 dB | -14.8 dB (slow) | -15.6 dB (slow) | `make sp` |
-| worst S22, 57 to 64 GHz | at most -8 dB | -12.3 dB | -10.2 dB (slow) | -9.4 dB (slow_cold) | `make sp` |
-| lowest K, 1 to 120 GHz | above 1 | 6.13 | 4.14 (fast) | 42.9 (fast) | `make sp` |
+| lowest S21, 57 to 64 GHz | at least 10 dB (high gain) | 15.0 dB | 9.59 dB (slow) | | `make sp` |
+| S21 flatness, 57 to 64 GHz | within 3 dB (low gain) | | | 1.67 dB (slow) | `make sp` |
+| worst S11, 57 to 64 GHz | at most -9 dB | -19.9 dB | -15.2 dB (slow) | -16.0 dB (slow) | `make sp` |
+| worst S22, 57 to 64 GHz | at most -8 dB | -12.3 dB | -10.2 dB (slow) | -9.35 dB (slow_cold) | `make sp` |
+| lowest K, 1 to 120 GHz | above 1 | 6.11 | 4.12 (fast) | 43.1 (fast) | `make sp` |
 | highest delta, 1 to 120 GHz | below 1 | 0.911 | 0.913 (fast) | 0.913 (fast) | `make sp` |
-| noise figure at 60 GHz | at most 7.0 dB (high gain) | 3.41 dB | 5.43 dB (slow) | 13.9 dB (slow), recorded only | `make nf` |
-| highest noise figure, 57 to 64 GHz | at most 7.0 dB | 3.63 dB | 5.92 dB (slow) | | `make nf` |
+| noise figure at 60 GHz | at most 7.0 dB (high gain) | 3.41 dB | 5.42 dB (slow) | 13.8 dB (slow), recorded only | `make nf` |
+| highest noise figure, 57 to 64 GHz | at most 7.0 dB | 3.62 dB | 5.90 dB (slow) | | `make nf` |
 | input 1 dB compression | at least -22 dBm (high), -10 dBm (low) | -15.4 dBm | -15.4 dBm (typical) | -9.59 dBm (slow), 2 ns steps | `make p1db` |
 | highest Vce peak up to the absolute maximum input | at most 1.6 V | 1.34 V | 1.57 V (fast) | 1.56 V (fast) | `make p1db` |
 | settling of rfout to within 1 dB after a gain_low edge | at most 20 ns | 2.47 ns | 3.61 ns (slow) | | `make gain_switch` |
@@ -255,23 +272,23 @@ lowest K is 6.83 (fast).
 | power, references included | at most 30 mW | 25.2 mW | typical only | | `make power` |
 | highest static Vce | at most 1.5 V | 1.07 V | 1.11 V (slow_cold) | | `make power` |
 | idle output after power-up | at most 1.0 mV | 1.1 nV | 1.9 nV (slow_cold) | | `make power` |
-| lowest S21 over 10 mismatch samples | at least 10 dB | 14.3 to 15.2 dB | typical only | | `signoff run` |
-| over the ground range and tie: lowest S21, worst S11, worst S22, lowest K | as above | | 9.34 dB, -10.7 dB, -9.1 dB, 1.03 | S11 -15.1 dB, S22 -9.3 dB, K 16.3 | `signoff run` |
+| lowest S21 over 10 mismatch samples | at least 10 dB | 14.1 to 15.6 dB | typical only | | `signoff run` |
+| over the ground range and tie: lowest S21, worst S11, worst S22, lowest K | as above | | 9.41 dB, -10.5 dB, -9.2 dB, 1.04 | S11 -15.5 dB, S22 -9.3 dB, K 16.3 | `signoff run` |
 | largest gap between a coil's pins | at most 10 um | 2.5 um | | | `make strap` |
 | b1, e1 and e3 strap resistance | at most 1 ohm | 0.38, 0.36, 0.32 ohm | 0.56, 0.75, 0.70 ohm (slow) | | `make strap` |
-| cascode base path resistance, vcas1 and vcas2 | at most 5 ohm | 1.41, 1.39 ohm | 2.86, 2.84 ohm (slow) | | `make strap` |
+| cascode base path resistance, vcas1 and vcas2 | at most 5 ohm | 1.21, 1.39 ohm | 2.48, 2.84 ohm (slow) | | `make strap` |
 | highest DC current density over its limit, both states, rdc = 0.05 and 1 | at most 1.0 | 0.71 | 0.77 (fast, high gain, rdc 0.05) | | `signoff run` |
 | reverse Vbe of any npn13G2, 2 kV discharge at rfin | at most 0.7 V | 0.59 V | 0.66 V (slow) | | `make discharge` |
 | voltage across Cin, 2 kV discharge at rfin | at most 10.5 V | 2.08 V | 2.15 V (slow) | | `make discharge` |
 | controller bench failures and unknown outputs after reset | 0 | 0, 0 | | | `make logic` |
-| input third-order intercept, transistors | none | -6.0 dBm | -6.3 dBm (fast) | | `make two_tone` |
+| input third-order intercept, transistors | none | -6.0 dBm | -6.2 dBm (fast) | | `make two_tone` |
 | slope of the third-order products | 2.7 to 3.3 dB per dB | 3.03 | 3.09 (fast) | | `make two_tone` |
 
 The high-gain state costs in-band S21 against the design before the step
 beyond its budget of 0.5 dB at typical, slow and slow_cold, and NF beyond
 its 0.2 dB at slow (rows step_cost_*, open in `signoff/pending`, design
 notes, Drawn step and its high-gain cost). At the low end of the coils'
-DC-resistance range (the datasheet's runs) the Vce peak at fast is 1.605 V
+DC-resistance range (the datasheet's runs) the Vce peak at fast is 1.603 V
 against 1.6 V, and the low-gain state at fast does not compress by 1 dB up
 to +1 dBm, so its compression rows give no figure there; both stay open in
 `signoff/pending`. The low-gain compression figure
