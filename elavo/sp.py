@@ -66,7 +66,7 @@ def figures(network, sweep_hz=SWEEP_HZ, with_mu=False):
         "s21_min_db": float(np.min(band_s21)),
         "s11_max_db": float(np.max(db20(band_s[:, 0, 0]))),
         "s22_max_db": float(np.max(db20(band_s[:, 1, 1]))),
-        "k_min": float(np.min(rollett_k(sweep_s))),
+        "k_min": lowest_k(network, sweep_hz)[0],
         "delta_max": float(np.max(np.abs(determinant(sweep_s)))),
         "s21_flatness_db": float(np.max(band_s21) - np.min(band_s21)),
     }

@@ -179,7 +179,8 @@ configuration signoff/elavo_paths.toml runs the sp bench on it and holds K
 above 1 and delta below 1 from 1 to 120 GHz at every corner (rows
 paths_k_min and paths_delta_max). It also kicks rfout with a 2 ps, 1 mA
 pulse, with both ports in 50 ohm, and holds the ring from 2.4 to 2.9 ns 40
-dB under its first 0.5 ns (rows paths_kick_residue_db), and it takes K and
+dB under its first 0.5 ns (rows paths_kick_residue_db and
+paths_low_kick_residue_db), and it takes K and
 delta up to 300 GHz, where the devices still have gain (rows
 paths_wide_*). Q4's base path takes K under 1 near 180 GHz at typical and
 214 GHz at fast, so those rows stand open in signoff/pending. The cuts leave out the short joins
