@@ -9,6 +9,10 @@
 # its collector bar is on top, its base bar below and its emitter on Metal2.
 # Decoupling caps have their top plate (TopMetal1) on ground, so every other
 # net reaches its plate (Metal5) from below or from the side.
+# Metal5 plates of different nets keep 0.6 um apart wherever they run side
+# by side for more than 10 um (the kit's rule Mn.f), and every Metal5 shape
+# keeps 0.24 um from a line wider than 0.39 um over a run of more than 1 um
+# (Mn.e).
 
 set devices build/layout/devices
 set straps {}
@@ -426,7 +430,7 @@ strap vss1 metal6 [expr {$a1 + 3}] 0 [expr {$a1 + 8}] 22.6 -current $ground1
 pin vss1 metal6 [expr {$a1 + 3}] 0 [expr {$a1 + 8}] 0.6
 
 # ---------------------------------------------------------------- input
-place xcin cmim_18p2 62.4 2.3
+place xcin cmim_18p2 62.4 2.2
 rect metal5 63 0 67 1.8
 pin rfin metal5 63 0 67 0.6
 path esd Metal5 4 1.7 -current lesd
@@ -449,9 +453,9 @@ pin vc1 metal4 112.6 0 115.6 0.6
 # vc1's cap in three parts round Q2's base cap, their plates joined on
 # Metal5 beside it and above it
 place xcvc1a cmim_30p7_21p8 113.2 22.2
-place xcvc1b cmim_58_34p7 85.9 45.5
-place xcvc1c cmim_20_34p7 57.9 45.5
-rect metal5 113 44.4 144 45.1
+place xcvc1b cmim_58_34p7 85.8 45.8
+place xcvc1c cmim_20_34p7 57.9 45.8
+rect metal5 113 44.4 144 45.4
 rect metal5 78 70 86 80
 
 # Cc sits beyond the low-gain shunt, and in3 runs on TopMetal1 along the
@@ -507,9 +511,9 @@ path shunt Metal2 0.87 1.5 -vias "Via1:[expr {3 * $strips}]"
 # source plate over the switch, up into vc1's cap plate
 rect metal3 $sx [expr {$sy + 1.5}] [expr {$sx + 3.36}] 21.39
 path shunt Metal3 3.36 5 -vias "Via1:[expr {4 * $strips}],Via2:[expr {4 * $strips}]"
-rect metal5 140.5 15.3 144.4 21.39
-set lower [stack {via3 via4} $sx 15.4 144.4 21.39]
-set upper [stack via5 140.7 15.3 143.3 21.39]
+rect metal5 140.5 15.3 144.4 21.36
+set lower [stack {via3 via4} $sx 15.4 144.4 21.36]
+set upper [stack via5 140.7 15.3 143.3 21.36]
 path shunt Metal5 2.6 3 -vias "$lower,$upper"
 strap shunt metal6 140.7 15.3 143.3 22.6 -flow y
 
@@ -702,7 +706,7 @@ stack via2 [right 178.5] 16.2 [right 181.5] 60.4
 # ---------------------------------------------------------------- ground plates
 # vss1 joins the plates of every cap whose top plate it is, and vss2 joins
 # xcb4, xcvc2 and xcd2. Every plate is wider than the joins that feed it.
-strap vss1_plates metal6 58.45 43.5 143.88 46.2 -flow y -current $ground1
+strap vss1_plates metal6 58.45 43.5 143.78 46.5 -flow y -current $ground1
 strap vss1_plates metal6 111 22.39 113.6 43.81 -flow x -current $ground1
 strap vss1_plates metal6 41 5 55.6 20 -flow x -current $ground1
 strap vss1_plates metal6 143 92 [right 146.5] 107 -flow x -current $ground1
@@ -756,7 +760,7 @@ rect metal1 39.09 46.2 45.31 46.6
 rect metal1 39.09 46.2 39.51 47.44
 
 # ---------------------------------------------------------------- reference 2
-place xcd2 cmim_36p5 [right 184.2] 60.4
+place xcd2 cmim_36p5 [right 184.4] 60.4
 npn xqr2 1 [right 226] 66 {left right}
 place xrrep2 rppd_w0p5_l69p79 [right 240] 70
 place xrbal2 rppd_w21p63_l0p5 [right 200] 101
