@@ -229,13 +229,13 @@ raise gain_ready 10 ns after each change.
 ## Results
 
 The figures below come from `signoff run signoff/elavo.toml` on commit
-20f83b6 (`make datasheet`, which also wrote doc/datasheet.md), at the
+0baa99b (`make datasheet`, which also wrote doc/datasheet.md), at the
 middle of the coils' DC-resistance range. It simulates the extracted core
 (Magic, capacitance only) with the seven coils, each corner's strap cell
 and the step's drivers. The worst corner is the worst of typical, slow,
 slow_cold and fast. The low-gain column is the same bench with gain_low at
 vddl (rows step and low_*). The model's rows are in the datasheet, and the
-model has no low-gain mode yet. The band's S21 at slow is 9.59 dB, under
+model has no low-gain mode yet. The band's S21 at slow is 9.58 dB, under
 its 10 dB row and open in signoff/pending, as are the ground range's and
 the tie's S21 at slow. With the drawn paths that ride in no coil cut in,
 the band's S21 at slow is lower still, 8.08 dB (bench sp of
@@ -244,13 +244,13 @@ from 57 to 64 GHz at typical) is met at 15.0 dB without those paths and
 missed with them (13.36 dB on the same bench).
 
 With every drawn path that rides in no coil cut in (`signoff sim` of bench
-sp of signoff/elavo_paths.toml at each corner on commit 20f83b6), the
-lowest K from 1 to 120 GHz is 7.61 at typical, 13.0 at slow, 8.22 at
-slow_cold and 5.07 at fast, and the highest delta is 0.913, at the bench's
-ground. In the low-gain state the lowest K is 7.29 (fast). After a kick at
+sp of signoff/elavo_paths.toml at each corner on commit 0baa99b), the
+lowest K from 1 to 120 GHz is 7.65 at typical, 13.0 at slow, 8.27 at
+slow_cold and 5.11 at fast, and the highest delta is 0.913, at the bench's
+ground. In the low-gain state the lowest K is 7.31 (fast). After a kick at
 rfout the ring dies away at every corner in both states. Up to 300 GHz,
-Q4's base path takes K to -2.00 near 180 GHz at typical and to -6.11 near
-214 GHz at fast (0.31 in the low-gain state), so the amplifier is
+Q4's base path takes K to -2.01 near 180 GHz at typical and to -5.55 near
+214 GHz at fast (0.28 in the low-gain state), so the amplifier is
 potentially unstable there with terminations other than 50 ohm, and those
 rows stand open in signoff/pending.
 
@@ -258,15 +258,15 @@ rows stand open in signoff/pending.
 | --- | --- | --- | --- | --- | --- |
 | S21 at 60 GHz | at least 10 dB (high gain) | 15.9 dB | 11.2 dB (slow) | | `make sp` |
 | step, high minus low S21 at 60 GHz | 15 to 25 dB | 18.9 dB | 16.0 dB (slow), 20.4 dB (fast) | | `make sp` |
-| lowest S21, 57 to 64 GHz | at least 10 dB (high gain) | 15.0 dB | 9.59 dB (slow) | | `make sp` |
+| lowest S21, 57 to 64 GHz | at least 10 dB (high gain) | 15.0 dB | 9.58 dB (slow) | | `make sp` |
 | S21 flatness, 57 to 64 GHz | within 3 dB (low gain) | | | 1.67 dB (slow) | `make sp` |
-| worst S11, 57 to 64 GHz | at most -9 dB | -19.9 dB | -15.2 dB (slow) | -16.0 dB (slow) | `make sp` |
+| worst S11, 57 to 64 GHz | at most -9 dB | -19.8 dB | -15.1 dB (slow) | -15.9 dB (slow) | `make sp` |
 | worst S22, 57 to 64 GHz | at most -8 dB | -12.3 dB | -10.2 dB (slow) | -9.35 dB (slow_cold) | `make sp` |
-| lowest K, 1 to 120 GHz | above 1 | 6.11 | 4.12 (fast) | 43.1 (fast) | `make sp` |
+| lowest K, 1 to 120 GHz | above 1 | 6.13 | 4.14 (fast) | 43.1 (fast) | `make sp` |
 | highest delta, 1 to 120 GHz | below 1 | 0.911 | 0.913 (fast) | 0.913 (fast) | `make sp` |
 | noise figure at 60 GHz | at most 7.0 dB (high gain) | 3.41 dB | 5.42 dB (slow) | 13.8 dB (slow), recorded only | `make nf` |
-| highest noise figure, 57 to 64 GHz | at most 7.0 dB | 3.62 dB | 5.90 dB (slow) | | `make nf` |
-| input 1 dB compression | at least -22 dBm (high), -10 dBm (low) | -15.4 dBm | -15.4 dBm (typical) | -9.59 dBm (slow), 2 ns steps | `make p1db` |
+| highest noise figure, 57 to 64 GHz | at most 7.0 dB | 3.62 dB | 5.91 dB (slow) | | `make nf` |
+| input 1 dB compression | at least -22 dBm (high), -10 dBm (low) | -15.4 dBm | -15.4 dBm (typical) | -9.58 dBm (slow), 2 ns steps | `make p1db` |
 | highest Vce peak up to the absolute maximum input | at most 1.6 V | 1.34 V | 1.57 V (fast) | 1.56 V (fast) | `make p1db` |
 | settling of rfout to within 1 dB after a gain_low edge | at most 20 ns | 2.47 ns | 3.61 ns (slow) | | `make gain_switch` |
 | gain_ready after rfout has settled | at least 0 ns | 7.48 ns | 6.35 ns (slow) | | `make gain_switch` |
@@ -274,7 +274,7 @@ rows stand open in signoff/pending.
 | highest static Vce | at most 1.5 V | 1.07 V | 1.11 V (slow_cold) | | `make power` |
 | idle output after power-up | at most 1.0 mV | 1.1 nV | 1.9 nV (slow_cold) | | `make power` |
 | lowest S21 over 10 mismatch samples | at least 10 dB | 14.1 to 15.6 dB | typical only | | `signoff run` |
-| over the ground range and tie: lowest S21, worst S11, worst S22, lowest K | as above | | 9.41 dB, -10.5 dB, -9.2 dB, 1.04 | S11 -15.5 dB, S22 -9.3 dB, K 16.3 | `signoff run` |
+| over the ground range and tie: lowest S21, worst S11, worst S22, lowest K | as above | | 9.40 dB, -10.6 dB, -9.2 dB, 1.04 | S11 -15.4 dB, S22 -9.3 dB, K 16.4 | `signoff run` |
 | largest gap between a coil's pins | at most 10 um | 2.5 um | | | `make strap` |
 | b1, e1 and e3 strap resistance | at most 1 ohm | 0.38, 0.36, 0.32 ohm | 0.56, 0.75, 0.70 ohm (slow) | | `make strap` |
 | cascode base path resistance, vcas1 and vcas2 | at most 5 ohm | 1.21, 1.39 ohm | 2.48, 2.84 ohm (slow) | | `make strap` |

@@ -4,7 +4,7 @@
 
 elavo is a low-noise amplifier for 57 to 64 GHz in IHP SG13G2, for the receive front end of a short-range multi-gigabit radio. Two npn13G2 cascode stages amplify the signal of a 50 ohm source into a 50 ohm mixer input. The first stage is inductively degenerated and matched for noise and power at once, and the second stage sets the gain, the output match and the compression. Each stage copies its current from its own reference pin. The drawn core holds only kit devices (npn13G2, cap_cmim and rppd). The seven coils are placed outside it between pin pairs on its bottom edge, and the simulations model them as lumped coils. Each stage returns to its own ground pin (vss1, vss2), and every substrate tie is on a third pin (vsub).
 
-Every figure here comes from the sign-off run in build/signoff/elavo, whose report was written at 2026-12-24 16:36 UTC with the verdict SIGNOFF OPEN, on the drawn core with SHA-256 6ed1508c39eab447. Each figure names its source: the model, the schematic, the extracted layout (the core as Magic extracts it, capacitance only, with the seven coil models) or the drawn layout (paths computed from the drawn widths, lengths and vias).
+Every figure here comes from the sign-off run in build/signoff/elavo, whose report was written at 2026-12-25 18:16 UTC with the verdict SIGNOFF OPEN, on the drawn core with SHA-256 76b5407d8d9c9e49. Each figure names its source: the model, the schematic, the extracted layout (the core as Magic extracts it, capacitance only, with the seven coil models) or the drawn layout (paths computed from the drawn widths, lengths and vias).
 
 ## Test conditions
 
@@ -52,18 +52,18 @@ These are the specification's rows as signoff judged them in this run. A row run
 | row | what | limit | typical | slow | slow_cold | fast | source | status |
 |---|---|---|---|---|---|---|---|---|
 | amplifies_typical | S21 at 60 GHz, whole amplifier on transistors | at least 10 dB | 15.91 | n/a | n/a | n/a | extracted layout, bench sp (s21_60_db) | met |
-| s21_band | lowest S21 from 57 to 64 GHz | at least 10 dB | 15 | 9.59 | 13.51 | 17.47 | extracted layout, bench sp (s21_min_db) | unmet: 9.5896 dB (at least 10) at slow; 4 values from 9.5896 to 17.471, 1 outside, open item: out of reach after three recorded attempts (design notes, Drawn paths at each corner's metal): best 9.59 dB against 10 dB at slow with slow's drawn paths at the middle of the coils' DC-resistance range (9.48 dB at its high end), because a lower interstage loss that lifts slow's gain takes K at fast under 1 over the ground range; with the drawn paths that ride in no coil cut in it is lower still, 8.08 dB (bench sp of signoff/elavo_paths.toml at slow) |
-| nf_60ghz | noise figure at 60 GHz from .noise, source at 290 K | at most 7 dB | 3.406 | 5.417 | 3.506 | 2.21 | extracted layout, bench noise (nf_db) | met |
-| s11_band | highest S11 from 57 to 64 GHz | at most -9 dB | -19.9 | -15.19 | -18.15 | -16.37 | extracted layout, bench sp (s11_max_db) | met |
-| s22_band | highest S22 from 57 to 64 GHz | at most -8 dB | -12.3 | -10.2 | -11 | -12.36 | extracted layout, bench sp (s22_max_db) | met |
-| k_min | lowest Rollett K from 1 to 120 GHz, which must stay above 1 | at least 1 | 6.106 | 10.08 | 6.8 | 4.119 | extracted layout, bench sp (k_min) | met |
+| s21_band | lowest S21 from 57 to 64 GHz | at least 10 dB | 15 | 9.584 | 13.51 | 17.48 | extracted layout, bench sp (s21_min_db) | unmet: 9.58378 dB (at least 10) at slow; 4 values from 9.5838 to 17.481, 1 outside, open item: out of reach after three recorded attempts (design notes, Drawn paths at each corner's metal): best 9.58 dB against 10 dB at slow with slow's drawn paths at the middle of the coils' DC-resistance range (9.48 dB at its high end), because a lower interstage loss that lifts slow's gain takes K at fast under 1 over the ground range; with the drawn paths that ride in no coil cut in it is lower still, 8.08 dB (bench sp of signoff/elavo_paths.toml at slow) |
+| nf_60ghz | noise figure at 60 GHz from .noise, source at 290 K | at most 7 dB | 3.406 | 5.419 | 3.507 | 2.21 | extracted layout, bench noise (nf_db) | met |
+| s11_band | highest S11 from 57 to 64 GHz | at most -9 dB | -19.84 | -15.05 | -18.03 | -16.56 | extracted layout, bench sp (s11_max_db) | met |
+| s22_band | highest S22 from 57 to 64 GHz | at most -8 dB | -12.3 | -10.21 | -11 | -12.36 | extracted layout, bench sp (s22_max_db) | met |
+| k_min | lowest Rollett K from 1 to 120 GHz, which must stay above 1 | at least 1 | 6.127 | 10.11 | 6.822 | 4.139 | extracted layout, bench sp (k_min) | met |
 | delta_max | highest \|delta\| from 1 to 120 GHz, which must stay below 1 | at most 1 | 0.9113 | 0.9093 | 0.9113 | 0.9127 | extracted layout, bench sp (delta_max) | met |
-| s21_mismatch | lowest S21 from 57 to 64 GHz over fixed-seed mismatch samples | at least 10 dB | 14.11 to 15.58 (10 samples) | n/a | n/a | n/a | extracted layout, bench sp (s21_min_db) | met |
+| s21_mismatch | lowest S21 from 57 to 64 GHz over fixed-seed mismatch samples | at least 10 dB | 14.11 to 15.59 (10 samples) | n/a | n/a | n/a | extracted layout, bench sp (s21_min_db) | met |
 | vce_static | highest static collector-emitter voltage of any npn13G2, after power-up | at most 1.5 V | 1.068 | 1.075 | 1.115 | 1.083 | extracted layout, bench power (vce_max_v) | met |
 | ip1db | input 1 dB compression at 60 GHz, transient | at least -22 dBm | -15.37 | n/a | n/a | n/a | extracted layout, bench p1db (ip1db_dbm) | met |
 | power | supply power after power-up, reference current included | at most 30 mW | 25.17 | n/a | n/a | n/a | extracted layout, bench power (power_mw) | met |
-| model_agreement | \|S21 of the Verilog-A model minus S21 of the transistors\| at 60 GHz | at most 1 dB | 0.1187 | 0.05255 | 0.09406 | 0.1324 | model, bench model (s21_error_db) | met |
-| quiet_after_power_up | peak-to-peak of rfout over the last 2 ns of a 50 ns idle after the supply ramp, with no RF input | at most 1 mV | 1.085e-06 | 1.451e-06 | 1.901e-06 | 1.591e-06 | extracted layout, bench power (rfout_idle_mv) | met |
+| model_agreement | \|S21 of the Verilog-A model minus S21 of the transistors\| at 60 GHz | at most 1 dB | 0.1185 | 0.05227 | 0.09395 | 0.1326 | model, bench model (s21_error_db) | met |
+| quiet_after_power_up | peak-to-peak of rfout over the last 2 ns of a 50 ns idle after the supply ramp, with no RF input | at most 1 mV | 1.084e-06 | 1.45e-06 | 1.899e-06 | 1.592e-06 | extracted layout, bench power (rfout_idle_mv) | met |
 | logic_bench | failed checks of the controller's self-checking bench in Icarus, around a model of the gain states | at most 0 | 0 | n/a | n/a | n/a | RTL in Icarus, bench logic (failures) | met |
 | logic_reset | controller outputs sampled unknown or high impedance after reset in Icarus | at most 0 | 0 | n/a | n/a | n/a | RTL in Icarus, bench logic (unknown_outputs) | met |
 | flow_routed | detailed-route violations of the controller from the kit's stock OpenROAD flow | at most 0 | not measured | not measured | not measured | not measured | not run | not measured, open item: the controller's flow comes with the drawn drivers |
@@ -71,8 +71,8 @@ These are the specification's rows as signoff judged them in this run. A row run
 | flow_hold_slow | worst hold slack of the routed controller at the slow corner with a 5 percent derate | at least 0 ns | not measured | not measured | not measured | not measured | not run | not measured, open item: the controller's flow comes with the drawn drivers |
 | flow_setup_fast | worst setup slack of the routed controller at the fast corner with a 5 percent derate | at least 0 ns | not measured | not measured | not measured | not measured | not run | not measured, open item: the controller's flow comes with the drawn drivers |
 | flow_hold_fast | worst hold slack of the routed controller at the fast corner with a 5 percent derate | at least 0 ns | not measured | not measured | not measured | not measured | not run | not measured, open item: the controller's flow comes with the drawn drivers |
-| nf_band | highest noise figure from 57 to 64 GHz, source at 290 K | at most 7 dB | 3.619 | 5.903 | 3.769 | 2.286 | extracted layout, bench noise (nf_max_db) | met |
-| strap_s21_band_slow | lowest S21 from 57 to 64 GHz at slow, with the drawn paths that the coils close at slow's metal and temperature | at least 10 dB | n/a | 9.59 | n/a | n/a | extracted layout, bench sp (s21_min_db) | unmet: 9.5896 dB (at least 10) at slow, open item: out of reach after three recorded attempts: best 9.59 dB against 10 dB at slow, for the same reason as s21_band, and 8.08 dB with the drawn paths that ride in no coil cut in (bench sp of signoff/elavo_paths.toml) |
+| nf_band | highest noise figure from 57 to 64 GHz, source at 290 K | at most 7 dB | 3.621 | 5.907 | 3.771 | 2.286 | extracted layout, bench noise (nf_max_db) | met |
+| strap_s21_band_slow | lowest S21 from 57 to 64 GHz at slow, with the drawn paths that the coils close at slow's metal and temperature | at least 10 dB | n/a | 9.584 | n/a | n/a | extracted layout, bench sp (s21_min_db) | unmet: 9.58378 dB (at least 10) at slow, open item: out of reach after three recorded attempts: best 9.58 dB against 10 dB at slow, for the same reason as s21_band, and 8.08 dB with the drawn paths that ride in no coil cut in (bench sp of signoff/elavo_paths.toml) |
 | current_density | highest DC current of any recorded segment over its layer's limit (SG13G2 Process Specification, section 2.15), at both ends of the coils' DC-resistance range, in both gain states | at most 1 | 0.648 to 0.715 (4 cases) | 0.6295 to 0.6687 (4 cases) | 0.6384 to 0.6975 (4 cases) | 0.6632 to 0.773 (4 cases) | extracted layout, bench em (em_ratio_max) | met |
 | ties_on_vsub | substrate ties that metal does not join to the vsub pin | at most 0 | 0 | 0 | 0 | 0 | drawn layout, bench ties (ties_off_vsub) | met |
 | coil_gap | largest edge-to-edge gap between the two pins of any coil on the core's edge | at most 10 um | 2.5 | 2.5 | 2.5 | 2.5 | drawn layout, bench strap (coil_gap_max_um) | met |
@@ -90,49 +90,49 @@ These are the specification's rows as signoff judged them in this run. A row run
 | strap_vcas2_ph | inductance from Q4's base through its cap to the vss2 pin, drawn 21.7 pH, with 30 percent margin | at most 28 pH | 21.68 | 21.68 | 21.68 | 21.68 | drawn layout, bench strap (strap_vcas2_ph) | met |
 | strap_vsub_ph | inductance of the vsub feed from its pin to stage 1's ties, drawn 37.9 pH, with 20 percent margin | at most 45 pH | 37.92 | 37.92 | 37.92 | 37.92 | drawn layout, bench strap (strap_vsub_ph) | met |
 | strap_vsub | series resistance of the vsub feed from its pin to stage 1's ties; 30 ohm there cost the stability margin | at most 5 ohm | 2.255 | 3.175 | 2.205 | 1.563 | drawn layout, bench strap (strap_vsub_ohm) | met |
-| ground_range_k_min | lowest Rollett K from 1 to 120 GHz at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at least 1 | 1.601 to 210.9 (8 cases) | 2.803 to 323.4 (8 cases) | 1.749 to 221.4 (8 cases) | 1.036 to 176.8 (8 cases) | extracted layout, bench sp (k_min) | met |
-| ground_range_s11 | highest S11 from 57 to 64 GHz at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at most -9 dB | -19.78 to -12.42 (8 cases) | -15.77 to -12.32 (8 cases) | -18.64 to -12.19 (8 cases) | -17.74 to -10.51 (8 cases) | extracted layout, bench sp (s11_max_db) | met |
-| ground_range_s22 | highest S22 from 57 to 64 GHz at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at most -8 dB | -13.09 to -10.77 (8 cases) | -10.7 to -9.837 (8 cases) | -12.05 to -9.586 (8 cases) | -12.84 to -9.158 (8 cases) | extracted layout, bench sp (s22_max_db) | met |
-| ground_range_s21 | lowest S21 from 57 to 64 GHz at the ends of the ground range | at least 10 dB | 14.14 to 15.64 (4 cases) | 9.41 to 9.882 (4 cases) | 13.52 to 13.94 (4 cases) | 15.79 to 20.05 (4 cases) | extracted layout, bench sp (s21_min_db) | unmet: 9.40998 dB (at least 10) at slow lpin=10p lshared=2p; 16 values from 9.41 to 20.048, 4 outside, open item: out of reach after three recorded attempts: best 9.41 dB against 10 dB at slow (each pin 10 pH, 2 pH shared) at the middle of the coils' DC-resistance range (9.30 dB at its high end), for the same reason as s21_band; with the drawn paths that ride in no coil cut in the band's S21 at slow is lower still, 8.08 dB at the bench's ground (bench sp of signoff/elavo_paths.toml) |
-| ground_tie_k_min | lowest Rollett K from 1 to 120 GHz with the ground pins tied, with 0 and 30 ohm in vsub's feed | at least 1 | 7.38 to 7.778 (2 cases) | 11.95 to 12.66 (2 cases) | 8.35 to 8.823 (2 cases) | 5.024 to 5.282 (2 cases) | extracted layout, bench sp (k_min) | met |
-| ground_tie_s11 | highest S11 from 57 to 64 GHz with the ground pins tied, with 0 and 30 ohm in vsub's feed | at most -9 dB | -21.48 to -19.4 (2 cases) | -16.63 to -15.86 (2 cases) | -20.58 to -18.78 (2 cases) | -22.29 to -18.6 (2 cases) | extracted layout, bench sp (s11_max_db) | met |
-| ground_tie_s22 | highest S22 from 57 to 64 GHz with the ground pins tied, with 0 and 30 ohm in vsub's feed | at most -8 dB | -11.51 to -11.05 (2 cases) | -10.12 to -9.909 (2 cases) | -10.41 to -10.09 (2 cases) | -13.82 to -13.02 (2 cases) | extracted layout, bench sp (s22_max_db) | met |
-| ground_tie_s21 | lowest S21 from 57 to 64 GHz with the ground pins tied | at least 10 dB | 14.99 | 9.607 | 13.43 | 19.2 | extracted layout, bench sp (s21_min_db) | unmet: 9.60652 dB (at least 10) at slow lpin=2p lshared=3p; 4 values from 9.6065 to 19.197, 1 outside, open item: out of reach after three recorded attempts: best 9.61 dB against 10 dB at slow, for the same reason as s21_band, and lower still with the drawn paths that ride in no coil cut in (8.08 dB at the bench's ground, bench sp of signoff/elavo_paths.toml) |
-| ip1db_corners | input 1 dB compression at 60 GHz, transient, at every corner | at least -22 dBm | -15.37 | -13.77 | -15.25 | -14.93 | extracted layout, bench p1db (ip1db_dbm) | met |
+| ground_range_k_min | lowest Rollett K from 1 to 120 GHz at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at least 1 | 1.608 to 210.2 (8 cases) | 2.813 to 322.4 (8 cases) | 1.757 to 220.8 (8 cases) | 1.043 to 176.1 (8 cases) | extracted layout, bench sp (k_min) | met |
+| ground_range_s11 | highest S11 from 57 to 64 GHz at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at most -9 dB | -19.94 to -12.44 (8 cases) | -15.6 to -12.23 (8 cases) | -18.44 to -12.18 (8 cases) | -18 to -10.65 (8 cases) | extracted layout, bench sp (s11_max_db) | met |
+| ground_range_s22 | highest S22 from 57 to 64 GHz at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at most -8 dB | -13.1 to -10.77 (8 cases) | -10.7 to -9.851 (8 cases) | -12.06 to -9.617 (8 cases) | -12.85 to -9.165 (8 cases) | extracted layout, bench sp (s22_max_db) | met |
+| ground_range_s21 | lowest S21 from 57 to 64 GHz at the ends of the ground range | at least 10 dB | 14.14 to 15.64 (4 cases) | 9.402 to 9.877 (4 cases) | 13.51 to 13.94 (4 cases) | 15.8 to 20.05 (4 cases) | extracted layout, bench sp (s21_min_db) | unmet: 9.40225 dB (at least 10) at slow lpin=10p lshared=2p; 16 values from 9.4023 to 20.055, 4 outside, open item: out of reach after three recorded attempts: best 9.40 dB against 10 dB at slow (each pin 10 pH, 2 pH shared) at the middle of the coils' DC-resistance range (9.29 dB at its high end), for the same reason as s21_band; with the drawn paths that ride in no coil cut in the band's S21 at slow is lower still, 8.08 dB at the bench's ground (bench sp of signoff/elavo_paths.toml) |
+| ground_tie_k_min | lowest Rollett K from 1 to 120 GHz with the ground pins tied, with 0 and 30 ohm in vsub's feed | at least 1 | 7.377 to 7.774 (2 cases) | 11.94 to 12.64 (2 cases) | 8.348 to 8.817 (2 cases) | 5.024 to 5.282 (2 cases) | extracted layout, bench sp (k_min) | met |
+| ground_tie_s11 | highest S11 from 57 to 64 GHz with the ground pins tied, with 0 and 30 ohm in vsub's feed | at most -9 dB | -21.38 to -19.41 (2 cases) | -16.44 to -15.69 (2 cases) | -20.42 to -18.71 (2 cases) | -22.73 to -18.88 (2 cases) | extracted layout, bench sp (s11_max_db) | met |
+| ground_tie_s22 | highest S22 from 57 to 64 GHz with the ground pins tied, with 0 and 30 ohm in vsub's feed | at most -8 dB | -11.51 to -11.05 (2 cases) | -10.12 to -9.911 (2 cases) | -10.41 to -10.09 (2 cases) | -13.83 to -13.03 (2 cases) | extracted layout, bench sp (s22_max_db) | met |
+| ground_tie_s21 | lowest S21 from 57 to 64 GHz with the ground pins tied | at least 10 dB | 14.99 | 9.601 | 13.43 | 19.2 | extracted layout, bench sp (s21_min_db) | unmet: 9.6012 dB (at least 10) at slow lpin=2p lshared=3p; 4 values from 9.6012 to 19.205, 1 outside, open item: out of reach after three recorded attempts: best 9.60 dB against 10 dB at slow, for the same reason as s21_band, and lower still with the drawn paths that ride in no coil cut in (8.08 dB at the bench's ground, bench sp of signoff/elavo_paths.toml) |
+| ip1db_corners | input 1 dB compression at 60 GHz, transient, at every corner | at least -22 dBm | -15.37 | -13.76 | -15.25 | -14.94 | extracted layout, bench p1db (ip1db_dbm) | met |
 | vce_peak | highest instantaneous Vce of any npn13G2 while a 60 GHz tone in the high-gain state steps up to the absolute maximum input of -12 dBm available, against vce_max of the kit's npn13G2 model card (the target BVCEO of the SG13G2 Process Specification, section 3.1) | at most 1.6 V | 1.342 | 1.22 | 1.325 | 1.573 | extracted layout, bench p1db (vce_peak_max_v) | met |
-| model_card | \|S21 of the shipped model card of the corner minus S21 of the transistors\| at 60 GHz | at most 0.5 dB | 0.1135 | 0.01714 | 0.07469 | 0.161 | model, bench model (card_s21_error_db) | met |
-| model_nf_25ohm | \|noise figure of the model minus that of the transistors\| at 60 GHz from a 25 ohm source | at most 0.5 dB | 0.02255 | 0.02102 | 0.02167 | 0.0148 | model, bench model (nf_error_25_db) | met |
-| model_nf_100ohm | \|noise figure of the model minus that of the transistors\| at 60 GHz from a 100 ohm source | at most 0.5 dB | 0.007594 | 0.06666 | 0.009392 | 0.001241 | model, bench model (nf_error_100_db) | met |
-| two_tone_third_order | rise of the transistors' third-order products per dB of tone level, between the two tone levels | at least 2.7, at most 3.3 dB/dB | 3.032 | 2.996 | 3.023 | 3.086 | extracted layout, bench two_tone (im3_slope) | met |
-| discharge_q1_vbe | largest reverse base-emitter voltage of Q1 in a 2 kV human-body-model discharge at rfin, 30 percent under the minimum emitter-base breakdown of 1.0 V (SG13G2 Process Specification Rev. 1.2, section 3.1, NPN13G2_BVEBO) | at most 0.7 V | 0.0002506 to 0.5865 (2 cases) | 0.002168 to 0.6606 (2 cases) | 3.159e-05 to 0.6404 (2 cases) | 8.766e-07 to 0.5253 (2 cases) | extracted layout, bench discharge (q1_vbe_reverse_v) | met |
-| discharge_vbe | largest reverse base-emitter voltage of any npn13G2 in a 2 kV human-body-model discharge at rfin, 30 percent under the minimum emitter-base breakdown of 1.0 V (SG13G2 Process Specification Rev. 1.2, section 3.1, NPN13G2_BVEBO) | at most 0.7 V | 0.1583 to 0.5865 (2 cases) | 0.1484 to 0.6606 (2 cases) | 0.1764 to 0.6404 (2 cases) | 0.1464 to 0.5253 (2 cases) | extracted layout, bench discharge (vbe_reverse_max_v) | met |
+| model_card | \|S21 of the shipped model card of the corner minus S21 of the transistors\| at 60 GHz | at most 0.5 dB | 0.1157 | 0.01456 | 0.07451 | 0.1695 | model, bench model (card_s21_error_db) | met |
+| model_nf_25ohm | \|noise figure of the model minus that of the transistors\| at 60 GHz from a 25 ohm source | at most 0.5 dB | 0.02249 | 0.02091 | 0.02162 | 0.01473 | model, bench model (nf_error_25_db) | met |
+| model_nf_100ohm | \|noise figure of the model minus that of the transistors\| at 60 GHz from a 100 ohm source | at most 0.5 dB | 0.007799 | 0.06693 | 0.009567 | 0.00108 | model, bench model (nf_error_100_db) | met |
+| two_tone_third_order | rise of the transistors' third-order products per dB of tone level, between the two tone levels | at least 2.7, at most 3.3 dB/dB | 3.032 | 2.997 | 3.024 | 3.087 | extracted layout, bench two_tone (im3_slope) | met |
+| discharge_q1_vbe | largest reverse base-emitter voltage of Q1 in a 2 kV human-body-model discharge at rfin, 30 percent under the minimum emitter-base breakdown of 1.0 V (SG13G2 Process Specification Rev. 1.2, section 3.1, NPN13G2_BVEBO) | at most 0.7 V | 0.0002508 to 0.5865 (2 cases) | 0.002168 to 0.6607 (2 cases) | 3.157e-05 to 0.6404 (2 cases) | 8.604e-07 to 0.5253 (2 cases) | extracted layout, bench discharge (q1_vbe_reverse_v) | met |
+| discharge_vbe | largest reverse base-emitter voltage of any npn13G2 in a 2 kV human-body-model discharge at rfin, 30 percent under the minimum emitter-base breakdown of 1.0 V (SG13G2 Process Specification Rev. 1.2, section 3.1, NPN13G2_BVEBO) | at most 0.7 V | 0.1584 to 0.5865 (2 cases) | 0.1481 to 0.6607 (2 cases) | 0.1765 to 0.6404 (2 cases) | 0.1465 to 0.5253 (2 cases) | extracted layout, bench discharge (vbe_reverse_max_v) | met |
 | discharge_cin | peak voltage across Cin in a 2 kV human-body-model discharge at rfin, 30 percent under the MIM's minimum breakdown of 15 V (SG13G2 Process Specification Rev. 1.2, section 2.12, BVMIM) | at most 10.5 V | 2.081 to 2.081 (2 cases) | 2.129 to 2.151 (2 cases) | 2.075 to 2.075 (2 cases) | 2.046 to 2.047 (2 cases) | extracted layout, bench discharge (cin_peak_v) | met |
 | step | S21 at 60 GHz in the high-gain state minus that in the low-gain state | at least 15, at most 25 dB | 18.93 | 15.97 | 17.36 | 20.38 | extracted layout, bench sp (step_db) | met |
-| low_flatness | highest minus lowest S21 from 57 to 64 GHz in the low-gain state | at most 3 dB | 1.493 | 1.672 | 1.579 | 1.416 | extracted layout, bench sp (s21_flatness_db) | met |
-| low_s11 | highest S11 from 57 to 64 GHz in the low-gain state | at most -9 dB | -23.23 | -16.02 | -20.16 | -18.28 | extracted layout, bench sp (s11_max_db) | met |
-| low_s22 | highest S22 from 57 to 64 GHz in the low-gain state | at most -8 dB | -9.705 | -9.401 | -9.351 | -10.13 | extracted layout, bench sp (s22_max_db) | met |
-| low_k_min | lowest Rollett K from 1 to 120 GHz in the low-gain state | at least 1 | 49.12 | 58.54 | 45.11 | 43.06 | extracted layout, bench sp (k_min) | met |
+| low_flatness | highest minus lowest S21 from 57 to 64 GHz in the low-gain state | at most 3 dB | 1.494 | 1.674 | 1.58 | 1.417 | extracted layout, bench sp (s21_flatness_db) | met |
+| low_s11 | highest S11 from 57 to 64 GHz in the low-gain state | at most -9 dB | -23 | -15.86 | -19.95 | -18.52 | extracted layout, bench sp (s11_max_db) | met |
+| low_s22 | highest S22 from 57 to 64 GHz in the low-gain state | at most -8 dB | -9.707 | -9.403 | -9.353 | -10.14 | extracted layout, bench sp (s22_max_db) | met |
+| low_k_min | lowest Rollett K from 1 to 120 GHz in the low-gain state | at least 1 | 49.12 | 58.53 | 45.12 | 43.09 | extracted layout, bench sp (k_min) | met |
 | low_delta_max | highest \|delta\| from 1 to 120 GHz in the low-gain state | at most 1 | 0.9112 | 0.9093 | 0.9113 | 0.9127 | extracted layout, bench sp (delta_max) | met |
-| low_ground_range_k_min | lowest Rollett K from 1 to 120 GHz in the low-gain state at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at least 1 | 18.32 to 1725 (8 cases) | 20.19 to 2031 (8 cases) | 16.34 to 1463 (8 cases) | 17.01 to 1598 (8 cases) | extracted layout, bench sp (k_min) | met |
+| low_ground_range_k_min | lowest Rollett K from 1 to 120 GHz in the low-gain state at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at least 1 | 18.35 to 1741 (8 cases) | 20.2 to 2047 (8 cases) | 16.36 to 1473 (8 cases) | 17.06 to 1612 (8 cases) | extracted layout, bench sp (k_min) | met |
 | low_ground_range_delta | highest \|delta\| from 1 to 120 GHz in the low-gain state at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at most 1 | 0.911 to 0.9115 (8 cases) | 0.9091 to 0.9094 (8 cases) | 0.9111 to 0.9115 (8 cases) | 0.9124 to 0.913 (8 cases) | extracted layout, bench sp (delta_max) | met |
-| low_ground_range_s11 | highest S11 from 57 to 64 GHz in the low-gain state at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at most -9 dB | -23.17 to -22.27 (8 cases) | -16.01 to -15.52 (8 cases) | -20.04 to -19.34 (8 cases) | -18.89 to -17.75 (8 cases) | extracted layout, bench sp (s11_max_db) | met |
-| low_ground_range_s22 | highest S22 from 57 to 64 GHz in the low-gain state at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at most -8 dB | -10.66 to -9.622 (8 cases) | -10.13 to -9.336 (8 cases) | -10.16 to -9.372 (8 cases) | -11.27 to -9.907 (8 cases) | extracted layout, bench sp (s22_max_db) | met |
-| low_ground_tie_k_min | lowest Rollett K from 1 to 120 GHz in the low-gain state with the ground pins tied, with 0 and 30 ohm in vsub's feed | at least 1 | 47.29 to 58.04 (2 cases) | 59.64 to 72.94 (2 cases) | 44.1 to 54.07 (2 cases) | 39.39 to 48.21 (2 cases) | extracted layout, bench sp (k_min) | met |
+| low_ground_range_s11 | highest S11 from 57 to 64 GHz in the low-gain state at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at most -9 dB | -22.98 to -22.05 (8 cases) | -15.85 to -15.37 (8 cases) | -19.84 to -19.16 (8 cases) | -19.15 to -17.98 (8 cases) | extracted layout, bench sp (s11_max_db) | met |
+| low_ground_range_s22 | highest S22 from 57 to 64 GHz in the low-gain state at the ends of the ground range, with 0 and 30 ohm in vsub's feed | at most -8 dB | -10.66 to -9.618 (8 cases) | -10.13 to -9.333 (8 cases) | -10.16 to -9.368 (8 cases) | -11.27 to -9.903 (8 cases) | extracted layout, bench sp (s22_max_db) | met |
+| low_ground_tie_k_min | lowest Rollett K from 1 to 120 GHz in the low-gain state with the ground pins tied, with 0 and 30 ohm in vsub's feed | at least 1 | 47.09 to 57.78 (2 cases) | 59.38 to 72.62 (2 cases) | 43.91 to 53.83 (2 cases) | 39.26 to 48.04 (2 cases) | extracted layout, bench sp (k_min) | met |
 | low_ground_tie_delta | highest \|delta\| from 1 to 120 GHz in the low-gain state with the ground pins tied, with 0 and 30 ohm in vsub's feed | at most 1 | 0.9111 to 0.9111 (2 cases) | 0.9092 to 0.9092 (2 cases) | 0.9112 to 0.9112 (2 cases) | 0.9126 to 0.9126 (2 cases) | extracted layout, bench sp (delta_max) | met |
-| low_ground_tie_s11 | highest S11 from 57 to 64 GHz in the low-gain state with the ground pins tied, with 0 and 30 ohm in vsub's feed | at most -9 dB | -23.08 to -22.29 (2 cases) | -15.83 to -15.51 (2 cases) | -20 to -19.41 (2 cases) | -19.8 to -19.06 (2 cases) | extracted layout, bench sp (s11_max_db) | met |
-| low_ground_tie_s22 | highest S22 from 57 to 64 GHz in the low-gain state with the ground pins tied, with 0 and 30 ohm in vsub's feed | at most -8 dB | -10.41 to -10.4 (2 cases) | -9.956 to -9.94 (2 cases) | -9.945 to -9.921 (2 cases) | -11.02 to -11.02 (2 cases) | extracted layout, bench sp (s22_max_db) | met |
-| low_ip1db | input 1 dB compression at 60 GHz in the low-gain state, transient | at least -10 dBm | -7.951 | -9.588 | -9.16 | 0.6659 | extracted layout, bench p1db (ip1db_dbm) | met |
-| low_vce_peak | highest instantaneous Vce of any npn13G2 while a 60 GHz tone in the low-gain state steps up to its absolute maximum input of +1 dBm available, against vce_max of the kit's npn13G2 model card | at most 1.6 V | 1.429 | 1.291 | 1.434 | 1.559 | extracted layout, bench p1db (vce_peak_max_v) | met |
-| step_cost_s21_typical | lowest S21 from 57 to 64 GHz in the high-gain state, at most 0.5 dB under the design before the low-gain step | at least 15.25 dB | 15 | n/a | n/a | n/a | extracted layout, bench sp (s21_min_db) | unmet: 15.0034 dB (at least 15.25) at typical, open item: out of reach after three recorded attempts (design notes, Drawn step and its high-gain cost): best 15.00 dB against 15.25 dB with each corner's drawn paths at the middle of the coils' DC-resistance range (14.85 dB at its high end), because the drawn shunt's drain node loads the interstage tank |
-| step_cost_s21_slow | lowest S21 from 57 to 64 GHz in the high-gain state, at most 0.5 dB under the design before the low-gain step | at least 11.16 dB | n/a | 9.59 | n/a | n/a | extracted layout, bench sp (s21_min_db) | unmet: 9.5896 dB (at least 11.16) at slow, open item: out of reach after three recorded attempts: best 9.59 dB against 11.16 dB with slow's drawn paths |
-| step_cost_s21_slow_cold | lowest S21 from 57 to 64 GHz in the high-gain state, at most 0.5 dB under the design before the low-gain step | at least 14.39 dB | n/a | n/a | 13.51 | n/a | extracted layout, bench sp (s21_min_db) | unmet: 13.5101 dB (at least 14.39) at slow_cold, open item: out of reach after three recorded attempts: best 13.51 dB against 14.39 dB with slow_cold's drawn paths |
-| step_cost_s21_fast | lowest S21 from 57 to 64 GHz in the high-gain state, at most 0.5 dB under the design before the low-gain step | at least 16.92 dB | n/a | n/a | n/a | 17.47 | extracted layout, bench sp (s21_min_db) | met |
+| low_ground_tie_s11 | highest S11 from 57 to 64 GHz in the low-gain state with the ground pins tied, with 0 and 30 ohm in vsub's feed | at most -9 dB | -22.77 to -22.04 (2 cases) | -15.66 to -15.35 (2 cases) | -19.76 to -19.2 (2 cases) | -20.07 to -19.32 (2 cases) | extracted layout, bench sp (s11_max_db) | met |
+| low_ground_tie_s22 | highest S22 from 57 to 64 GHz in the low-gain state with the ground pins tied, with 0 and 30 ohm in vsub's feed | at most -8 dB | -10.41 to -10.4 (2 cases) | -9.957 to -9.941 (2 cases) | -9.946 to -9.922 (2 cases) | -11.02 to -11.02 (2 cases) | extracted layout, bench sp (s22_max_db) | met |
+| low_ip1db | input 1 dB compression at 60 GHz in the low-gain state, transient | at least -10 dBm | -7.949 | -9.585 | -9.161 | 0.6668 | extracted layout, bench p1db (ip1db_dbm) | met |
+| low_vce_peak | highest instantaneous Vce of any npn13G2 while a 60 GHz tone in the low-gain state steps up to its absolute maximum input of +1 dBm available, against vce_max of the kit's npn13G2 model card | at most 1.6 V | 1.429 | 1.291 | 1.434 | 1.558 | extracted layout, bench p1db (vce_peak_max_v) | met |
+| step_cost_s21_typical | lowest S21 from 57 to 64 GHz in the high-gain state, at most 0.5 dB under the design before the low-gain step | at least 15.25 dB | 15 | n/a | n/a | n/a | extracted layout, bench sp (s21_min_db) | unmet: 14.9996 dB (at least 15.25) at typical, open item: out of reach after three recorded attempts (design notes, Drawn step and its high-gain cost): best 15.00 dB against 15.25 dB with each corner's drawn paths at the middle of the coils' DC-resistance range (14.84 dB at its high end), because the drawn shunt's drain node loads the interstage tank |
+| step_cost_s21_slow | lowest S21 from 57 to 64 GHz in the high-gain state, at most 0.5 dB under the design before the low-gain step | at least 11.16 dB | n/a | 9.584 | n/a | n/a | extracted layout, bench sp (s21_min_db) | unmet: 9.58378 dB (at least 11.16) at slow, open item: out of reach after three recorded attempts: best 9.58 dB against 11.16 dB with slow's drawn paths |
+| step_cost_s21_slow_cold | lowest S21 from 57 to 64 GHz in the high-gain state, at most 0.5 dB under the design before the low-gain step | at least 14.39 dB | n/a | n/a | 13.51 | n/a | extracted layout, bench sp (s21_min_db) | unmet: 13.5054 dB (at least 14.39) at slow_cold, open item: out of reach after three recorded attempts: best 13.51 dB against 14.39 dB with slow_cold's drawn paths |
+| step_cost_s21_fast | lowest S21 from 57 to 64 GHz in the high-gain state, at most 0.5 dB under the design before the low-gain step | at least 16.92 dB | n/a | n/a | n/a | 17.48 | extracted layout, bench sp (s21_min_db) | met |
 | step_cost_nf_typical | noise figure at 60 GHz in the high-gain state, at most 0.2 dB over the design before the low-gain step | at most 3.51 dB | 3.406 | n/a | n/a | n/a | extracted layout, bench noise (nf_db) | met |
-| step_cost_nf_slow | noise figure at 60 GHz in the high-gain state, at most 0.2 dB over the design before the low-gain step | at most 5.18 dB | n/a | 5.417 | n/a | n/a | extracted layout, bench noise (nf_db) | unmet: 5.41676 dB (at most 5.18) at slow, open item: out of reach after three recorded attempts: best 5.42 dB against 5.18 dB with slow's drawn paths |
-| step_cost_nf_slow_cold | noise figure at 60 GHz in the high-gain state, at most 0.2 dB over the design before the low-gain step | at most 3.54 dB | n/a | n/a | 3.506 | n/a | extracted layout, bench noise (nf_db) | met |
+| step_cost_nf_slow | noise figure at 60 GHz in the high-gain state, at most 0.2 dB over the design before the low-gain step | at most 5.18 dB | n/a | 5.419 | n/a | n/a | extracted layout, bench noise (nf_db) | unmet: 5.41909 dB (at most 5.18) at slow, open item: out of reach after three recorded attempts: best 5.42 dB against 5.18 dB with slow's drawn paths |
+| step_cost_nf_slow_cold | noise figure at 60 GHz in the high-gain state, at most 0.2 dB over the design before the low-gain step | at most 3.54 dB | n/a | n/a | 3.507 | n/a | extracted layout, bench noise (nf_db) | met |
 | step_cost_nf_fast | noise figure at 60 GHz in the high-gain state, at most 0.2 dB over the design before the low-gain step | at most 2.43 dB | n/a | n/a | n/a | 2.21 | extracted layout, bench noise (nf_db) | met |
-| switch_settle | time from a gain_low edge until rfout's 60 GHz level stays within 1 dB of its final level, the slower of the two edges | at most 20 ns | 2.471 | 3.606 | 3.254 | 1.724 | extracted layout, bench gain_switch (settle_ns) | met |
-| switch_ready | time from a gain_low edge to gain_ready, less the settling time, so gain_ready never rises before rfout has settled | at least 0 ns | 7.475 | 6.347 | 6.701 | 8.212 | extracted layout, bench gain_switch (ready_margin_ns) | met |
+| switch_settle | time from a gain_low edge until rfout's 60 GHz level stays within 1 dB of its final level, the slower of the two edges | at most 20 ns | 2.471 | 3.606 | 3.255 | 1.725 | extracted layout, bench gain_switch (settle_ns) | met |
+| switch_ready | time from a gain_low edge to gain_ready, less the settling time, so gain_ready never rises before rfout has settled | at least 0 ns | 7.475 | 6.347 | 6.7 | 8.211 | extracted layout, bench gain_switch (ready_margin_ns) | met |
 | nf_stretch | noise figure at 60 GHz | at most 5.5 dB | 3.406 | n/a | n/a | n/a | extracted layout, bench noise (nf_db) | met (stretch goal) |
 | s21_stretch | lowest S21 from 57 to 64 GHz | at least 14 dB | 15 | n/a | n/a | n/a | extracted layout, bench sp (s21_min_db) | met (stretch goal) |
 
@@ -142,33 +142,33 @@ The benches also print these figures at every corner. A figure's name ends in it
 
 | figure | bench | typical | slow | slow_cold | fast | source |
 |---|---|---|---|---|---|---|
-| s21_60_db | sp | 15.91 | 11.25 | 14.9 | 18.72 | extracted layout |
-| s21_flatness_db | sp | 0.9054 | 2.031 | 1.498 | 1.81 | extracted layout |
+| s21_60_db | sp | 15.91 | 11.24 | 14.9 | 18.73 | extracted layout |
+| s21_flatness_db | sp | 0.9114 | 2.038 | 1.505 | 1.802 | extracted layout |
 | step_db | sp | 0 | 0 | 0 | 0 | extracted layout |
-| nf_low_db | noise | 12.28 | 13.85 | 11.8 | 10.95 | extracted layout |
+| nf_low_db | noise | 12.28 | 13.85 | 11.8 | 10.94 | extracted layout |
 | vdoff_v | power | 0.5445 | 0.5017 | 0.5097 | 0.5817 | extracted layout |
-| s21_error_50_db | model | 1.337 | 1.223 | 1.348 | 1.1 | model |
-| s21_error_70_db | model | 0.5719 | 0.4223 | 0.2045 | 1.818 | model |
-| s11_error_db | model | 0.319 | 0.1794 | 0.3551 | 0.6523 | model |
-| s22_error_db | model | 0.1075 | 0.2459 | 0.3232 | 0.4019 | model |
-| nf_error_db | model | 0.01626 | 0.03861 | 0.01679 | 0.007478 | model |
-| ip1db_error_db | model | 0.03696 | 0.04275 | 0.04847 | 0.03378 | model |
-| gain_ripple_db | model | 0.6566 | 2.148 | 1.394 | 1.713 | model |
-| noise_correlation_real | model | -0.3692 | -0.2968 | -0.357 | -0.4243 | model |
-| noise_correlation_imag | model | 0.7257 | 0.742 | 0.7289 | 0.7132 | model |
+| s21_error_50_db | model | 1.339 | 1.224 | 1.352 | 1.102 | model |
+| s21_error_70_db | model | 0.566 | 0.4269 | 0.2014 | 1.81 | model |
+| s11_error_db | model | 0.3728 | 0.1813 | 0.3777 | 0.6741 | model |
+| s22_error_db | model | 0.1079 | 0.2453 | 0.3226 | 0.4014 | model |
+| nf_error_db | model | 0.01629 | 0.03865 | 0.01681 | 0.007499 | model |
+| ip1db_error_db | model | 0.03697 | 0.04245 | 0.04866 | 0.03446 | model |
+| gain_ripple_db | model | 0.6631 | 2.156 | 1.402 | 1.703 | model |
+| noise_correlation_real | model | -0.3692 | -0.2967 | -0.3569 | -0.4243 | model |
+| noise_correlation_imag | model | 0.7255 | 0.7418 | 0.7286 | 0.7132 | model |
 | failures | logic | 0 | once | once | once | RTL in Icarus |
 | unknown_outputs | logic | 0 | once | once | once | RTL in Icarus |
 | ties | ties | 7 | once | once | once | drawn layout |
-| pout_tone_low_m36_dbm | two_tone | -20.11 | -24.76 | -21.11 | -17.32 | extracted layout |
-| pout_tone_high_m36_dbm | two_tone | -20.11 | -24.79 | -21.13 | -17.28 | extracted layout |
-| pout_im3_low_m36_dbm | two_tone | -80.42 | -87.9 | -81.95 | -77.6 | extracted layout |
-| pout_im3_high_m36_dbm | two_tone | -80.46 | -87.97 | -82.03 | -77.47 | extracted layout |
+| pout_tone_low_m36_dbm | two_tone | -20.11 | -24.76 | -21.11 | -17.31 | extracted layout |
+| pout_tone_high_m36_dbm | two_tone | -20.11 | -24.79 | -21.13 | -17.27 | extracted layout |
+| pout_im3_low_m36_dbm | two_tone | -80.42 | -87.9 | -81.96 | -77.57 | extracted layout |
+| pout_im3_high_m36_dbm | two_tone | -80.46 | -88 | -82.03 | -77.44 | extracted layout |
 | pout_tone_low_m30_dbm | two_tone | -14.18 | -18.81 | -15.18 | -11.38 | extracted layout |
-| pout_tone_high_m30_dbm | two_tone | -14.18 | -18.84 | -15.2 | -11.35 | extracted layout |
-| pout_im3_low_m30_dbm | two_tone | -62.23 | -69.91 | -63.81 | -59.08 | extracted layout |
-| pout_im3_high_m30_dbm | two_tone | -62.27 | -70 | -63.89 | -58.96 | extracted layout |
-| step_db | gain_switch | 18.91 | 15.95 | 17.34 | 20.39 | extracted layout |
-| high_dbm | gain_switch | -14.14 | -18.83 | -15.17 | -11.28 | extracted layout |
+| pout_tone_high_m30_dbm | two_tone | -14.18 | -18.84 | -15.2 | -11.34 | extracted layout |
+| pout_im3_low_m30_dbm | two_tone | -62.22 | -69.92 | -63.81 | -59.05 | extracted layout |
+| pout_im3_high_m30_dbm | two_tone | -62.27 | -70.01 | -63.89 | -58.93 | extracted layout |
+| step_db | gain_switch | 18.91 | 15.95 | 17.33 | 20.4 | extracted layout |
+| high_dbm | gain_switch | -14.14 | -18.83 | -15.17 | -11.27 | extracted layout |
 | low_dbm | gain_switch | -33.05 | -34.78 | -32.5 | -31.67 | extracted layout |
 | ready_ns | gain_switch | 9.946 | 9.953 | 9.955 | 9.936 | extracted layout |
 
@@ -178,10 +178,10 @@ The model bench simulates the transistors (extracted layout) for their noise par
 
 | corner | NFmin (dB) | Rn (ohm) | magnitude of Gamma opt | angle of Gamma opt (deg) |
 |---|---|---|---|---|
-| typical | 3.398 | 22.62 | 0.04912 | -33.93 |
-| slow | 5.395 | 39.51 | 0.07481 | -95.03 |
-| slow_cold | 3.496 | 23.04 | 0.05451 | -48.68 |
-| fast | 2.193 | 14.45 | 0.08069 | 5.315 |
+| typical | 3.398 | 22.62 | 0.05133 | -37.86 |
+| slow | 5.395 | 39.51 | 0.07855 | -95.21 |
+| slow_cold | 3.496 | 23.04 | 0.05741 | -51.59 |
+| fast | 2.193 | 14.45 | 0.08043 | 2.201 |
 
 ## Intercept
 
@@ -189,10 +189,10 @@ The input third-order intercept is the two_tone bench's figure on the transistor
 
 | corner | IIP3, transistors (dBm) | IM3 slope (dB/dB) | IIP3, model (dBm) | model minus transistors (dB) |
 |---|---|---|---|---|
-| typical | -5.964 | 3.032 | -6.337 | -0.3731 |
-| slow | -4.435 | 2.996 | -4.753 | -0.3183 |
-| slow_cold | -5.669 | 3.023 | -6.219 | -0.5493 |
-| fast | -6.175 | 3.086 | -5.902 | 0.2736 |
+| typical | -5.967 | 3.032 | -6.34 | -0.3728 |
+| slow | -4.432 | 2.997 | -4.749 | -0.3175 |
+| slow_cold | -5.668 | 3.024 | -6.216 | -0.5485 |
+| fast | -6.186 | 3.087 | -5.91 | 0.2764 |
 
 ## Coils
 
@@ -200,11 +200,11 @@ Each coil is drawn outside the core between its two pins. Its value is the desig
 
 | coil | pins | gap (um) | value | drawn path carried | Q | loss at Q | DC resistance | DC current, typical (mA) | DC current, slow (mA) | DC current, slow_cold (mA) | DC current, fast (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| lesd | rfin and vss1 | 2.5 | 380 pH | 11.3 pH and 0.119 ohm | 15 at 60 GHz | 9.67 ohm | 2.12 ohm | 1.385e-06 | 1.616e-06 | 1.817e-06 | 1.339e-06 |
-| lb1 | in1 and b1 | 1.2 | 100 pH | 16 pH and 0.527 ohm | 15 at 60 GHz | 3.04 ohm | 0.652 to 3.04 ohm | 2.246e-06 | 3.129e-06 | 3.485e-06 | 1.836e-06 |
+| lesd | rfin and vss1 | 2.5 | 380 pH | 11.3 pH and 0.119 ohm | 15 at 60 GHz | 9.67 ohm | 2.12 ohm | 1.443e-06 | 1.722e-06 | 1.934e-06 | 1.368e-06 |
+| lb1 | in1 and b1 | 1.2 | 100 pH | 16 pH and 0.527 ohm | 15 at 60 GHz | 3.04 ohm | 0.652 to 3.04 ohm | 2.24e-06 | 3.119e-06 | 3.474e-06 | 1.833e-06 |
 | le1 | e1 and vss1 | 2 | 44 pH | 2.72 pH and 0.358 ohm | 15 at 60 GHz | 1.46 ohm | 0.414 to 1.46 ohm | 3.013 | 2.909 | 2.953 | 3.107 |
 | lc1 | c2 and vc1 | 0.6 | 46 pH | 16.3 pH and 0.452 ohm | 15 at 60 GHz | 1.61 ohm | 0.51 to 1.61 ohm | 3.005 | 2.89 | 2.944 | 3.104 |
-| lb2 | in3 and b3 | 1.2 | 4 pH | 22.1 pH and 0.619 ohm | 15 at 60 GHz | 0.72 ohm | 0.624 to 0.72 ohm | 4.964e-07 | 6.956e-07 | 7.973e-07 | 4.55e-07 |
+| lb2 | in3 and b3 | 1.2 | 4 pH | 22.1 pH and 0.619 ohm | 15 at 60 GHz | 0.72 ohm | 0.624 to 0.72 ohm | 4.96e-07 | 6.947e-07 | 7.964e-07 | 4.549e-07 |
 | le2 | e3 and vss2 | 2 | 34 pH | 2.54 pH and 0.322 ohm | 15 at 60 GHz | 1.18 ohm | 0.365 to 1.18 ohm | 8.311 | 7.95 | 8.154 | 8.71 |
 | lc2 | c4 and vc2 | 1.9 | 78 pH | 26.6 pH and 0.996 ohm | 15 at 60 GHz | 2.96 ohm | 1.09 to 2.96 ohm | 8.128 | 7.673 | 7.95 | 8.563 |
 
@@ -238,7 +238,7 @@ The strap bench computes the series resistance and inductance of each drawn path
 | dumpb | 0.7937 | 1.37 | 0.9516 | 0.5044 | 11.26 | 11.26 | 11.26 | 11.26 |
 | dump_b | 2.193 | 3.692 | 2.576 | 1.375 | 26.62 | 26.62 | 26.62 | 26.62 |
 | vss2_plates | 0.009386 | 0.0133 | 0.009047 | 0.006462 | 1.691 | 1.691 | 1.691 | 1.691 |
-| vss1_plates | 0.06335 | 0.08977 | 0.06106 | 0.04361 | 20.09 | 20.09 | 20.09 | 20.09 |
+| vss1_plates | 0.06342 | 0.08987 | 0.06112 | 0.04366 | 20.01 | 20.01 | 20.01 | 20.01 |
 | ibias1 | 11.77 | 25.11 | 17.44 | 6.611 | 51.74 | 51.74 | 51.74 | 51.74 |
 | br1 | 19.18 | 48.86 | 33.94 | 9.333 | 20.17 | 20.17 | 20.17 | 20.17 |
 | er1 | 9.655 | 20.12 | 14.01 | 5.359 | 39.59 | 39.59 | 39.59 | 39.59 |
@@ -299,31 +299,31 @@ The model bench fits the Verilog-A model to the transistors (extracted layout) a
 
 | parameter | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
-| input_resistance | 48.9 ohm | 45.6 ohm | 48.4 ohm | 51.7 ohm |
-| input_inductance | 168 pH | 161 pH | 170 pH | 174 pH |
-| input_capacitance | 35.2 fF | 44.3 fF | 36.5 fF | 28.4 fF |
-| input_pad_capacitance | 20.5 fF | 18.8 fF | 20.6 fF | 21.7 fF |
-| input_shunt_inductance | 209 pH | 226 pH | 202 pH | 209 pH |
+| input_resistance | 48.9 ohm | 45.6 ohm | 48.3 ohm | 51.7 ohm |
+| input_inductance | 168 pH | 161 pH | 170 pH | 175 pH |
+| input_capacitance | 35.3 fF | 44.3 fF | 36.5 fF | 28.4 fF |
+| input_pad_capacitance | 20.1 fF | 18.4 fF | 20.2 fF | 21.3 fF |
+| input_shunt_inductance | 210 pH | 227 pH | 202 pH | 209 pH |
 | input_shunt_resistance | 30 ohm | 30 ohm | 30 ohm | 30 ohm |
-| input_transconductance | 56.1 mS | 62.1 mS | 70.2 mS | 79.1 mS |
+| input_transconductance | 56.1 mS | 62.3 mS | 70.1 mS | 78.8 mS |
 | tank_inductance | 100 pH | 100 pH | 100 pH | 100 pH |
 | tank_capacitance | 57 fF | 63.4 fF | 59.7 fF | 54 fF |
 | interstage_resistance | 119 ohm | 105 ohm | 104 ohm | 153 ohm |
-| interstage_inductance | 153 fH | 100 fH | 119 fH | 106 fH |
-| interstage_capacitance | 74.7 fF | 114 fF | 97.3 fF | 81.8 fF |
+| interstage_inductance | 153 fH | 100 fH | 357 fH | 106 fH |
+| interstage_capacitance | 74.7 fF | 114 fF | 97.1 fF | 81.5 fF |
 | output_transconductance | 100 mS | 100 mS | 100 mS | 100 mS |
 | output_current_limit | 20.4 mA | 15.5 mA | 19.8 mA | 26.6 mA |
-| output_resistance | 43.6 ohm | 38.2 ohm | 37.7 ohm | 54.7 ohm |
-| output_inductance | 75.9 pH | 103 pH | 77.1 pH | 74.7 pH |
-| output_capacitance | 101 fF | 81.8 fF | 105 fF | 97.4 fF |
+| output_resistance | 43.6 ohm | 38.3 ohm | 37.7 ohm | 54.7 ohm |
+| output_inductance | 76 pH | 103 pH | 77.2 pH | 74.8 pH |
+| output_capacitance | 101 fF | 81.7 fF | 105 fF | 97.3 fF |
 | output_series_inductance | 324 pH | 277 pH | 283 pH | 381 pH |
 | output_series_capacitance | 32.6 fF | 44.5 fF | 42 fF | 24.1 fF |
 | output_pad_capacitance | 39.8 fF | 43.5 fF | 43.3 fF | 34.6 fF |
-| noise_voltage_correlated | 861 pV/sqrt(Hz) | 974 pV/sqrt(Hz) | 823 pV/sqrt(Hz) | 779 pV/sqrt(Hz) |
+| noise_voltage_correlated | 860 pV/sqrt(Hz) | 973 pV/sqrt(Hz) | 821 pV/sqrt(Hz) | 779 pV/sqrt(Hz) |
 | noise_voltage_uncorrelated | 522 pV/sqrt(Hz) | 732 pV/sqrt(Hz) | 582 pV/sqrt(Hz) | 332 pV/sqrt(Hz) |
-| noise_current_uncorrelated | 3.14 pA/sqrt(Hz) | 9.38e-06 aA/sqrt(Hz) | 1.08 pA/sqrt(Hz) | 3.38 pA/sqrt(Hz) |
-| noise_conductance | -5.16 mS | -5.66 mS | -5.51 mS | -4.63 mS |
-| noise_capacitance | 26.9 fF | 37.6 fF | 29.8 fF | 20.7 fF |
+| noise_current_uncorrelated | 3.13 pA/sqrt(Hz) | 2.49e-06 aA/sqrt(Hz) | 1.07 pA/sqrt(Hz) | 3.38 pA/sqrt(Hz) |
+| noise_conductance | -5.17 mS | -5.67 mS | -5.51 mS | -4.64 mS |
+| noise_capacitance | 26.9 fF | 37.6 fF | 29.9 fF | 20.7 fF |
 
 Load the compiled model with `pre_osdi`, then a corner's card, which defines the model lna_fit, and place it:
 
